@@ -1,0 +1,48 @@
+"""Command line: one sign-off or bench step on one design.
+
+    python -m aster STEP [--design NAME]
+
+STEP is drc, lvs, pex, sim or check. Each step reads build/<design>/,
+writes build/<design>/<step>/report.json and prints its verdict. The
+exit status is the step's; a step that cannot run or decide exits 2.
+"""
+from __future__ import annotations
+
+import argparse
+import importlib
+import sys
+
+from .paths import FlowError, build_dir
+
+STEPS = {
+    "drc": "aster.signoff.drc",
+    "lvs": "aster.signoff.lvs",
+    "pex": "aster.signoff.pex",
+    "sim": "aster.bench.run",
+    "check": "aster.gate",
+}
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m aster", description=__doc__,
+                                 formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("step", choices=sorted(STEPS))
+    ap.add_argument("--design", default="slice4")
+    args = ap.parse_args(argv)
+    module = importlib.import_module(STEPS[args.step])
+    # A report left from an earlier run must never stand for this one.
+    stale = build_dir(args.design) / args.step / "report.json"
+    stale.unlink(missing_ok=True)
+    try:
+        rc = module.step(args.design)
+    except FlowError as exc:
+        print(f"{args.step}: FAILED (could not run or decide): {exc}", file=sys.stderr)
+        return 2
+    if not isinstance(rc, int):
+        print(f"{args.step}: FAILED (step returned {rc!r}, not an exit code)", file=sys.stderr)
+        return 2
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,387 @@
+"""The sim step: ngspice benches of the slice over codes x corners x netlists.
+
+    python -m aster sim --design slice4            (schematic and extracted)
+    python -m aster.bench.run --design slice4 --schematic-only
+
+Inputs: params/<design>.toml ([design], [unit], [array], [bench]), the
+specification's corners and switch rail (aster.spec), the generator's
+build/<design>/<top>.spice and <top>.json, and for the extracted set
+the netlist named by build/<design>/pex/report.json (key "netlist").
+
+Outputs: build/<design>/sim/<kind>_<corner>_c<code>/ (deck, .spiceinit,
+ngspice log, vectors, result.json), build/<design>/sim/results.json and
+build/<design>/sim/report.json. The step passes when every planned run
+ended, wrote its vectors and gave finite figures; it judges no
+specification row (the gate does).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
+from pathlib import Path
+
+from .. import spec as spec_mod
+from ..paths import REPO, FlowError, build_dir, load_params
+from . import deck as deck_mod
+from .deck import KINDS, Bench
+from .dft import figures, nonoverlap_gap
+from .network import OutputNetwork, describe, from_params
+from .waves import read_wrdata
+
+DONE_MARK = "ASTER_BENCH_DONE"
+
+# Lines of the ngspice log that end a run as failed (case-insensitive).
+_FATAL = re.compile(
+    r"error|timestep too small|simulation\(s\) aborted|singular matrix|"
+    r"no such vector|not found|unknown subckt|could not find|cannot open|"
+    r"fatal|aborted|gmin stepping failed|source stepping failed",
+    re.IGNORECASE)
+_WARNING = re.compile(r"warning", re.IGNORECASE)
+
+
+def _bench_params(params: dict) -> dict:
+    try:
+        b = params["bench"]
+        out = {
+            "duty": float(b["duty"]),
+            "skip_periods": int(b["skip_periods"]),
+            "take_periods": int(b["take_periods"]),
+            "tstep_s": float(b["tstep_ps"]) * 1e-12,
+            "codes": [int(c) for c in b["codes"]],
+            "timeout_s": float(b["run_timeout_s"]),
+        }
+    except (KeyError, TypeError, ValueError) as exc:
+        raise FlowError(f"parameter file [bench] incomplete or malformed: {exc}") from exc
+    if not out["codes"]:
+        raise FlowError("parameter file [bench] codes is empty")
+    return out
+
+
+def schematic_netlist(design: str, top: str) -> Path:
+    p = build_dir(design) / f"{top}.spice"
+    if not p.is_file():
+        raise FlowError(f"schematic netlist missing: {p} (run the generator)")
+    return p
+
+
+def check_manifest(design: str, top: str, n_cells: int) -> dict:
+    p = build_dir(design) / f"{top}.json"
+    try:
+        man = json.loads(p.read_text())
+    except (OSError, json.JSONDecodeError) as exc:
+        raise FlowError(f"manifest unreadable: {p}: {exc}") from exc
+    if man.get("cell") != top:
+        raise FlowError(f"manifest {p} is of cell {man.get('cell')!r}, not {top!r}")
+    if man.get("cells_per_side") != n_cells:
+        raise FlowError(f"manifest cells_per_side {man.get('cells_per_side')!r} != params {n_cells}")
+    try:
+        names = [q["name"] for q in man["ports"]]
+    except (KeyError, TypeError) as exc:
+        raise FlowError(f"manifest {p} ports malformed") from exc
+    if sorted(n.upper() for n in names) != sorted(deck_mod.slice_ports(n_cells)):
+        raise FlowError(f"manifest ports {names} differ from the bench's {deck_mod.slice_ports(n_cells)}")
+    return man
+
+
+def extracted_netlist(design: str) -> Path:
+    """The extracted netlist named by the extraction step's report."""
+    rep = build_dir(design) / "pex" / "report.json"
+    try:
+        data = json.loads(rep.read_text())
+    except (OSError, json.JSONDecodeError) as exc:
+        raise FlowError(f"extraction report unreadable: {rep}: {exc}") from exc
+    if data.get("passed") is False:
+        raise FlowError(f"extraction report {rep} says the extraction did not pass")
+    name = data.get("netlist")
+    if not isinstance(name, str) or not name:
+        raise FlowError(f"extraction report {rep} has no \"netlist\"")
+    p = Path(name)
+    if not p.is_absolute():
+        # relative to the report's folder first, then to the repository
+        cands = [rep.parent / p, build_dir(design) / p, REPO / p]
+        p = next((c for c in cands if c.is_file()), cands[0])
+    if not p.is_file():
+        raise FlowError(f"extracted netlist missing: {p}")
+    return p
+
+
+def plan(design: str, kinds: tuple[str, ...] = KINDS, codes: list[int] | None = None,
+         corners: list[str] | None = None, overrides: dict | None = None) -> list[Bench]:
+    """The benches of one step, in (kind, corner, code) order."""
+    for k in kinds:
+        if k not in KINDS:
+            raise FlowError(f"unknown netlist kind {k!r}")
+    params = load_params(design)
+    try:
+        top = params["design"]["name"]
+        n_cells = int(params["array"]["cells_per_side"])
+    except KeyError as exc:
+        raise FlowError(f"parameter file lacks {exc}") from exc
+    bp = _bench_params(params)
+    if overrides:
+        bp.update(overrides)
+    net = from_params(params)
+    spec = spec_mod.load()
+    all_corners = spec_mod.corners(spec)
+    vdd = spec_mod.switch_rail_v(spec)
+    netlists = {}
+    if "schematic" in kinds:
+        netlists["schematic"] = schematic_netlist(design, top)
+        check_manifest(design, top, n_cells)
+    if "extracted" in kinds:
+        netlists["extracted"] = extracted_netlist(design)
+    for kind, path in netlists.items():
+        # the top .subckt header must carry the contract's ports, by name
+        try:
+            text = path.read_text()
+        except OSError as exc:
+            raise FlowError(f"{kind} netlist unreadable: {path}: {exc}") from exc
+        try:
+            deck_mod.instance_line(top, deck_mod.subckt_ports(text, top), n_cells)
+        except FlowError as exc:
+            raise FlowError(f"{kind} netlist {path}: {exc}") from exc
+    use_codes = bp["codes"] if codes is None else codes
+    for c in use_codes:
+        if not 0 <= c <= n_cells:
+            raise FlowError(f"code {c} outside 0..{n_cells}")
+    names = list(all_corners) if corners is None else corners
+    benches = []
+    for kind in kinds:
+        for cname in names:
+            if cname not in all_corners:
+                raise FlowError(f"corner {cname!r} not in the specification")
+            for code in use_codes:
+                b = Bench(kind=kind, corner_name=cname, corner=all_corners[cname], code=code,
+                          netlist=netlists[kind], top=top, n_cells=n_cells, network=net,
+                          vdd_v=vdd, duty=bp["duty"], skip_periods=bp["skip_periods"],
+                          take_periods=bp["take_periods"], tstep_s=bp["tstep_s"])
+                b.validate()
+                benches.append(b)
+    return benches
+
+
+def ngspice_env() -> dict:
+    env = dict(os.environ)
+    env["PDK"] = "ihp-sg13g2"
+    env.setdefault("PDK_ROOT", str(deck_mod.pdk_root().parent))
+    env["OMP_NUM_THREADS"] = "1"
+    return env
+
+
+def check_log(log: str) -> int:
+    """Raise on a fatal line or a missing completion mark; return the warning count."""
+    if DONE_MARK not in log:
+        raise FlowError("ngspice log lacks the completion mark (run did not reach its end)")
+    for line in log.splitlines():
+        if line.strip() == DONE_MARK or line.startswith("echo "):
+            continue
+        if _FATAL.search(line):
+            raise FlowError(f"ngspice log: {line.strip()}")
+    return sum(1 for line in log.splitlines() if _WARNING.search(line))
+
+
+def measured_gap(w: dict, level: float, t_start: float, t_stop: float) -> float:
+    """Least non-overlap gap of cell 0 over both sides (cell 0 switches for code >= 1)."""
+    return min(nonoverlap_gap(w["time"], w[f"v(gp_{s}0)"], w[f"v(gn_{s}0)"], level,
+                              t_start, t_stop) for s in ("p", "n"))
+
+
+def simulate(b: Bench, run_dir: Path, timeout_s: float) -> dict:
+    """Write, run and measure one bench. Raises FlowError on any failure."""
+    run_dir = Path(run_dir)
+    deck = deck_mod.write(b, run_dir)
+    t_begin = time.monotonic()
+    try:
+        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=ngspice_env(),
+                              capture_output=True, text=True, timeout=timeout_s)
+    except FileNotFoundError as exc:
+        raise FlowError("ngspice not found on PATH") from exc
+    except subprocess.TimeoutExpired as exc:
+        raise FlowError(f"{b.name}: ngspice exceeded the {timeout_s:g} s time-out") from exc
+    seconds = time.monotonic() - t_begin
+    log = proc.stdout + "\n" + proc.stderr
+    (run_dir / "ngspice.log").write_text(log)
+    if proc.returncode != 0:
+        raise FlowError(f"{b.name}: ngspice exit status {proc.returncode} (see {run_dir / 'ngspice.log'})")
+    try:
+        warnings = check_log(log)
+    except FlowError as exc:
+        raise FlowError(f"{b.name}: {exc}") from exc
+    w = read_wrdata(run_dir / deck_mod.WAVES_FILE, deck_mod.VECTORS)
+    f0 = b.network.fc_hz
+    fig = figures(w["time"], w["v(u_p)"], w["v(u_n)"], w["v(vdd)"], w["i(vrail)"],
+                  f0, b.t_start_s, b.take_periods, b.network.r_load_ohm)
+    gap = measured_gap(w, b.vdd_v / 2.0, b.t_start_s, b.t_stop_s) if b.code > 0 else None
+    res = {
+        "netlist": b.kind,
+        "corner": b.corner_name,
+        "code": b.code,
+        "p_out_w": fig.p_out_w,
+        "p_out_dbm": fig.p_out_dbm,
+        "p_s_w": fig.p_s_w,
+        "de": fig.de,
+        "periods": b.take_periods,
+        "skip_periods": b.skip_periods,
+        "tstep_s": b.tstep_s,
+        "vdd_v": b.vdd_v,
+        "temp_c": float(b.corner["temp_c"]),
+        "u_out_amp_v": abs(fig.u1),
+        "u_out_phase_deg": math.degrees(math.atan2(fig.u1.imag, fig.u1.real)),
+        "gap_s": gap,
+        "warnings": warnings,
+        "seconds": seconds,
+        "run_dir": str(run_dir),
+    }
+    (run_dir / "result.json").write_text(json.dumps(res, indent=2) + "\n")
+    return res
+
+
+def _worker(args: tuple[Bench, str, float]) -> tuple[str, dict | None, str | None]:
+    b, run_dir, timeout_s = args
+    try:
+        return b.name, simulate(b, Path(run_dir), timeout_s), None
+    except FlowError as exc:
+        return b.name, None, str(exc)
+    except Exception as exc:  # a crash is a failed run, never a pass
+        return b.name, None, f"{type(exc).__name__}: {exc}"
+
+
+def jobs_for(n_runs: int) -> int:
+    """Workers: min(cpu count, runs); ASTER_SIM_JOBS lowers it on a shared machine."""
+    n = min(os.cpu_count() or 1, n_runs)
+    env = os.environ.get("ASTER_SIM_JOBS")
+    if env:
+        try:
+            cap = int(env)
+        except ValueError as exc:
+            raise FlowError(f"ASTER_SIM_JOBS={env!r} is not an integer") from exc
+        if cap < 1:
+            raise FlowError(f"ASTER_SIM_JOBS={env!r} must be >= 1")
+        n = min(n, cap)
+    return max(n, 1)
+
+
+def run_benches(benches: list[Bench], sim_dir: Path, timeout_s: float,
+                jobs: int | None = None) -> tuple[list[dict], list[dict]]:
+    """Run every bench in a process pool; return (results, failures) in plan order."""
+    if not benches:
+        raise FlowError("no benches planned")
+    names = [b.name for b in benches]
+    if len(set(names)) != len(names):
+        raise FlowError("two benches share a run folder")
+    jobs = jobs_for(len(benches)) if jobs is None else jobs
+    args = [(b, str(Path(sim_dir) / b.name), timeout_s) for b in benches]
+    try:
+        with ProcessPoolExecutor(max_workers=jobs) as pool:
+            outs = list(pool.map(_worker, args))
+    except BrokenProcessPool as exc:
+        raise FlowError(f"a bench worker process died: {exc}") from exc
+    results, failures = [], []
+    for name, res, err in outs:
+        if err is not None:
+            failures.append({"run": name, "error": err})
+        else:
+            results.append(res)
+    return results, failures
+
+
+def format_table(results: list[dict]) -> list[str]:
+    out = [f"{'netlist':10s} {'corner':8s} {'code':>4s} {'P_out(dBm)':>10s} {'P_s(mW)':>9s} "
+           f"{'DE(%)':>7s} {'|U1|(V)':>8s} {'gap(ps)':>8s} {'run(s)':>7s}"]
+    for r in results:
+        dbm = "-inf" if r["p_out_dbm"] is None else f"{r['p_out_dbm']:.3f}"
+        de = "n/a" if r["de"] is None else f"{100 * r['de']:.2f}"
+        gap = "n/a" if r["gap_s"] is None else f"{r['gap_s'] * 1e12:.2f}"
+        out.append(f"{r['netlist']:10s} {r['corner']:8s} {r['code']:4d} {dbm:>10s} "
+                   f"{r['p_s_w'] * 1e3:9.4f} {de:>7s} {r['u_out_amp_v']:8.4f} {gap:>8s} "
+                   f"{r['seconds']:7.2f}")
+    return out
+
+
+def _network_dict(net: OutputNetwork) -> dict:
+    return {"fc_hz": net.fc_hz, "n_cells": net.n_cells, "c_unit_f": net.c_unit_f,
+            "r_x_ohm": net.r_x_ohm, "r_load_ohm": net.r_load_ohm, "q": net.q,
+            "l1_h": net.l1_h, "r1_ohm": net.r1_ohm, "l2_h": net.l2_h, "r2_ohm": net.r2_ohm,
+            "cm_f": net.cm_f, "array_reactance_ohm": net.array_reactance_ohm}
+
+
+def step(design: str, kinds: tuple[str, ...] = KINDS) -> int:
+    """Run the benches; write results.json and report.json; 0 when every run ended."""
+    kinds = tuple(kinds)
+    sim_dir = build_dir(design) / "sim"
+    sim_dir.mkdir(parents=True, exist_ok=True)
+    results_file = sim_dir / "results.json"
+    report_file = sim_dir / "report.json"
+    for stale in (results_file, report_file, sim_dir / "results.partial.json"):
+        stale.unlink(missing_ok=True)
+    try:
+        benches = plan(design, kinds)
+    except FlowError as exc:
+        report_file.write_text(json.dumps({"step": "sim", "passed": False, "design": design,
+                                           "kinds": list(kinds), "error": str(exc)}, indent=2) + "\n")
+        raise
+    timeout_s = _bench_params(load_params(design))["timeout_s"]
+    jobs = jobs_for(len(benches))
+    print(f"sim: {design}: {len(benches)} runs ({', '.join(kinds)}), {jobs} workers, "
+          f"network {describe(benches[0].network)}")
+    t0 = time.monotonic()
+    results, failures = run_benches(benches, sim_dir, timeout_s, jobs)
+    wall = time.monotonic() - t0
+    passed = not failures and len(results) == len(benches)
+    doc = {"design": design, "runs": results}
+    if passed:
+        results_file.write_text(json.dumps(doc, indent=2) + "\n")
+    else:
+        (sim_dir / "results.partial.json").write_text(json.dumps(doc, indent=2) + "\n")
+    b0 = benches[0]
+    report = {
+        "step": "sim",
+        "passed": passed,
+        "design": design,
+        "kinds": list(kinds),
+        "runs_planned": len(benches),
+        "runs_done": len(results),
+        "failures": failures,
+        "results": str(results_file) if passed else None,
+        "wall_s": wall,
+        "workers": jobs,
+        "network": _network_dict(b0.network),
+        "drive": {"duty": b0.duty, "edge_s": b0.edge_s, "vdd_v": b0.vdd_v,
+                  "period_s": b0.period_s, "skip_periods": b0.skip_periods,
+                  "take_periods": b0.take_periods, "tstep_s": b0.tstep_s},
+    }
+    report_file.write_text(json.dumps(report, indent=2) + "\n")
+    for line in format_table(results):
+        print(f"sim: {line}")
+    for f in failures:
+        print(f"sim: run {f['run']} FAILED: {f['error']}")
+    verdict = "PASSED" if passed else "FAILED"
+    print(f"sim: {verdict}: {len(results)}/{len(benches)} runs ended with finite figures "
+          f"in {wall:.1f} s; results {results_file if passed else 'not written'}")
+    return 0 if passed else 1
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m aster.bench.run")
+    ap.add_argument("--design", default="slice4")
+    ap.add_argument("--schematic-only", action="store_true",
+                    help="run the schematic netlist only (no extraction yet)")
+    args = ap.parse_args(argv)
+    kinds = ("schematic",) if args.schematic_only else KINDS
+    try:
+        return step(args.design, kinds=kinds)
+    except FlowError as exc:
+        print(f"sim: FAILED (could not run or decide): {exc}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,618 @@
+"""The specification gate: `python -m aster check --design NAME`.
+
+Holds each measured figure against the rows of spec/specification.toml
+(every row of the hand-over brief's table) and prints:
+
+  (a) the sign-off summary: the drc, lvs, pex and sim step reports
+      (build/<design>/<step>/report.json, each at least
+      {"step": name, "passed": bool}); a missing or failed one fails the gate;
+  (b) the slice figures read from build/<design>/sim/results.json
+      (P_out, P_s, DE per netlist kind, corner and code), headed as figures
+      of the design checked, not rows of the specification;
+  (c) the rows met (binding and stretch), then ONE list headed UNMET:
+      every binding row not met (its worst figure over corners where
+      measured, and why), every stretch row not met (marked stretch: gates
+      nothing) and every not_built item of spec/brief_items.toml.
+
+The gate returns non-zero only when a step report is missing or failed, an
+input is garbled or missing (FlowError, raised after everything else is
+printed), or a row listed in spec/met_rows.toml is not met or not
+measured. While the UNMET list holds entries CI passes and no release is
+cut; the printed list says so.
+
+Where figures come from. A row names its bench (an item of
+spec/brief_items.toml). A bench that is not built measures nothing: its
+rows are "unmet: not measured (bench <name> not built)". A built bench's
+figures are read from build/<bench design>/sim/results.json (the bench
+item's `design`, by default the design checked):
+  runs     [{"netlist": "schematic"|"extracted", "corner", "code",
+             "p_out_w", "p_out_dbm", "p_s_w", "de", optional "gap_s"}]
+           (de = P_out/P_s, a fraction, null when P_s <= 0; p_out_dbm null
+           only when P_out is 0; gap_s in seconds or null) give the rows
+           measuring p_out_dbm, de or gap_s at conditions.n, and the
+           amplitude sequence sqrt(2 R_L P_out) over codes
+           conditions.code_first..code_last;
+  figures  (optional) [{"row": id, "corner": name or "-", "value": number
+           or list, "unit": unit, "name": optional}] give the other rows
+           (name defaults to the row's measure; other names are the row's
+           `prints`, printed only).
+A corner without a figure is not met, never a pass.
+
+The judging functions (judge, smallest_step, worst, verdict) are pure and
+take explicit values; the loaders take explicit paths.
+"""
+from __future__ import annotations
+
+import json
+import math
+import sys
+from pathlib import Path
+from typing import Iterable, TextIO
+
+from . import spec as specmod
+from .paths import FlowError, build_dir, params_file, load_params
+
+PASS = "pass"
+FAIL = "fail"
+MISSING = "missing"
+
+# Key of the one figure of a row with corners = [] (no corner dependence).
+NO_CORNER = "-"
+
+SIGNOFF_STEPS = ("drc", "lvs", "pex", "sim")
+NETLIST_KINDS = ("schematic", "extracted")
+RUN_FIELDS = {"p_out_w": "W", "p_out_dbm": "dBm", "p_s_w": "W", "de": "1", "gap_s": "s"}
+# p_out_dbm is null only for p_out_w == 0, de null only for p_s_w <= 0; gap_s
+# (optional, seconds or null) is printed with the slice figures.
+RUN_MEASURES = {"p_out_dbm", "de", "p_out_w", "p_s_w", "gap_s"}
+
+
+# ================================================================ judging
+
+def _finite(x: object) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
+def _sequence(value: object) -> list | None:
+    if isinstance(value, (str, bytes, dict)) or not isinstance(value, Iterable):
+        return None
+    return list(value)
+
+
+def judge(row: dict, value: object) -> str:
+    """PASS or FAIL of one figure (one corner) against the row's limit.
+
+    min: value >= limit; max: value <= limit; strict_min: value > limit;
+    strict_max: value < limit; strictly_increasing: `value` is the sequence
+    of row["points"] figures in order, each greater than the one before.
+    A missing, non-finite or ill-shaped figure fails.
+    """
+    sense = row["sense"]
+    if sense in specmod.BOUNDED_SENSES:
+        if not _finite(value):
+            return FAIL
+        v, lim = float(value), float(row["limit"])
+        ok = {"min": v >= lim, "max": v <= lim,
+              "strict_min": v > lim, "strict_max": v < lim}[sense]
+        return PASS if ok else FAIL
+    if sense == "strictly_increasing":
+        seq = _sequence(value)
+        if seq is None or len(seq) != row["points"] or not all(_finite(x) for x in seq):
+            return FAIL
+        return PASS if all(b > a for a, b in zip(seq, seq[1:])) else FAIL
+    raise FlowError(f"row {row.get('id')}: unknown sense {sense!r}")
+
+
+def smallest_step(seq: object) -> float:
+    """Least difference between neighbours of a sequence (the margin of a
+    strictly-increasing row); -inf for fewer than two points, nan if any
+    point is not finite."""
+    s = _sequence(seq)
+    if s is None or len(s) < 2:
+        return -math.inf
+    if not all(_finite(x) for x in s):
+        return math.nan
+    return min(b - a for a, b in zip(s, s[1:]))
+
+
+def _score(row: dict, value: object) -> float:
+    """Figure on a scale where smaller is worse (lower-bounded rows) or
+    larger is worse (upper-bounded rows)."""
+    if row["sense"] == "strictly_increasing":
+        return smallest_step(value)
+    return float(value) if _finite(value) else math.nan
+
+
+def worst(row: dict, values_by_corner: dict) -> tuple[float, str]:
+    """Worst figure over the corners given and its corner.
+
+    Lower-bounded rows (min, strict_min): the least value. Upper-bounded
+    rows (max, strict_max): the greatest. strictly_increasing rows: the
+    least step between neighbouring points. A non-finite figure is worst
+    of all. Ties go to the first corner in the mapping's order. No figure
+    at all: FlowError (there is nothing to report).
+    """
+    present = [(c, v) for c, v in values_by_corner.items() if v is not None]
+    if not present:
+        raise FlowError(f"row {row.get('id')}: no figure to take the worst of")
+    lower = row["sense"] in specmod.LOWER_BOUNDED
+    best_c, best_s = None, None
+    for c, v in present:
+        s = _score(row, v)
+        if math.isnan(s):
+            return s, c
+        if best_s is None or (s < best_s if lower else s > best_s):
+            best_c, best_s = c, s
+    return best_s, best_c
+
+
+def row_corners(row: dict) -> list[str]:
+    return list(row["corners"]) or [NO_CORNER]
+
+
+def verdict(row: dict, values_by_corner: dict) -> dict:
+    """Verdict of a row over its corners.
+
+    Fails when any listed corner fails or lacks a figure (missing = not
+    met, never a pass). Figures at corners the row does not list are not
+    judged. Returns {"passed", "per_corner": {corner: pass|fail|missing},
+    "failing": [...], "missing": [...], "worst": value|None,
+    "worst_corner": name|None}.
+    """
+    per: dict[str, str] = {}
+    present: dict[str, object] = {}
+    for c in row_corners(row):
+        v = values_by_corner.get(c)
+        if v is None:
+            per[c] = MISSING
+        else:
+            per[c] = judge(row, v)
+            present[c] = v
+    w, wc = worst(row, present) if present else (None, None)
+    return {
+        "passed": all(s == PASS for s in per.values()),
+        "per_corner": per,
+        "failing": [c for c, s in per.items() if s == FAIL],
+        "missing": [c for c, s in per.items() if s == MISSING],
+        "worst": w,
+        "worst_corner": wc,
+    }
+
+
+# ================================================================ inputs
+
+def _read_json(path: Path, what: str) -> object:
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"{what} missing: {path}")
+    try:
+        return json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as exc:
+        raise FlowError(f"{what} garbled: {path}: {exc}") from exc
+
+
+def load_step_report(path: Path, step: str) -> dict | None:
+    """A sign-off step report; None when the file does not exist,
+    FlowError when it exists but cannot be read as {"step", "passed"}."""
+    path = Path(path)
+    if not path.exists():
+        return None
+    rep = _read_json(path, f"{step} report")
+    if not isinstance(rep, dict):
+        raise FlowError(f"{step} report garbled (not an object): {path}")
+    if rep.get("step") != step:
+        raise FlowError(f"{step} report garbled: step is {rep.get('step')!r}: {path}")
+    if not isinstance(rep.get("passed"), bool):
+        raise FlowError(f"{step} report garbled: passed is {rep.get('passed')!r}, not true/false: {path}")
+    return rep
+
+
+def signoff_summary(build: Path, steps: Iterable[str] = SIGNOFF_STEPS) -> list[dict]:
+    """[{"step", "state": passed|FAILED|MISSING|GARBLED, "path", "summary"}]."""
+    out = []
+    for s in steps:
+        p = Path(build) / s / "report.json"
+        try:
+            rep = load_step_report(p, s)
+        except FlowError as exc:
+            out.append({"step": s, "state": "GARBLED", "path": str(p), "summary": str(exc)})
+            continue
+        if rep is None:
+            out.append({"step": s, "state": "MISSING", "path": str(p), "summary": "no report"})
+            continue
+        summary = rep.get("summary")
+        out.append({"step": s, "state": "passed" if rep["passed"] else "FAILED", "path": str(p),
+                    "summary": summary if isinstance(summary, str) else ""})
+    return out
+
+
+def load_results(path: Path, corner_names: Iterable[str], design_names: Iterable[str] | None = None) -> dict:
+    """Read and check a results file (schema in this module's docstring).
+
+    FlowError when it is missing, not JSON, or any run or figure is
+    ill-formed: unknown netlist kind or corner, a non-integer code, a
+    non-finite number, a repeated (netlist, corner, code), a p_out_dbm
+    that is not 10 log10(p_out_w / 1 mW), a de that is not p_out_w / p_s_w.
+    """
+    data = _read_json(path, "results file")
+    corners = set(corner_names)
+    if not isinstance(data, dict):
+        raise FlowError(f"results garbled (not an object): {path}")
+    if not isinstance(data.get("design"), str):
+        raise FlowError(f"results garbled: no design name: {path}")
+    if design_names is not None and data["design"] not in set(design_names):
+        raise FlowError(f"results are for design {data['design']!r}, expected one of "
+                        f"{sorted(design_names)}: {path}")
+    runs = data.get("runs")
+    figures = data.get("figures", [])
+    if not isinstance(runs, list) or not isinstance(figures, list):
+        raise FlowError(f"results garbled: runs/figures must be lists: {path}")
+    if not runs and not figures:
+        raise FlowError(f"results hold no runs and no figures: {path}")
+    seen = set()
+    for i, r in enumerate(runs):
+        where = f"{path}: run {i}"
+        if not isinstance(r, dict):
+            raise FlowError(f"results garbled: {where} is not an object")
+        if r.get("netlist") not in NETLIST_KINDS:
+            raise FlowError(f"results garbled: {where}: netlist {r.get('netlist')!r}")
+        if r.get("corner") not in corners:
+            raise FlowError(f"results garbled: {where}: corner {r.get('corner')!r} not in the specification")
+        code = r.get("code")
+        if not isinstance(code, int) or isinstance(code, bool) or code < 0:
+            raise FlowError(f"results garbled: {where}: code {code!r}")
+        for k in ("p_out_w", "p_s_w"):
+            if not _finite(r.get(k)):
+                raise FlowError(f"results garbled: {where}: {k} = {r.get(k)!r}")
+        if r["p_out_w"] < 0:
+            raise FlowError(f"results garbled: {where}: negative p_out_w {r['p_out_w']}")
+        dbm = r.get("p_out_dbm", "absent")
+        if dbm is None:
+            # no dBm figure for exactly zero output power
+            if r["p_out_w"] != 0:
+                raise FlowError(f"results garbled: {where}: p_out_dbm null for p_out_w {r['p_out_w']}")
+        elif not _finite(dbm):
+            raise FlowError(f"results garbled: {where}: p_out_dbm = {dbm!r}")
+        elif r["p_out_w"] <= 0 or abs(dbm - 10 * math.log10(r["p_out_w"] / 1e-3)) > 1e-3:
+            raise FlowError(f"results garbled: {where}: p_out_dbm {dbm} is not "
+                            f"10 log10(p_out_w / 1 mW) for p_out_w {r['p_out_w']}")
+        de = r.get("de", "absent")
+        if de is None:
+            # no efficiency when nothing is drawn from the rail
+            if r["p_s_w"] > 0:
+                raise FlowError(f"results garbled: {where}: de null for p_s_w {r['p_s_w']} > 0")
+        elif not _finite(de):
+            raise FlowError(f"results garbled: {where}: de = {de!r}")
+        elif r["p_s_w"] <= 0:
+            raise FlowError(f"results garbled: {where}: de {de} for p_s_w {r['p_s_w']} <= 0")
+        else:
+            want = r["p_out_w"] / r["p_s_w"]
+            if abs(de - want) > 1e-3 * max(abs(want), 1e-6):
+                raise FlowError(f"results garbled: {where}: de {de} is not p_out_w/p_s_w = {want:.6g} "
+                                "(de is a fraction)")
+        gap = r.get("gap_s")
+        if gap is not None and not _finite(gap):
+            raise FlowError(f"results garbled: {where}: gap_s = {gap!r}")
+        key = (r["netlist"], r["corner"], code)
+        if key in seen:
+            raise FlowError(f"results garbled: {where}: repeated run {key}")
+        seen.add(key)
+    fseen = set()
+    for i, f in enumerate(figures):
+        where = f"{path}: figure {i}"
+        if not isinstance(f, dict) or not isinstance(f.get("row"), str):
+            raise FlowError(f"results garbled: {where} lacks a row id")
+        c = f.get("corner")
+        if c != NO_CORNER and c not in corners:
+            raise FlowError(f"results garbled: {where}: corner {c!r}")
+        specmod.unit(f.get("unit"))
+        v = f.get("value")
+        seq = _sequence(v)
+        if not (_finite(v) or (seq is not None and seq and all(_finite(x) for x in seq))):
+            raise FlowError(f"results garbled: {where}: value {v!r}")
+        name = f.get("name")
+        if name is not None and not isinstance(name, str):
+            raise FlowError(f"results garbled: {where}: name {name!r}")
+        key = (f["row"], name, c)
+        if key in fseen:
+            raise FlowError(f"results garbled: {where}: repeated figure {key}")
+        fseen.add(key)
+    return data
+
+
+def _convert(value, from_unit: str, to_unit: str):
+    seq = _sequence(value)
+    if seq is not None:
+        return [specmod.convert(x, from_unit, to_unit) for x in seq]
+    return specmod.convert(value, from_unit, to_unit)
+
+
+def measured_values(row: dict, results: dict, name: str | None = None) -> dict:
+    """corner -> figure of the row (in the row's unit) found in a checked
+    results file. Corners without a figure are absent. `name` picks a
+    printed-only figure (one of row["prints"]) from `figures`."""
+    corners = row_corners(row)
+    cond = row["conditions"]
+    measure = row["measure"] if name is None else name
+    out: dict = {}
+    if name is None and measure in RUN_MEASURES:
+        netlist = cond.get("netlist", "extracted")
+        if "n" not in cond:
+            raise FlowError(f"row {row['id']}: measure {measure} needs conditions.n")
+        for r in results.get("runs", []):
+            if r["netlist"] == netlist and r["code"] == cond["n"] and r["corner"] in corners \
+                    and r.get(measure) is not None:
+                out[r["corner"]] = specmod.convert(r[measure], RUN_FIELDS[measure], row["unit"])
+        return out
+    if name is None and measure == "amplitude":
+        netlist = cond.get("netlist", "extracted")
+        try:
+            first, last, r_load = cond["code_first"], cond["code_last"], float(cond["r_load_ohm"])
+        except KeyError as exc:
+            raise FlowError(f"row {row['id']}: amplitude needs code_first, code_last, r_load_ohm") from exc
+        for c in corners:
+            p = {r["code"]: r["p_out_w"] for r in results.get("runs", [])
+                 if r["netlist"] == netlist and r["corner"] == c}
+            codes = range(first, last + 1)
+            if all(k in p for k in codes):
+                out[c] = [specmod.convert(math.sqrt(2 * r_load * p[k]), "V", row["unit"]) for k in codes]
+        return out
+    for f in results.get("figures", []):
+        if f["row"] == row["id"] and f.get("name", row["measure"]) == measure and f["corner"] in corners:
+            unit = row["unit"] if name is None else f["unit"]
+            out[f["corner"]] = _convert(f["value"], f["unit"], unit)
+    return out
+
+
+# ================================================================ the check
+
+def _fmt(v: object, unit: str) -> str:
+    if v is None:
+        return "none"
+    if isinstance(v, float) and math.isnan(v):
+        return "nan"
+    return f"{v:.4g} {unit}"
+
+
+def _row_line(row: dict) -> str:
+    corners = ", ".join(row["corners"]) if row["corners"] else "one figure, no corner"
+    return (f"{row['id']} \"{row['brief']}\" ({specmod.describe_limit(row)}; {corners}; "
+            f"bench {row['bench']})")
+
+
+def evaluate_row(row: dict, items: list[dict], results_for) -> dict:
+    """Judge one row. results_for(design or None) -> (checked results or
+    None, the reason there are none)."""
+    item = specmod.bench_item(items, row["bench"])
+    entry = {"id": row["id"], "kind": row["kind"], "bench": row["bench"],
+             "limit": specmod.describe_limit(row), "brief": row["brief"]}
+    if item["status"] != "built":
+        entry.update(state="unmet", measured=False,
+                     reason=f"not measured (bench {row['bench']} not built)")
+        return entry
+    res, why = results_for(item.get("design"))
+    if res is None:
+        entry.update(state="unmet", measured=False,
+                     reason=f"not measured (bench {row['bench']}: {why})")
+        return entry
+    values = measured_values(row, res)
+    v = verdict(row, values)
+    unit = row["unit"] if row["sense"] in specmod.BOUNDED_SENSES else f"{row['unit']} (least step)"
+    entry.update(per_corner=v["per_corner"], worst=v["worst"], worst_corner=v["worst_corner"],
+                 measured=bool(values))
+    extra = {}
+    for pname in row.get("prints", []):
+        extra[pname] = measured_values(row, res, name=pname)
+    if extra:
+        entry["prints"] = extra
+    if v["passed"]:
+        entry.update(state="met", reason=f"met; worst {_fmt(v['worst'], unit)} at {v['worst_corner']}")
+        return entry
+    parts = []
+    if v["failing"]:
+        parts.append(f"fails at {', '.join(v['failing'])}")
+    if v["missing"]:
+        parts.append(f"not measured at {', '.join(v['missing'])}")
+    if v["worst"] is not None:
+        parts.append(f"worst {_fmt(v['worst'], unit)} at {v['worst_corner']}")
+    entry.update(state="unmet", reason="; ".join(parts))
+    return entry
+
+
+def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[str],
+          design_names: Iterable[str] | None = None, out: TextIO | None = None) -> tuple[int, dict]:
+    """Run the gate on build/<design>/ (given as `build`). Returns (exit
+    code, report). A garbled or missing input is printed where it stands,
+    everything else is still printed, and then FlowError is raised (its
+    `report` attribute holds the report, passed: false)."""
+    out = sys.stdout if out is None else out
+
+    def say(line: str = "") -> None:
+        print(line, file=out)
+
+    build = Path(build)
+    spec_rows = specmod.rows(spec)
+    corner_names = list(specmod.corners(spec))
+    failures: list[str] = []
+    errors: list[str] = []       # garbled or missing inputs: the gate cannot decide
+
+    # (a) sign-off summary
+    say(f"check: design {design} ({build})")
+    say("SIGN-OFF STEPS (reports <step>/report.json)")
+    signoff = signoff_summary(build)
+    for s in signoff:
+        say(f"  {s['step']:4s} {s['state']}" + (f": {s['summary']}" if s["summary"] else ""))
+        if s["state"] == "GARBLED":
+            errors.append(s["summary"])
+        elif s["state"] != "passed":
+            failures.append(f"{s['step']} report {s['state'].lower()}")
+
+    # (b) slice figures of this design
+    results_path = build / "sim" / "results.json"
+    names = set(design_names) if design_names is not None else {design}
+    try:
+        results = load_results(results_path, corner_names, names)
+    except FlowError as exc:
+        results = None
+        errors.append(str(exc))
+    say("")
+    say(f"SLICE FIGURES of design {design} ({results_path}): figures of the design checked,")
+    say("  NOT rows of the specification (the rows are judged below, on their own benches)")
+    say(f"  {'netlist':10s} {'corner':8s} {'code':>4s} {'P_out/dBm':>10s} {'P_s/mW':>10s} "
+        f"{'DE/%':>7s} {'gap/ps':>7s}")
+    order = {c: i for i, c in enumerate(corner_names)}
+    runs = [] if results is None else sorted(
+        results["runs"], key=lambda r: (NETLIST_KINDS.index(r["netlist"]), order[r["corner"]], r["code"]))
+    for r in runs:
+        dbm = "-inf" if r["p_out_dbm"] is None else f"{r['p_out_dbm']:.3f}"
+        de = "n/a" if r["de"] is None else f"{100 * r['de']:.2f}"
+        gap = "n/a" if r.get("gap_s") is None else f"{r['gap_s'] * 1e12:.2f}"
+        say(f"  {r['netlist']:10s} {r['corner']:8s} {r['code']:4d} {dbm:>10s} "
+            f"{r['p_s_w'] * 1e3:10.4f} {de:>7s} {gap:>7s}")
+    if results is None:
+        say(f"  none: {errors[-1]}")
+    elif not runs:
+        say("  none (the results file holds no runs)")
+
+    cache: dict[str, tuple[dict | None, str]] = {}
+
+    def results_for(bench_design: str | None) -> tuple[dict | None, str]:
+        """(checked results or None, why there are none) for a bench's design."""
+        if bench_design is None or bench_design in names:
+            return results, f"results of design {design} unreadable"
+        if bench_design not in cache:
+            p = build.parent / bench_design / "sim" / "results.json"
+            if not p.exists():
+                cache[bench_design] = (None, f"no results file for design {bench_design}: {p}")
+            else:
+                try:
+                    cache[bench_design] = (load_results(p, corner_names), "")
+                except FlowError as exc:
+                    errors.append(str(exc))
+                    cache[bench_design] = (None, f"results of design {bench_design} unreadable")
+        return cache[bench_design]
+
+    # (c) rows and the UNMET list
+    entries = [evaluate_row(r, items, results_for) for r in spec_rows]
+    by_id = {r["id"]: r for r in spec_rows}
+    met_missed = [e for e in entries if e["id"] in met and e["state"] != "met"]
+    for e in met_missed:
+        failures.append(f"row {e['id']} once met is now unmet ({e['reason']})")
+
+    def say_prints(e: dict, row: dict) -> None:
+        """The figures a row prints beside its own (e.g. phase margin)."""
+        for pname in row.get("prints", []):
+            vals = e.get("prints", {}).get(pname)
+            shown = ", ".join(f"{c} {vals[c]:.4g}" if _finite(vals[c]) else f"{c} {vals[c]}"
+                              for c in vals) if vals else "not measured"
+            say(f"      {pname} (printed, no limit): {shown}")
+
+    met_now = [e for e in entries if e["state"] == "met"]
+    say("")
+    say("MET ROWS")
+    if not met_now:
+        say("  none")
+    for e in met_now:
+        hint = "" if (e["kind"] == "stretch" or e["id"] in met) else \
+            " -- not yet in spec/met_rows.toml (add it so CI holds the row)"
+        say(f"  {e['kind']} {_row_line(by_id[e['id']])}: {e['reason']}{hint}")
+        say_prints(e, by_id[e["id"]])
+
+    unmet = [e for e in entries if e["state"] != "met"]
+    not_built = [it for it in items if it["status"] == "not_built"]
+    say("")
+    say("UNMET (binding rows not met, stretch rows not met, items of the brief not built)")
+    for e in unmet:
+        row = by_id[e["id"]]
+        tag = "binding" if e["kind"] == "binding" else "stretch (gates nothing)"
+        flag = " [in spec/met_rows.toml: FAILS the gate]" if e["id"] in met else ""
+        say(f"  {tag} {_row_line(row)}: unmet: {e['reason']}{flag}")
+        say_prints(e, row)
+    for it in not_built:
+        say(f"  not built: {it['kind']} {it['id']}: {it['what']} ({it['source']})")
+    n_entries = len(unmet) + len(not_built)
+    n_binding = sum(1 for e in unmet if e["kind"] == "binding")
+    if n_entries:
+        release = (f"no release is cut: the UNMET list holds {n_entries} entries "
+                   f"({n_binding} binding rows, {len(unmet) - n_binding} stretch rows, "
+                   f"{len(not_built)} items not built). CI passes while it holds rows; "
+                   f"only rows in spec/met_rows.toml ({len(met)} listed) gate CI.")
+    else:
+        release = "the UNMET list is empty: a release may be cut"
+    say(f"  -- {release}")
+    for it in items:
+        if it["status"] == "not_applicable":
+            say(f"  not applicable: {it['id']}: {it['reason']}")
+
+    rc = 2 if errors else 1 if failures else 0
+    say("")
+    if errors:
+        say("check: FAILED (cannot decide: an input is garbled or missing): " + "; ".join(errors))
+    if failures:
+        say("check: FAILED: " + "; ".join(failures))
+    if rc == 0:
+        say("check: PASSED (sign-off reports present and passed; no row of spec/met_rows.toml missed; "
+            "the UNMET list above does not gate CI)")
+    report = {
+        "step": "check",
+        "design": design,
+        "passed": rc == 0,
+        "failures": failures,
+        "errors": errors,
+        "signoff": signoff,
+        "rows": entries,
+        "unmet": [e["id"] for e in unmet],
+        "not_built": [it["id"] for it in not_built],
+        "met_rows": list(met),
+        "met_rows_missed": [e["id"] for e in met_missed],
+        "release": release,
+    }
+    if errors:
+        exc = FlowError("; ".join(errors))
+        exc.report = report
+        raise exc
+    return rc, report
+
+
+def _write_report(build: Path, report: dict) -> Path:
+    d = Path(build) / "check"
+    d.mkdir(parents=True, exist_ok=True)
+    p = d / "report.json"
+    p.write_text(json.dumps(report, indent=2, default=str) + "\n")
+    return p
+
+
+def step(design: str, *, spec_path: Path = specmod.SPEC_FILE,
+         items_path: Path = specmod.ITEMS_FILE, met_path: Path = specmod.MET_FILE,
+         out: TextIO | None = None) -> int:
+    """The gate step: read the inputs, print, write build/<design>/check/report.json.
+
+    On a garbled or missing input the report says so (passed: false) and
+    FlowError is raised."""
+    build = build_dir(design)
+    try:
+        spec = specmod.load(spec_path)
+        spec_rows = specmod.rows(spec)
+        items = specmod.load_items(items_path)
+        for r in spec_rows:
+            specmod.bench_item(items, r["bench"])
+        met = specmod.load_met(met_path, spec_rows)
+        names = {design}
+        try:
+            params_file(design)
+        except FlowError:
+            pass
+        else:
+            top = load_params(design).get("design", {}).get("name")
+            if isinstance(top, str):
+                names.add(top)
+        rc, report = check(design, build=build, spec=spec, items=items, met=met,
+                           design_names=names, out=out)
+    except FlowError as exc:
+        rep = getattr(exc, "report", None) or {"step": "check", "design": design, "passed": False,
+                                              "errors": [str(exc)]}
+        _write_report(build, rep)
+        raise
+    p = _write_report(build, report)
+    print(f"check: report {p}", file=sys.stdout if out is None else out)
+    return rc

@@ -1,0 +1,262 @@
+"""Sign-off tools: kit DRC plus the project's Vmim check, kit LVS, extraction.
+
+Each tool is a typed function: parameters in, one fresh run folder, a parsed
+report out. A missing, empty or unparsed report, or a missing completion
+line in a tool's log, raises FlowError; it is never read as a pass. Exit
+codes are recorded but never taken as the verdict.
+
+Shared here: running a tool into its run folder, the heavy-job slots that
+keep at most two DRC/LVS/extraction runs going on the machine at once, the
+generator's manifests, SPICE ``.subckt`` parsing and the step report writer.
+"""
+from __future__ import annotations
+
+import contextlib
+import fcntl
+import json
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Iterator
+
+from ..paths import FlowError, build_dir, load_params, pdk_root
+
+# At most this many heavy sign-off jobs (kit DRC, kit LVS, klayout-pex) run at
+# once across all processes of this user on the machine (common brief: the 8
+# cores are shared by five workers).
+HEAVY_SLOTS = 2
+_SLOT_DIR = Path(os.environ.get("ASTER_SLOT_DIR", "/tmp/aster-heavy-slots"))
+
+# Threads handed to KLayout's tiling (run_drc.py --density_thr) and to
+# klayout-pex (--threads); both default to every core otherwise.
+TOOL_THREADS = 2
+
+
+def kit_python() -> str:
+    """The Python that has klayout and docopt for the kit's run_*.py scripts."""
+    exe = os.environ.get("PYTHON_EXE")
+    if exe and Path(exe).is_file():
+        return exe
+    found = shutil.which("python3")
+    if not found:
+        raise FlowError("no Python for the kit scripts: set PYTHON_EXE")
+    return found
+
+
+def kit_klayout_dir() -> Path:
+    d = pdk_root() / "libs.tech" / "klayout" / "tech"
+    if not d.is_dir():
+        raise FlowError(f"kit KLayout set-up not found: {d}")
+    return d
+
+
+@contextlib.contextmanager
+def heavy_slot() -> Iterator[int]:
+    """Hold one of HEAVY_SLOTS machine-wide slots (flock) while a job runs."""
+    _SLOT_DIR.mkdir(parents=True, exist_ok=True)
+    handles = []
+    try:
+        while True:
+            for i in range(HEAVY_SLOTS):
+                fh = open(_SLOT_DIR / f"slot{i}.lock", "w")
+                try:
+                    fcntl.flock(fh, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    fh.close()
+                    continue
+                handles.append(fh)
+                yield i
+                return
+            time.sleep(0.5)
+    finally:
+        for fh in handles:
+            fcntl.flock(fh, fcntl.LOCK_UN)
+            fh.close()
+
+
+def fresh_run_dir(run_dir: Path) -> Path:
+    """One run folder per run: an old one is removed so no stale report is read."""
+    run_dir = Path(run_dir).resolve()
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    return run_dir
+
+
+@dataclass(frozen=True)
+class ToolRun:
+    cmd: tuple[str, ...]
+    returncode: int
+    seconds: float
+    log: Path
+
+    def text(self) -> str:
+        return self.log.read_text(errors="replace")
+
+
+def run_tool(cmd: list[str], run_dir: Path, log_name: str, *, timeout: float,
+             env: dict[str, str] | None = None, cwd: Path | None = None) -> ToolRun:
+    """Run cmd with stdout+stderr to run_dir/log_name, in a heavy-job slot."""
+    log = Path(run_dir) / log_name
+    full_env = dict(os.environ)
+    full_env.update(env or {})
+    with heavy_slot():
+        t0 = time.monotonic()
+        with log.open("w") as fh:
+            try:
+                proc = subprocess.run(cmd, stdout=fh, stderr=subprocess.STDOUT,
+                                      cwd=cwd or run_dir, env=full_env, timeout=timeout)
+            except subprocess.TimeoutExpired as exc:
+                raise FlowError(f"{cmd[0]} timed out after {timeout:.0f} s (log {log})") from exc
+            except OSError as exc:
+                raise FlowError(f"could not start {cmd[0]}: {exc}") from exc
+        dt = time.monotonic() - t0
+    return ToolRun(tuple(cmd), proc.returncode, dt, log)
+
+
+# --------------------------------------------------------------- manifests
+
+def load_manifest(path: Path) -> dict:
+    try:
+        data = json.loads(Path(path).read_text())
+    except FileNotFoundError as exc:
+        raise FlowError(f"manifest missing: {path}") from exc
+    except json.JSONDecodeError as exc:
+        raise FlowError(f"manifest {path} is not JSON: {exc}") from exc
+    if not isinstance(data, dict) or not isinstance(data.get("cell"), str):
+        raise FlowError(f"manifest {path} has no string field 'cell'")
+    return data
+
+
+def manifest_ports(manifest: dict) -> list[str]:
+    ports = manifest.get("ports")
+    if not isinstance(ports, list) or not ports:
+        raise FlowError(f"manifest of {manifest.get('cell')!r} has no port list")
+    names = []
+    for p in ports:
+        if not isinstance(p, dict) or not isinstance(p.get("name"), str):
+            raise FlowError(f"manifest of {manifest.get('cell')!r}: bad port entry {p!r}")
+        names.append(p["name"])
+    return names
+
+
+def design_manifests(design: str) -> dict[str, dict]:
+    """cell -> manifest for every build/<design>/*.json that names a cell."""
+    bdir = build_dir(design)
+    if not bdir.is_dir():
+        raise FlowError(f"no build folder {bdir}: run the generator first")
+    out: dict[str, dict] = {}
+    for js in sorted(bdir.glob("*.json")):
+        m = load_manifest(js)
+        if js.stem != m["cell"]:
+            raise FlowError(f"manifest {js} names cell {m['cell']!r}, not {js.stem!r}")
+        out[m["cell"]] = m
+    if not out:
+        raise FlowError(f"no cell manifests (*.json) in {bdir}")
+    return out
+
+
+def cell_file(design: str, cell: str, ext: str) -> Path:
+    p = build_dir(design) / f"{cell}.{ext}"
+    if not p.is_file() or p.stat().st_size == 0:
+        raise FlowError(f"missing or empty {p}")
+    return p
+
+
+def top_cell(design: str, manifests: dict[str, dict]) -> str:
+    """The design's top cell: the one no other cell lists as a sub-cell; it
+    must agree with params/<design>.toml [design] name where that file exists."""
+    try:
+        named = load_params(design)["design"]["name"]
+    except (FlowError, KeyError, TypeError):
+        named = None
+    used = set()
+    for m in manifests.values():
+        for s in m.get("subcells") or []:
+            used.add(s if isinstance(s, str) else s.get("cell", s.get("name")))
+    tops = [c for c in manifests if c not in used]
+    if len(tops) != 1:
+        raise FlowError(f"design {design}: cannot tell the top cell among {sorted(manifests)} "
+                        f"(candidates {tops})")
+    if named is not None and named != tops[0]:
+        raise FlowError(f"design {design}: params name the top cell {named!r}, "
+                        f"the manifests make it {tops[0]!r}")
+    return tops[0]
+
+
+# -------------------------------------------------------- SPICE .subckt lines
+
+def spice_logical_lines(text: str) -> list[str]:
+    """Join '+' continuation lines; drop comments ('*' lines, '$'/';' tails) and blanks."""
+    lines: list[str] = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+"):
+            if not lines:
+                raise FlowError("netlist starts with a continuation line")
+            lines[-1] += " " + s[1:].strip()
+            continue
+        lines.append(s)
+    out = []
+    for s in lines:
+        for mark in (" $", " ;"):
+            i = s.find(mark)
+            if i >= 0:
+                s = s[:i]
+        out.append(s.strip())
+    return [s for s in out if s]
+
+
+_PARAM = re.compile(r"^[A-Za-z_][\w]*=")
+
+
+def subckt_ports(text: str) -> dict[str, list[str]]:
+    """name -> port list, from every .subckt line (parameters key=value dropped)."""
+    out: dict[str, list[str]] = {}
+    for s in spice_logical_lines(text):
+        tok = s.split()
+        if tok[0].lower() != ".subckt":
+            continue
+        if len(tok) < 2:
+            raise FlowError(f"unparsed .subckt line: {s!r}")
+        ports = [t for t in tok[2:] if not _PARAM.match(t) and t.lower() != "params:"]
+        if tok[1] in out:
+            raise FlowError(f".subckt {tok[1]} defined twice")
+        out[tok[1]] = ports
+    return out
+
+
+def check_port_order(netlist: Path, cell: str, expected: list[str]) -> list[str]:
+    """Problems (empty list if none) with the top .subckt line of netlist."""
+    try:
+        text = Path(netlist).read_text()
+    except FileNotFoundError as exc:
+        raise FlowError(f"netlist missing: {netlist}") from exc
+    subs = subckt_ports(text)
+    if cell not in subs:
+        return [f"{netlist.name}: no .subckt {cell}"]
+    got = subs[cell]
+    if got != expected:
+        return [f"{netlist.name}: .subckt {cell} ports {' '.join(got)} "
+                f"differ from the manifest order {' '.join(expected)}"]
+    return []
+
+
+# ------------------------------------------------------------- step reports
+
+def write_step_report(design: str, step: str, passed: bool, body: dict) -> Path:
+    out_dir = build_dir(design) / step
+    out_dir.mkdir(parents=True, exist_ok=True)
+    report = {"step": step, "passed": bool(passed)}
+    report.update(body)
+    path = out_dir / "report.json"
+    tmp = path.with_suffix(".json.tmp")
+    tmp.write_text(json.dumps(report, indent=2, sort_keys=False) + "\n")
+    tmp.replace(path)
+    return path

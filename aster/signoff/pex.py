@@ -1,0 +1,353 @@
+"""Extraction: klayout-pex (2.5D engine, --mode CC) on the design's top cell.
+
+run_pex(gds, cdl, cell, run_dir) runs
+    kpex extract --pdk ihp-sg13g2 --gds G --schematic CDL --cell C --2.5D
+         --mode CC --blackbox true --threads 2 --out-dir run_dir
+from the klayout-pex venv. --blackbox true keeps each MIM capacitor as a
+cap_cmim device (the kit model, with its corners and series resistance) and
+leaves its plate-to-plate capacitance out of the parasitics; without it,
+klayout-pex 0.6.12 writes the MIM as a plain capacitor (35.44 fF for a
+4.8 um square, measured) and no cap_cmim device. run_pex returns the
+extracted netlist (run_dir/<gds stem>__<cell>/<cell>_k25d_pex_netlist.spice). The run is an
+error (FlowError) when the tool exits non-zero, its log lacks the line that
+names the written netlist, or the netlist is missing or empty.
+
+check_extracted(...) compares that netlist with the schematic (the
+generator's ngspice netlist):
+  - the top .subckt exists and its ports are the manifest's ports (as a set:
+    klayout-pex orders them its own way);
+  - per device model, counted flat through the hierarchy:
+      fingers:  extracted devices == sum over schematic instances of ng.
+        Rule: klayout-pex runs the kit LVS without simplification or device
+        combination, so every gate finger of a multi-finger transistor is
+        one extracted device with w = one finger's width; a schematic
+        instance with ng=k is k fingers of w/k each. Non-MOS devices
+        (cap_cmim) have ng=1: one extracted device per instance.
+      finger sizes: the multiset of (finger W, L) in integer nm is equal;
+      total W: equal in integer nm.
+    Every comparison is exact (integers); a model present on one side only
+    fails.
+  - no node that only parasitic elements touch (a floating node), and as
+    many distinct nets touching devices as in the flattened schematic;
+  - whether the extracted devices set pre_layout, against the kit model's
+    default (reported, not judged: the bench decides what to do with it);
+  - an ngspice load test: an operating point of the extracted top cell with
+    the kit models (typical corners), which must complete without errors.
+
+step(design) writes build/<design>/pex/report.json with "netlist" (absolute
+path of the extracted netlist), "devices", "ports", "pre_layout", "load_test".
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as kdb
+
+from ..paths import REPO, FlowError, build_dir, load_params, pdk_root
+from . import (TOOL_THREADS, cell_file, design_manifests, fresh_run_dir,
+               manifest_ports, run_tool, top_cell, write_step_report)
+from .spice import (MOS_MODELS, DeviceTally, flat_device_nets, flat_tally, parasitic_only_nodes,
+                    parse_element, read_netlist, spice_logical_lines)
+
+PEX_TIMEOUT_S = 1800.0
+LOAD_TIMEOUT_S = 300.0
+_WROTE = "Wrote expanded netlist to"
+
+
+def kpex_exe() -> Path:
+    env = os.environ.get("ASTER_KPEX")
+    cands = [Path(env)] if env else []
+    cands += [REPO / ".venv-kpex" / "bin" / "kpex"]
+    for c in cands:
+        if c.is_file():
+            return c
+    raise FlowError(f"klayout-pex not found (tried {[str(c) for c in cands]}; "
+                    f"make venv builds .venv-kpex)")
+
+
+@dataclass(frozen=True)
+class PexRun:
+    netlist: Path
+    run_dir: Path
+    seconds: float
+    exit_code: int
+
+
+def flatten_for_extraction(src: Path, dst: Path, cell: str) -> None:
+    """Write dst: cell of src flattened, with the sub-cells' text labels dropped.
+
+    klayout-pex 0.6.12 on the hierarchical slice wrote its parasitics with flat
+    net names at the top level, and the unit cell's internal net (the bottom
+    plate, "$3" inside every instance) became one floating top-level node
+    "\\$3" carrying 34 capacitors of all 8 instances (measured). On a flat
+    copy every instance's internal net is a net of its own. Sub-cell labels
+    are dropped so they do not name (or make pins of) top-level nets; the
+    top cell's own labels stay.
+    """
+    layout = kdb.Layout()
+    try:
+        layout.read(str(src))
+    except RuntimeError as exc:
+        raise FlowError(f"cannot read {src}: {exc}") from exc
+    if not layout.has_cell(cell):
+        raise FlowError(f"{src} has no cell {cell!r}")
+    top = layout.cell(cell)
+    for c in layout.each_cell():
+        if c.cell_index() == top.cell_index():
+            continue
+        for li in layout.layer_indexes():
+            shapes = c.shapes(li)
+            texts = list(shapes.each(kdb.Shapes.STexts))
+            for t in texts:
+                shapes.erase(t)
+    top.flatten(-1, True)
+    opts = kdb.SaveLayoutOptions()
+    opts.select_cell(top.cell_index())
+    layout.write(str(dst), opts)
+
+
+def run_pex(gds: Path, cdl: Path, cell: str, run_dir: Path) -> PexRun:
+    gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
+    for p in (gds, cdl):
+        if not p.is_file() or p.stat().st_size == 0:
+            raise FlowError(f"extraction input missing or empty: {p}")
+    run_dir = fresh_run_dir(run_dir)
+    flat = run_dir / "flat" / gds.name
+    flat.parent.mkdir()
+    flatten_for_extraction(gds, flat, cell)
+    gds = flat
+    cmd = [str(kpex_exe()), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds),
+           "--schematic", str(cdl), "--cell", cell, "--2.5D", "--mode", "CC",
+           "--blackbox", "true", "--threads", str(TOOL_THREADS), "--out-dir", str(run_dir)]
+    # klayout-pex runs the kit LVS deck in KLayout; PDK_ROOT locates the kit.
+    run = run_tool(cmd, run_dir, "kpex.out", timeout=PEX_TIMEOUT_S,
+                   env={"PDK_ROOT": str(pdk_root().parent), "PDK": "ihp-sg13g2",
+                        "COLUMNS": "200"})
+    if run.returncode != 0:
+        raise FlowError(f"kpex exited {run.returncode} (log {run.log})")
+    netlist = run_dir / f"{gds.stem}__{cell}" / f"{cell}_k25d_pex_netlist.spice"
+    text = run.text()
+    if _WROTE not in text:
+        raise FlowError(f"kpex log {run.log} has no completion line ({_WROTE!r})")
+    check_netlist_file(netlist)
+    return PexRun(netlist, run_dir, run.seconds, run.returncode)
+
+
+def check_netlist_file(netlist: Path) -> None:
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise FlowError(f"extracted netlist missing: {netlist}")
+    if netlist.stat().st_size == 0 or not netlist.read_text(errors="replace").strip():
+        raise FlowError(f"extracted netlist empty: {netlist}")
+
+
+# ----------------------------------------------------------- comparisons
+
+def model_default(model: str, param: str) -> str | None:
+    """Default of param on the kit model's .subckt line (ngspice libraries)."""
+    lib_dir = pdk_root() / "libs.tech" / "ngspice" / "models"
+    for lib in sorted(lib_dir.glob("*_mod.lib")):
+        text = lib.read_text(errors="replace")
+        if f".subckt {model} " not in text and f".subckt {model}\n" not in text:
+            continue
+        for line in spice_logical_lines(text):
+            tok = line.split()
+            if len(tok) >= 2 and tok[0].lower() == ".subckt" and tok[1] == model:
+                for t in tok[2:]:
+                    k, _, v = t.partition("=")
+                    if k.lower() == param:
+                        return v
+                return None
+    return None
+
+
+def pre_layout_report(extracted_text: str, models: list[str]) -> dict:
+    set_values: dict[str, list[str]] = {}
+    for line in spice_logical_lines(extracted_text):
+        if line[0].upper() not in "XM":
+            continue
+        el = parse_element(line)
+        if el.model in MOS_MODELS and "pre_layout" in el.params:
+            set_values.setdefault(el.model, []).append(el.params["pre_layout"])
+    out = {"set_in_netlist": bool(set_values),
+           "values": {m: sorted(set(v)) for m, v in set_values.items()},
+           "model_default": {m: model_default(m, "pre_layout") for m in models if m in MOS_MODELS}}
+    return out
+
+
+def compare_devices(extracted: dict[str, DeviceTally], schematic: dict[str, DeviceTally]) -> tuple[list[str], dict]:
+    problems: list[str] = []
+    table: dict[str, dict] = {}
+    for model in sorted(set(extracted) | set(schematic)):
+        e, s = extracted.get(model), schematic.get(model)
+        row = {"extracted": e.fingers if e else 0,
+               "schematic_fingers": s.fingers if s else 0,
+               "schematic_instances": s.instances if s else 0,
+               "extracted_w_total_nm": e.w_total_nm if e else 0,
+               "schematic_w_total_nm": s.w_total_nm if s else 0}
+        table[model] = row
+        if e is None or s is None:
+            problems.append(f"{model}: only in the {'schematic' if e is None else 'extracted netlist'}")
+            continue
+        # Extracted devices carry no ng: each is one finger.
+        if e.instances != e.fingers:
+            problems.append(f"{model}: extracted devices with ng>1 ({e.instances} lines, {e.fingers} fingers)")
+        if e.fingers != s.fingers:
+            problems.append(f"{model}: {e.fingers} extracted devices, schematic has {s.fingers} "
+                            f"fingers in {s.instances} instances")
+        if e.w_total_nm != s.w_total_nm:
+            problems.append(f"{model}: total W {e.w_total_nm} nm extracted, {s.w_total_nm} nm in the schematic")
+        if e.finger_wl != s.finger_wl:
+            problems.append(f"{model}: finger (W, L) differ: extracted {dict(e.finger_wl)}, "
+                            f"schematic {dict(s.finger_wl)}")
+    return problems, table
+
+
+@dataclass
+class PexCheck:
+    problems: list[str]
+    devices: dict
+    ports: list[str]
+    pre_layout: dict
+    parasitics: dict[str, int]
+    nets: dict[str, int] = field(default_factory=dict)
+
+
+def check_extracted(netlist: Path, cell: str, schematic: Path, ports: list[str],
+                    manifest_devices: dict | None = None) -> PexCheck:
+    check_netlist_file(netlist)
+    ext = read_netlist(netlist)
+    problems: list[str] = []
+    if cell not in ext:
+        raise FlowError(f"extracted netlist {netlist} has no .subckt {cell}")
+    got_ports = ext[cell].ports
+    if sorted(got_ports) != sorted(ports) or len(set(got_ports)) != len(got_ports):
+        problems.append(f"extracted top ports {got_ports} are not the manifest ports {ports}")
+    e_tally, parasitics = flat_tally(ext, cell)
+    sch = read_netlist(schematic)
+    s_tally, _ = flat_tally(sch, cell)
+    dev_problems, table = compare_devices(e_tally, s_tally)
+    problems += dev_problems
+    if manifest_devices is not None:
+        for model, n in manifest_devices.items():
+            have = s_tally[model].instances if model in s_tally else 0
+            if have != n:
+                problems.append(f"{model}: manifest lists {n} instances, the schematic netlist has {have}")
+    lone = parasitic_only_nodes(ext)
+    for sub, nodes in lone.items():
+        problems.append(f"extracted .subckt {sub}: nodes that only parasitics touch "
+                        f"(floating): {nodes[:10]}")
+    e_nets, s_nets = flat_device_nets(ext, cell), flat_device_nets(sch, cell)
+    if len(e_nets) != len(s_nets):
+        problems.append(f"{len(e_nets)} nets touch devices in the extracted netlist, "
+                        f"{len(s_nets)} in the schematic")
+    pre = pre_layout_report(netlist.read_text(errors="replace"), sorted(s_tally))
+    chk = PexCheck(problems, table, got_ports, pre, parasitics)
+    chk.nets = {"extracted": len(e_nets), "schematic": len(s_nets)}
+    return chk
+
+
+# ------------------------------------------------------------ load test
+
+_SUPPLY_V = 1.2  # nominal supply of the low-voltage MOS devices, for the load test only
+
+
+def load_test(netlist: Path, cell: str, ports: list[dict], run_dir: Path) -> dict:
+    """One ngspice operating point of the extracted cell with the kit models."""
+    run_dir = fresh_run_dir(run_dir)
+    kit = pdk_root()
+    spiceinit = kit / "libs.tech" / "ngspice" / ".spiceinit"
+    if not spiceinit.is_file():
+        raise FlowError(f"kit .spiceinit not found: {spiceinit}")
+    (run_dir / ".spiceinit").write_text(spiceinit.read_text() + "\nset num_threads=1\n")
+    names = [p["name"] for p in ports]
+    lines = ["* load test of the extracted netlist (aster.signoff.pex)",
+             ".lib cornerMOSlv.lib mos_tt", ".lib cornerCAP.lib cap_typ",
+             f".include {Path(netlist).resolve()}",
+             ".option warn=1",
+             f"Xdut {' '.join(names)} {cell}"]
+    for p in ports:
+        use = str(p.get("use", "")).lower()
+        n = p["name"]
+        if use == "power":
+            lines.append(f"V_{n} {n} 0 {_SUPPLY_V}")
+        elif use == "ground":
+            lines.append(f"V_{n} {n} 0 0")
+        else:
+            lines.append(f"R_{n} {n} 0 1e9")
+    lines += [".control", "op", "echo ASTER_LOAD_DONE", "quit", ".endc", ".end", ""]
+    deck = run_dir / "load.cir"
+    deck.write_text("\n".join(lines))
+    ngspice = shutil.which("ngspice")
+    if not ngspice:
+        raise FlowError("ngspice not on PATH")
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent), OMP_NUM_THREADS="1")
+    t0 = time.monotonic()
+    with (run_dir / "ngspice.log").open("w") as fh:
+        try:
+            proc = subprocess.run([ngspice, "-b", "load.cir"], cwd=run_dir, stdout=fh,
+                                  stderr=subprocess.STDOUT, env=env, timeout=LOAD_TIMEOUT_S)
+        except subprocess.TimeoutExpired as exc:
+            raise FlowError(f"ngspice load test timed out ({run_dir})") from exc
+    dt = time.monotonic() - t0
+    log = (run_dir / "ngspice.log").read_text(errors="replace")
+    errors = [l for l in log.splitlines() if re.search(r"\berror\b", l, re.I)]
+    ok = proc.returncode == 0 and "ASTER_LOAD_DONE" in log and not errors
+    return {"passed": ok, "exit_code": proc.returncode, "seconds": round(dt, 2),
+            "errors": errors[:10], "deck": str(deck), "log": str(run_dir / "ngspice.log")}
+
+
+# ---------------------------------------------------------------- step
+
+def step(design: str) -> int:
+    manifests = design_manifests(design)
+    cell = top_cell(design, manifests)
+    man = manifests[cell]
+    ports = manifest_ports(man)
+    out_dir = build_dir(design) / "pex"
+    run = run_pex(cell_file(design, cell, "gds"), cell_file(design, cell, "cdl"), cell,
+                  out_dir / "run")
+    chk = check_extracted(run.netlist, cell, cell_file(design, cell, "spice"), ports,
+                          man.get("devices"))
+    load = load_test(run.netlist, cell, man["ports"], out_dir / "load")
+    problems = list(chk.problems)
+    if not load["passed"]:
+        problems.append(f"ngspice load test failed: exit {load['exit_code']}, {load['errors'][:3]}")
+    passed = not problems
+    write_step_report(design, "pex", passed, {
+        "cell": cell,
+        "netlist": str(run.netlist.resolve()),
+        "devices": chk.devices,
+        "ports": chk.ports,
+        "parasitics": chk.parasitics,
+        "device_nets": chk.nets,
+        "pre_layout": chk.pre_layout,
+        "load_test": load,
+        "problems": problems,
+        "seconds": round(run.seconds, 2),
+        "device_count_rule": ("one extracted device per gate finger; schematic fingers = "
+                              "sum of ng; exact integer comparison of count, total W and "
+                              "(finger W, L) multiset per model"),
+    })
+    for model, row in chk.devices.items():
+        print(f"pex: {cell}: {model}: {row['extracted']} extracted, schematic "
+              f"{row['schematic_fingers']} fingers in {row['schematic_instances']} instances")
+    print(f"pex: {cell}: parasitic elements {chk.parasitics}; pre_layout set in netlist: "
+          f"{chk.pre_layout['set_in_netlist']} (model default {chk.pre_layout['model_default']})")
+    print(f"pex: {cell}: ngspice load test {'passed' if load['passed'] else 'FAILED'} "
+          f"[{load['seconds']} s]; extraction [{run.seconds:.1f} s]")
+    for p in problems:
+        print(f"pex: {cell}:   {p}")
+    print(f"pex: {'PASSED' if passed else 'FAILED'}: netlist {run.netlist.resolve()}")
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(step(sys.argv[1] if len(sys.argv) > 1 else "slice4"))

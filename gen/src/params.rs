@@ -1,0 +1,239 @@
+//! Typed design parameters read from params/<design>.toml, checked once, at
+//! construction, against the kit's limits. A `ValidParams` can only be made
+//! by `ValidParams::new`, so every generator downstream sees checked values.
+
+use std::fmt;
+use std::path::Path;
+
+use serde::Deserialize;
+
+use crate::geom::snap_nearest;
+use crate::kit::CapModel;
+use crate::rules::{self, Rule};
+
+/// The whole parameter file. `[bench]` belongs to the Python benches and is
+/// kept as an opaque table.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ParamsFile {
+    pub design: DesignSection,
+    pub unit: UnitSection,
+    pub array: ArraySection,
+    #[serde(default)]
+    pub bench: toml::Table,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DesignSection {
+    /// Top cell (the slice).
+    pub name: String,
+    /// Unit cell.
+    pub unit_name: String,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct UnitSection {
+    pub nmos_finger_w_nm: i64,
+    pub nmos_fingers: i64,
+    pub pmos_finger_w_nm: i64,
+    pub pmos_fingers: i64,
+    pub l_nm: i64,
+    pub cap_ff: f64,
+}
+
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ArraySection {
+    pub cells_per_side: i64,
+}
+
+/// A parameter that breaks a limit; the message names the limit.
+#[derive(Clone, Debug, PartialEq)]
+pub struct ParamError(pub String);
+impl fmt::Display for ParamError {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "{}", self.0)
+    }
+}
+impl std::error::Error for ParamError {}
+
+/// Largest W per finger of the lv MOS devices: the upper end of the gate
+/// widths the models' effective channel width is extracted from
+/// ("SG13G2 Process Specification, Rev. 1.2", A.h1: 0.15 um to 10.0 um).
+pub const MOS_FINGER_W_MAX_NM: i64 = 10_000;
+/// Citation for `MOS_FINGER_W_MAX_NM`.
+pub const MOS_FINGER_W_MAX_CITE: &str =
+    "10.0 um, upper gate width of the effective channel width extraction; SG13G2 Process Specification, Rev. 1.2, A.h1";
+
+/// Smallest W per finger this generator draws: one Cont (Cnt.a) with the
+/// Activ enclosure Cnt.c on both sides.
+pub const GEN_FINGER_W_MIN_NM: i64 = rules::CNT_A.v + 2 * rules::CNT_C.v;
+
+/// Largest finger count this generator accepts (a sanity bound on the
+/// parameter file, not a kit rule).
+pub const GEN_FINGERS_MAX: i64 = 256;
+
+/// Checked parameters plus the values derived from them.
+#[derive(Clone, Debug)]
+pub struct ValidParams {
+    pub top_name: String,
+    pub unit_name: String,
+    pub nmos: MosParams,
+    pub pmos: MosParams,
+    pub cap_ff: f64,
+    /// Side of the square cap_cmim plate in nm, on the drawing grid.
+    pub cap_side_nm: i64,
+    /// Capacitance of that plate by the kit model, fF.
+    pub cap_drawn_ff: f64,
+    pub cap_model: CapModel,
+    pub cells_per_side: i64,
+}
+
+/// One transistor's parameters.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct MosParams {
+    pub finger_w_nm: i64,
+    pub fingers: i64,
+    pub l_nm: i64,
+}
+
+impl MosParams {
+    pub fn total_w_nm(&self) -> i64 {
+        self.finger_w_nm * self.fingers
+    }
+}
+
+fn on_grid(what: &str, v: i64) -> Result<(), ParamError> {
+    if v.rem_euclid(rules::GRID.v) != 0 {
+        return Err(ParamError(format!(
+            "{what} = {v} nm is off the drawing grid {}",
+            rules::GRID.cite()
+        )));
+    }
+    Ok(())
+}
+
+fn at_least(what: &str, v: i64, r: &Rule) -> Result<(), ParamError> {
+    if v < r.v {
+        return Err(ParamError(format!(
+            "{what} = {v} nm is below the minimum {}",
+            r.cite()
+        )));
+    }
+    Ok(())
+}
+
+fn check_mos(dev: &str, w: i64, nf: i64, l: i64, lmin: &Rule) -> Result<MosParams, ParamError> {
+    on_grid(&format!("{dev} l_nm"), l)?;
+    if l < lmin.v {
+        return Err(ParamError(format!(
+            "{dev} l_nm = {l} nm is below the minimum gate length {}",
+            lmin.cite()
+        )));
+    }
+    if nf < 1 {
+        return Err(ParamError(format!(
+            "{dev} fingers = {nf}: a transistor needs at least 1 finger"
+        )));
+    }
+    if nf > GEN_FINGERS_MAX {
+        return Err(ParamError(format!(
+            "{dev} fingers = {nf} is above the generator's bound of {GEN_FINGERS_MAX}"
+        )));
+    }
+    on_grid(&format!("{dev} finger_w_nm"), w)?;
+    at_least(&format!("{dev} finger_w_nm (W per finger)"), w, &rules::ACT_A)?;
+    if w < GEN_FINGER_W_MIN_NM {
+        return Err(ParamError(format!(
+            "{dev} finger_w_nm = {w} nm is below {GEN_FINGER_W_MIN_NM} nm, the smallest finger holding one Cont: {} plus twice {}",
+            rules::CNT_A.cite(),
+            rules::CNT_C.cite()
+        )));
+    }
+    if w > MOS_FINGER_W_MAX_NM {
+        return Err(ParamError(format!(
+            "{dev} finger_w_nm = {w} nm is above the maximum W per finger ({MOS_FINGER_W_MAX_CITE})"
+        )));
+    }
+    Ok(MosParams { finger_w_nm: w, fingers: nf, l_nm: l })
+}
+
+impl ValidParams {
+    /// Check a parsed file against the kit's limits.
+    pub fn new(f: &ParamsFile, cap_model: &CapModel) -> Result<ValidParams, ParamError> {
+        for (what, name) in [("design.name", &f.design.name), ("design.unit_name", &f.design.unit_name)] {
+            if name.is_empty()
+                || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+                || name.chars().next().is_some_and(|c| c.is_ascii_digit())
+            {
+                return Err(ParamError(format!(
+                    "{what} = {name:?}: a cell name is letters, digits and '_' and does not start with a digit"
+                )));
+            }
+        }
+        if f.design.name == f.design.unit_name {
+            return Err(ParamError("design.name and design.unit_name must differ".into()));
+        }
+        let u = &f.unit;
+        let nmos = check_mos("nmos", u.nmos_finger_w_nm, u.nmos_fingers, u.l_nm, &rules::GAT_A1)?;
+        let pmos = check_mos("pmos", u.pmos_finger_w_nm, u.pmos_fingers, u.l_nm, &rules::GAT_A2)?;
+        if !(u.cap_ff.is_finite() && u.cap_ff > 0.0) {
+            return Err(ParamError(format!("cap_ff = {} must be a positive number of fF", u.cap_ff)));
+        }
+        let side_um = cap_model.square_side_um(u.cap_ff);
+        let side = snap_nearest(side_um * 1e3, rules::GRID.v);
+        if side < rules::MIM_A.v {
+            return Err(ParamError(format!(
+                "cap_ff = {} fF gives a {side} nm cap_cmim side, below the minimum {}",
+                u.cap_ff,
+                rules::MIM_A.cite()
+            )));
+        }
+        if side * side < rules::MIM_F.v {
+            return Err(ParamError(format!(
+                "cap_ff = {} fF gives a {side} nm square cap_cmim, below the minimum area {}",
+                u.cap_ff,
+                rules::MIM_F.cite()
+            )));
+        }
+        if side * side > rules::MIM_G.v {
+            return Err(ParamError(format!(
+                "cap_ff = {} fF gives a {side} nm square cap_cmim, above the maximum area {}",
+                u.cap_ff,
+                rules::MIM_G.cite()
+            )));
+        }
+        let n = f.array.cells_per_side;
+        if n < 1 {
+            return Err(ParamError(format!(
+                "array.cells_per_side = {n}: a slice needs at least 1 cell a side"
+            )));
+        }
+        let s_um = side as f64 / 1e3;
+        Ok(ValidParams {
+            top_name: f.design.name.clone(),
+            unit_name: f.design.unit_name.clone(),
+            nmos,
+            pmos,
+            cap_ff: u.cap_ff,
+            cap_side_nm: side,
+            cap_drawn_ff: cap_model.cap_ff(s_um, s_um),
+            cap_model: cap_model.clone(),
+            cells_per_side: n,
+        })
+    }
+}
+
+/// Parse a parameter file's text (unknown keys are errors).
+pub fn parse(text: &str) -> Result<ParamsFile, ParamError> {
+    toml::from_str(text).map_err(|e| ParamError(format!("parameter file: {e}")))
+}
+
+/// Read and parse a parameter file.
+pub fn load(path: &Path) -> Result<ParamsFile, ParamError> {
+    let text = std::fs::read_to_string(path)
+        .map_err(|e| ParamError(format!("cannot read {}: {e}", path.display())))?;
+    parse(&text)
+}

@@ -1,0 +1,111 @@
+//! GDS view: byte-identical reruns, and a written file reads back with
+//! gds21 equal to what was written.
+
+mod common;
+
+use aster_gen::gds_out;
+use gds21::{GdsElement, GdsLibrary};
+
+#[test]
+fn rerun_is_byte_identical_in_memory() {
+    let (u1, s1) = common::cells();
+    let (u2, s2) = common::cells();
+    assert_eq!(gds_out::to_bytes(&u1), gds_out::to_bytes(&u2));
+    assert_eq!(gds_out::to_bytes(&s1), gds_out::to_bytes(&s2));
+}
+
+#[test]
+fn rerun_of_the_binary_is_byte_identical() {
+    let exe = env!("CARGO_BIN_EXE_aster-gen");
+    let a = common::scratch("rerun-a");
+    let b = common::scratch("rerun-b");
+    for d in [&a, &b] {
+        let st = std::process::Command::new(exe)
+            .arg("--params")
+            .arg(common::slice4_toml())
+            .arg("--out")
+            .arg(d)
+            .status()
+            .unwrap();
+        assert!(st.success());
+    }
+    let mut n = 0;
+    for cell in ["scpa_unit", "scpa_slice4"] {
+        for ext in ["gds", "lef", "spice", "cdl", "json"] {
+            let fa = std::fs::read(a.join(format!("{cell}.{ext}"))).unwrap();
+            let fb = std::fs::read(b.join(format!("{cell}.{ext}"))).unwrap();
+            assert!(!fa.is_empty(), "{cell}.{ext} empty");
+            assert_eq!(fa, fb, "{cell}.{ext} differs between runs");
+            n += 1;
+        }
+    }
+    assert_eq!(n, 10);
+}
+
+#[test]
+fn binary_fails_on_a_bad_parameter_file() {
+    let exe = env!("CARGO_BIN_EXE_aster-gen");
+    let d = common::scratch("badparams");
+    let bad = d.join("bad.toml");
+    std::fs::write(&bad, common::slice4_text().replace("l_nm = 130", "l_nm = 100")).unwrap();
+    let out = std::process::Command::new(exe).arg("--params").arg(&bad).arg("--out").arg(d.join("o")).output().unwrap();
+    assert!(!out.status.success());
+    assert!(String::from_utf8_lossy(&out.stderr).contains("Gat.a1"));
+    assert!(!d.join("o").join("scpa_unit.gds").exists());
+}
+
+#[test]
+fn written_gds_reads_back_equal() {
+    let (unit, slice) = common::cells();
+    let d = common::scratch("gds-readback");
+    for b in [&unit, &slice] {
+        let path = d.join(format!("{}.gds", b.name));
+        gds_out::write(b, &path).unwrap();
+        let back = GdsLibrary::open(&path).expect("gds21 reads the file back");
+        let made = gds_out::library(b);
+        assert_eq!(back, made, "{} differs after read-back", b.name);
+        // and the content is what the block holds
+        let top = back.structs.iter().find(|s| s.name == b.name).expect("top struct");
+        let nb = top.elems.iter().filter(|e| matches!(e, GdsElement::GdsBoundary(_))).count();
+        let nt = top.elems.iter().filter(|e| matches!(e, GdsElement::GdsTextElem(_))).count();
+        let nr = top.elems.iter().filter(|e| matches!(e, GdsElement::GdsStructRef(_))).count();
+        assert_eq!(nb, b.shapes.len());
+        assert_eq!(nt, b.labels.len());
+        assert_eq!(nr, b.instances.len());
+    }
+    // the slice file carries the unit cell as a sub-cell, referenced 8 times
+    let back = GdsLibrary::open(d.join("scpa_slice4.gds")).unwrap();
+    let names: Vec<&str> = back.structs.iter().map(|s| s.name.as_str()).collect();
+    assert_eq!(names, ["scpa_unit", "scpa_slice4"]);
+    let top = &back.structs[1];
+    let refs: Vec<&str> = top
+        .elems
+        .iter()
+        .filter_map(|e| match e {
+            GdsElement::GdsStructRef(r) => Some(r.name.as_str()),
+            _ => None,
+        })
+        .collect();
+    assert_eq!(refs.len(), 8);
+    assert!(refs.iter().all(|r| *r == "scpa_unit"));
+}
+
+#[test]
+fn boundaries_are_closed_and_on_grid() {
+    let (unit, slice) = common::cells();
+    for b in [&unit, &slice] {
+        let lib = gds_out::library(b);
+        for s in &lib.structs {
+            for e in &s.elems {
+                if let GdsElement::GdsBoundary(bd) = e {
+                    assert_eq!(bd.xy.len(), 5);
+                    assert_eq!(bd.xy.first(), bd.xy.last(), "open boundary in {}", s.name);
+                    for p in &bd.xy {
+                        assert_eq!(p.x % 5, 0, "off-grid x in {}", s.name);
+                        assert_eq!(p.y % 5, 0, "off-grid y in {}", s.name);
+                    }
+                }
+            }
+        }
+    }
+}

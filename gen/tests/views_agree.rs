@@ -1,0 +1,150 @@
+//! The views are written from one block: ports, devices and sizes agree
+//! across the netlists, the manifest and the layout, and the cap and Vmim
+//! geometry keeps the MIM (6.11) and TopVia1 (5.21) rules, which the kit
+//! deck does not check on Vmim.
+
+mod common;
+
+use aster_gen::block::Model;
+use aster_gen::geom::Rect;
+use aster_gen::layers::Layer;
+use aster_gen::netlist_out::{to_string, Flavor};
+use aster_gen::rules::*;
+
+#[test]
+fn unit_netlists_follow_the_contract() {
+    let (unit, _) = common::cells();
+    let ng = to_string(&unit, Flavor::Ngspice);
+    let cdl = to_string(&unit, Flavor::Cdl);
+    assert!(ng.contains(".subckt scpa_unit GP GN TOP VDD VSS\n"));
+    assert!(ng.contains("XMN BOT GN VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8\n"));
+    assert!(ng.contains("XMP BOT GP VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16\n"));
+    assert!(ng.contains("XCMIM TOP BOT cap_cmim w=18.205u l=18.205u\n"));
+    assert!(cdl.contains("MN BOT GN VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8\n"));
+    assert!(cdl.contains("MP BOT GP VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16\n"));
+    assert!(cdl.contains("CMIM TOP BOT cap_cmim w=18.205u l=18.205u\n"));
+    for t in [&ng, &cdl] {
+        let low = t.to_ascii_lowercase();
+        assert!(!low.contains(".lib") && !low.contains(".include") && !low.contains(" m="));
+    }
+}
+
+#[test]
+fn slice_netlists_and_manifest_agree() {
+    let (_, slice) = common::cells();
+    let ng = to_string(&slice, Flavor::Ngspice);
+    let want_ports = "TOP_P TOP_N VDD VSS GP_P0 GP_P1 GP_P2 GP_P3 GN_P0 GN_P1 GN_P2 GN_P3 GP_N0 GP_N1 GP_N2 GP_N3 GN_N0 GN_N1 GN_N2 GN_N3";
+    assert!(ng.contains(&format!(".subckt scpa_slice4 {want_ports}\n")));
+    assert!(ng.contains("XP0 GP_P0 GN_P0 TOP_P VDD VSS scpa_unit\n"));
+    assert!(ng.contains("XN3 GP_N3 GN_N3 TOP_N VDD VSS scpa_unit\n"));
+    let m: serde_json::Value =
+        serde_json::from_str(&aster_gen::manifest::to_string(&slice, 18205, Some(4))).unwrap();
+    let ports: Vec<&str> = m["ports"].as_array().unwrap().iter().map(|p| p["name"].as_str().unwrap()).collect();
+    assert_eq!(ports.join(" "), want_ports);
+    assert_eq!(m["devices"]["sg13_lv_nmos"], 8);
+    assert_eq!(m["devices"]["sg13_lv_pmos"], 8);
+    assert_eq!(m["devices"]["cap_cmim"], 8);
+    assert_eq!(m["fingers"]["sg13_lv_nmos"], 8);
+    assert_eq!(m["fingers"]["sg13_lv_pmos"], 16);
+    assert_eq!(m["cells_per_side"], 4);
+    assert_eq!(m["subcells"][0], "scpa_unit");
+    assert_eq!(slice.flat_device_count(Model::CapCmim), 8);
+}
+
+#[test]
+fn every_port_has_pin_label_and_drawing() {
+    let (unit, slice) = common::cells();
+    for b in [&unit, &slice] {
+        for p in &b.ports {
+            let (l, r) = p.pins[0];
+            assert!(b.labels.iter().any(|lb| lb.text == p.name && lb.layer == l && r.contains(&Rect::new(lb.x, lb.y, lb.x, lb.y))));
+            // pin covered by drawing on the same layer (7.4 Pin Layer Rules)
+            assert!(b.flat_rects_on(l).iter().any(|d| d.contains(&r)), "{} {} pin not covered", b.name, p.name);
+        }
+    }
+}
+
+fn inside_by(outer: &Rect, inner: &Rect) -> i64 {
+    (inner.x0 - outer.x0).min(inner.y0 - outer.y0).min(outer.x1 - inner.x1).min(outer.y1 - inner.y1)
+}
+
+/// Problems of a cap drawing against the MIM and TopVia1 rules applied to Vmim.
+fn vmim_problems(mim: Rect, m5: &[Rect], tm1: &[Rect], vmim: &[Rect]) -> Vec<String> {
+    let mut e = Vec::new();
+    if !m5.iter().any(|p| inside_by(p, &mim) >= MIM_C.v) {
+        e.push("MIM.c".into());
+    }
+    for (i, v) in vmim.iter().enumerate() {
+        if v.w() != TV1_A.v || v.h() != TV1_A.v {
+            e.push(format!("TV1.a via {i}"));
+        }
+        if inside_by(&mim, v) < MIM_D.v {
+            e.push(format!("MIM.d/MIM.h via {i}"));
+        }
+        if !tm1.iter().any(|t| inside_by(t, v) >= TV1_D.v) {
+            e.push(format!("TV1.d via {i}"));
+        }
+        for w in &vmim[i + 1..] {
+            let dx = (w.x0 - v.x1).max(v.x0 - w.x1);
+            let dy = (w.y0 - v.y1).max(v.y0 - w.y1);
+            let d2 = dx.max(0).pow(2) + dy.max(0).pow(2);
+            if d2 < TV1_B.v.pow(2) {
+                e.push(format!("TV1.b via {i}"));
+            }
+        }
+    }
+    e
+}
+
+#[test]
+fn vmim_keeps_mim_and_topvia1_rules() {
+    let (unit, _) = common::cells();
+    let mim = unit.rects_on(Layer::Mim);
+    assert_eq!(mim.len(), 1);
+    assert_eq!(mim[0].w(), 18205);
+    let vmim = unit.rects_on(Layer::Vmim);
+    assert!(vmim.len() > 100, "{} Vmim", vmim.len());
+    let e = vmim_problems(mim[0], &unit.rects_on(Layer::Metal5), &unit.rects_on(Layer::TopMetal1), &vmim);
+    assert!(e.is_empty(), "{e:?}");
+}
+
+#[test]
+fn vmim_check_catches_one_bad_via_each_side() {
+    let (unit, _) = common::cells();
+    let mim = unit.rects_on(Layer::Mim)[0];
+    let m5 = unit.rects_on(Layer::Metal5);
+    let tm1 = unit.rects_on(Layer::TopMetal1);
+    let vmim = unit.rects_on(Layer::Vmim);
+    // the via nearest the MIM's left edge, moved to 5 nm short of MIM.d
+    let i = (0..vmim.len()).min_by_key(|&i| vmim[i].x0).unwrap();
+    let mut bad = vmim.clone();
+    bad[i] = bad[i].translate(mim.x0 + MIM_D.v - 5 - bad[i].x0, 0);
+    let e = vmim_problems(mim, &m5, &tm1, &bad);
+    assert!(e.iter().any(|s| s.starts_with("MIM.d")), "{e:?}");
+    // exactly at MIM.d it passes the MIM.d check (TopMetal1 may still object)
+    let mut ok = vmim.clone();
+    ok[i] = ok[i].translate(mim.x0 + MIM_D.v - ok[i].x0, 0);
+    let e = vmim_problems(mim, &m5, &tm1, &ok);
+    assert!(!e.iter().any(|s| s.starts_with("MIM.d")), "{e:?}");
+    // one via 5 nm too big
+    let mut big = vmim.clone();
+    big[3] = Rect::new(big[3].x0, big[3].y0, big[3].x1 + 5, big[3].y1);
+    let e = vmim_problems(mim, &m5, &tm1, &big);
+    assert!(e.iter().any(|s| s == "TV1.a via 3"), "{e:?}");
+}
+
+#[test]
+fn cells_abut_with_mim_apart() {
+    let (unit, slice) = common::cells();
+    let mim = unit.rects_on(Layer::Mim)[0];
+    // neighbouring instances' MIMs keep MIM.b and are not abutted
+    let gap = unit.size.0 - mim.w();
+    assert!(gap >= MIM_B.v, "MIM gap {gap}");
+    let all = slice.flat_rects_on(Layer::Mim);
+    assert_eq!(all.len(), 8);
+    for (i, a) in all.iter().enumerate() {
+        for b in &all[i + 1..] {
+            assert!(!a.overlaps(b) && (b.x0 - a.x1).max(a.x0 - b.x1) >= MIM_B.v);
+        }
+    }
+}

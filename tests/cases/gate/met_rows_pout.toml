@@ -1,0 +1,1 @@
+met = ["pa_pout_n64"]

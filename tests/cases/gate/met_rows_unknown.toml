@@ -1,0 +1,1 @@
+met = ["no_such_row"]

@@ -1,0 +1,353 @@
+"""The gate step on copies of a build folder (ASTER_BUILD points at tmp).
+
+Inputs are the made-up files of tests/cases/gate/ (see its README).
+"""
+from __future__ import annotations
+
+import copy
+import io
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from aster import gate, spec
+from aster.paths import REPO, FlowError
+
+CASES = REPO / "tests" / "cases" / "gate"
+DESIGN = "slice4"
+
+
+@pytest.fixture
+def build(tmp_path, monkeypatch) -> Path:
+    """tmp/slice4 with four passed step reports and slice results."""
+    monkeypatch.setenv("ASTER_BUILD", str(tmp_path))
+    d = tmp_path / DESIGN
+    for s in gate.SIGNOFF_STEPS:
+        (d / s).mkdir(parents=True)
+        shutil.copy(CASES / "reports" / f"{s}.json", d / s / "report.json")
+    shutil.copy(CASES / "results_slice4.json", d / "sim" / "results.json")
+    return d
+
+
+def run_step(**kw) -> tuple[int, str]:
+    out = io.StringIO()
+    rc = gate.step(DESIGN, out=out, **kw)
+    return rc, out.getvalue()
+
+
+def report(build: Path) -> dict:
+    return json.loads((build / "check" / "report.json").read_text())
+
+
+# ------------------------------------------------------------ the step as CI runs it
+
+def test_step_passes_with_reports_and_prints_the_unmet_list(build):
+    rc, text = run_step()
+    assert rc == 0
+    assert "SIGN-OFF STEPS" in text
+    assert "SLICE FIGURES" in text and "NOT rows of the specification" in text
+    assert text.count("\nUNMET") == 1
+    unmet = text.split("\nUNMET", 1)[1]
+    for r in spec.rows(spec.load()):
+        assert r["id"] in unmet, r["id"]
+        if r["kind"] == "stretch":
+            assert f"stretch (gates nothing) {r['id']}" in unmet
+    assert "not measured (bench pa_tran_extracted not built)" in unmet
+    for it in spec.load_items():
+        if it["status"] == "not_built":
+            assert f"not built: {it['kind']} {it['id']}:" in unmet, it["id"]
+    assert "no release is cut" in unmet
+    assert "not applicable: test_memory_pattern" in unmet
+    rep = report(build)
+    assert rep["passed"] is True and rep["step"] == "check"
+    assert "pa_pout_n64" in rep["unmet"]
+
+
+def test_slice_figures_are_printed_per_code_corner_and_netlist(build):
+    _, text = run_step()
+    fig = text.split("SLICE FIGURES", 1)[1].split("MET ROWS", 1)[0]
+    lines = [l.split() for l in fig.splitlines() if l.strip().startswith(("schematic", "extracted"))]
+    assert len(lines) == 2 * 3 * 5
+    ext_typ4 = next(l for l in lines if l[:3] == ["extracted", "typical", "4"])
+    res = json.loads((CASES / "results_slice4.json").read_text())
+    run = next(r for r in res["runs"] if (r["netlist"], r["corner"], r["code"]) == ("extracted", "typical", 4))
+    assert float(ext_typ4[3]) == pytest.approx(run["p_out_dbm"], abs=1e-3)
+    assert float(ext_typ4[4]) == pytest.approx(run["p_s_w"] * 1e3, abs=1e-4)
+    assert float(ext_typ4[5]) == pytest.approx(run["de"] * 100, abs=1e-2)
+
+
+@pytest.mark.parametrize("step_name", gate.SIGNOFF_STEPS)
+def test_a_missing_step_report_fails(build, step_name):
+    (build / step_name / "report.json").unlink()
+    rc, text = run_step()
+    assert rc != 0
+    assert re.search(rf"^\s+{step_name}\s+MISSING", text, re.M) and "check: FAILED" in text
+    assert report(build)["passed"] is False
+
+
+def test_a_failed_step_report_fails(build):
+    shutil.copy(CASES / "reports" / "lvs_failed.json", build / "lvs" / "report.json")
+    rc, text = run_step()
+    assert rc != 0 and re.search(r"^\s+lvs\s+FAILED", text, re.M)
+
+
+def test_a_garbled_step_report_fails(build):
+    shutil.copy(CASES / "reports" / "drc_garbled.json", build / "drc" / "report.json")
+    with pytest.raises(FlowError, match="drc report garbled"):
+        run_step()
+    assert report(build)["passed"] is False
+
+
+def test_a_report_of_another_step_fails(build):
+    shutil.copy(CASES / "reports" / "lvs.json", build / "drc" / "report.json")
+    with pytest.raises(FlowError, match="garbled"):
+        run_step()
+
+
+def test_a_missing_results_file_fails(build):
+    (build / "sim" / "results.json").unlink()
+    out = io.StringIO()
+    with pytest.raises(FlowError, match="results file missing"):
+        gate.step(DESIGN, out=out)
+    text = out.getvalue()
+    # everything else is still printed before the step fails
+    assert "UNMET" in text and "pa_pout_n64" in text
+    assert "cannot decide" in text and "PASSED" not in text
+    rep = report(build)
+    assert rep["passed"] is False and "results file missing" in rep["errors"][0]
+    assert "pa_pout_n64" in rep["unmet"]
+
+
+@pytest.mark.parametrize("case, words", [
+    ("results_garbled.json", "results file garbled"),
+    ("results_de_percent.json", "de is a fraction"),
+])
+def test_a_garbled_results_file_fails(build, case, words):
+    shutil.copy(CASES / case, build / "sim" / "results.json")
+    with pytest.raises(FlowError, match=words):
+        run_step()
+    assert report(build)["passed"] is False
+
+
+def _results(mutate) -> dict:
+    data = json.loads((CASES / "results_slice4.json").read_text())
+    mutate(data)
+    return data
+
+
+@pytest.mark.parametrize("mutate, words", [
+    (lambda d: d["runs"][0].update(corner="nokit_tt"), "not in the specification"),
+    (lambda d: d["runs"][0].update(netlist="layout"), "netlist"),
+    (lambda d: d["runs"][0].update(code=1.0), "code"),
+    (lambda d: d["runs"][0].update(code=True), "code"),
+    (lambda d: d["runs"][3].update(p_out_dbm=d["runs"][3]["p_out_dbm"] + 0.01), "10 log10"),
+    (lambda d: d["runs"][3].pop("p_s_w"), "p_s_w"),
+    (lambda d: d["runs"].append(dict(d["runs"][2])), "repeated run"),
+    (lambda d: d.update(runs=[]), "no runs"),
+    (lambda d: d.update(runs={}), "must be lists"),
+    (lambda d: d.update(design="nokit"), "expected one of"),
+    (lambda d: d.pop("design"), "no design"),
+])
+def test_an_ill_formed_results_file_fails(build, mutate, words):
+    (build / "sim" / "results.json").write_text(json.dumps(_results(mutate)))
+    with pytest.raises(FlowError, match=words):
+        run_step()
+
+
+def _zero_rail(d):
+    # code 0 of the first corner: nothing drawn from the rail, no output
+    r = d["runs"][0]
+    assert r["code"] == 0
+    r.update(p_out_w=0.0, p_out_dbm=None, p_s_w=-1e-12, de=None, gap_s=None)
+
+
+def test_null_dbm_and_efficiency_where_they_have_no_value_are_accepted(build):
+    (build / "sim" / "results.json").write_text(json.dumps(_results(_zero_rail)))
+    rc, text = run_step()
+    assert rc == 0
+    assert re.search(r"schematic\s+typical\s+0\s+-inf\s+-0\.0000\s+n/a\s+n/a", text)
+
+
+@pytest.mark.parametrize("mutate, words", [
+    (lambda d: d["runs"][3].update(p_out_dbm=None), "p_out_dbm null"),
+    (lambda d: d["runs"][3].update(de=None), "de null"),
+    (lambda d: d["runs"][3].update(p_s_w=-1e-3), "de .* for p_s_w"),
+    (lambda d: d["runs"][3].update(p_out_w=-1e-3), "negative p_out_w"),
+    (lambda d: d["runs"][3].update(gap_s="20p"), "gap_s"),
+])
+def test_nulls_where_a_figure_exists_fail(build, mutate, words):
+    (build / "sim" / "results.json").write_text(json.dumps(_results(mutate)))
+    with pytest.raises(FlowError, match=words):
+        run_step()
+
+
+def test_the_slice_gap_is_printed(build):
+    data = _results(lambda d: [r.update(gap_s=25e-12) for r in d["runs"]])
+    (build / "sim" / "results.json").write_text(json.dumps(data))
+    rc, text = run_step()
+    assert rc == 0 and "gap/ps" in text and " 25.00" in text
+
+
+def test_results_with_a_nan_fail(build):
+    text = json.dumps(_results(lambda d: d["runs"][3].update(de=float("nan"))))
+    assert "NaN" in text          # json writes NaN, which json also reads
+    (build / "sim" / "results.json").write_text(text)
+    with pytest.raises(FlowError, match="de = nan"):
+        run_step()
+
+
+def test_results_named_by_the_top_cell_are_accepted(build):
+    data = _results(lambda d: d.update(design="scpa_slice4"))
+    (build / "sim" / "results.json").write_text(json.dumps(data))
+    assert run_step()[0] == 0
+
+
+# ------------------------------------------------------------ met rows
+
+def test_a_met_row_not_measured_fails_the_step(build):
+    # test copy of spec/met_rows.toml listing pa_pout_n64, whose bench is not built
+    rc, text = run_step(met_path=CASES / "met_rows_pout.toml")
+    assert rc != 0
+    assert "row pa_pout_n64 once met is now unmet" in text
+    assert report(build)["met_rows_missed"] == ["pa_pout_n64"]
+
+
+def test_a_stretch_row_in_met_rows_is_refused(build):
+    with pytest.raises(FlowError, match="stretch rows gate nothing"):
+        run_step(met_path=CASES / "met_rows_stretch.toml")
+
+
+def with_bench_built(bench: str, design: str) -> list[dict]:
+    its = copy.deepcopy(spec.load_items())
+    for it in its:
+        if it["id"] == bench:
+            it.update(status="built", path="aster/gate.py", test="tests/test_gate_step.py", design=design)
+    return its
+
+
+def run_check(build: Path, items: list[dict], met: list[str]) -> tuple[int, dict, str]:
+    out = io.StringIO()
+    rc, rep = gate.check(DESIGN, build=build, spec=spec.load(), items=items, met=met, out=out)
+    return rc, rep, out.getvalue()
+
+
+def _place(build: Path, design: str, case: str) -> None:
+    d = build.parent / design / "sim"
+    d.mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / case, d / "results.json")
+
+
+def _entry(rep: dict, rid: str) -> dict:
+    return next(e for e in rep["rows"] if e["id"] == rid)
+
+
+def test_a_met_row_missed_at_one_corner_fails(build):
+    _place(build, "pa64", "results_pa64_pout_slow_low.json")
+    items = with_bench_built("pa_tran_extracted", "pa64")
+    rc, rep, text = run_check(build, items, ["pa_pout_n64"])
+    assert rc != 0
+    e = _entry(rep, "pa_pout_n64")
+    assert e["state"] == "unmet" and e["per_corner"] == {"typical": "pass", "slow": "fail", "fast": "pass"}
+    assert e["worst"] == pytest.approx(7.99) and e["worst_corner"] == "slow"
+    assert "fails at slow" in text and "FAILS the gate" in text
+
+
+def test_a_met_row_still_met_passes(build):
+    _place(build, "pa64", "results_pa64_met.json")
+    items = with_bench_built("pa_tran_extracted", "pa64")
+    rc, rep, text = run_check(build, items, ["pa_pout_n64"])
+    assert rc == 0
+    e = _entry(rep, "pa_pout_n64")
+    assert e["state"] == "met" and e["worst"] == pytest.approx(8.01) and e["worst_corner"] == "slow"
+    assert _entry(rep, "pa_de_n64")["state"] == "met"          # 31 % at slow
+    # measured by a built bench but lacking codes 0..63: unmet, not measured
+    amp = _entry(rep, "pa_amplitude_monotonic")
+    assert amp["state"] == "unmet" and "not measured at typical, slow, fast" in amp["reason"]
+    met_part = text.split("MET ROWS", 1)[1].split("\nUNMET", 1)[0]
+    assert "pa_pout_n64" in met_part and "pa_de_n64" in met_part
+    assert "not yet in spec/met_rows.toml" in met_part          # pa_de_n64 is met, not listed
+
+
+def test_a_binding_row_unmet_but_never_met_does_not_gate(build):
+    _place(build, "pa64", "results_pa64_pout_slow_low.json")
+    items = with_bench_built("pa_tran_extracted", "pa64")
+    rc, rep, text = run_check(build, items, [])
+    assert rc == 0
+    assert "pa_pout_n64" in rep["unmet"]
+    assert "no release is cut" in text
+
+
+def test_a_met_row_whose_results_are_missing_fails(build):
+    items = with_bench_built("pa_tran_extracted", "pa64")          # no build/pa64/sim/results.json
+    rc, rep, _ = run_check(build, items, ["pa_pout_n64"])
+    assert rc != 0
+    assert "no results file for design pa64" in _entry(rep, "pa_pout_n64")["reason"]
+
+
+def test_garbled_results_of_a_bench_design_fail(build):
+    _place(build, "pa64", "results_garbled.json")
+    items = with_bench_built("pa_tran_extracted", "pa64")
+    with pytest.raises(FlowError, match="garbled"):
+        run_check(build, items, [])
+
+
+def test_a_stretch_row_missed_does_not_fail(build):
+    _place(build, "ldo", "results_ldo_stretch_missed.json")
+    items = with_bench_built("ldo_startup", "ldo")
+    items = [dict(it, status="built", path="aster/gate.py", design="ldo")
+             if it["id"] == "ldo_psrr_loopgain" else it for it in items]
+    rc, rep, text = run_check(build, items, [])
+    assert rc == 0
+    st = _entry(rep, "ldo_startup")
+    assert st["state"] == "unmet" and st["per_corner"]["slow"] == "fail"     # exactly 2 us: strict
+    assert st["worst"] == pytest.approx(2.0) and st["worst_corner"] == "slow"
+    ps = _entry(rep, "ldo_psrr_10mhz")
+    assert ps["state"] == "unmet" and ps["worst"] == pytest.approx(29.9)
+    assert ps["prints"]["phase_margin_deg"] == {"typical": 62.0, "slow": 55.0, "fast": 70.0}
+    assert "stretch (gates nothing) ldo_startup" in text
+    assert "phase_margin_deg (printed, no limit): typical 62" in text
+
+
+def test_a_row_whose_bench_is_not_an_item_fails(build):
+    its = [it for it in spec.load_items() if it["id"] != "ldo_quiescent"]
+    with pytest.raises(FlowError, match="ldo_quiescent"):
+        run_check(build, its, [])
+
+
+def test_the_command_line_step(build):
+    import os
+    import subprocess
+    import sys
+    cmd = [sys.executable, "-m", "aster", "check", "--design", DESIGN]
+    env = dict(os.environ)                      # ASTER_BUILD set by the fixture
+    ok = subprocess.run(cmd, cwd=REPO, env=env, capture_output=True, text=True)
+    assert ok.returncode == 0, ok.stderr
+    assert "UNMET" in ok.stdout and "check: PASSED" in ok.stdout
+    shutil.copy(CASES / "results_garbled.json", build / "sim" / "results.json")
+    bad = subprocess.run(cmd, cwd=REPO, env=env, capture_output=True, text=True)
+    assert bad.returncode == 2 and "garbled" in bad.stderr
+    (build / "pex" / "report.json").unlink()
+    shutil.copy(CASES / "results_slice4.json", build / "sim" / "results.json")
+    miss = subprocess.run(cmd, cwd=REPO, env=env, capture_output=True, text=True)
+    assert miss.returncode == 1 and "check: FAILED" in miss.stdout
+
+
+def test_a_met_stretch_row_is_printed_with_its_phase_margin(build, tmp_path):
+    data = json.loads((CASES / "results_ldo_stretch_missed.json").read_text())
+    for f in data["figures"]:
+        if f["row"] == "ldo_psrr_10mhz" and "name" not in f:
+            f["value"] = 30.0                       # at the limit of a min row: met
+    d = build.parent / "ldo" / "sim"
+    d.mkdir(parents=True)
+    (d / "results.json").write_text(json.dumps(data))
+    items = [dict(it, status="built", path="aster/gate.py", design="ldo")
+             if it["id"] == "ldo_psrr_loopgain" else it for it in spec.load_items()]
+    rc, rep, text = run_check(build, items, [])
+    assert rc == 0 and _entry(rep, "ldo_psrr_10mhz")["state"] == "met"
+    met_part = text.split("MET ROWS", 1)[1].split("\nUNMET", 1)[0]
+    assert "stretch ldo_psrr_10mhz" in met_part
+    assert "phase_margin_deg (printed, no limit): typical 62, slow 55, fast 70" in met_part
+    assert "ldo_psrr_10mhz" not in rep["unmet"]
