@@ -74,7 +74,7 @@ test-python: venv generate
 	$(PY) -m pytest -q tests
 
 golden:
-	ASTER_BLESS=1 cargo test --release --locked -p aster-gen golden
+	ASTER_BLESS=1 cargo test --release --locked -p aster-gen --test golden
 
 clean:
 	rm -rf build

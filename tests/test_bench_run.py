@@ -113,6 +113,53 @@ def test_schematic_step(sim_build, capsys):
     assert "PASSED" in out
 
 
+def test_one_failed_run_fails_the_step(sim_build, monkeypatch):
+    """A single run failing while the other 14 pass: the step fails and names it."""
+    orig = run_mod.simulate
+
+    def planted(b, run_dir, timeout_s):
+        if b.name == "schematic_slow_c2":
+            raise FlowError("planted failure of one run")
+        return orig(b, run_dir, timeout_s)
+
+    # the pool forks after this patch, so its workers see it
+    monkeypatch.setattr(run_mod, "simulate", planted)
+    rc = run_mod.step("slice4", kinds=("schematic",))
+    assert rc == 1
+    report = json.loads((sim_build / "sim" / "report.json").read_text())
+    assert report["passed"] is False
+    assert [f["run"] for f in report["failures"]] == ["schematic_slow_c2"]
+    assert report["runs_done"] == report["runs_planned"] - 1
+    assert not (sim_build / "sim" / "results.json").exists()
+    partial = json.loads((sim_build / "sim" / "results.partial.json").read_text())
+    assert len(partial["runs"]) == report["runs_done"]
+
+
+def test_cli_exit_codes(sim_build, capsys):
+    (sim_build / f"{TOP}.spice").unlink()
+    assert run_mod.main(["--design", "slice4", "--schematic-only"]) == 2
+    assert "FAILED" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("env,runs,want", [(None, 1, 1), (None, 10 ** 6, None), ("2", 30, 2),
+                                           ("1", 30, 1)])
+def test_worker_count(monkeypatch, env, runs, want):
+    import os
+    if env is None:
+        monkeypatch.delenv("ASTER_SIM_JOBS", raising=False)
+    else:
+        monkeypatch.setenv("ASTER_SIM_JOBS", env)
+    got = run_mod.jobs_for(runs)
+    assert got == (min(os.cpu_count(), runs) if want is None else want)
+
+
+@pytest.mark.parametrize("env", ["0", "-1", "two"])
+def test_bad_worker_count_raises(monkeypatch, env):
+    monkeypatch.setenv("ASTER_SIM_JOBS", env)
+    with pytest.raises(FlowError, match="ASTER_SIM_JOBS"):
+        run_mod.jobs_for(4)
+
+
 def test_step_without_extraction_fails(sim_build):
     with pytest.raises(FlowError, match="extraction report"):
         run_mod.step("slice4")

@@ -351,3 +351,20 @@ def test_a_met_stretch_row_is_printed_with_its_phase_margin(build, tmp_path):
     assert "stretch ldo_psrr_10mhz" in met_part
     assert "phase_margin_deg (printed, no limit): typical 62, slow 55, fast 70" in met_part
     assert "ldo_psrr_10mhz" not in rep["unmet"]
+
+
+def test_results_written_by_the_sim_step_are_read(build):
+    # a results file written by `python -m aster sim` (tests/fixtures/gate/README.md)
+    shutil.copy(REPO / "tests" / "fixtures" / "gate" / "results_slice4_sim.json",
+                build / "sim" / "results.json")
+    rc, text = run_step()
+    assert rc == 0
+    fig = text.split("SLICE FIGURES", 1)[1].split("MET ROWS", 1)[0]
+    rows = [l.split() for l in fig.splitlines() if l.strip().startswith(("schematic", "extracted"))]
+    assert len(rows) == 30
+    data = json.loads((REPO / "tests" / "fixtures" / "gate" / "results_slice4_sim.json").read_text())
+    r = next(r for r in data["runs"] if (r["netlist"], r["corner"], r["code"]) == ("extracted", "slow", 4))
+    line = next(l for l in rows if l[:3] == ["extracted", "slow", "4"])
+    assert float(line[3]) == pytest.approx(r["p_out_dbm"], abs=1e-3)
+    assert float(line[5]) == pytest.approx(100 * r["de"], abs=1e-2)
+    assert float(line[6]) == pytest.approx(r["gap_s"] * 1e12, abs=1e-2)

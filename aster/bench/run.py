@@ -29,7 +29,7 @@ from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 from .. import spec as spec_mod
-from ..paths import REPO, FlowError, build_dir, load_params
+from ..paths import FlowError, build_dir, load_params
 from . import deck as deck_mod
 from .deck import KINDS, Bench
 from .dft import figures, nonoverlap_gap
@@ -105,9 +105,7 @@ def extracted_netlist(design: str) -> Path:
         raise FlowError(f"extraction report {rep} has no \"netlist\"")
     p = Path(name)
     if not p.is_absolute():
-        # relative to the report's folder first, then to the repository
-        cands = [rep.parent / p, build_dir(design) / p, REPO / p]
-        p = next((c for c in cands if c.is_file()), cands[0])
+        p = rep.parent / p   # a relative name is taken from the report's folder
     if not p.is_file():
         raise FlowError(f"extracted netlist missing: {p}")
     return p

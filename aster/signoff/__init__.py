@@ -191,29 +191,29 @@ def top_cell(design: str, manifests: dict[str, dict]) -> str:
 # -------------------------------------------------------- SPICE .subckt lines
 
 def spice_logical_lines(text: str) -> list[str]:
-    """Join '+' continuation lines; drop comments ('*' lines, '$'/';' tails) and blanks."""
+    """Join '+' continuation lines; drop comments ('*' lines, '$'/';' tails) and blanks.
+
+    An end-of-line comment is '$' or ';' after white space and before white
+    space or the line end (ngspice); a node named "\\$3" is not one.
+    """
     lines: list[str] = []
     for raw in text.splitlines():
         s = raw.strip()
         if not s or s.startswith("*"):
             continue
+        s = _EOL_COMMENT.sub("", s).strip()
         if s.startswith("+"):
             if not lines:
                 raise FlowError("netlist starts with a continuation line")
             lines[-1] += " " + s[1:].strip()
             continue
-        lines.append(s)
-    out = []
-    for s in lines:
-        for mark in (" $", " ;"):
-            i = s.find(mark)
-            if i >= 0:
-                s = s[:i]
-        out.append(s.strip())
-    return [s for s in out if s]
+        if s:
+            lines.append(s)
+    return [s.strip() for s in lines if s.strip()]
 
 
 _PARAM = re.compile(r"^[A-Za-z_][\w]*=")
+_EOL_COMMENT = re.compile(r"\s[$;](\s.*)?$")
 
 
 def subckt_ports(text: str) -> dict[str, list[str]]:

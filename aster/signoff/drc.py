@@ -1,8 +1,9 @@
 """DRC: the kit's KLayout deck (main tables and extra rules) plus the Vmim check.
 
 run_drc(gds, cell, run_dir) runs the kit's run_drc.py with --no_density and
-without --disable_extra_rules, so both the main tables and the extra rules
-(sg13g2_maximal) run. The verdict is the count of <item> elements in the
+--antenna and without --disable_extra_rules, so the main tables, the extra
+rules (sg13g2_maximal) and the antenna rules run (density and fill are left
+to a finished tile). The verdict is the count of <item> elements in the
 report database, read by XML parsing; the script's exit code is recorded
 only. The run is an error (FlowError) when:
   - no .lyrdb is written, or one does not parse, or it has no <items>;
@@ -36,6 +37,10 @@ DRC_TIMEOUT_S = 1800.0
 # categories whether or not it finds a violation.
 MAIN_SENTINELS = frozenset({"M1.a", "M1.b", "TV1.a", "TV1.d", "TM1.a"})
 EXTRA_SENTINELS = frozenset({"M1.c", "Cnt.g", "MIM.a", "MIM.h"})
+# Categories of the antenna deck (antenna.drc, run by --antenna); its log
+# has no completion line of its own, so the last rule it executes stands in.
+ANTENNA_SENTINELS = frozenset({"Ant.a", "Ant.b_Metal1", "Ant.e_TopMetal1", "Ant.i"})
+_ANTENNA_LAST = re.compile(r"Executing rule Ant\.i\b")
 
 # Completion lines of the kit's driver and of each deck's own log.
 _DRIVER_DONE = "Total DRC Run time"
@@ -136,9 +141,10 @@ class DrcReport:
         return self.errors == 0
 
 
-def _deck_logs(run_dir: Path, stem: str, cell: str) -> tuple[Path, Path]:
+def _deck_logs(run_dir: Path, stem: str, cell: str) -> tuple[Path, Path, Path]:
     return (run_dir / f"{stem}_{cell}_main.log",
-            run_dir / f"{stem}_{cell}_sg13g2_maximal.log")
+            run_dir / f"{stem}_{cell}_sg13g2_maximal.log",
+            run_dir / f"{stem}_{cell}_antenna.log")
 
 
 def parse_drc_run(run_dir: Path, gds_stem: str, cell: str, driver_log: Path) -> tuple[RdbCount, list[str]]:
@@ -157,8 +163,9 @@ def parse_drc_run(run_dir: Path, gds_stem: str, cell: str, driver_log: Path) -> 
     if said_pass == said_fail:
         raise FlowError(f"DRC driver log {driver_log} has neither or both verdict lines")
 
-    main_log, extra_log = _deck_logs(run_dir, gds_stem, cell)
-    for log, pat in ((main_log, _MAIN_DONE), (extra_log, _EXTRA_DONE)):
+    main_log, extra_log, antenna_log = _deck_logs(run_dir, gds_stem, cell)
+    for log, pat in ((main_log, _MAIN_DONE), (extra_log, _EXTRA_DONE),
+                     (antenna_log, _ANTENNA_LAST)):
         if not log.is_file():
             raise FlowError(f"DRC table log missing: {log}")
         if not pat.search(log.read_text(errors="replace")):
@@ -173,7 +180,8 @@ def parse_drc_run(run_dir: Path, gds_stem: str, cell: str, driver_log: Path) -> 
     # Parse every report present; the merged one carries both decks' items.
     counted = [count_lyrdb(p) for p in rdbs]
     merged = next(c for c in counted if c.path == full)
-    for name, sentinels in (("main", MAIN_SENTINELS), ("extra rules", EXTRA_SENTINELS)):
+    for name, sentinels in (("main", MAIN_SENTINELS), ("extra rules", EXTRA_SENTINELS),
+                            ("antenna", ANTENNA_SENTINELS)):
         missing = sentinels - merged.categories
         if missing:
             raise FlowError(f"{full}: the {name} table's report is missing "
@@ -194,7 +202,7 @@ def parse_drc_run(run_dir: Path, gds_stem: str, cell: str, driver_log: Path) -> 
 
 
 def run_drc(gds: Path, cell: str, run_dir: Path) -> DrcReport:
-    """Kit DRC (main tables + extra rules, no density) of cell in gds."""
+    """Kit DRC (main tables, extra rules, antenna; no density) of cell in gds."""
     gds = Path(gds).resolve()
     if not gds.is_file() or gds.stat().st_size == 0:
         raise FlowError(f"GDS missing or empty: {gds}")
@@ -203,7 +211,8 @@ def run_drc(gds: Path, cell: str, run_dir: Path) -> DrcReport:
     if not script.is_file():
         raise FlowError(f"kit DRC script not found: {script}")
     cmd = [kit_python(), str(script), f"--path={gds}", f"--run_dir={run_dir}",
-           f"--topcell={cell}", "--no_density", f"--density_thr={TOOL_THREADS}"]
+           f"--topcell={cell}", "--no_density", "--antenna",
+           f"--density_thr={TOOL_THREADS}"]
     run = run_tool(cmd, run_dir, "run_drc.out", timeout=DRC_TIMEOUT_S)
     merged, notes = parse_drc_run(run_dir, gds.stem, cell, run.log)
     return DrcReport("kit", gds, cell, run_dir, (merged.path,), merged.by_rule,
@@ -239,6 +248,7 @@ def step(design: str) -> int:
             "kit_rules_checked": kit.rules_checked,
             "vmim_rules_checked": vm.rules_checked,
             "reports": [str(p) for p in kit.reports + vm.reports],
+            "notes": list(kit.notes + vm.notes),
             "seconds": round(kit.seconds + vm.seconds, 2),
         }
         rules = ", ".join(f"{r}={n}" for r, n in sorted(by_rule.items())) or "-"

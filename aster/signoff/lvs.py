@@ -21,9 +21,11 @@ A missing or unreadable .lvsdb, or a log without its completion line, is a
 FlowError.
 
 Tolerance: the deck sets none for MOS or MIM parameters, so KLayout's
-default applies. Measured with run_lvs.py on a 1 um nMOS (tests/
-test_signoff_lvs.py repeats it): W scaled by 1 +/- 1.1e-6 mismatches,
-1 +/- 0.9e-6 matches, i.e. a relative tolerance of 1e-6.
+default applies. Measured with run_lvs.py on a drawn 1 um and 2 um nMOS
+(tests/test_signoff_lvs.py repeats the 2 um case): W scaled by 1 +/- 1.1e-6
+mismatches, 1 +/- 0.9e-6 matches, i.e. a relative tolerance of 1e-6; on the
+generator's unit cell (w=32u ng=8) 1 +/- 2e-6 mismatches, 1 +/- 0.5e-6
+matches.
 """
 from __future__ import annotations
 
@@ -142,7 +144,7 @@ def judge_lvsdb(path: Path, cell: str, ports: list[str] | None) -> tuple[list[st
                             f"{'schematic' if a is None else 'layout'}")
         elif st not in _OK:
             problems.append(f"circuit {cname}: {st}")
-        if (a and a.name == cell) or (b and b.name == cell):
+        if (a and a.name.upper() == cell.upper()) or (b and b.name.upper() == cell.upper()):
             top_pair = cp
         for kind, it in (("net", xref.each_net_pair), ("device", xref.each_device_pair),
                          ("pin", xref.each_pin_pair), ("subcircuit", xref.each_subcircuit_pair)):
@@ -168,16 +170,17 @@ def judge_lvsdb(path: Path, cell: str, ports: list[str] | None) -> tuple[list[st
             layout_pins, schem_pins = set(), set()
             for p in xref.each_pin_pair(top_pair):
                 pa, pb = p.first(), p.second()
-                if pa is not None and pb is not None and pa.name() != pb.name():
+                # SPICE names are case-insensitive; KLayout's reader may upper-case them
+                if pa is not None and pb is not None and pa.name().upper() != pb.name().upper():
                     problems.append(f"top pin {pa.name()!r} (layout) matched to "
                                     f"{pb.name()!r} (schematic)")
                 if pa is not None:
-                    layout_pins.add(pa.name())
+                    layout_pins.add(pa.name().upper())
                 if pb is not None:
-                    schem_pins.add(pb.name())
+                    schem_pins.add(pb.name().upper())
             if ports is not None:
                 for side, got in (("layout", layout_pins), ("schematic", schem_pins)):
-                    if got != set(ports):
+                    if got != {p.upper() for p in ports}:
                         problems.append(f"top pins of the {side} {sorted(got)} are not the "
                                         f"manifest ports {sorted(ports)}")
 

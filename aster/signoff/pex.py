@@ -12,6 +12,12 @@ extracted netlist (run_dir/<gds stem>__<cell>/<cell>_k25d_pex_netlist.spice). Th
 error (FlowError) when the tool exits non-zero, its log lacks the line that
 names the written netlist, or the netlist is missing or empty.
 
+klayout-pex runs the kit LVS deck itself, without simplification, so every
+gate finger stays a device of its own: on the slice its compare reported
+"Netlists don't match" (200 layout devices against 24 schematic instances,
+measured). That verdict is not read here; the LVS step is the LVS sign-off,
+and check_extracted compares the extracted devices and nets below.
+
 check_extracted(...) compares that netlist with the schematic (the
 generator's ngspice netlist):
   - the top .subckt exists and its ports are the manifest's ports (as a set:
@@ -86,7 +92,7 @@ def flatten_for_extraction(src: Path, dst: Path, cell: str) -> None:
     klayout-pex 0.6.12 on the hierarchical slice wrote its parasitics with flat
     net names at the top level, and the unit cell's internal net (the bottom
     plate, "$3" inside every instance) became one floating top-level node
-    "\\$3" carrying 34 capacitors of all 8 instances (measured). On a flat
+    "\\$3" carrying 21 capacitors of all 8 instances (measured). On a flat
     copy every instance's internal net is a net of its own. Sub-cell labels
     are dropped so they do not name (or make pins of) top-level nets; the
     top cell's own labels stay.

@@ -5,7 +5,9 @@ capacitor layer Vmim can be used instead of TopVia1. So the rules written
 for TopVia1 apply to Vmim: section 5.21 (TV1.a width, TV1.b space, TV1.c
 Metal5 enclosure, TV1.d TopMetal1 enclosure) and section 6.11 (MIM.d MIM
 enclosure of TopVia1, MIM.h TopVia1 must be over MIM). Section 3.1 (grid
-rules) puts every feature on the 5 nm drawing grid. The kit's deck codes
+rules) puts every feature on the 5 nm drawing grid and allows Vmim edges at
+90 and 180 degrees only (a Vmim that is a 0.42 um square, as TV1.a asks,
+meets that). The kit's deck codes
 these on TopVia1 (125/0) only; a Vmim too close to the MIM edge gives no
 error there.
 

@@ -28,6 +28,38 @@ fn put_mos(b: &mut Block, m: &MosLayout) {
     put(b, &m.drawing);
 }
 
+/// Region of the drain via stack on a drain strap: a square on the strap
+/// (which is at least as wide as Mn.d needs), kept inside the strap so that
+/// it stays clear of the gate stubs.
+fn stack_region(strap: Rect) -> Rect {
+    let g = GRID.v;
+    let side = strap.h().max(snap_up((MN_D.v + strap.h() - 1) / strap.h(), 2 * g)).min(strap.w());
+    let x0 = snap_down(strap.cx() - side / 2, g).max(strap.x0);
+    Rect::new(x0, strap.y0, (x0 + side).min(strap.x1), strap.y1)
+}
+
+/// Right edge of the GN landing: left of the first source strip, clear of
+/// the drain strap (Metal2) and the drain stack (Metal3, Metal4).
+fn gn_pad_x1(m: &MosLayout) -> i64 {
+    (m.source_strips[0].x0 - M1_E.v)
+        .min(m.drain_strap.x0 - MN_E.v)
+        .min(stack_region(m.drain_strap).x0 - MN_E.v)
+}
+
+/// Left edge of the GP landing: right of the rightmost strip, clear of the
+/// drain strap and the drain stack.
+fn gp_pad_x0(m: &MosLayout) -> i64 {
+    (m.source_strips.iter().chain(&m.drain_strips).map(|r| r.x1).max().unwrap() + M1_E.v)
+        .max(m.drain_strap.x1 + MN_E.v)
+        .max(stack_region(m.drain_strap).x1 + MN_E.v)
+}
+
+/// Horizontal extent (x0, x1) of a transistor's drawing plus a landing.
+fn x_span(m: &MosLayout, pad_x0: i64, pad_x1: i64) -> (i64, i64) {
+    let bb = bbox(m.drawing.rects.iter().map(|(_, r)| r)).unwrap();
+    (bb.x0.min(pad_x0), bb.x1.max(pad_x1))
+}
+
 /// Geometry of the unit cell that the slice needs.
 #[derive(Clone, Copy, Debug)]
 pub struct UnitGeom {
@@ -59,8 +91,10 @@ pub fn unit_cell(p: &ValidParams) -> (Block, UnitGeom) {
     // ---- transistors, local coordinates (first pass, no source reach) ----
     let n0 = draw_mos("MN", MosType::N, &p.nmos, [BOT_NET, "GN", "VSS", "VSS"], 0);
     let p0 = draw_mos("MP", MosType::P, &p.pmos, [BOT_NET, "GP", "VDD", "VDD"], 0);
-    let n_span = n0.activ.w() + M1_E.v + land;
-    let p_span = p0.activ.w() + M1_E.v + land + 2 * PSD_I.v;
+    let n_x = x_span(&n0, gn_pad_x1(&n0) - land, gn_pad_x1(&n0));
+    let p_x = x_span(&p0, gp_pad_x0(&p0), gp_pad_x0(&p0) + land);
+    let n_span = n_x.1 - n_x.0;
+    let p_span = p_x.1 - p_x.0;
 
     // ---- cell width ----
     let w = snap_up(
@@ -71,6 +105,7 @@ pub fn unit_cell(p: &ValidParams) -> (Block, UnitGeom) {
             .max(p_span + 2 * edge),
         2 * g,
     );
+
 
     // ---- VSS rail and substrate tie at the bottom ----
     let vss_rail = Rect::new(0, 0, w, RAIL_H);
@@ -88,13 +123,14 @@ pub fn unit_cell(p: &ValidParams) -> (Block, UnitGeom) {
             .max(vss_rail.y1 + M1_E.v - n_drain_bot),
         g,
     );
-    let xn = snap_down((w - n0.activ.w()) / 2, g);
+    let xn = snap_down((w - n_span) / 2, g) - n_x.0;
     let n_reach = yn0 - vss_rail.cy();
     let nm = draw_mos("MN", MosType::N, &p.nmos, [BOT_NET, "GN", "VSS", "VSS"], n_reach)
         .map(|r| r.translate(xn, yn0));
-    // GN landing left of the first source strip, on the gate bar's level.
+    // GN landing on the gate bar's level (see gn_pad_x1).
+    let ns = stack_region(nm.drain_strap);
     let gn_pad = {
-        let x1 = nm.source_strips[0].x0 - M1_E.v;
+        let x1 = gn_pad_x1(&nm);
         Rect::new(x1 - land, nm.gate_m1.cy() - land / 2, x1, nm.gate_m1.cy() + land / 2)
     };
     let gn_bar = Rect::new(gn_pad.x0, nm.gate_m1.y0, nm.gate_m1.x1, nm.gate_m1.y1);
@@ -112,7 +148,7 @@ pub fn unit_cell(p: &ValidParams) -> (Block, UnitGeom) {
             .max(nm.poly_bbox.y1 + GAT_B.v + p_poly_top_local - wp),
         g,
     );
-    let xp = snap_down((w - p0.activ.w()) / 2, g);
+    let xp = snap_down((w - p_span) / 2, g) - p_x.0;
     // VDD rail: above the pMOS drains (M1.e) with the NWell tie clear of the
     // pMOS pSD (pSD.d1), poly end cap (Gat.d) and Activ (Act.b).
     let p_drain_top_abs = yp0 + wp - p0.drain_strips.iter().map(|r| r.y0).min().unwrap();
@@ -132,9 +168,10 @@ pub fn unit_cell(p: &ValidParams) -> (Block, UnitGeom) {
     let p_reach = vdd_rail.cy() - (yp0 + wp);
     let pm = draw_mos("MP", MosType::P, &p.pmos, [BOT_NET, "GP", "VDD", "VDD"], p_reach)
         .map(|r| r.mirror_y().translate(xp, yp0 + wp));
-    // GP landing right of the last source strip.
+    // GP landing on the gate bar's level (see gp_pad_x0).
+    let ps = stack_region(pm.drain_strap);
     let gp_pad = {
-        let x0 = pm.source_strips.last().unwrap().x1 + M1_E.v;
+        let x0 = gp_pad_x0(&pm);
         Rect::new(x0, pm.gate_m1.cy() - land / 2, x0 + land, pm.gate_m1.cy() + land / 2)
     };
     let gp_bar = Rect::new(pm.gate_m1.x0, pm.gate_m1.y0, gp_pad.x1, pm.gate_m1.y1);
@@ -156,12 +193,6 @@ pub fn unit_cell(p: &ValidParams) -> (Block, UnitGeom) {
     let gp_pin = Rect::new(gp_stub.x0, h - land, gp_stub.x1, h);
 
     // ---- drain stacks from the Metal2 straps to the Metal5 plate ----
-    // A square on the strap, widened to meet Mn.d for the patches between.
-    let stack_region = |strap: Rect| {
-        let side = strap.h().max(snap_up((MN_D.v + strap.h() - 1) / strap.h(), 2 * g));
-        let x0 = snap_down(strap.cx() - side / 2, g);
-        Rect::new(x0, strap.y0, x0 + side, strap.y1)
-    };
 
     // ---- assemble ----
     let mut b = Block::new(&p.unit_name);
@@ -179,7 +210,6 @@ pub fn unit_cell(p: &ValidParams) -> (Block, UnitGeom) {
     let (c2, v2) = via_cuts(Layer::Metal2, gn_pad);
     b.draw_all(c2, v2);
     b.draw(Layer::Metal3, gn_stub);
-    let ns = stack_region(nm.drain_strap);
     put(&mut b, &via_stack(Layer::Metal2, Layer::Metal5, ns));
     // pMOS, NWell, NWell tie + VDD rail
     put_mos(&mut b, &pm);
@@ -194,7 +224,6 @@ pub fn unit_cell(p: &ValidParams) -> (Block, UnitGeom) {
     let (c2, v2) = via_cuts(Layer::Metal2, gp_pad);
     b.draw_all(c2, v2);
     b.draw(Layer::Metal3, gp_stub);
-    let ps = stack_region(pm.drain_strap);
     put(&mut b, &via_stack(Layer::Metal2, Layer::Metal5, ps));
     // cap_cmim: Metal5 bottom plate, MIM, Vmim array, TopMetal1 top plate
     b.draw(Layer::Metal5, m5_plate);

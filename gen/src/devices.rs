@@ -291,7 +291,8 @@ pub fn draw_mos(
     // column on every drain strip.
     let mut dx0 = drain_strips.first().map(|r| r.x0).unwrap_or(0);
     let mut dx1 = drain_strips.last().map(|r| r.x1).unwrap_or(0);
-    let strap_min_w = snap_up((MN_D.v + strap_h - 1) / strap_h, 2 * g);
+    let strap_min_w = snap_up((MN_D.v + strap_h - 1) / strap_h, 2 * g)
+        .max(snap_up(VN_A.v + 2 * VN_C1.v.max(MN_C1.v), 2 * g));
     if dx1 - dx0 < strap_min_w {
         let grow = snap_up((strap_min_w - (dx1 - dx0) + 1) / 2, g);
         dx0 -= grow;

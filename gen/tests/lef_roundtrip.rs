@@ -24,7 +24,7 @@ fn lef_reads_back_with_lef21() {
         assert_eq!(lib.macros.len(), 1);
         let m = &lib.macros[0];
         assert_eq!(m.name, b.name);
-        let (w, h) = m.size.clone().expect("SIZE");
+        let (w, h) = m.size.expect("SIZE");
         assert_eq!(w, um(b.size.0));
         assert_eq!(h, um(b.size.1));
         let names: Vec<&str> = m.pins.iter().map(|p| p.name.as_str()).collect();

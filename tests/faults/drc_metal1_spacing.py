@@ -10,7 +10,7 @@ The rectangle is M1.a wide (0.16 um) and 0.6 um long, so its area is above
 M1.d (0.09 um2) and its parallel run stays under the 1.0 um of M1.e. It is
 placed beside a straight Metal1 edge at least as long as it, outside the
 shape, where nothing else on Metal1 lies within 0.5 um and no Cont, Via1 or
-Metal1 label lies under it; the minimum distance to the neighbour is checked
+Metal1 label lies under it, on the 5 nm grid; the minimum distance to the neighbour is checked
 to be exactly gap_nm. Rules: "SG13G2 Layout Rules, Rev. 0.4", section 5.16.
 """
 from __future__ import annotations
@@ -26,6 +26,7 @@ import _layout as L  # noqa: E402
 M1_A_NM = 160     # 5.16 M1.a min. Metal1 width
 RECT_LEN_NM = 600  # parallel run < 1.0 um (5.16 M1.e)
 CLEAR_NM = 500    # keep-out to any other Metal1 shape
+GRID_NM = 5
 
 
 def find_spot(m1: kdb.Region, blockers: kdb.Region, bbox: kdb.Box, gap_nm: int) -> tuple[kdb.Box, kdb.Polygon]:
@@ -39,8 +40,9 @@ def find_spot(m1: kdb.Region, blockers: kdb.Region, bbox: kdb.Box, gap_nm: int) 
             length = edge.length()
             if length < RECT_LEN_NM:
                 continue
-            mx = (edge.p1.x + edge.p2.x) // 2
-            my = (edge.p1.y + edge.p2.y) // 2
+            # centre on the 5 nm drawing grid ("SG13G2 Layout Rules, Rev. 0.4", 3.1)
+            mx = (edge.p1.x + edge.p2.x) // 2 // GRID_NM * GRID_NM
+            my = (edge.p1.y + edge.p2.y) // 2 // GRID_NM * GRID_NM
             for side in (1, -1):  # both sides; the inner one overlaps the shape
                 if edge.dx() == 0:      # vertical edge
                     x0 = edge.p1.x + (gap_nm if side > 0 else -gap_nm - M1_A_NM)

@@ -1,0 +1,40 @@
+# DELIBERATE TEST BUG: this script plants a device-size fault in a COPY of a
+# CDL netlist. It multiplies the w= of one device line by a factor. With
+# 1 +/- 2e-6 the kit LVS (KLayout's default relative tolerance 1e-6 on W)
+# must report a mismatch; with 1 +/- 0.5e-6 it must still match.
+"""Scale the W of one device of a CDL copy.
+
+    python tests/faults/lvs_cdl_width.py SRC.cdl DST.cdl DEVICE FACTOR
+
+DEVICE is the instance name (first token of the line, e.g. MN). The new
+value is written in micrometres with 12 significant digits.
+"""
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+_W = re.compile(r"(?i)(\bw=)([0-9.eE+-]+)(u?)")
+_SCALE = {"": 1e6, "u": 1.0}
+
+
+def apply(src: Path, dst: Path, device: str, factor: float) -> tuple[str, str]:
+    lines = Path(src).read_text().splitlines(keepends=True)
+    hits = [i for i, l in enumerate(lines) if l.split() and l.split()[0] == device]
+    if len(hits) != 1:
+        raise ValueError(f"{src}: {len(hits)} lines for device {device}")
+    i = hits[0]
+    m = _W.search(lines[i])
+    if not m:
+        raise ValueError(f"{src}: no w= on {lines[i]!r}")
+    w_um = float(m.group(2)) * _SCALE[m.group(3).lower()]
+    new = f"{m.group(1)}{w_um * factor:.12g}u"
+    old_line = lines[i]
+    lines[i] = old_line[:m.start()] + new + old_line[m.end():]
+    Path(dst).write_text("".join(lines))
+    return old_line.strip(), lines[i].strip()
+
+
+if __name__ == "__main__":
+    print(apply(Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3], float(sys.argv[4])))

@@ -1,0 +1,282 @@
+"""Extraction: SPICE reader, device-count rule, planted faults, kpex run and the step."""
+from __future__ import annotations
+
+import json
+import shutil
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from aster.paths import FlowError
+from aster.signoff import ToolRun, pex
+from aster.signoff.pex import check_extracted, compare_devices, load_test, run_pex
+from aster.signoff.spice import (DeviceTally, flat_device_nets, flat_tally, parasitic_only_nodes,
+                                 parse_netlist, read_netlist, spice_number)
+
+from conftest_signoff import (CASES, FIXTURES, TINY_CELL, TINY_PORTS, built_slice4,  # noqa: F401
+                              design_copy, load_fault, write_tiny_design)
+
+
+# ------------------------------------------------------------ SPICE reader
+
+@pytest.mark.parametrize("tok,val", [("4u", 4e-6), ("1.3e-07", 1.3e-7), ("0.5f", 0.5e-15),
+                                     ("2MEG", 2e6), ("3m", 3e-3), ("18.205u", 18.205e-6),
+                                     ("1.25fF", 1.25e-15), ("7", 7.0)])
+def test_spice_number(tok, val):
+    assert spice_number(tok) == pytest.approx(val, rel=1e-12)
+
+
+@pytest.mark.parametrize("bad", ["u4", "abc", "", "1..2"])
+def test_spice_number_rejects(bad):
+    with pytest.raises(FlowError):
+        spice_number(bad)
+
+
+def test_flat_tally_of_two_level_netlist():
+    subs = read_netlist(CASES / "spice_hier.sp")
+    assert subs["unit"].ports == ["A", "B", "VDD", "VSS"]
+    tally, para = flat_tally(subs, "top")
+    assert para == {}
+    n, p, c = tally["sg13_lv_nmos"], tally["sg13_lv_pmos"], tally["cap_cmim"]
+    assert (n.instances, n.fingers, n.w_total_nm) == (2, 16, 64000)
+    assert n.finger_wl == Counter({(4000.0, 130): 16})
+    assert (p.instances, p.fingers, p.w_total_nm) == (2, 32, 160000)
+    assert p.finger_wl == Counter({(5000.0, 130): 32})
+    assert (c.instances, c.fingers) == (2, 2)
+    nets = flat_device_nets(subs, "top")
+    assert nets == {"IN0", "IN1", "VDD", "VSS", "X0/OUT", "X1/OUT"}
+
+
+@pytest.mark.parametrize("text,match", [
+    (".subckt a x\n.subckt b y\n.ends\n.ends\n", "nested"),
+    ("X1 a b m\n", "outside"),
+    (".subckt a x\nQ1 c b e npn\n.ends\n", "not known"),
+    (".subckt a x\nX1 a b m\n", "without .ends"),
+    (".subckt a x\n.ends\n.subckt a y\n.ends\n", "repeated"),
+    ("+ w=1\n", "continuation"),
+    (".subckt a x\nM1 d g s m\n.ends\n", "4 nodes"),
+])
+def test_parse_errors(text, match):
+    with pytest.raises(FlowError, match=match):
+        parse_netlist(text)
+
+
+def test_floating_node_of_hierarchical_kpex_output():
+    """klayout-pex on the hierarchical slice: the unit's internal net is a lone top-level node."""
+    subs = read_netlist(FIXTURES / "kpex_hier_slice4_floating.spice")
+    lone = parasitic_only_nodes(subs)
+    assert lone == {"scpa_slice4": ["\\$3"]}
+
+
+# ------------------------------------------------------- device comparison
+
+def _t(fingers: list[tuple[int, int]], instances: int | None = None) -> DeviceTally:
+    t = DeviceTally()
+    t.instances = len(fingers) if instances is None else instances
+    t.fingers = len(fingers)
+    t.w_total_nm = sum(w for w, _ in fingers)
+    t.finger_wl = Counter((float(w), l) for w, l in fingers)
+    return t
+
+
+def test_compare_equal():
+    e = {"m": _t([(4000, 130)] * 8)}
+    s = {"m": _t([(4000, 130)] * 8, instances=1)}
+    problems, table = compare_devices(e, s)
+    assert problems == []
+    assert table["m"] == {"extracted": 8, "schematic_fingers": 8, "schematic_instances": 1,
+                          "extracted_w_total_nm": 32000, "schematic_w_total_nm": 32000}
+
+
+@pytest.mark.parametrize("n_ext,n_sch", [(7, 8), (8, 7)])
+def test_compare_counts_differ_both_orders(n_ext, n_sch):
+    problems, _ = compare_devices({"m": _t([(4000, 130)] * n_ext)}, {"m": _t([(4000, 130)] * n_sch, 1)})
+    assert any("extracted devices" in p for p in problems)
+
+
+@pytest.mark.parametrize("ext,sch", [([(3000, 130), (5000, 130)], [(4000, 130), (4000, 130)]),
+                                     ([(4000, 130), (4000, 130)], [(3000, 130), (5000, 130)])])
+def test_compare_finger_sizes_differ_with_equal_count_and_total(ext, sch):
+    problems, _ = compare_devices({"m": _t(ext)}, {"m": _t(sch)})
+    assert len(problems) == 1 and "finger (W, L)" in problems[0]
+
+
+def test_compare_one_model_bad_others_good():
+    good = _t([(4000, 130)] * 4)
+    problems, _ = compare_devices({"a": good, "b": good, "c": _t([(4000, 130)] * 3)},
+                                  {"a": good, "b": good, "c": _t([(4000, 130)] * 4)})
+    assert len(problems) == 3 and all(p.startswith("c:") for p in problems)
+
+
+@pytest.mark.parametrize("side", ["extracted", "schematic"])
+def test_compare_model_on_one_side_only(side):
+    t = {"m": _t([(4000, 130)])}
+    e, s = (t, {}) if side == "extracted" else ({}, t)
+    problems, _ = compare_devices(e, s)
+    assert problems == [f"m: only in the {'extracted netlist' if side == 'extracted' else 'schematic'}"]
+
+
+# ------------------------------------------------------ check_extracted
+
+PORTS = ["IN0", "IN1", "VDD", "VSS"]
+
+
+def test_check_extracted_small_case():
+    chk = check_extracted(CASES / "spice_extracted_ok.sp", "top", CASES / "spice_schematic_small.sp",
+                          PORTS, {"sg13_lv_nmos": 2})
+    assert chk.problems == []
+    assert chk.parasitics == {"C": 3}
+    assert chk.nets == {"extracted": 5, "schematic": 5}  # VDD touches no device here
+    assert chk.pre_layout["set_in_netlist"] is False
+    assert chk.pre_layout["model_default"] == {"sg13_lv_nmos": "1"}
+
+
+def test_check_extracted_flags(tmp_path):
+    src = (CASES / "spice_extracted_ok.sp").read_text()
+    f = tmp_path / "x.sp"
+    # a port missing from the top line
+    f.write_text(src.replace(".SUBCKT top VSS IN0 IN1 VDD", ".SUBCKT top VSS IN0 IN1"))
+    chk = check_extracted(f, "top", CASES / "spice_schematic_small.sp", PORTS)
+    assert any("ports" in p for p in chk.problems)
+    # a floating node carrying a capacitor
+    f.write_text(src.replace("Cext_3 IN0 IN1 0.01f", "Cext_3 IN0 lost 0.01f"))
+    chk = check_extracted(f, "top", CASES / "spice_schematic_small.sp", PORTS)
+    assert chk.problems == ["extracted .subckt top: nodes that only parasitics touch (floating): ['lost']"]
+    # pre_layout reported when set
+    f.write_text(src.replace("w=4e-06 l=1.3e-07 as=1e-12", "w=4e-06 l=1.3e-07 pre_layout=0 as=1e-12"))
+    chk = check_extracted(f, "top", CASES / "spice_schematic_small.sp", PORTS)
+    assert chk.pre_layout["set_in_netlist"] is True and chk.pre_layout["values"] == {"sg13_lv_nmos": ["0"]}
+    # the manifest disagreeing with the schematic netlist
+    chk = check_extracted(CASES / "spice_extracted_ok.sp", "top", CASES / "spice_schematic_small.sp",
+                          PORTS, {"sg13_lv_nmos": 3})
+    assert any("manifest lists 3" in p for p in chk.problems)
+
+
+def test_missing_or_empty_netlist_is_error(tmp_path):
+    with pytest.raises(FlowError, match="missing"):
+        check_extracted(tmp_path / "none.spice", "top", CASES / "spice_schematic_small.sp", PORTS)
+    empty = tmp_path / "empty.spice"
+    empty.write_text("\n \n")
+    with pytest.raises(FlowError, match="empty"):
+        check_extracted(empty, "top", CASES / "spice_schematic_small.sp", PORTS)
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other a\n.ends\n")
+    with pytest.raises(FlowError, match="no .subckt top"):
+        check_extracted(other, "top", CASES / "spice_schematic_small.sp", PORTS)
+
+
+# -------------------------------------------------------- tool wrapping
+
+def test_kpex_not_found_is_error(tmp_path, monkeypatch):
+    monkeypatch.setenv("ASTER_KPEX", str(tmp_path / "no-kpex"))
+    monkeypatch.setattr(pex, "REPO", tmp_path)
+    with pytest.raises(FlowError, match="not found"):
+        pex.kpex_exe()
+
+
+@pytest.mark.parametrize("rc,log,match", [
+    (1, "Wrote expanded netlist to: x\n", "exited 1"),
+    (0, "all fine, honestly\n", "completion"),
+    (0, "Wrote expanded netlist to: x\n", "netlist missing"),
+])
+def test_kpex_run_failures_are_errors(tmp_path, monkeypatch, rc, log, match):
+    d = write_tiny_design(tmp_path / "tiny")
+
+    def fake(cmd, run_dir, log_name, **kw):
+        p = Path(run_dir) / log_name
+        p.write_text(log)
+        return ToolRun(tuple(cmd), rc, 0.1, p)
+
+    monkeypatch.setattr(pex, "run_tool", fake)
+    with pytest.raises(FlowError, match=match):
+        run_pex(d / "TINY.gds", d / "TINY.cdl", TINY_CELL, tmp_path / "run")
+
+
+def test_tiny_extraction(tmp_path):
+    d = write_tiny_design(tmp_path / "tiny")
+    run = run_pex(d / "TINY.gds", d / "TINY.cdl", TINY_CELL, tmp_path / "run")
+    chk = check_extracted(run.netlist, TINY_CELL, d / "TINY.spice", TINY_PORTS,
+                          {"sg13_lv_nmos": 1, "cap_cmim": 1})
+    assert chk.problems == []
+    assert chk.devices["cap_cmim"]["extracted"] == 1   # kept as a device (--blackbox true)
+    ports = json.loads((d / "TINY.json").read_text())["ports"]
+    lt = load_test(run.netlist, TINY_CELL, ports, tmp_path / "load")
+    assert lt["passed"], lt
+
+
+def test_load_test_fails_on_unknown_model(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".SUBCKT top A B\nX1 A B A A no_such_model w=1e-06 l=1.3e-07\n.ENDS top\n")
+    lt = load_test(bad, "top", [{"name": "A", "use": "power"}, {"name": "B", "use": "ground"}],
+                   tmp_path / "load")
+    assert lt["passed"] is False
+
+
+# ------------------------------------------------ the generator's layout
+
+@pytest.fixture(scope="session")
+def slice_pex(built_slice4, tmp_path_factory):
+    d = tmp_path_factory.mktemp("pex")
+    run = run_pex(built_slice4 / "scpa_slice4.gds", built_slice4 / "scpa_slice4.cdl",
+                  "scpa_slice4", d / "run")
+    return run
+
+
+def _man(built: Path) -> dict:
+    return json.loads((built / "scpa_slice4.json").read_text())
+
+
+def _ports(built: Path) -> list[str]:
+    return [p["name"] for p in _man(built)["ports"]]
+
+
+def test_slice_extraction_matches_schematic(built_slice4, slice_pex):
+    man = _man(built_slice4)
+    chk = check_extracted(slice_pex.netlist, "scpa_slice4", built_slice4 / "scpa_slice4.spice",
+                          _ports(built_slice4), man["devices"])
+    assert chk.problems == []
+    unit = json.loads((built_slice4 / "scpa_unit.json").read_text())
+    n_cells = 2 * man["cells_per_side"]
+    for model, k in unit["fingers"].items():
+        assert chk.devices[model]["extracted"] == n_cells * k
+    assert chk.devices["cap_cmim"]["extracted"] == n_cells
+    assert sorted(chk.ports) == sorted(_ports(built_slice4))
+    assert chk.nets["extracted"] == chk.nets["schematic"] == len(_ports(built_slice4)) + n_cells
+
+
+@pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"])
+def test_device_count_fault_fails(built_slice4, slice_pex, tmp_path, model):
+    bad = tmp_path / "bad.spice"
+    load_fault("pex_drop_device").apply(slice_pex.netlist, bad, model)
+    chk = check_extracted(bad, "scpa_slice4", built_slice4 / "scpa_slice4.spice", _ports(built_slice4))
+    assert any(p.startswith(f"{model}:") for p in chk.problems)
+
+
+def test_extra_device_fails(built_slice4, slice_pex, tmp_path):
+    text = slice_pex.netlist.read_text()
+    extra = "X$999 VDD VSS VSS VSS sg13_lv_nmos w=4e-06 l=1.3e-07\n"
+    bad = tmp_path / "extra.spice"
+    bad.write_text(text.replace(".ENDS scpa_slice4", extra + ".ENDS scpa_slice4"))
+    chk = check_extracted(bad, "scpa_slice4", built_slice4 / "scpa_slice4.spice", _ports(built_slice4))
+    assert any("65 extracted devices" in p for p in chk.problems)
+
+
+def test_step_writes_report(design_copy, capsys):
+    rc = pex.step("slice4")
+    rep = json.loads((design_copy / "pex" / "report.json").read_text())
+    out = capsys.readouterr().out
+    assert rep["step"] == "pex"
+    assert rc == 0 and rep["passed"] is True, rep["problems"]
+    net = Path(rep["netlist"])
+    assert net.is_absolute() and net.is_file() and net.stat().st_size > 0
+    assert sorted(rep["ports"]) == sorted(_ports(design_copy))
+    assert rep["load_test"]["passed"]
+    assert rep["pre_layout"]["set_in_netlist"] is False
+    assert "pex: PASSED" in out
+
+
+def test_step_missing_gds_is_error(design_copy):
+    (design_copy / "scpa_slice4.gds").unlink()
+    with pytest.raises(FlowError, match="missing"):
+        pex.step("slice4")

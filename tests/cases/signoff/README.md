@@ -1,0 +1,19 @@
+# Sign-off test inputs
+
+Written for tests/test_signoff_*.py; each file's role:
+
+- `rdb_*.lyrdb.xml`: small KLayout report databases (two-rule case, garbled
+  by cutting it mid-element, an item in an undeclared category, a wrong root
+  element, no `<items>`). Named `.lyrdb.xml` because `.lyrdb` is ignored by
+  git; the tests copy them to `.lyrdb` names where a run folder is needed.
+- `drc_driver_{pass,fail}.log.txt`, `drc_main.log.txt`, `drc_maximal.log.txt`,
+  `drc_antenna.log.txt`: the lines
+  of the kit's run_drc.py driver log and of each deck's own log that the DRC
+  parser reads (completion lines, verdict, violated rules), copied from runs
+  on a two-rectangle layout (`.txt` because `*.log` is ignored by git); the
+  antenna log is whole (it has no completion line: the parser looks for its
+  last rule, Ant.i).
+- `spice_*.sp`: small netlists for the SPICE reader and the extraction
+  comparison.
+
+Real reports copied from runs live in tests/fixtures/signoff/.
