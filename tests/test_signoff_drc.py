@@ -83,18 +83,13 @@ def _run_folder(tmp_path: Path, *, verdict: str = "fail", report: str = "fixture
         tree.write(full, encoding="utf-8", xml_declaration=True)
     elif report == "garbled":
         full.write_bytes((FIXTURES / "tiny_m1b_full.lyrdb.xml").read_bytes()[:50000])
-    elif report == "main_only":
+    elif report in ("main_only", "no_antenna"):
+        # the report of a run whose extra-rules (or antenna) table is missing
+        drop = EXTRA_SENTINELS if report == "main_only" else ANTENNA_SENTINELS
         tree = ET.parse(FIXTURES / "tiny_m1b_full.lyrdb.xml")
         cats = tree.getroot().find("categories")
         for c in list(cats):
-            if c.findtext("name") in EXTRA_SENTINELS:
-                cats.remove(c)
-        tree.write(full, encoding="utf-8", xml_declaration=True)
-    elif report == "no_antenna":
-        tree = ET.parse(FIXTURES / "tiny_m1b_full.lyrdb.xml")
-        cats = tree.getroot().find("categories")
-        for c in list(cats):
-            if c.findtext("name") in ANTENNA_SENTINELS:
+            if c.findtext("name") in drop:
                 cats.remove(c)
         tree.write(full, encoding="utf-8", xml_declaration=True)
     elif report == "none":

@@ -31,6 +31,113 @@ each of these does all set-up it needs (Python venvs, the Rust build):
 `params/name.toml`. `make golden` rewrites the generator's structural
 goldens (tests/cases/golden); nothing else does.
 
+## The design (params/slice4.toml)
+
+- `scpa_unit`, 20.01 x 20.01 um: one sg13_lv_pmos (16 fingers x 5 um,
+  L 0.13 um) and one sg13_lv_nmos (8 x 4 um) inverter whose drains drive the
+  Metal5 bottom plate of a cap_cmim (MIM 18.205 um square: 500 fF by the kit
+  model's area and perimeter terms, which the generator reads from the kit),
+  21 x 21 Vmim to the TopMetal1 top plate. Substrate and NWell taps.
+  Ports GP GN TOP VDD VSS; the bottom plate is internal.
+- `scpa_slice4`, 160.08 x 20.01 um: 4 unit cells a side (P0..P3, N0..N3)
+  in one row, top plates of a side joined on TopMetal1 (TOP_P, TOP_N),
+  shared VDD and VSS, and each cell's two gates brought out
+  (GP_P0..3, GN_P0..3, GP_N0..3, GN_N0..3).
+
+The switch sizes are the measured starting point of the hand-over issue
+(32 um / 80 um a cell), the size the 64-cell PA is meant to use.
+
+## Sign-off, as run by `make`
+
+- DRC: the kit's KLayout deck through its run_drc.py: main tables, extra
+  rules (sg13g2_maximal) and antenna rules; density and fill are left out,
+  as the block is not a finished tile. The verdict is the count of items in
+  the report database, with each table's report and completion line
+  required. The kit deck does not check Vmim; `aster/signoff/vmim.py` holds
+  Vmim against the rules of the layout rules' sections 5.21 (TopVia1) and
+  6.11 (MIM).
+- LVS: the kit's KLayout LVS in deep mode against the generated CDL, read
+  from the .lvsdb (pins, device sizes, port-mismatch entries). KLayout
+  matches top pins by name, so the step also requires the top `.subckt`
+  lines of the CDL and the ngspice netlist to list the manifest's ports in
+  order. The deck sets no tolerance; KLayout's default (relative 1e-6 on W
+  and L) was measured and the faults sit just past it.
+- Extraction: klayout-pex 0.6.12, 2.5D, `--mode CC`, `--blackbox true`
+  (keeps each MIM as a cap_cmim device), on a flattened copy of the layout:
+  on the hierarchical GDS it merged the bottom plates of all eight cells
+  into one floating node (kept as a test fixture). The extracted device
+  count must equal the schematic's: klayout-pex keeps every gate finger a
+  device, so fingers are compared (64 nMOS, 128 pMOS, 8 cap_cmim), with
+  their sizes and total W. One extraction (the tool's nominal stack) is
+  used at every device corner: no RC corners are extracted.
+- The extracted netlist does not set the MOS models' `pre_layout`, so its
+  default of 1 stands in the extracted runs. klayout-pex extracts the
+  wiring above the devices but not, as far as its netlist shows, the gate
+  to contact fringe inside them that `pre_layout=1` models; the part the
+  two share (poly to Metal1) is counted twice. Measured once (extracted,
+  typical, code 4, by editing a copy of the netlist): `pre_layout=0` gives
+  5.94 dBm, 11.06 mW, 35.5 %; the flow's `pre_layout=1` gives 6.00 dBm,
+  11.53 mW, 34.5 %.
+
+## The slice bench
+
+The output network of "RF Switched-Capacitor Power Amplifier Modeling",
+Section II.A, eqs. (3)-(6), per side: L1 from the top plate to ground
+resonating N*C at 2.2 GHz, L2 in series to u, Cm from u to ground, R_L =
+50 ohm between u+ and u-, series R on L1 and L2 for Q = 15. The bench script
+computes L1, L2, Cm and the series R from N, C, fc, r_x, R_L and Q. r_x is
+20 ohm: the N = 4 array reactance (36 ohm) is more than this match can
+present (r_x < R_L/2), see params/slice4.toml. Drive: ideal non-overlapping
+pulses at D = 0.8 (10 ps edges, gaps of (1-D)T/2), the negative side half a
+period later; idle cells have the nMOS on and the pMOS off. The switch rail
+is an ideal 1.0 V source until the LDO exists. Transient: 6 periods
+skipped, 2 taken, 2 ps step; P_out from a coherent DFT of u+ - u- over the
+taken periods, P_s the mean rail power over the same window, DE = P_out/P_s.
+Codes 0..4 run on the schematic and the extracted netlist at the three
+corners of the specification (30 runs, one ngspice thread each, in parallel).
+
+Slice figures (not rows of the specification), from `make test` at commit
+2f6e723 (the products of later commits are the same until the generator,
+params or bench change):
+
+| netlist | corner | code 1 dBm / DE | code 2 | code 3 | code 4 dBm / P_s mW / DE |
+|---|---|---|---|---|---|
+| schematic | typical | -5.58 / 10.2 % | 0.34 / 20.1 % | 3.69 / 29.1 % | 5.94 / 10.79 / 36.4 % |
+| schematic | slow | -5.74 / 9.4 % | 0.16 / 18.6 % | 3.49 / 26.9 % | 5.72 / 10.95 / 34.0 % |
+| schematic | fast | -6.01 / 10.0 % | -0.07 / 19.9 % | 3.32 / 29.1 % | 5.63 / 9.92 / 36.9 % |
+| extracted | typical | -5.53 / 9.6 % | 0.40 / 18.9 % | 3.75 / 27.5 % | 6.00 / 11.53 / 34.5 % |
+| extracted | slow | -5.75 / 8.8 % | 0.15 / 17.5 % | 3.50 / 25.6 % | 5.74 / 11.55 / 32.5 % |
+| extracted | fast | -5.94 / 9.4 % | 0.01 / 18.7 % | 3.41 / 27.4 % | 5.74 / 10.73 / 34.9 % |
+
+Cross-checks run by the tests: the DFT against ngspice's own `fourier` on
+one bench run, P_s against ngspice's `meas tran avg` of the rail power,
+P_out at codes 2 and 4 against a hand analysis of the lossless SCPA
+(ratio held between 0.5 and 1), the short bench against a long one
+(skip 20, take 4), the network against a complex-impedance calculation.
+
+## The gate and the unmet list
+
+`spec/specification.toml` holds every row of the hand-over brief's table,
+each limit as the brief states it (a test reads the brief and compares);
+`spec/brief_items.toml` every cell, bench, model, view and planted fault
+of the brief, built or not; `spec/met_rows.toml` the rows once met. `make
+check` prints the slice figures, then one UNMET list: every binding row
+not met, every stretch row not met (gating nothing) and every item not
+built. At this commit no row of the specification is measured: each needs
+the 64-cell PA or the LDO. CI passes while the list holds rows; no release
+is cut then. A row listed in met_rows.toml that is missed fails CI.
+
+## Planted faults (tests/faults, applied to copies)
+
+A Metal1 rectangle 5 nm under M1.b fails DRC (at M1.b it passes); Vmim
+enclosure and spacing 5 nm under their rules fail the Vmim check; a CDL
+device W scaled by 1 +/- 2e-6 fails LVS (1 +/- 0.5e-6 matches); two ports
+swapped in the unit cell's `.subckt` line and in the top line fail LVS; a
+Metal bridge between two nets fails LVS and keeps DRC's counts; a missing or
+garbled report fails each step; a missing or empty extracted netlist, and
+one with a device dropped or added, fail extraction. Each layout fault fails its own step only (the Vmim
+enclosure fault shrinks the MIM, so its LVS is not claimed).
+
 ## Layout of the repository
 
 - `params/` typed design parameters.
