@@ -53,7 +53,7 @@ def test_instance_maps_reordered_ports_by_name():
 @pytest.mark.parametrize("case,msg", [
     ("slice_missing_port.spice", "missing \\['GN_N3'\\]"),
     ("slice_extra_port.spice", "unexpected \\['SUB'\\]"),
-    ("slice_twice.spice", "2 times"),
+    ("slice_twice.spice", "defined twice"),
     ("slice_repeated_port.spice", "repeats"),
 ])
 def test_bad_headers_raise(case, msg):

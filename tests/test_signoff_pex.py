@@ -11,7 +11,7 @@ import pytest
 from aster.paths import FlowError
 from aster.signoff import ToolRun, pex
 from aster.signoff.pex import check_extracted, compare_devices, load_test, run_pex
-from aster.signoff.spice import (DeviceTally, flat_device_nets, flat_tally, parasitic_only_nodes,
+from aster.spice import (DeviceTally, flat_device_nets, flat_tally, parasitic_only_nodes,
                                  parse_netlist, read_netlist, spice_number)
 
 from conftest_signoff import (CASES, FIXTURES, TINY_CELL, TINY_PORTS, built_slice4,  # noqa: F401

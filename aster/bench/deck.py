@@ -31,6 +31,7 @@ import shutil
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .. import spice
 from ..paths import FlowError, pdk_root
 from .network import OutputNetwork, spice_lines
 
@@ -74,29 +75,13 @@ def slice_ports(n_cells: int) -> list[str]:
 
 
 def subckt_ports(netlist_text: str, name: str) -> list[str]:
-    """Port names of `.subckt name ...` (with + continuation lines).
+    """Port names of `.subckt name ...` (name matched without case).
 
     Parameters (`key=value`) on the header are not ports. Exactly one
     definition must exist.
     """
-    lines = netlist_text.splitlines()
-    # join continuation lines
-    joined: list[str] = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    found = []
-    for line in joined:
-        toks = line.split()
-        if len(toks) >= 2 and toks[0].lower() == ".subckt" and toks[1].lower() == name.lower():
-            ports = []
-            for tok in toks[2:]:
-                if "=" in tok or tok.lower() in ("params:",):
-                    break
-                ports.append(tok)
-            found.append(ports)
+    found = [ports for sub, ports in spice.subckt_ports(netlist_text).items()
+             if sub.lower() == name.lower()]
     if not found:
         raise FlowError(f"netlist has no .subckt {name}")
     if len(found) > 1:

@@ -7,7 +7,7 @@ codes are recorded but never taken as the verdict.
 
 Shared here: running a tool into its run folder, the heavy-job slots that
 keep at most two DRC/LVS/extraction runs going on the machine at once, the
-generator's manifests, SPICE ``.subckt`` parsing and the step report writer.
+generator's manifests, the port-order check and the step report writer.
 """
 from __future__ import annotations
 
@@ -24,10 +24,11 @@ from pathlib import Path
 from typing import Iterator
 
 from ..paths import FlowError, build_dir, load_params, pdk_root
+from ..spice import subckt_ports
 
 # At most this many heavy sign-off jobs (kit DRC, kit LVS, klayout-pex) run at
-# once across all processes of this user on the machine (common brief: the 8
-# cores are shared by five workers).
+# once across all processes on the machine, so that test workers and flows
+# started side by side share the cores instead of oversubscribing them.
 HEAVY_SLOTS = 2
 _SLOT_DIR = Path(os.environ.get("ASTER_SLOT_DIR", "/tmp/aster-heavy-slots"))
 
@@ -189,48 +190,6 @@ def top_cell(design: str, manifests: dict[str, dict]) -> str:
 
 
 # -------------------------------------------------------- SPICE .subckt lines
-
-def spice_logical_lines(text: str) -> list[str]:
-    """Join '+' continuation lines; drop comments ('*' lines, '$'/';' tails) and blanks.
-
-    An end-of-line comment is '$' or ';' after white space and before white
-    space or the line end (ngspice); a node named "\\$3" is not one.
-    """
-    lines: list[str] = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        s = _EOL_COMMENT.sub("", s).strip()
-        if s.startswith("+"):
-            if not lines:
-                raise FlowError("netlist starts with a continuation line")
-            lines[-1] += " " + s[1:].strip()
-            continue
-        if s:
-            lines.append(s)
-    return [s.strip() for s in lines if s.strip()]
-
-
-_PARAM = re.compile(r"^[A-Za-z_][\w]*=")
-_EOL_COMMENT = re.compile(r"\s[$;](\s.*)?$")
-
-
-def subckt_ports(text: str) -> dict[str, list[str]]:
-    """name -> port list, from every .subckt line (parameters key=value dropped)."""
-    out: dict[str, list[str]] = {}
-    for s in spice_logical_lines(text):
-        tok = s.split()
-        if tok[0].lower() != ".subckt":
-            continue
-        if len(tok) < 2:
-            raise FlowError(f"unparsed .subckt line: {s!r}")
-        ports = [t for t in tok[2:] if not _PARAM.match(t) and t.lower() != "params:"]
-        if tok[1] in out:
-            raise FlowError(f".subckt {tok[1]} defined twice")
-        out[tok[1]] = ports
-    return out
-
 
 def check_port_order(netlist: Path, cell: str, expected: list[str]) -> list[str]:
     """Problems (empty list if none) with the top .subckt line of netlist."""

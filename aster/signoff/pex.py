@@ -59,7 +59,7 @@ import klayout.db as kdb
 from ..paths import REPO, FlowError, build_dir, load_params, pdk_root
 from . import (TOOL_THREADS, cell_file, design_manifests, fresh_run_dir,
                manifest_ports, run_tool, top_cell, write_step_report)
-from .spice import (MOS_MODELS, DeviceTally, flat_device_nets, flat_tally, parasitic_only_nodes,
+from ..spice import (MOS_MODELS, DeviceTally, flat_device_nets, flat_tally, parasitic_only_nodes,
                     parse_element, read_netlist, spice_logical_lines)
 
 PEX_TIMEOUT_S = 1800.0

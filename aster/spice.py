@@ -1,8 +1,9 @@
-"""A small SPICE reader for sign-off checks: sub-circuits, elements, flat device counts.
+"""A small SPICE reader: logical lines, .subckt ports, elements, flat device counts.
 
 Reads the generator's ngspice netlist (X-prefixed kit devices), CDL
-(M/C prefixes) and klayout-pex's extracted netlist. Anything it cannot read
-raises FlowError; it never guesses.
+(M/C prefixes) and klayout-pex's extracted netlist, for the sign-off checks
+and the benches. Anything it cannot read raises FlowError; it never
+guesses.
 """
 from __future__ import annotations
 
@@ -11,8 +12,50 @@ from collections import Counter
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..paths import FlowError
-from . import spice_logical_lines
+from .paths import FlowError
+
+
+def spice_logical_lines(text: str) -> list[str]:
+    """Join '+' continuation lines; drop comments ('*' lines, '$'/';' tails) and blanks.
+
+    An end-of-line comment is '$' or ';' after white space and before white
+    space or the line end (ngspice); a node named "\\$3" is not one.
+    """
+    lines: list[str] = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        s = _EOL_COMMENT.sub("", s).strip()
+        if s.startswith("+"):
+            if not lines:
+                raise FlowError("netlist starts with a continuation line")
+            lines[-1] += " " + s[1:].strip()
+            continue
+        if s:
+            lines.append(s)
+    return [s.strip() for s in lines if s.strip()]
+
+
+_PARAM = re.compile(r"^[A-Za-z_][\w]*=")
+_EOL_COMMENT = re.compile(r"\s[$;](\s.*)?$")
+
+
+def subckt_ports(text: str) -> dict[str, list[str]]:
+    """name -> port list, from every .subckt line (parameters key=value dropped)."""
+    out: dict[str, list[str]] = {}
+    for s in spice_logical_lines(text):
+        tok = s.split()
+        if tok[0].lower() != ".subckt":
+            continue
+        if len(tok) < 2:
+            raise FlowError(f"unparsed .subckt line: {s!r}")
+        ports = [t for t in tok[2:] if not _PARAM.match(t) and t.lower() != "params:"]
+        if tok[1] in out:
+            raise FlowError(f".subckt {tok[1]} defined twice")
+        out[tok[1]] = ports
+    return out
+
 
 _SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18, "mil": 25.4e-6}
