@@ -50,6 +50,7 @@ from pathlib import Path
 from typing import Iterable, TextIO
 
 from . import spec as specmod
+from .build import write_step_report
 from .paths import FlowError, build_dir, params_file, load_params
 
 PASS = "pass"
@@ -574,14 +575,6 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
     return rc, report
 
 
-def _write_report(build: Path, report: dict) -> Path:
-    d = Path(build) / "check"
-    d.mkdir(parents=True, exist_ok=True)
-    p = d / "report.json"
-    p.write_text(json.dumps(report, indent=2, default=str) + "\n")
-    return p
-
-
 def step(design: str, *, spec_path: Path = specmod.SPEC_FILE,
          items_path: Path = specmod.ITEMS_FILE, met_path: Path = specmod.MET_FILE,
          out: TextIO | None = None) -> int:
@@ -611,8 +604,8 @@ def step(design: str, *, spec_path: Path = specmod.SPEC_FILE,
     except FlowError as exc:
         rep = getattr(exc, "report", None) or {"step": "check", "design": design, "passed": False,
                                               "errors": [str(exc)]}
-        _write_report(build, rep)
+        write_step_report(design, "check", False, rep)
         raise
-    p = _write_report(build, report)
+    p = write_step_report(design, "check", report["passed"], report)
     print(f"check: report {p}", file=sys.stdout if out is None else out)
     return rc

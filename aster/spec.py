@@ -79,12 +79,16 @@ ITEM_STATUSES = ("built", "not_built", "not_applicable")
 _ID = re.compile(r"^[a-z][a-z0-9_]*$")
 
 
-def load(path: Path = SPEC_FILE) -> dict:
+def _load_toml(path: Path, what: str) -> dict:
     try:
         with Path(path).open("rb") as fh:
             return tomllib.load(fh)
     except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise FlowError(f"specification unreadable: {path}: {exc}") from exc
+        raise FlowError(f"{what} unreadable: {path}: {exc}") from exc
+
+
+def load(path: Path = SPEC_FILE) -> dict:
+    return _load_toml(path, "specification")
 
 
 def corners(spec: dict | None = None) -> dict[str, dict]:
@@ -211,13 +215,6 @@ def describe_limit(row: dict) -> str:
 
 
 # ---------------------------------------------------------------- items
-
-def _load_toml(path: Path, what: str) -> dict:
-    try:
-        with Path(path).open("rb") as fh:
-            return tomllib.load(fh)
-    except (OSError, tomllib.TOMLDecodeError) as exc:
-        raise FlowError(f"{what} unreadable: {path}: {exc}") from exc
 
 
 def validate_item(item: object, repo: Path = REPO) -> dict:

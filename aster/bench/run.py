@@ -29,6 +29,7 @@ from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 from .. import spec as spec_mod
+from ..build import load_manifest, manifest_ports, write_step_report
 from ..paths import FlowError, build_dir, load_params
 from . import deck as deck_mod
 from .deck import KINDS, Bench
@@ -74,18 +75,12 @@ def schematic_netlist(design: str, top: str) -> Path:
 
 def check_manifest(design: str, top: str, n_cells: int) -> dict:
     p = build_dir(design) / f"{top}.json"
-    try:
-        man = json.loads(p.read_text())
-    except (OSError, json.JSONDecodeError) as exc:
-        raise FlowError(f"manifest unreadable: {p}: {exc}") from exc
-    if man.get("cell") != top:
-        raise FlowError(f"manifest {p} is of cell {man.get('cell')!r}, not {top!r}")
+    man = load_manifest(p)
+    if man["cell"] != top:
+        raise FlowError(f"manifest {p} is of cell {man['cell']!r}, not {top!r}")
     if man.get("cells_per_side") != n_cells:
         raise FlowError(f"manifest cells_per_side {man.get('cells_per_side')!r} != params {n_cells}")
-    try:
-        names = [q["name"] for q in man["ports"]]
-    except (KeyError, TypeError) as exc:
-        raise FlowError(f"manifest {p} ports malformed") from exc
+    names = manifest_ports(man)
     if sorted(n.upper() for n in names) != sorted(deck_mod.slice_ports(n_cells)):
         raise FlowError(f"manifest ports {names} differ from the bench's {deck_mod.slice_ports(n_cells)}")
     return man
@@ -323,8 +318,8 @@ def step(design: str, kinds: tuple[str, ...] = KINDS) -> int:
     try:
         benches = plan(design, kinds)
     except FlowError as exc:
-        report_file.write_text(json.dumps({"step": "sim", "passed": False, "design": design,
-                                           "kinds": list(kinds), "error": str(exc)}, indent=2) + "\n")
+        write_step_report(design, "sim", False, {"design": design, "kinds": list(kinds),
+                                                 "error": str(exc)})
         raise
     timeout_s = _bench_params(load_params(design))["timeout_s"]
     jobs = jobs_for(len(benches))
@@ -341,8 +336,6 @@ def step(design: str, kinds: tuple[str, ...] = KINDS) -> int:
         (sim_dir / "results.partial.json").write_text(json.dumps(doc, indent=2) + "\n")
     b0 = benches[0]
     report = {
-        "step": "sim",
-        "passed": passed,
         "design": design,
         "kinds": list(kinds),
         "runs_planned": len(benches),
@@ -356,7 +349,7 @@ def step(design: str, kinds: tuple[str, ...] = KINDS) -> int:
                   "period_s": b0.period_s, "skip_periods": b0.skip_periods,
                   "take_periods": b0.take_periods, "tstep_s": b0.tstep_s},
     }
-    report_file.write_text(json.dumps(report, indent=2) + "\n")
+    write_step_report(design, "sim", passed, report)
     for line in format_table(results):
         print(f"sim: {line}")
     for f in failures:

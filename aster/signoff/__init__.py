@@ -7,15 +7,13 @@ codes are recorded but never taken as the verdict.
 
 Shared here: running a tool into its run folder, the heavy-job slots that
 keep at most two DRC/LVS/extraction runs going on the machine at once, the
-generator's manifests, the port-order check and the step report writer.
+the top cell of a design and the port-order check.
 """
 from __future__ import annotations
 
 import contextlib
 import fcntl
-import json
 import os
-import re
 import shutil
 import subprocess
 import time
@@ -23,7 +21,7 @@ from dataclasses import dataclass
 from pathlib import Path
 from typing import Iterator
 
-from ..paths import FlowError, build_dir, load_params, pdk_root
+from ..paths import FlowError, load_params, pdk_root
 from ..spice import subckt_ports
 
 # At most this many heavy sign-off jobs (kit DRC, kit LVS, klayout-pex) run at
@@ -119,55 +117,6 @@ def run_tool(cmd: list[str], run_dir: Path, log_name: str, *, timeout: float,
     return ToolRun(tuple(cmd), proc.returncode, dt, log)
 
 
-# --------------------------------------------------------------- manifests
-
-def load_manifest(path: Path) -> dict:
-    try:
-        data = json.loads(Path(path).read_text())
-    except FileNotFoundError as exc:
-        raise FlowError(f"manifest missing: {path}") from exc
-    except json.JSONDecodeError as exc:
-        raise FlowError(f"manifest {path} is not JSON: {exc}") from exc
-    if not isinstance(data, dict) or not isinstance(data.get("cell"), str):
-        raise FlowError(f"manifest {path} has no string field 'cell'")
-    return data
-
-
-def manifest_ports(manifest: dict) -> list[str]:
-    ports = manifest.get("ports")
-    if not isinstance(ports, list) or not ports:
-        raise FlowError(f"manifest of {manifest.get('cell')!r} has no port list")
-    names = []
-    for p in ports:
-        if not isinstance(p, dict) or not isinstance(p.get("name"), str):
-            raise FlowError(f"manifest of {manifest.get('cell')!r}: bad port entry {p!r}")
-        names.append(p["name"])
-    return names
-
-
-def design_manifests(design: str) -> dict[str, dict]:
-    """cell -> manifest for every build/<design>/*.json that names a cell."""
-    bdir = build_dir(design)
-    if not bdir.is_dir():
-        raise FlowError(f"no build folder {bdir}: run the generator first")
-    out: dict[str, dict] = {}
-    for js in sorted(bdir.glob("*.json")):
-        m = load_manifest(js)
-        if js.stem != m["cell"]:
-            raise FlowError(f"manifest {js} names cell {m['cell']!r}, not {js.stem!r}")
-        out[m["cell"]] = m
-    if not out:
-        raise FlowError(f"no cell manifests (*.json) in {bdir}")
-    return out
-
-
-def cell_file(design: str, cell: str, ext: str) -> Path:
-    p = build_dir(design) / f"{cell}.{ext}"
-    if not p.is_file() or p.stat().st_size == 0:
-        raise FlowError(f"missing or empty {p}")
-    return p
-
-
 def top_cell(design: str, manifests: dict[str, dict]) -> str:
     """The design's top cell: the one no other cell lists as a sub-cell; it
     must agree with params/<design>.toml [design] name where that file exists."""
@@ -205,17 +154,3 @@ def check_port_order(netlist: Path, cell: str, expected: list[str]) -> list[str]
         return [f"{netlist.name}: .subckt {cell} ports {' '.join(got)} "
                 f"differ from the manifest order {' '.join(expected)}"]
     return []
-
-
-# ------------------------------------------------------------- step reports
-
-def write_step_report(design: str, step: str, passed: bool, body: dict) -> Path:
-    out_dir = build_dir(design) / step
-    out_dir.mkdir(parents=True, exist_ok=True)
-    report = {"step": step, "passed": bool(passed)}
-    report.update(body)
-    path = out_dir / "report.json"
-    tmp = path.with_suffix(".json.tmp")
-    tmp.write_text(json.dumps(report, indent=2, sort_keys=False) + "\n")
-    tmp.replace(path)
-    return path

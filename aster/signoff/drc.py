@@ -26,8 +26,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..paths import FlowError, build_dir
-from . import (TOOL_THREADS, cell_file, design_manifests, fresh_run_dir,
-               kit_klayout_dir, kit_python, run_tool, write_step_report)
+from ..build import cell_file, design_manifests, write_step_report
+from . import TOOL_THREADS, fresh_run_dir, kit_klayout_dir, kit_python, run_tool
 
 DRC_TIMEOUT_S = 1800.0
 

@@ -38,9 +38,8 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..paths import FlowError, build_dir
-from . import (cell_file, check_port_order, design_manifests, fresh_run_dir,
-               kit_klayout_dir, kit_python, manifest_ports, run_tool,
-               write_step_report)
+from ..build import cell_file, design_manifests, manifest_ports, write_step_report
+from . import check_port_order, fresh_run_dir, kit_klayout_dir, kit_python, run_tool
 
 LVS_TIMEOUT_S = 1800.0
 

@@ -56,9 +56,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ..paths import REPO, FlowError, build_dir, load_params, pdk_root
-from . import (TOOL_THREADS, cell_file, design_manifests, fresh_run_dir,
-               manifest_ports, run_tool, top_cell, write_step_report)
+from ..paths import REPO, FlowError, build_dir, pdk_root
+from ..build import cell_file, design_manifests, manifest_ports, write_step_report
+from . import TOOL_THREADS, fresh_run_dir, run_tool, top_cell
 from ..spice import (MOS_MODELS, DeviceTally, flat_device_nets, flat_tally, parasitic_only_nodes,
                     parse_element, read_netlist, spice_logical_lines)
 
