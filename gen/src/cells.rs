@@ -28,6 +28,19 @@ fn put_mos(b: &mut Block, m: &MosLayout) {
     put(b, &m.drawing);
 }
 
+/// A gate's pin stack: the Metal1 bar over the gate contacts, a pad with
+/// Via1 and Via2 cuts up to Metal3, and the Metal3 pin stub.
+fn gate_pin_stack(b: &mut Block, bar: Rect, pad: Rect, stub: Rect) {
+    b.draw(Layer::Metal1, bar);
+    b.draw(Layer::Metal1, pad);
+    b.draw(Layer::Metal2, pad);
+    let (c1, v1) = via_cuts(Layer::Metal1, pad);
+    b.draw_all(c1, v1);
+    let (c2, v2) = via_cuts(Layer::Metal2, pad);
+    b.draw_all(c2, v2);
+    b.draw(Layer::Metal3, stub);
+}
+
 /// Region of the drain via stack on a drain strap: a square on the strap
 /// (which is at least as wide as Mn.d needs), kept inside the strap so that
 /// it stays clear of the gate stubs.
@@ -202,28 +215,14 @@ pub fn unit_cell(p: &ValidParams) -> (Block, UnitGeom) {
     b.draw(Layer::Metal1, vss_rail);
     // nMOS
     put_mos(&mut b, &nm);
-    b.draw(Layer::Metal1, gn_bar);
-    b.draw(Layer::Metal1, gn_pad);
-    b.draw(Layer::Metal2, gn_pad);
-    let (c1, v1) = via_cuts(Layer::Metal1, gn_pad);
-    b.draw_all(c1, v1);
-    let (c2, v2) = via_cuts(Layer::Metal2, gn_pad);
-    b.draw_all(c2, v2);
-    b.draw(Layer::Metal3, gn_stub);
+    gate_pin_stack(&mut b, gn_bar, gn_pad, gn_stub);
     put(&mut b, &via_stack(Layer::Metal2, Layer::Metal5, ns));
     // pMOS, NWell, NWell tie + VDD rail
     put_mos(&mut b, &pm);
     b.draw(Layer::NWell, nwell);
     put(&mut b, &ntap);
     b.draw(Layer::Metal1, vdd_rail);
-    b.draw(Layer::Metal1, gp_bar);
-    b.draw(Layer::Metal1, gp_pad);
-    b.draw(Layer::Metal2, gp_pad);
-    let (c1, v1) = via_cuts(Layer::Metal1, gp_pad);
-    b.draw_all(c1, v1);
-    let (c2, v2) = via_cuts(Layer::Metal2, gp_pad);
-    b.draw_all(c2, v2);
-    b.draw(Layer::Metal3, gp_stub);
+    gate_pin_stack(&mut b, gp_bar, gp_pad, gp_stub);
     put(&mut b, &via_stack(Layer::Metal2, Layer::Metal5, ps));
     // cap_cmim: Metal5 bottom plate, MIM, Vmim array, TopMetal1 top plate
     b.draw(Layer::Metal5, m5_plate);
