@@ -143,7 +143,9 @@ enclosure fault shrinks the MIM, so its LVS is not claimed).
 - `params/` typed design parameters.
 - `gen/` the Rust generator (gds21, lef21).
 - `aster/` the Python package: `signoff/` (DRC, Vmim check, LVS, extraction),
-  `bench/` (output network, decks, coherent DFT, runs), `spec.py`, `gate.py`.
+  `bench/` (output network, decks, coherent DFT, runs), `spec.py`, `gate.py`,
+  and what they share: `build.py` (manifests, step reports), `spice.py`
+  (the SPICE reader), `paths.py`.
 - `spec/` the specification (every row of the hand-over brief), the brief's
   items not yet built, and the rows once met.
 - `tests/` pytest tests; `tests/cases/` inputs written here,
