@@ -1,10 +1,18 @@
 """The build folder of a design: the generator's manifests, its cell files,
 and the step reports every step writes (build/<design>/<step>/report.json).
+
+Each step report names the products it judged: "products" maps each file
+(its path relative to the build folder, or absolute when outside it) to
+the SHA-256 of its bytes when the step read it. verify_products() holds a
+report against the files as they are now, so that a report older than its
+products (a layout changed after a passing run) is never read as a pass.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 from pathlib import Path
+from typing import Iterable
 
 from .paths import FlowError, build_dir
 
@@ -56,11 +64,65 @@ def cell_file(design: str, cell: str, ext: str) -> Path:
     return p
 
 
-def write_step_report(design: str, step: str, passed: bool, body: dict) -> Path:
-    """Write build/<design>/<step>/report.json: {"step", "passed", **body}."""
+def file_sha256(path: Path) -> str:
+    try:
+        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+    except OSError as exc:
+        raise FlowError(f"cannot hash {path}: {exc}") from exc
+
+
+def product_key(design: str, path: Path) -> str:
+    """How a report names a product: relative to build/<design>/ when inside it."""
+    p = Path(path).resolve()
+    base = build_dir(design).resolve()
+    try:
+        return str(p.relative_to(base))
+    except ValueError:
+        return str(p)
+
+
+def product_path(design: str, key: str) -> Path:
+    p = Path(key)
+    return p if p.is_absolute() else build_dir(design) / p
+
+
+def products(design: str, paths: Iterable[Path]) -> dict[str, str]:
+    """{product key: sha256} of each file a step judged (each must exist)."""
+    out: dict[str, str] = {}
+    for path in paths:
+        out[product_key(design, path)] = file_sha256(path)
+    if not out:
+        raise FlowError("a step report must name at least one product it judged")
+    return out
+
+
+def verify_products(design: str, report: dict) -> list[str]:
+    """Problems (empty when none) of a step report's "products" against the files now."""
+    prods = report.get("products")
+    if not isinstance(prods, dict) or not prods:
+        return [f"{report.get('step')} report names no products it judged"]
+    problems = []
+    for key, digest in sorted(prods.items()):
+        path = product_path(design, key)
+        if not path.is_file():
+            problems.append(f"{report.get('step')} report: product {key} is missing now")
+        elif not isinstance(digest, str) or file_sha256(path) != digest:
+            problems.append(f"{report.get('step')} report is older than its product {key} "
+                            f"(the file changed after the step judged it)")
+    return problems
+
+
+def write_step_report(design: str, step: str, passed: bool, body: dict,
+                      judged: dict[str, str]) -> Path:
+    """Write build/<design>/<step>/report.json: {"step", "passed", "products", **body}.
+
+    judged: products(design, files) of the files the step read and judged,
+    hashed before the step read them (see verify_products)."""
+    if not isinstance(judged, dict) or not judged:
+        raise FlowError(f"{step} report: no products named")
     out_dir = build_dir(design) / step
     out_dir.mkdir(parents=True, exist_ok=True)
-    report = {"step": step, "passed": bool(passed)}
+    report = {"step": step, "passed": bool(passed), "products": dict(judged)}
     report.update(body)
     path = out_dir / "report.json"
     tmp = path.with_suffix(".json.tmp")

@@ -50,7 +50,7 @@ from pathlib import Path
 from typing import Iterable, TextIO
 
 from . import spec as specmod
-from .build import write_step_report
+from .build import products, write_step_report
 from .paths import FlowError, build_dir, params_file, load_params
 
 PASS = "pass"
@@ -583,6 +583,12 @@ def step(design: str, *, spec_path: Path = specmod.SPEC_FILE,
     On a garbled or missing input the report says so (passed: false) and
     FlowError is raised."""
     build = build_dir(design)
+    # what the gate read: the specification files and every step report and
+    # results file present
+    read = [Path(spec_path), Path(items_path), Path(met_path)] + [
+        f for f in [build / s / "report.json" for s in SIGNOFF_STEPS] + [build / "sim" / "results.json"]
+        if f.is_file()]
+    judged = products(design, [f for f in read if Path(f).is_file()])
     try:
         spec = specmod.load(spec_path)
         spec_rows = specmod.rows(spec)
@@ -604,8 +610,8 @@ def step(design: str, *, spec_path: Path = specmod.SPEC_FILE,
     except FlowError as exc:
         rep = getattr(exc, "report", None) or {"step": "check", "design": design, "passed": False,
                                               "errors": [str(exc)]}
-        write_step_report(design, "check", False, rep)
+        write_step_report(design, "check", False, rep, judged)
         raise
-    p = write_step_report(design, "check", report["passed"], report)
+    p = write_step_report(design, "check", report["passed"], report, judged)
     print(f"check: report {p}", file=sys.stdout if out is None else out)
     return rc

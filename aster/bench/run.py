@@ -29,8 +29,8 @@ from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
 from .. import spec as spec_mod
-from ..build import load_manifest, manifest_ports, write_step_report
-from ..paths import FlowError, build_dir, load_params
+from ..build import load_manifest, manifest_ports, products, write_step_report
+from ..paths import FlowError, build_dir, load_params, params_file
 from . import deck as deck_mod
 from .deck import KINDS, Bench
 from .dft import figures, nonoverlap_gap
@@ -319,8 +319,11 @@ def step(design: str, kinds: tuple[str, ...] = KINDS) -> int:
         benches = plan(design, kinds)
     except FlowError as exc:
         write_step_report(design, "sim", False, {"design": design, "kinds": list(kinds),
-                                                 "error": str(exc)})
+                                                 "error": str(exc)},
+                          products(design, [params_file(design)]))
         raise
+    # the netlists every figure comes from, and the parameters of the benches
+    judged = products(design, [params_file(design)] + sorted({b.netlist for b in benches}))
     timeout_s = _bench_params(load_params(design))["timeout_s"]
     jobs = jobs_for(len(benches))
     print(f"sim: {design}: {len(benches)} runs ({', '.join(kinds)}), {jobs} workers, "
@@ -349,7 +352,7 @@ def step(design: str, kinds: tuple[str, ...] = KINDS) -> int:
                   "period_s": b0.period_s, "skip_periods": b0.skip_periods,
                   "take_periods": b0.take_periods, "tstep_s": b0.tstep_s},
     }
-    write_step_report(design, "sim", passed, report)
+    write_step_report(design, "sim", passed, report, judged)
     for line in format_table(results):
         print(f"sim: {line}")
     for f in failures:

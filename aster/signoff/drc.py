@@ -26,7 +26,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..paths import FlowError, build_dir
-from ..build import cell_file, design_manifests, write_step_report
+from ..build import cell_file, design_manifests, products, write_step_report
 from . import TOOL_THREADS, fresh_run_dir, kit_klayout_dir, kit_python, run_tool
 
 DRC_TIMEOUT_S = 1800.0
@@ -233,6 +233,7 @@ def step(design: str) -> int:
     run_root = build_dir(design) / "drc"
     cells: dict[str, dict] = {}
     total = 0
+    judged = products(design, [cell_file(design, c, "gds") for c in manifests])
     for cell in manifests:
         gds = cell_file(design, cell, "gds")
         kit, vm = check_cell(gds, cell, run_root)
@@ -256,7 +257,7 @@ def step(design: str) -> int:
               f"{kit.rules_checked} rules, Vmim check {vm.errors} over "
               f"{vm.rules_checked} rules) {rules} [{kit.seconds:.1f} s]")
     passed = total == 0
-    write_step_report(design, "drc", passed, {"cells": cells, "errors": total})
+    write_step_report(design, "drc", passed, {"cells": cells, "errors": total}, judged)
     print(f"drc: {'PASSED' if passed else 'FAILED'}: {total} errors in {len(cells)} cells")
     return 0 if passed else 1
 

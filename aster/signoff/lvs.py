@@ -38,7 +38,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..paths import FlowError, build_dir
-from ..build import cell_file, design_manifests, manifest_ports, write_step_report
+from ..build import cell_file, design_manifests, manifest_ports, products, write_step_report
 from . import check_port_order, fresh_run_dir, kit_klayout_dir, kit_python, run_tool
 
 LVS_TIMEOUT_S = 1800.0
@@ -246,6 +246,8 @@ def step(design: str) -> int:
     run_root = build_dir(design) / "lvs"
     cells: dict[str, dict] = {}
     all_ok = True
+    judged = products(design, [cell_file(design, c, ext) for c in manifests
+                               for ext in ("gds", "cdl", "spice")])
     for cell, man in manifests.items():
         rep = run_lvs(cell_file(design, cell, "gds"), cell_file(design, cell, "cdl"), cell,
                       run_root / cell, ports=manifest_ports(man),
@@ -267,7 +269,7 @@ def step(design: str) -> int:
               f"{len(rep.warnings)} warnings) [{rep.seconds:.1f} s]")
         for p in rep.problems[:20]:
             print(f"lvs: {cell}:   {p}")
-    write_step_report(design, "lvs", all_ok, {"cells": cells})
+    write_step_report(design, "lvs", all_ok, {"cells": cells}, judged)
     print(f"lvs: {'PASSED' if all_ok else 'FAILED'}: {len(cells)} cells")
     return 0 if all_ok else 1
 

@@ -57,7 +57,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..paths import REPO, FlowError, build_dir, pdk_root
-from ..build import cell_file, design_manifests, manifest_ports, write_step_report
+from ..build import cell_file, design_manifests, file_sha256, manifest_ports, product_key, products, write_step_report
 from . import TOOL_THREADS, fresh_run_dir, run_tool, top_cell
 from ..spice import (MOS_MODELS, DeviceTally, flat_device_nets, flat_tally, parasitic_only_nodes,
                     parse_element, read_netlist, spice_logical_lines)
@@ -318,6 +318,7 @@ def step(design: str) -> int:
     man = manifests[cell]
     ports = manifest_ports(man)
     out_dir = build_dir(design) / "pex"
+    judged = products(design, [cell_file(design, cell, ext) for ext in ("gds", "cdl", "spice")])
     run = run_pex(cell_file(design, cell, "gds"), cell_file(design, cell, "cdl"), cell,
                   out_dir / "run")
     chk = check_extracted(run.netlist, cell, cell_file(design, cell, "spice"), ports,
@@ -327,6 +328,8 @@ def step(design: str) -> int:
     if not load["passed"]:
         problems.append(f"ngspice load test failed: exit {load['exit_code']}, {load['errors'][:3]}")
     passed = not problems
+    # the extracted netlist is a product of this step, judged by its checks
+    judged[product_key(design, run.netlist)] = file_sha256(run.netlist)
     write_step_report(design, "pex", passed, {
         "cell": cell,
         "netlist": str(run.netlist.resolve()),
@@ -341,7 +344,7 @@ def step(design: str) -> int:
         "device_count_rule": ("one extracted device per gate finger; schematic fingers = "
                               "sum of ng; exact integer comparison of count, total W and "
                               "(finger W, L) multiset per model"),
-    })
+    }, judged)
     for model, row in chk.devices.items():
         print(f"pex: {cell}: {model}: {row['extracted']} extracted, schematic "
               f"{row['schematic_fingers']} fingers in {row['schematic_instances']} instances")
