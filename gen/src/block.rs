@@ -239,29 +239,36 @@ impl Block {
             .map(|s| s.rect)
             .collect()
     }
+    /// The sub-cell an instance refers to; a cell that is not among the
+    /// children is an error (never an empty cell).
+    pub fn child_of(&self, inst: &Instance) -> Result<&Block, String> {
+        self.child(&inst.cell).ok_or_else(|| {
+            format!(
+                "cell {} instance {} refers to cell {}, which is not defined",
+                self.name, inst.name, inst.cell
+            )
+        })
+    }
     /// Drawing rectangles on a layer with every instance flattened.
-    pub fn flat_rects_on(&self, layer: Layer) -> Vec<Rect> {
+    pub fn flat_rects_on(&self, layer: Layer) -> Result<Vec<Rect>, String> {
         let mut v = self.rects_on(layer);
         for inst in &self.instances {
-            if let Some(c) = self.child(&inst.cell) {
-                v.extend(c.flat_rects_on(layer).into_iter().map(|r| r.translate(inst.x, inst.y)));
-            }
+            let c = self.child_of(inst)?;
+            v.extend(c.flat_rects_on(layer)?.into_iter().map(|r| r.translate(inst.x, inst.y)));
         }
-        v
+        Ok(v)
     }
     /// Bounding box of all drawing on a layer, flattened.
-    pub fn flat_bbox_on(&self, layer: Layer) -> Option<Rect> {
-        bbox(self.flat_rects_on(layer).iter())
+    pub fn flat_bbox_on(&self, layer: Layer) -> Result<Option<Rect>, String> {
+        Ok(bbox(self.flat_rects_on(layer)?.iter()))
     }
     /// Devices of the flattened schematic, counted per model.
-    pub fn flat_device_count(&self, m: Model) -> usize {
-        let own = self.devices.iter().filter(|d| d.model == m).count();
-        let sub: usize = self
-            .instances
-            .iter()
-            .map(|i| self.child(&i.cell).map(|c| c.flat_device_count(m)).unwrap_or(0))
-            .sum();
-        own + sub
+    pub fn flat_device_count(&self, m: Model) -> Result<usize, String> {
+        let mut n = self.devices.iter().filter(|d| d.model == m).count();
+        for inst in &self.instances {
+            n += self.child_of(inst)?.flat_device_count(m)?;
+        }
+        Ok(n)
     }
     /// All cells this block needs in a file, children first, each once.
     pub fn cells_bottom_up(&self) -> Vec<&Block> {

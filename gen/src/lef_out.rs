@@ -25,7 +25,7 @@ fn rect_geom(r: &Rect) -> LefGeometry {
 }
 
 /// The lef21 library of one block.
-pub fn library(b: &Block) -> LefLibrary {
+pub fn library(b: &Block) -> Result<LefLibrary, String> {
     let mut pins = Vec::new();
     for p in &b.ports {
         let mut layers: Vec<LefLayerGeometries> = Vec::new();
@@ -66,7 +66,7 @@ pub fn library(b: &Block) -> LefLibrary {
             .flat_map(|p| p.pins.iter().filter(|(pl, _)| *pl == l).map(|(_, r)| *r))
             .collect();
         let rest: Vec<Rect> = b
-            .flat_rects_on(l)
+            .flat_rects_on(l)?
             .into_iter()
             .filter(|r| !pin_rects.iter().any(|p| p.contains(r)))
             .collect();
@@ -88,7 +88,7 @@ pub fn library(b: &Block) -> LefLibrary {
         size: Some((dec(b.size.0), dec(b.size.1))),
         ..Default::default()
     };
-    LefLibrary {
+    Ok(LefLibrary {
         macros: vec![mac],
         version: Some(LefDecimal::new(58, 1)),
         bus_bit_chars: Some(('[', ']')),
@@ -98,13 +98,13 @@ pub fn library(b: &Block) -> LefLibrary {
             ..Default::default()
         }),
         ..Default::default()
-    }
+    })
 }
 
 /// LEF text of a block. lef21 writes `MACRO name ;`, which LEF readers
 /// (lef21's own, OpenROAD) reject: the line is rewritten to `MACRO name`.
 pub fn to_string(b: &Block) -> Result<String, String> {
-    let text = library(b).to_string().map_err(|e| format!("LEF write: {e:?}"))?;
+    let text = library(b)?.to_string().map_err(|e| format!("LEF write: {e:?}"))?;
     let mut out = String::with_capacity(text.len());
     for line in text.lines() {
         let t = line.trim_end();

@@ -47,6 +47,6 @@ pub fn write_views(b: &Block, p: &ValidParams, cells_per_side: Option<i64>, out:
     lef_out::write(b, &base.with_extension("lef"))?;
     netlist_out::write(b, netlist_out::Flavor::Ngspice, &base.with_extension("spice")).map_err(io)?;
     netlist_out::write(b, netlist_out::Flavor::Cdl, &base.with_extension("cdl")).map_err(io)?;
-    std::fs::write(base.with_extension("json"), manifest::to_string(b, p.cap_side_nm, cells_per_side)).map_err(io)?;
+    std::fs::write(base.with_extension("json"), manifest::to_string(b, p.cap_side_nm, cells_per_side)?).map_err(io)?;
     Ok(())
 }

@@ -5,7 +5,7 @@ use serde_json::{json, Map, Value};
 use crate::block::{Block, Model};
 
 /// The manifest of a block. `cells_per_side` is given for the slice only.
-pub fn manifest(b: &Block, cap_side_nm: i64, cells_per_side: Option<i64>) -> Value {
+pub fn manifest(b: &Block, cap_side_nm: i64, cells_per_side: Option<i64>) -> Result<Value, String> {
     let ports: Vec<Value> = b
         .ports
         .iter()
@@ -19,7 +19,7 @@ pub fn manifest(b: &Block, cap_side_nm: i64, cells_per_side: Option<i64>) -> Val
         .collect();
     let mut devices = Map::new();
     for m in Model::ALL {
-        devices.insert(m.name().to_string(), json!(b.flat_device_count(m)));
+        devices.insert(m.name().to_string(), json!(b.flat_device_count(m)?));
     }
     // fingers of each MOS model in the unit (the leaf cell that draws them)
     let mut fingers = Map::new();
@@ -41,11 +41,11 @@ pub fn manifest(b: &Block, cap_side_nm: i64, cells_per_side: Option<i64>) -> Val
     if let Some(n) = cells_per_side {
         m.insert("cells_per_side".into(), json!(n));
     }
-    Value::Object(m)
+    Ok(Value::Object(m))
 }
 
-pub fn to_string(b: &Block, cap_side_nm: i64, cells_per_side: Option<i64>) -> String {
-    let mut s = serde_json::to_string_pretty(&manifest(b, cap_side_nm, cells_per_side)).unwrap();
+pub fn to_string(b: &Block, cap_side_nm: i64, cells_per_side: Option<i64>) -> Result<String, String> {
+    let mut s = serde_json::to_string_pretty(&manifest(b, cap_side_nm, cells_per_side)?).unwrap();
     s.push('\n');
-    s
+    Ok(s)
 }

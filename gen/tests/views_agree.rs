@@ -38,7 +38,7 @@ fn slice_netlists_and_manifest_agree() {
     assert!(ng.contains("XP0 GP_P0 GN_P0 TOP_P VDD VSS scpa_unit\n"));
     assert!(ng.contains("XN3 GP_N3 GN_N3 TOP_N VDD VSS scpa_unit\n"));
     let m: serde_json::Value =
-        serde_json::from_str(&aster_gen::manifest::to_string(&slice, 18205, Some(4))).unwrap();
+        serde_json::from_str(&aster_gen::manifest::to_string(&slice, 18205, Some(4)).unwrap()).unwrap();
     let ports: Vec<&str> = m["ports"].as_array().unwrap().iter().map(|p| p["name"].as_str().unwrap()).collect();
     assert_eq!(ports.join(" "), want_ports);
     assert_eq!(m["devices"]["sg13_lv_nmos"], 8);
@@ -48,7 +48,7 @@ fn slice_netlists_and_manifest_agree() {
     assert_eq!(m["fingers"]["sg13_lv_pmos"], 16);
     assert_eq!(m["cells_per_side"], 4);
     assert_eq!(m["subcells"][0], "scpa_unit");
-    assert_eq!(slice.flat_device_count(Model::CapCmim), 8);
+    assert_eq!(slice.flat_device_count(Model::CapCmim).unwrap(), 8);
 }
 
 #[test]
@@ -59,7 +59,7 @@ fn every_port_has_pin_label_and_drawing() {
             let (l, r) = p.pins[0];
             assert!(b.labels.iter().any(|lb| lb.text == p.name && lb.layer == l && r.contains(&Rect::new(lb.x, lb.y, lb.x, lb.y))));
             // pin covered by drawing on the same layer (7.4 Pin Layer Rules)
-            assert!(b.flat_rects_on(l).iter().any(|d| d.contains(&r)), "{} {} pin not covered", b.name, p.name);
+            assert!(b.flat_rects_on(l).unwrap().iter().any(|d| d.contains(&r)), "{} {} pin not covered", b.name, p.name);
         }
     }
 }
@@ -140,11 +140,24 @@ fn cells_abut_with_mim_apart() {
     // neighbouring instances' MIMs keep MIM.b and are not abutted
     let gap = unit.size.0 - mim.w();
     assert!(gap >= MIM_B.v, "MIM gap {gap}");
-    let all = slice.flat_rects_on(Layer::Mim);
+    let all = slice.flat_rects_on(Layer::Mim).unwrap();
     assert_eq!(all.len(), 8);
     for (i, a) in all.iter().enumerate() {
         for b in &all[i + 1..] {
             assert!(!a.overlaps(b) && (b.x0 - a.x1).max(a.x0 - b.x1) >= MIM_B.v);
         }
     }
+}
+
+/// A slice whose sub-cell is missing is an error, not a slice of empty
+/// cells (the flattening used to skip a missing child and count 0).
+#[test]
+fn missing_child_cell_is_an_error() {
+    let (_, mut slice) = common::cells();
+    slice.children.clear();
+    let e = slice.flat_device_count(Model::CapCmim).unwrap_err();
+    assert!(e.contains("scpa_slice4") && e.contains("XP0") && e.contains("scpa_unit"), "{e}");
+    assert!(slice.flat_rects_on(Layer::Mim).is_err());
+    assert!(aster_gen::manifest::to_string(&slice, 18205, Some(4)).is_err());
+    assert!(aster_gen::lef_out::to_string(&slice).is_err());
 }
