@@ -81,6 +81,104 @@ impl Rect {
     }
 }
 
+/// Orientation of a placed cell: how the cell's own coordinates are turned
+/// before the instance's origin is added. The four orientations that keep
+/// rectangles axis-aligned without rotating by 90 degrees.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Hash, PartialOrd, Ord)]
+pub enum Orient {
+    /// As drawn.
+    #[default]
+    R0,
+    /// Mirrored in x: y -> -y (GDS: reflection about the x axis).
+    MX,
+    /// Mirrored in y: x -> -x (GDS: reflection about the x axis, then 180 degrees).
+    MY,
+    /// Rotated by 180 degrees: (x, y) -> (-x, -y).
+    R180,
+}
+
+impl Orient {
+    pub const ALL: [Orient; 4] = [Orient::R0, Orient::MX, Orient::MY, Orient::R180];
+    pub fn name(self) -> &'static str {
+        match self {
+            Orient::R0 => "R0",
+            Orient::MX => "MX",
+            Orient::MY => "MY",
+            Orient::R180 => "R180",
+        }
+    }
+    /// (x negated, y negated).
+    fn flips(self) -> (bool, bool) {
+        match self {
+            Orient::R0 => (false, false),
+            Orient::MX => (false, true),
+            Orient::MY => (true, false),
+            Orient::R180 => (true, true),
+        }
+    }
+    fn from_flips(fx: bool, fy: bool) -> Orient {
+        match (fx, fy) {
+            (false, false) => Orient::R0,
+            (false, true) => Orient::MX,
+            (true, false) => Orient::MY,
+            (true, true) => Orient::R180,
+        }
+    }
+    /// Map a point of the cell.
+    pub fn apply(self, x: i64, y: i64) -> (i64, i64) {
+        let (fx, fy) = self.flips();
+        (if fx { -x } else { x }, if fy { -y } else { y })
+    }
+    pub fn apply_rect(self, r: &Rect) -> Rect {
+        let (ax, ay) = self.apply(r.x0, r.y0);
+        let (bx, by) = self.apply(r.x1, r.y1);
+        Rect::new(ax, ay, bx, by)
+    }
+    /// `inner` applied first, then `self`.
+    pub fn after(self, inner: Orient) -> Orient {
+        let (ax, ay) = self.flips();
+        let (bx, by) = inner.flips();
+        Orient::from_flips(ax != bx, ay != by)
+    }
+    /// GDS STRANS of this orientation: (reflected about the x axis, angle in
+    /// degrees counter-clockwise); GDSII applies the reflection first.
+    pub fn gds_strans(self) -> (bool, f64) {
+        match self {
+            Orient::R0 => (false, 0.0),
+            Orient::MX => (true, 0.0),
+            Orient::MY => (true, 180.0),
+            Orient::R180 => (false, 180.0),
+        }
+    }
+}
+
+/// Placement of a cell in its parent: orientation first, then the origin.
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq, Hash)]
+pub struct Transform {
+    pub x: i64,
+    pub y: i64,
+    pub orient: Orient,
+}
+
+impl Transform {
+    pub fn new(x: i64, y: i64, orient: Orient) -> Transform {
+        Transform { x, y, orient }
+    }
+    pub fn apply(&self, x: i64, y: i64) -> (i64, i64) {
+        let (u, v) = self.orient.apply(x, y);
+        (u + self.x, v + self.y)
+    }
+    pub fn apply_rect(&self, r: &Rect) -> Rect {
+        self.orient.apply_rect(r).translate(self.x, self.y)
+    }
+    /// `inner` (a placement inside the cell this transform places) seen
+    /// from this transform's parent.
+    pub fn then_inner(&self, inner: &Transform) -> Transform {
+        let (x, y) = self.apply(inner.x, inner.y);
+        Transform { x, y, orient: self.orient.after(inner.orient) }
+    }
+}
+
 /// Round `v` up to the next multiple of `g`.
 pub fn snap_up(v: i64, g: i64) -> i64 {
     let r = v.rem_euclid(g);
@@ -162,5 +260,36 @@ mod tests {
         assert_eq!(snap_down(14, 5), 10);
         assert_eq!(snap_nearest(18204.2, 5), 18205);
         assert_eq!(fit_count(3720, 160, 180), 11);
+    }
+    #[test]
+    fn orientations() {
+        let r = Rect::new(1, 2, 4, 7);
+        assert_eq!(Orient::R0.apply_rect(&r), r);
+        assert_eq!(Orient::MX.apply_rect(&r), Rect::new(1, -7, 4, -2));
+        assert_eq!(Orient::MY.apply_rect(&r), Rect::new(-4, 2, -1, 7));
+        assert_eq!(Orient::R180.apply_rect(&r), Rect::new(-4, -7, -1, -2));
+        assert_eq!(Orient::MX.apply_rect(&r), r.mirror_y());
+        // composition agrees with applying one after the other
+        for a in Orient::ALL {
+            for b in Orient::ALL {
+                let (x, y) = b.apply(3, 5);
+                assert_eq!(a.after(b).apply(3, 5), a.apply(x, y), "{a:?} after {b:?}");
+            }
+            assert_eq!(a.after(a), Orient::R0, "{a:?} is its own inverse");
+        }
+        // GDS: reflect about the x axis, then rotate counter-clockwise
+        for o in Orient::ALL {
+            let (refl, ang) = o.gds_strans();
+            let (x, y) = (3i64, 5i64);
+            let (x, y) = if refl { (x, -y) } else { (x, y) };
+            let (x, y) = if ang == 180.0 { (-x, -y) } else { (x, y) };
+            assert_eq!(o.apply(3, 5), (x, y), "{o:?}");
+        }
+        let outer = Transform::new(100, 10, Orient::MX);
+        let inner = Transform::new(7, 3, Orient::MY);
+        let t = outer.then_inner(&inner);
+        let (x, y) = inner.apply(1, 2);
+        assert_eq!(t.apply(1, 2), outer.apply(x, y));
+        assert_eq!(t.orient, Orient::R180);
     }
 }
