@@ -124,6 +124,11 @@ rules! {
     M1_C1 = "M1_c1", S_M1, 50, Nm, "Min. Metal1 endcap enclosure of Cont";
     M1_D = "M1_d", S_M1, 90_000, Nm2, "Min. Metal1 area";
     M1_E = "M1_e", S_M1, 220, Nm, "Min. space of Metal1 lines if, at least one line is wider than 0.3 um and the parallel run is more than 1.0 um";
+    M1_E_W = "M1_e_w", S_M1, 300, Nm, "Line width above which M1.e applies (M1.e: wider than 0.3 um)";
+    M1_E_CR = "M1_e_cr", S_M1, 1000, Nm, "Parallel run above which M1.e applies (M1.e: more than 1.0 um)";
+    M1_F = "M1_f", S_M1, 600, Nm, "Min. space of Metal1 lines if, at least one line is wider than 10.0 um and the parallel run is more than 10.0 um";
+    M1_F_W = "M1_f_w", S_M1, 10_000, Nm, "Line width above which M1.f applies (M1.f: wider than 10.0 um)";
+    M1_F_CR = "M1_f_cr", S_M1, 10_000, Nm, "Parallel run above which M1.f applies (M1.f: more than 10.0 um)";
     V1_A = "V1_a", S_V1, 190, Nm, "Min. and max. Via1 width";
     V1_B = "V1_b", S_V1, 220, Nm, "Min. Via1 space";
     V1_B1 = "V1_b1", S_V1, 290, Nm, "Min. Via1 space in an array of more than 3 rows and more then 3 columns";
@@ -135,7 +140,11 @@ rules! {
     MN_C1 = "Mn_c1", S_MN, 50, Nm, "Min. Metal(n) endcap enclosure of Via(n-1)";
     MN_D = "Mn_d", S_MN, 144_000, Nm2, "Min. Metal(n) area";
     MN_E = "Mn_e", S_MN, 240, Nm, "Min. space of Metal(n) lines if, at least one line is wider than 0.39 um and the parallel run is more than 1.0 um";
+    MN_E_W = "Mn_e_w", S_MN, 390, Nm, "Line width above which Mn.e applies (Mn.e: wider than 0.39 um)";
+    MN_E_CR = "Mn_e_cr", S_MN, 1000, Nm, "Parallel run above which Mn.e applies (Mn.e: more than 1.0 um)";
     MN_F = "Mn_f", S_MN, 600, Nm, "Min. space of Metal(n) lines if, at least one line is wider than 10.0 um and the parallel run is more than 10.0 um";
+    MN_F_W = "Mn_f_w", S_MN, 10_000, Nm, "Line width above which Mn.f applies (Mn.f: wider than 10.0 um)";
+    MN_F_CR = "Mn_f_cr", S_MN, 10_000, Nm, "Parallel run above which Mn.f applies (Mn.f: more than 10.0 um)";
     VN_A = "Vn_a", S_VN, 190, Nm, "Min. and max. Via(n) width";
     VN_B = "Vn_b", S_VN, 220, Nm, "Min. Via(n) space";
     VN_B1 = "Vn_b1", S_VN, 290, Nm, "Min. Via(n) space in an array of more than 3 rows and more then 3 columns";
