@@ -373,3 +373,18 @@ pub fn draw_tap(rail: Rect, p_type: bool) -> Drawing {
     }
     d
 }
+
+/// Side of the smallest square region that holds one cut of every via
+/// level from metal `from` up to metal `to`, with the larger endcap
+/// enclosure of the two metals of each level on every side (the region
+/// `via_stack` needs to draw at least one cut a level).
+pub fn via_min_side(from: Layer, to: Layer) -> i64 {
+    let mut side = 0;
+    let mut m = from;
+    while m != to {
+        let v = via_level(m);
+        side = side.max(v.a.v + 2 * v.enc_lo.v.max(v.enc_hi.v));
+        m = metal_above(m);
+    }
+    snap_up(side, 2 * rules::GRID.v)
+}
