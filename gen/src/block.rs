@@ -1,16 +1,29 @@
 //! The one object per cell that every view is written from: shapes and
 //! labels for GDS, ports for LEF and the netlists' `.subckt` lines, devices
 //! and instances for the ngspice and CDL netlists, and the structural dump.
+//! A finished block goes into a `library::Library`, which every writer
+//! reads; instances refer to cells of that library.
 
-use crate::geom::{bbox, nm_to_um_str, Rect};
+use std::sync::Arc;
+
+use crate::geom::{nm_to_um_str, Orient, Rect, Transform};
 use crate::layers::{Layer, Purpose};
 
-/// One rectangle on one layer and purpose.
+/// One rectangle on one layer and purpose, with the net it carries when
+/// the code that drew it knows (routing, pins, rails).
 #[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
 pub struct Shape {
     pub layer: Layer,
     pub purpose: Purpose,
     pub rect: Rect,
+    pub net: Option<String>,
+}
+
+impl Shape {
+    /// A drawing shape that carries `net`.
+    pub fn net(layer: Layer, rect: Rect, net: &str) -> Shape {
+        Shape { layer, purpose: Purpose::Drawing, rect, net: Some(net.to_string()) }
+    }
 }
 
 /// A text label on a layer's text datatype, naming the net under it.
@@ -55,7 +68,7 @@ impl Use {
 }
 
 /// A port: its name is also the net name inside the cell.
-#[derive(Clone, Debug)]
+#[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Port {
     pub name: String,
     pub direction: Direction,
@@ -106,7 +119,7 @@ pub enum DeviceSize {
 }
 
 /// One drawn device: the generator that draws it also makes this record.
-#[derive(Clone, Debug)]
+#[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Device {
     /// Instance name; starts with the CDL element letter (MN, MP, CMIM).
     pub name: String,
@@ -154,18 +167,108 @@ impl Device {
     }
 }
 
-/// A placed sub-cell; `nets` follow the child's port order.
-#[derive(Clone, Debug)]
+/// A placed cell: a reference to the (immutable) cell, its origin and
+/// orientation, and its connections by port name.
+#[derive(Clone, Debug, PartialEq)]
 pub struct Instance {
     pub name: String,
-    pub cell: String,
+    pub cell: Arc<Block>,
     pub x: i64,
     pub y: i64,
-    pub nets: Vec<String>,
+    pub orient: Orient,
+    /// (port of the cell, net of the parent), one a port.
+    pub conns: Vec<(String, String)>,
+}
+
+impl Instance {
+    /// An instance at the origin, as drawn (R0). The connections are checked
+    /// against the cell's ports when the parent takes the instance
+    /// (`Block::add_instance`) and again when the parent enters a library.
+    pub fn new<P: Into<String>, N: Into<String>>(
+        name: &str,
+        cell: &Arc<Block>,
+        conns: impl IntoIterator<Item = (P, N)>,
+    ) -> Instance {
+        Instance {
+            name: name.to_string(),
+            cell: Arc::clone(cell),
+            x: 0,
+            y: 0,
+            orient: Orient::R0,
+            conns: conns.into_iter().map(|(p, n)| (p.into(), n.into())).collect(),
+        }
+    }
+    /// The same instance with its origin at (x, y).
+    pub fn at(mut self, x: i64, y: i64) -> Instance {
+        self.x = x;
+        self.y = y;
+        self
+    }
+    /// The same instance with orientation `o`.
+    pub fn oriented(mut self, o: Orient) -> Instance {
+        self.orient = o;
+        self
+    }
+    pub fn transform(&self) -> Transform {
+        Transform::new(self.x, self.y, self.orient)
+    }
+    /// The cell's outline (0,0)-(size) as placed.
+    pub fn bbox(&self) -> Rect {
+        let (w, h) = self.cell.size;
+        self.transform().apply_rect(&Rect::new(0, 0, w, h))
+    }
+    /// The first pin of a port of the cell, as placed.
+    pub fn pin(&self, port: &str) -> Result<(Layer, Rect), String> {
+        let p = self.cell.port(port).ok_or_else(|| {
+            format!("instance {} of cell {}: no port {port}", self.name, self.cell.name)
+        })?;
+        let (l, r) = p.pins.first().ok_or_else(|| {
+            format!("instance {} of cell {}: port {port} has no pin", self.name, self.cell.name)
+        })?;
+        Ok((*l, self.transform().apply_rect(r)))
+    }
+    /// The parent net on a port of the cell.
+    pub fn net(&self, port: &str) -> Option<&str> {
+        self.conns.iter().find(|(p, _)| p == port).map(|(_, n)| n.as_str())
+    }
+    /// The parent nets in the cell's port order (the netlist order).
+    pub fn nets(&self) -> Result<Vec<&str>, String> {
+        self.cell
+            .ports
+            .iter()
+            .map(|p| {
+                self.net(&p.name).ok_or_else(|| {
+                    format!("instance {} of cell {}: port {} is not connected", self.name, self.cell.name, p.name)
+                })
+            })
+            .collect()
+    }
+}
+
+/// Check an instance's connections against its cell's ports: every port
+/// connected exactly once, no connection to a port the cell does not have.
+/// The message names the parent cell, the instance and the port.
+pub fn check_connections(parent: &str, inst: &Instance) -> Result<(), String> {
+    let child = &inst.cell;
+    let at = |what: String| format!("cell {parent} instance {} (cell {}): {what}", inst.name, child.name);
+    for (i, (port, _)) in inst.conns.iter().enumerate() {
+        if child.port(port).is_none() {
+            return Err(at(format!("port {port} is not a port of {}", child.name)));
+        }
+        if inst.conns[..i].iter().any(|(p, _)| p == port) {
+            return Err(at(format!("port {port} is connected twice")));
+        }
+    }
+    for p in &child.ports {
+        if inst.net(&p.name).is_none() {
+            return Err(at(format!("port {} is left unconnected", p.name)));
+        }
+    }
+    Ok(())
 }
 
 /// One cell, all views.
-#[derive(Clone, Debug)]
+#[derive(Clone, Debug, PartialEq)]
 pub struct Block {
     pub name: String,
     /// Width and height of the abstract (origin at 0,0), nm.
@@ -175,8 +278,6 @@ pub struct Block {
     pub labels: Vec<Label>,
     pub devices: Vec<Device>,
     pub instances: Vec<Instance>,
-    /// Sub-cells referenced by `instances` (each listed once).
-    pub children: Vec<Block>,
     /// Parameters that made this cell, for the structural dump (key, value).
     pub params: Vec<(String, String)>,
 }
@@ -191,17 +292,24 @@ impl Block {
             labels: Vec::new(),
             devices: Vec::new(),
             instances: Vec::new(),
-            children: Vec::new(),
             params: Vec::new(),
         }
     }
     pub fn draw(&mut self, layer: Layer, rect: Rect) {
-        self.shapes.push(Shape { layer, purpose: Purpose::Drawing, rect });
+        self.shapes.push(Shape { layer, purpose: Purpose::Drawing, rect, net: None });
     }
     pub fn draw_all(&mut self, layer: Layer, rects: impl IntoIterator<Item = Rect>) {
         for r in rects {
             self.draw(layer, r);
         }
+    }
+    /// Draw a rectangle that carries `net`.
+    pub fn draw_net(&mut self, layer: Layer, rect: Rect, net: &str) {
+        self.shapes.push(Shape::net(layer, rect, net));
+    }
+    /// Add shapes made elsewhere (routing helpers), nets included.
+    pub fn add_shapes(&mut self, shapes: impl IntoIterator<Item = Shape>) {
+        self.shapes.extend(shapes);
     }
     /// Add a port with one pin rectangle: pin shape (datatype 2) and a label
     /// (text datatype) at its centre. The caller draws the metal under it.
@@ -211,7 +319,7 @@ impl Block {
             "port {name} added twice to {}",
             self.name
         );
-        self.shapes.push(Shape { layer, purpose: Purpose::Pin, rect });
+        self.shapes.push(Shape { layer, purpose: Purpose::Pin, rect, net: Some(name.to_string()) });
         self.labels.push(Label {
             layer,
             text: name.to_string(),
@@ -225,63 +333,36 @@ impl Block {
             pins: vec![(layer, rect)],
         });
     }
+    /// Take an instance: its name must be new in this cell and its
+    /// connections must match its cell's ports (`check_connections`).
+    pub fn add_instance(&mut self, inst: Instance) -> Result<(), String> {
+        if self.instances.iter().any(|i| i.name == inst.name) {
+            return Err(format!("cell {}: instance {} added twice", self.name, inst.name));
+        }
+        check_connections(&self.name, &inst)?;
+        self.instances.push(inst);
+        Ok(())
+    }
+    /// Take several instances (`add_instance` on each).
+    pub fn add_instances(&mut self, insts: impl IntoIterator<Item = Instance>) -> Result<(), String> {
+        for i in insts {
+            self.add_instance(i)?;
+        }
+        Ok(())
+    }
     pub fn port(&self, name: &str) -> Option<&Port> {
         self.ports.iter().find(|p| p.name == name)
     }
-    pub fn child(&self, name: &str) -> Option<&Block> {
-        self.children.iter().find(|c| c.name == name)
+    pub fn instance(&self, name: &str) -> Option<&Instance> {
+        self.instances.iter().find(|i| i.name == name)
     }
-    /// Drawing rectangles on a layer, this cell only.
+    /// Drawing rectangles on a layer, this cell only (instances are
+    /// flattened by `Library::flat_rects_on`).
     pub fn rects_on(&self, layer: Layer) -> Vec<Rect> {
         self.shapes
             .iter()
             .filter(|s| s.layer == layer && s.purpose == Purpose::Drawing)
             .map(|s| s.rect)
             .collect()
-    }
-    /// The sub-cell an instance refers to; a cell that is not among the
-    /// children is an error (never an empty cell).
-    pub fn child_of(&self, inst: &Instance) -> Result<&Block, String> {
-        self.child(&inst.cell).ok_or_else(|| {
-            format!(
-                "cell {} instance {} refers to cell {}, which is not defined",
-                self.name, inst.name, inst.cell
-            )
-        })
-    }
-    /// Drawing rectangles on a layer with every instance flattened.
-    pub fn flat_rects_on(&self, layer: Layer) -> Result<Vec<Rect>, String> {
-        let mut v = self.rects_on(layer);
-        for inst in &self.instances {
-            let c = self.child_of(inst)?;
-            v.extend(c.flat_rects_on(layer)?.into_iter().map(|r| r.translate(inst.x, inst.y)));
-        }
-        Ok(v)
-    }
-    /// Bounding box of all drawing on a layer, flattened.
-    pub fn flat_bbox_on(&self, layer: Layer) -> Result<Option<Rect>, String> {
-        Ok(bbox(self.flat_rects_on(layer)?.iter()))
-    }
-    /// Devices of the flattened schematic, counted per model.
-    pub fn flat_device_count(&self, m: Model) -> Result<usize, String> {
-        let mut n = self.devices.iter().filter(|d| d.model == m).count();
-        for inst in &self.instances {
-            n += self.child_of(inst)?.flat_device_count(m)?;
-        }
-        Ok(n)
-    }
-    /// All cells this block needs in a file, children first, each once.
-    pub fn cells_bottom_up(&self) -> Vec<&Block> {
-        let mut out: Vec<&Block> = Vec::new();
-        fn walk<'a>(b: &'a Block, out: &mut Vec<&'a Block>) {
-            for c in &b.children {
-                walk(c, out);
-            }
-            if out.iter().all(|o| o.name != b.name) {
-                out.push(b);
-            }
-        }
-        walk(self, &mut out);
-        out
     }
 }

@@ -1,14 +1,18 @@
 //! GDS view. Dates are fixed so that a rerun writes the same bytes; the
 //! library is written to memory first and then to the file in one call.
+//! Cells are read from the `Library`; an instance's orientation is written
+//! as STRANS (reflection about the x axis, then the angle), none for R0.
 
 use std::path::Path;
 
 use gds21::{
-    GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem,
+    GdsBoundary, GdsDateTime, GdsElement, GdsLibrary, GdsPoint, GdsStrans, GdsStruct, GdsStructRef,
+    GdsTextElem,
 };
 
 use crate::block::Block;
-use crate::geom::Rect;
+use crate::geom::{Orient, Rect};
+use crate::library::Library;
 use crate::layers::Purpose;
 
 /// Library name written into every GDS file.
@@ -55,32 +59,48 @@ fn gds_struct(b: &Block) -> GdsStruct {
     }
     for inst in &b.instances {
         s.elems.push(GdsElement::GdsStructRef(GdsStructRef {
-            name: inst.cell.clone(),
+            name: inst.cell.name.clone(),
             xy: pt(inst.x, inst.y),
+            strans: strans(inst.orient),
             ..Default::default()
         }));
     }
     s
 }
 
-/// The GDS library of a block and all its sub-cells (children first).
-pub fn library(top: &Block) -> GdsLibrary {
-    let mut lib = GdsLibrary::new(LIB_NAME);
-    for b in top.cells_bottom_up() {
-        lib.structs.push(gds_struct(b));
+/// STRANS of an orientation (none for R0).
+pub fn strans(o: Orient) -> Option<GdsStrans> {
+    if o == Orient::R0 {
+        return None;
     }
-    lib.set_all_dates(fixed_date());
-    lib
+    let (reflected, angle) = o.gds_strans();
+    Some(GdsStrans {
+        reflected,
+        abs_mag: false,
+        abs_angle: false,
+        mag: None,
+        angle: if angle == 0.0 { None } else { Some(angle) },
+    })
 }
 
-/// GDS bytes of a block.
-pub fn to_bytes(top: &Block) -> Vec<u8> {
+/// The GDS library of a cell and all its sub-cells (children first).
+pub fn library(lib: &Library, top: &str) -> Result<GdsLibrary, String> {
+    let mut g = GdsLibrary::new(LIB_NAME);
+    for b in lib.cells_under(top)? {
+        g.structs.push(gds_struct(b));
+    }
+    g.set_all_dates(fixed_date());
+    Ok(g)
+}
+
+/// GDS bytes of a cell.
+pub fn to_bytes(lib: &Library, top: &str) -> Result<Vec<u8>, String> {
     let mut buf = Vec::new();
-    library(top).write(&mut buf).expect("GDS encoding to memory");
-    buf
+    library(lib, top)?.write(&mut buf).map_err(|e| format!("GDS encoding of {top}: {e:?}"))?;
+    Ok(buf)
 }
 
-/// Write a block's GDS file.
-pub fn write(top: &Block, path: &Path) -> std::io::Result<()> {
-    std::fs::write(path, to_bytes(top))
+/// Write a cell's GDS file (the cell and its sub-cells).
+pub fn write(lib: &Library, top: &str, path: &Path) -> Result<(), String> {
+    std::fs::write(path, to_bytes(lib, top)?).map_err(|e| format!("{}: {e}", path.display()))
 }

@@ -1,6 +1,7 @@
 //! LEF view: CLASS BLOCK macro with SIZE, pins with their layer shapes, and
 //! per-layer obstructions (the bounding box of all drawing on each routing
-//! layer that is not a pin of the macro).
+//! layer that is not a pin of the macro, flattened through the library with
+//! every instance's orientation applied).
 
 use std::path::Path;
 
@@ -12,6 +13,7 @@ use lef21::{
 use crate::block::{Block, Direction, Use};
 use crate::geom::Rect;
 use crate::layers::Layer;
+use crate::library::Library;
 
 /// LEF database units per micron (matches the kit's technology LEF).
 pub const LEF_DBU: u32 = 1000;
@@ -24,8 +26,9 @@ fn rect_geom(r: &Rect) -> LefGeometry {
     LefGeometry::Shape(LefShape::Rect(LefPoint::new(dec(r.x0), dec(r.y0)), LefPoint::new(dec(r.x1), dec(r.y1))))
 }
 
-/// The lef21 library of one block.
-pub fn library(b: &Block) -> Result<LefLibrary, String> {
+/// The lef21 library of one cell.
+pub fn library(lib: &Library, cell: &str) -> Result<LefLibrary, String> {
+    let b: &Block = lib.get(cell)?;
     let mut pins = Vec::new();
     for p in &b.ports {
         let mut layers: Vec<LefLayerGeometries> = Vec::new();
@@ -65,8 +68,8 @@ pub fn library(b: &Block) -> Result<LefLibrary, String> {
             .iter()
             .flat_map(|p| p.pins.iter().filter(|(pl, _)| *pl == l).map(|(_, r)| *r))
             .collect();
-        let rest: Vec<Rect> = b
-            .flat_rects_on(l)?
+        let rest: Vec<Rect> = lib
+            .flat_rects_on(cell, l)?
             .into_iter()
             .filter(|r| !pin_rects.iter().any(|p| p.contains(r)))
             .collect();
@@ -101,10 +104,10 @@ pub fn library(b: &Block) -> Result<LefLibrary, String> {
     })
 }
 
-/// LEF text of a block. lef21 writes `MACRO name ;`, which LEF readers
+/// LEF text of a cell. lef21 writes `MACRO name ;`, which LEF readers
 /// (lef21's own, OpenROAD) reject: the line is rewritten to `MACRO name`.
-pub fn to_string(b: &Block) -> Result<String, String> {
-    let text = library(b)?.to_string().map_err(|e| format!("LEF write: {e:?}"))?;
+pub fn to_string(lib: &Library, cell: &str) -> Result<String, String> {
+    let text = library(lib, cell)?.to_string().map_err(|e| format!("LEF write: {e:?}"))?;
     let mut out = String::with_capacity(text.len());
     for line in text.lines() {
         let t = line.trim_end();
@@ -121,8 +124,8 @@ pub fn to_string(b: &Block) -> Result<String, String> {
     Ok(out)
 }
 
-/// Write a block's LEF file.
-pub fn write(b: &Block, path: &Path) -> Result<(), String> {
-    let s = to_string(b)?;
+/// Write a cell's LEF file.
+pub fn write(lib: &Library, cell: &str, path: &Path) -> Result<(), String> {
+    let s = to_string(lib, cell)?;
     std::fs::write(path, s).map_err(|e| format!("{}: {e}", path.display()))
 }

@@ -2,8 +2,10 @@
 //! switched-capacitor PA slice on IHP SG13G2.
 //!
 //! One `Block` per cell carries shapes, ports, devices and instances; the
-//! GDS, LEF, ngspice, CDL, manifest and structural-dump writers all read
-//! that one object.
+//! finished blocks sit in one `Library` of unique cells, and the GDS, LEF,
+//! ngspice, CDL, manifest and dump writers all read the cells from it.
+//! `place` and `route` hold the placement and routing helpers cells are
+//! built with; `cells` has one module a cell.
 
 pub mod block;
 pub mod cells;
@@ -14,21 +16,22 @@ pub mod geom;
 pub mod kit;
 pub mod layers;
 pub mod lef_out;
+pub mod library;
 pub mod manifest;
 pub mod netlist_out;
 pub mod params;
+pub mod place;
+pub mod route;
 pub mod rules;
 
 use std::path::Path;
 
-use block::Block;
+use library::Library;
 use params::ValidParams;
 
-/// The two cells of a design: (unit, slice).
-pub fn build(p: &ValidParams) -> (Block, Block) {
-    let (unit, _) = cells::unit_cell(p);
-    let slice = cells::slice_cell(p);
-    (unit, slice)
+/// Every cell of a design, in one library.
+pub fn build(p: &ValidParams) -> Result<Library, String> {
+    cells::library(p)
 }
 
 /// Load, check and build from a parameter file (reads the kit's cap model).
@@ -39,14 +42,20 @@ pub fn load_valid(params_path: &Path) -> Result<ValidParams, String> {
     ValidParams::new(&f, &cap).map_err(|e| e.to_string())
 }
 
-/// Write every view of one block into `out`: C.gds, C.lef, C.spice, C.cdl, C.json.
-pub fn write_views(b: &Block, p: &ValidParams, cells_per_side: Option<i64>, out: &Path) -> Result<(), String> {
-    let io = |e: std::io::Error| e.to_string();
-    let base = out.join(&b.name);
-    gds_out::write(b, &base.with_extension("gds")).map_err(io)?;
-    lef_out::write(b, &base.with_extension("lef"))?;
-    netlist_out::write(b, netlist_out::Flavor::Ngspice, &base.with_extension("spice")).map_err(io)?;
-    netlist_out::write(b, netlist_out::Flavor::Cdl, &base.with_extension("cdl")).map_err(io)?;
-    std::fs::write(base.with_extension("json"), manifest::to_string(b, p.cap_side_nm, cells_per_side)?).map_err(io)?;
+/// Write every view of one cell of the library into `out`: C.gds (with its
+/// sub-cells), C.lef, C.spice, C.cdl, C.json (with the design facts `extra`).
+pub fn write_views(
+    lib: &Library,
+    cell: &str,
+    extra: &[(String, serde_json::Value)],
+    out: &Path,
+) -> Result<(), String> {
+    let base = out.join(cell);
+    gds_out::write(lib, cell, &base.with_extension("gds"))?;
+    lef_out::write(lib, cell, &base.with_extension("lef"))?;
+    netlist_out::write(lib, cell, netlist_out::Flavor::Ngspice, &base.with_extension("spice"))?;
+    netlist_out::write(lib, cell, netlist_out::Flavor::Cdl, &base.with_extension("cdl"))?;
+    let json = manifest::to_string(lib, cell, extra)?;
+    std::fs::write(base.with_extension("json"), json).map_err(|e| format!("{}: {e}", out.display()))?;
     Ok(())
 }

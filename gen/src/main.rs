@@ -38,9 +38,16 @@ fn main() -> ExitCode {
         eprintln!("aster-gen: cannot create {}: {e}", out.display());
         return ExitCode::from(1);
     }
-    let (unit, slice) = aster_gen::build(&p);
-    for (b, n) in [(&unit, None), (&slice, Some(p.cells_per_side))] {
-        if let Err(e) = aster_gen::write_views(b, &p, n, &out) {
+    let lib = match aster_gen::build(&p) {
+        Ok(lib) => lib,
+        Err(e) => {
+            eprintln!("aster-gen: {e}");
+            return ExitCode::from(1);
+        }
+    };
+    // the views of every cell of the library
+    for b in lib.cells() {
+        if let Err(e) = aster_gen::write_views(&lib, &b.name, &aster_gen::cells::manifest_extra(&p, &b.name), &out) {
             eprintln!("aster-gen: {}: {e}", b.name);
             return ExitCode::from(1);
         }

@@ -1,29 +1,34 @@
-//! Manifest JSON: ports, sub-cells, flattened device counts, fingers, size.
+//! Manifest JSON: ports, sub-cells, flattened device counts, fingers, size,
+//! and the design facts the caller adds (cap side, cells a side). Cells and
+//! their sub-cells are read from the `Library`.
 
 use serde_json::{json, Map, Value};
 
-use crate::block::{Block, Model};
+use crate::block::Model;
+use crate::library::Library;
 
-/// The manifest of a block. `cells_per_side` is given for the slice only.
-pub fn manifest(b: &Block, cap_side_nm: i64, cells_per_side: Option<i64>) -> Result<Value, String> {
+/// The manifest of a cell; `extra` are design facts written as given
+/// (the keys come out sorted, as every key of the manifest).
+pub fn manifest(lib: &Library, cell: &str, extra: &[(String, Value)]) -> Result<Value, String> {
+    let b = lib.get(cell)?;
     let ports: Vec<Value> = b
         .ports
         .iter()
         .map(|p| json!({"name": p.name, "direction": p.direction.as_str(), "use": p.use_.as_str()}))
         .collect();
-    let subcells: Vec<Value> = b
-        .cells_bottom_up()
+    let under = lib.cells_under(cell)?;
+    let subcells: Vec<Value> = under
         .iter()
         .filter(|c| c.name != b.name)
         .map(|c| Value::String(c.name.clone()))
         .collect();
     let mut devices = Map::new();
     for m in Model::ALL {
-        devices.insert(m.name().to_string(), json!(b.flat_device_count(m)?));
+        devices.insert(m.name().to_string(), json!(lib.flat_device_count(cell, m)?));
     }
-    // fingers of each MOS model in the unit (the leaf cell that draws them)
+    // fingers of each MOS model in the cells that draw them
     let mut fingers = Map::new();
-    for c in b.cells_bottom_up() {
+    for c in &under {
         for d in &c.devices {
             if d.model != Model::CapCmim {
                 fingers.insert(d.model.name().to_string(), json!(d.fingers()));
@@ -37,15 +42,16 @@ pub fn manifest(b: &Block, cap_side_nm: i64, cells_per_side: Option<i64>) -> Res
     m.insert("devices".into(), Value::Object(devices));
     m.insert("fingers".into(), Value::Object(fingers));
     m.insert("size_nm".into(), json!([b.size.0, b.size.1]));
-    m.insert("cap_side_nm".into(), json!(cap_side_nm));
-    if let Some(n) = cells_per_side {
-        m.insert("cells_per_side".into(), json!(n));
+    for (k, v) in extra {
+        if m.insert(k.clone(), v.clone()).is_some() {
+            return Err(format!("manifest of {cell}: design fact {k} repeats a manifest key"));
+        }
     }
     Ok(Value::Object(m))
 }
 
-pub fn to_string(b: &Block, cap_side_nm: i64, cells_per_side: Option<i64>) -> Result<String, String> {
-    let mut s = serde_json::to_string_pretty(&manifest(b, cap_side_nm, cells_per_side)?).unwrap();
+pub fn to_string(lib: &Library, cell: &str, extra: &[(String, Value)]) -> Result<String, String> {
+    let mut s = serde_json::to_string_pretty(&manifest(lib, cell, extra)?).unwrap();
     s.push('\n');
     Ok(s)
 }

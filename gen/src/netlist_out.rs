@@ -1,11 +1,13 @@
 //! Netlist views written from the same block: the ngspice netlist
 //! (X-prefixed kit subcircuits, no .lib/.include) and the LVS netlist (CDL
-//! with M/C element letters) that the kit's KLayout LVS deck reads.
+//! with M/C element letters) that the kit's KLayout LVS deck reads. Cells
+//! come from the `Library`; an instance's nets follow its cell's port order.
 
 use std::fmt::Write as _;
 use std::path::Path;
 
 use crate::block::Block;
+use crate::library::Library;
 
 /// Which netlist dialect.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -17,7 +19,7 @@ pub enum Flavor {
     Cdl,
 }
 
-fn subckt(b: &Block, f: Flavor, out: &mut String) {
+fn subckt(b: &Block, f: Flavor, out: &mut String) -> Result<(), String> {
     let ports: Vec<&str> = b.ports.iter().map(|p| p.name.as_str()).collect();
     writeln!(out, ".subckt {} {}", b.name, ports.join(" ")).unwrap();
     for d in &b.devices {
@@ -28,27 +30,29 @@ fn subckt(b: &Block, f: Flavor, out: &mut String) {
         writeln!(out, "{} {} {} {}", name, d.nets.join(" "), d.model.name(), d.param_str()).unwrap();
     }
     for i in &b.instances {
-        writeln!(out, "{} {} {}", i.name, i.nets.join(" "), i.cell).unwrap();
+        let nets = i.nets().map_err(|e| format!("cell {}: {e}", b.name))?;
+        writeln!(out, "{} {} {}", i.name, nets.join(" "), i.cell.name).unwrap();
     }
     writeln!(out, ".ends {}", b.name).unwrap();
+    Ok(())
 }
 
-/// Netlist text of a block and its sub-cells (sub-cells first).
-pub fn to_string(top: &Block, f: Flavor) -> String {
+/// Netlist text of a cell and its sub-cells (sub-cells first).
+pub fn to_string(lib: &Library, top: &str, f: Flavor) -> Result<String, String> {
     let mut out = String::new();
     let what = match f {
         Flavor::Ngspice => "ngspice netlist (kit models as subcircuits; the bench loads the corner libraries)",
         Flavor::Cdl => "LVS netlist (CDL) for the kit's KLayout LVS deck",
     };
-    writeln!(out, "* {} -- {}", top.name, what).unwrap();
+    writeln!(out, "* {} -- {}", top, what).unwrap();
     writeln!(out, "* written by aster-gen from the same block as the layout").unwrap();
-    for b in top.cells_bottom_up() {
+    for b in lib.cells_under(top)? {
         writeln!(out).unwrap();
-        subckt(b, f, &mut out);
+        subckt(b, f, &mut out)?;
     }
-    out
+    Ok(out)
 }
 
-pub fn write(top: &Block, f: Flavor, path: &Path) -> std::io::Result<()> {
-    std::fs::write(path, to_string(top, f))
+pub fn write(lib: &Library, top: &str, f: Flavor, path: &Path) -> Result<(), String> {
+    std::fs::write(path, to_string(lib, top, f)?).map_err(|e| format!("{}: {e}", path.display()))
 }

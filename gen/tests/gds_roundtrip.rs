@@ -8,10 +8,10 @@ use gds21::{GdsElement, GdsLibrary};
 
 #[test]
 fn rerun_is_byte_identical_in_memory() {
-    let (u1, s1) = common::cells();
-    let (u2, s2) = common::cells();
-    assert_eq!(gds_out::to_bytes(&u1), gds_out::to_bytes(&u2));
-    assert_eq!(gds_out::to_bytes(&s1), gds_out::to_bytes(&s2));
+    let (l1, l2) = (common::lib(), common::lib());
+    for c in [common::UNIT, common::SLICE] {
+        assert_eq!(gds_out::to_bytes(&l1, c).unwrap(), gds_out::to_bytes(&l2, c).unwrap());
+    }
 }
 
 #[test]
@@ -56,13 +56,13 @@ fn binary_fails_on_a_bad_parameter_file() {
 
 #[test]
 fn written_gds_reads_back_equal() {
-    let (unit, slice) = common::cells();
+    let lib = common::lib();
     let d = common::scratch("gds-readback");
-    for b in [&unit, &slice] {
+    for b in lib.cells() {
         let path = d.join(format!("{}.gds", b.name));
-        gds_out::write(b, &path).unwrap();
+        gds_out::write(&lib, &b.name, &path).unwrap();
         let back = GdsLibrary::open(&path).expect("gds21 reads the file back");
-        let made = gds_out::library(b);
+        let made = gds_out::library(&lib, &b.name).unwrap();
         assert_eq!(back, made, "{} differs after read-back", b.name);
         // and the content is what the block holds
         let top = back.structs.iter().find(|s| s.name == b.name).expect("top struct");
@@ -92,10 +92,10 @@ fn written_gds_reads_back_equal() {
 
 #[test]
 fn boundaries_are_closed_and_on_grid() {
-    let (unit, slice) = common::cells();
-    for b in [&unit, &slice] {
-        let lib = gds_out::library(b);
-        for s in &lib.structs {
+    let lib = common::lib();
+    for b in lib.cells() {
+        let g = gds_out::library(&lib, &b.name).unwrap();
+        for s in &g.structs {
             for e in &s.elems {
                 if let GdsElement::GdsBoundary(bd) = e {
                     assert_eq!(bd.xy.len(), 5);

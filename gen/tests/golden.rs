@@ -1,7 +1,11 @@
-//! Structural golden: a text dump of each cell's parameters, ports and
-//! devices compared with tests/cases/golden/<cell>.txt. A missing reference
-//! fails. References are rewritten only when ASTER_BLESS=1 is set (the
-//! Makefile's `golden` target sets it).
+//! Goldens of every cell of the library, in tests/cases/golden/:
+//! <cell>.txt, the structural dump (parameters, ports, devices, instances
+//! with orientation and connections), and <cell>.flat.txt, the geometry
+//! flattened through the library with orientations applied (every
+//! rectangle of a leaf cell; counts, bounding boxes and digests a layer for
+//! a cell with instances). A missing reference fails. References are
+//! rewritten only when ASTER_BLESS=1 is set (the Makefile's `golden`
+//! target sets it).
 
 mod common;
 
@@ -48,15 +52,37 @@ fn compare(cell: &str, got: &str) -> Result<(), String> {
 }
 
 #[test]
-fn structural_golden_unit_and_slice() {
-    let (unit, slice) = common::cells();
+fn structural_golden_every_cell() {
+    let lib = common::lib();
     let mut errs = Vec::new();
-    for b in [&unit, &slice] {
-        if let Err(e) = compare(&b.name, &aster_gen::dump::dump(b)) {
+    for b in lib.cells() {
+        if let Err(e) = compare(&b.name, &aster_gen::dump::dump(&lib, &b.name).unwrap()) {
+            errs.push(e);
+        }
+    }
+    assert_eq!(lib.cells().count(), 2);
+    assert!(errs.is_empty(), "{}", errs.join("\n"));
+}
+
+#[test]
+fn flattened_golden_every_cell() {
+    let lib = common::lib();
+    let mut errs = Vec::new();
+    for b in lib.cells() {
+        if let Err(e) = compare(&format!("{}.flat", b.name), &aster_gen::dump::flat(&lib, &b.name).unwrap()) {
             errs.push(e);
         }
     }
     assert!(errs.is_empty(), "{}", errs.join("\n"));
+}
+
+#[test]
+fn goldens_stay_small() {
+    let total: u64 = std::fs::read_dir(golden_dir())
+        .unwrap()
+        .map(|e| e.unwrap().metadata().unwrap().len())
+        .sum();
+    assert!(total < 300_000, "goldens hold {total} bytes");
 }
 
 #[test]
@@ -66,6 +92,8 @@ fn missing_reference_fails() {
     }
     let e = compare("no_such_cell", "cell no_such_cell\n").unwrap_err();
     assert!(e.contains("missing golden reference"), "{e}");
+    let e = compare("no_such_cell.flat", "cell no_such_cell\n").unwrap_err();
+    assert!(e.contains("missing golden reference"), "{e}");
 }
 
 #[test]
@@ -73,9 +101,33 @@ fn changed_dump_fails() {
     if blessing() {
         return;
     }
-    let (unit, _) = common::cells();
-    let mut u = unit.clone();
+    let lib = common::lib();
+    let mut u = (**lib.get(common::UNIT).unwrap()).clone();
     u.devices[0].size = aster_gen::block::DeviceSize::Mos { w_nm: 31_000, l_nm: 130, ng: 8 };
-    let e = compare(&u.name, &aster_gen::dump::dump(&u)).unwrap_err();
+    let mut l2 = aster_gen::library::Library::new();
+    l2.add(u).unwrap();
+    let e = compare(common::UNIT, &aster_gen::dump::dump(&l2, common::UNIT).unwrap()).unwrap_err();
     assert!(e.contains("w=31u"), "{e}");
+}
+
+/// One unit of the slice mirrored in y in its own place: the structural
+/// golden sees the orientation and the flattened one sees the geometry.
+#[test]
+fn mirrored_instance_fails_both_goldens() {
+    if blessing() {
+        return;
+    }
+    let lib = common::lib();
+    let unit = lib.get(common::UNIT).unwrap();
+    let mut s = (**lib.get(common::SLICE).unwrap()).clone();
+    s.instances[1].orient = aster_gen::geom::Orient::MY;
+    s.instances[1].x += unit.size.0;
+    let mut l2 = aster_gen::library::Library::new();
+    l2.add((**unit).clone()).unwrap();
+    l2.add(s).unwrap();
+    let e = compare(common::SLICE, &aster_gen::dump::dump(&l2, common::SLICE).unwrap()).unwrap_err();
+    assert!(e.contains("XP1 scpa_unit at 40020 0 MY"), "{e}");
+    let e = compare(&format!("{}.flat", common::SLICE), &aster_gen::dump::flat(&l2, common::SLICE).unwrap())
+        .unwrap_err();
+    assert!(e.contains("Metal3.drawing"), "{e}");
 }

@@ -11,11 +11,11 @@ fn um(nm: i64) -> LefDecimal {
 
 #[test]
 fn lef_reads_back_with_lef21() {
-    let (unit, slice) = common::cells();
+    let lib = common::lib();
     let d = common::scratch("lef-readback");
-    for b in [&unit, &slice] {
+    for b in lib.cells() {
         let path = d.join(format!("{}.lef", b.name));
-        lef_out::write(b, &path).unwrap();
+        lef_out::write(&lib, &b.name, &path).unwrap();
         let text = std::fs::read_to_string(&path).unwrap();
         assert!(text.lines().any(|l| l.trim() == format!("MACRO {}", b.name)), "MACRO line");
         assert!(!text.lines().any(|l| l.trim_start().starts_with("MACRO") && l.contains(';')));

@@ -13,9 +13,9 @@ use aster_gen::rules::*;
 
 #[test]
 fn unit_netlists_follow_the_contract() {
-    let (unit, _) = common::cells();
-    let ng = to_string(&unit, Flavor::Ngspice);
-    let cdl = to_string(&unit, Flavor::Cdl);
+    let lib = common::lib();
+    let ng = to_string(&lib, common::UNIT, Flavor::Ngspice).unwrap();
+    let cdl = to_string(&lib, common::UNIT, Flavor::Cdl).unwrap();
     assert!(ng.contains(".subckt scpa_unit GP GN TOP VDD VSS\n"));
     assert!(ng.contains("XMN BOT GN VSS VSS sg13_lv_nmos w=32u l=0.13u ng=8\n"));
     assert!(ng.contains("XMP BOT GP VDD VDD sg13_lv_pmos w=80u l=0.13u ng=16\n"));
@@ -31,14 +31,14 @@ fn unit_netlists_follow_the_contract() {
 
 #[test]
 fn slice_netlists_and_manifest_agree() {
-    let (_, slice) = common::cells();
-    let ng = to_string(&slice, Flavor::Ngspice);
+    let lib = common::lib();
+    let ng = to_string(&lib, common::SLICE, Flavor::Ngspice).unwrap();
     let want_ports = "TOP_P TOP_N VDD VSS GP_P0 GP_P1 GP_P2 GP_P3 GN_P0 GN_P1 GN_P2 GN_P3 GP_N0 GP_N1 GP_N2 GP_N3 GN_N0 GN_N1 GN_N2 GN_N3";
     assert!(ng.contains(&format!(".subckt scpa_slice4 {want_ports}\n")));
     assert!(ng.contains("XP0 GP_P0 GN_P0 TOP_P VDD VSS scpa_unit\n"));
     assert!(ng.contains("XN3 GP_N3 GN_N3 TOP_N VDD VSS scpa_unit\n"));
     let m: serde_json::Value =
-        serde_json::from_str(&aster_gen::manifest::to_string(&slice, 18205, Some(4)).unwrap()).unwrap();
+        serde_json::from_str(&aster_gen::manifest::to_string(&lib, common::SLICE, &extra()).unwrap()).unwrap();
     let ports: Vec<&str> = m["ports"].as_array().unwrap().iter().map(|p| p["name"].as_str().unwrap()).collect();
     assert_eq!(ports.join(" "), want_ports);
     assert_eq!(m["devices"]["sg13_lv_nmos"], 8);
@@ -48,18 +48,19 @@ fn slice_netlists_and_manifest_agree() {
     assert_eq!(m["fingers"]["sg13_lv_pmos"], 16);
     assert_eq!(m["cells_per_side"], 4);
     assert_eq!(m["subcells"][0], "scpa_unit");
-    assert_eq!(slice.flat_device_count(Model::CapCmim).unwrap(), 8);
+    assert_eq!(m["cap_side_nm"], 18205);
+    assert_eq!(lib.flat_device_count(common::SLICE, Model::CapCmim).unwrap(), 8);
 }
 
 #[test]
 fn every_port_has_pin_label_and_drawing() {
-    let (unit, slice) = common::cells();
-    for b in [&unit, &slice] {
+    let lib = common::lib();
+    for b in lib.cells() {
         for p in &b.ports {
             let (l, r) = p.pins[0];
             assert!(b.labels.iter().any(|lb| lb.text == p.name && lb.layer == l && r.contains(&Rect::new(lb.x, lb.y, lb.x, lb.y))));
             // pin covered by drawing on the same layer (7.4 Pin Layer Rules)
-            assert!(b.flat_rects_on(l).unwrap().iter().any(|d| d.contains(&r)), "{} {} pin not covered", b.name, p.name);
+            assert!(lib.flat_rects_on(&b.name, l).unwrap().iter().any(|d| d.contains(&r)), "{} {} pin not covered", b.name, p.name);
         }
     }
 }
@@ -98,7 +99,8 @@ fn vmim_problems(mim: Rect, m5: &[Rect], tm1: &[Rect], vmim: &[Rect]) -> Vec<Str
 
 #[test]
 fn vmim_keeps_mim_and_topvia1_rules() {
-    let (unit, _) = common::cells();
+    let lib = common::lib();
+    let unit = lib.get(common::UNIT).unwrap();
     let mim = unit.rects_on(Layer::Mim);
     assert_eq!(mim.len(), 1);
     assert_eq!(mim[0].w(), 18205);
@@ -110,7 +112,8 @@ fn vmim_keeps_mim_and_topvia1_rules() {
 
 #[test]
 fn vmim_check_catches_one_bad_via_each_side() {
-    let (unit, _) = common::cells();
+    let lib = common::lib();
+    let unit = lib.get(common::UNIT).unwrap();
     let mim = unit.rects_on(Layer::Mim)[0];
     let m5 = unit.rects_on(Layer::Metal5);
     let tm1 = unit.rects_on(Layer::TopMetal1);
@@ -135,12 +138,13 @@ fn vmim_check_catches_one_bad_via_each_side() {
 
 #[test]
 fn cells_abut_with_mim_apart() {
-    let (unit, slice) = common::cells();
+    let lib = common::lib();
+    let unit = lib.get(common::UNIT).unwrap();
     let mim = unit.rects_on(Layer::Mim)[0];
     // neighbouring instances' MIMs keep MIM.b and are not abutted
     let gap = unit.size.0 - mim.w();
     assert!(gap >= MIM_B.v, "MIM gap {gap}");
-    let all = slice.flat_rects_on(Layer::Mim).unwrap();
+    let all = lib.flat_rects_on(common::SLICE, Layer::Mim).unwrap();
     assert_eq!(all.len(), 8);
     for (i, a) in all.iter().enumerate() {
         for b in &all[i + 1..] {
@@ -149,15 +153,26 @@ fn cells_abut_with_mim_apart() {
     }
 }
 
+fn extra() -> Vec<(String, serde_json::Value)> {
+    aster_gen::cells::manifest_extra(&common::valid(), common::SLICE)
+}
+
 /// A slice whose sub-cell is missing is an error, not a slice of empty
-/// cells (the flattening used to skip a missing child and count 0).
+/// cells (the flattening used to skip a missing child and count 0): the
+/// library refuses the slice, and no writer finds a cell that is not in it.
 #[test]
 fn missing_child_cell_is_an_error() {
-    let (_, mut slice) = common::cells();
-    slice.children.clear();
-    let e = slice.flat_device_count(Model::CapCmim).unwrap_err();
-    assert!(e.contains("scpa_slice4") && e.contains("XP0") && e.contains("scpa_unit"), "{e}");
-    assert!(slice.flat_rects_on(Layer::Mim).is_err());
-    assert!(aster_gen::manifest::to_string(&slice, 18205, Some(4)).is_err());
-    assert!(aster_gen::lef_out::to_string(&slice).is_err());
+    let lib = common::lib();
+    let slice = (**lib.get(common::SLICE).unwrap()).clone();
+    let mut partial = aster_gen::library::Library::new();
+    let e = partial.add(slice).unwrap_err();
+    assert!(e.contains("scpa_slice4 instance XP0 refers to cell scpa_unit, which is not defined"), "{e}");
+    let e = partial.flat_device_count(common::SLICE, Model::CapCmim).unwrap_err();
+    assert_eq!(e, "cell scpa_slice4 is not defined in the library");
+    assert!(partial.flat_rects_on(common::SLICE, Layer::Mim).is_err());
+    assert!(aster_gen::manifest::to_string(&partial, common::SLICE, &extra()).is_err());
+    assert!(aster_gen::lef_out::to_string(&partial, common::SLICE).is_err());
+    assert!(aster_gen::gds_out::to_bytes(&partial, common::SLICE).is_err());
+    assert!(to_string(&partial, common::SLICE, Flavor::Cdl).is_err());
+    assert!(aster_gen::dump::dump(&partial, common::SLICE).is_err());
 }

@@ -1,22 +1,15 @@
-//! The two cells of the slice: the unit cell (inverter switching the bottom
-//! plate of one cap_cmim) and the differential slice of unit-cell instances.
+//! The unit cell: an inverter switching the bottom plate of one cap_cmim.
 //! Every number here is a rule from `rules`, a parameter, or a named
 //! floor-plan choice below.
 
-use crate::block::{Block, Device, DeviceSize, Direction, Instance, Model, Use};
+use crate::block::{Block, Device, DeviceSize, Direction, Model, Use};
 use crate::devices::{draw_mos, draw_tap, landing_side, via_cuts, via_stack, Drawing, MosLayout, MosType};
 use crate::geom::{bbox, snap_down, snap_up, Rect};
 use crate::layers::Layer;
 use crate::params::ValidParams;
 use crate::rules::*;
 
-/// Height of the Metal1 supply rails (floor-plan choice).
-pub const RAIL_H: i64 = 1000;
-
-/// Unit-cell port names, in netlist order.
-pub const UNIT_PORTS: [&str; 5] = ["GP", "GN", "TOP", "VDD", "VSS"];
-/// Internal net of the bottom plate (inverter output).
-pub const BOT_NET: &str = "BOT";
+use super::{BOT_NET, RAIL_H, UNIT_PORTS};
 
 fn put(b: &mut Block, d: &Drawing) {
     for (l, r) in &d.rects {
@@ -73,21 +66,8 @@ fn x_span(m: &MosLayout, pad_x0: i64, pad_x1: i64) -> (i64, i64) {
     (bb.x0.min(pad_x0), bb.x1.max(pad_x1))
 }
 
-/// Geometry of the unit cell that the slice needs.
-#[derive(Clone, Copy, Debug)]
-pub struct UnitGeom {
-    pub w: i64,
-    pub h: i64,
-    pub vss_rail: Rect,
-    pub vdd_rail: Rect,
-    pub top_plate: Rect,
-    pub gp_pin: Rect,
-    pub gn_pin: Rect,
-    pub mim: Rect,
-}
-
 /// Build the unit cell.
-pub fn unit_cell(p: &ValidParams) -> (Block, UnitGeom) {
+pub fn unit_cell(p: &ValidParams) -> Block {
     let g = GRID.v;
     let land = landing_side();
     // Keep-out from the cell edge for everything that does not abut on
@@ -259,86 +239,5 @@ pub fn unit_cell(p: &ValidParams) -> (Block, UnitGeom) {
         ("cap_drawn_ff".into(), format!("{:.3}", p.cap_drawn_ff)),
         ("size_nm".into(), format!("{} x {}", w, h)),
     ];
-    let geom = UnitGeom { w, h, vss_rail, vdd_rail, top_plate, gp_pin, gn_pin, mim };
-    (b, geom)
-}
-
-/// Side names and the suffix of their nets.
-pub const SIDES: [(&str, &str); 2] = [("P", "_P"), ("N", "_N")];
-
-/// Build the slice: `cells_per_side` unit cells a side in one row, P side
-/// first. Top plates of a side are joined on TopMetal1; VDD and VSS rails
-/// abut and are joined again by full-width rails in the top cell; each
-/// cell's gates are brought out as separate pins.
-pub fn slice_cell(p: &ValidParams) -> Block {
-    let (unit, ug) = unit_cell(p);
-    let n = p.cells_per_side;
-    let mut b = Block::new(&p.top_name);
-    let total = 2 * n;
-    b.size = (total * ug.w, ug.h);
-    let width = total * ug.w;
-
-    // instances
-    for (si, (side, _)) in SIDES.iter().enumerate() {
-        for i in 0..n {
-            let k = si as i64 * n + i;
-            let suffix = format!("_{side}{i}");
-            b.instances.push(Instance {
-                name: format!("X{side}{i}"),
-                cell: unit.name.clone(),
-                x: k * ug.w,
-                y: 0,
-                nets: vec![
-                    format!("GP{suffix}"),
-                    format!("GN{suffix}"),
-                    format!("TOP_{side}"),
-                    "VDD".into(),
-                    "VSS".into(),
-                ],
-            });
-        }
-    }
-    // top plates of a side joined on TopMetal1
-    let mut top_rects = Vec::new();
-    for (si, (side, _)) in SIDES.iter().enumerate() {
-        let x_first = si as i64 * n * ug.w;
-        let x_last = (si as i64 * n + n - 1) * ug.w;
-        let r = Rect::new(
-            x_first + ug.top_plate.x0,
-            ug.top_plate.y0,
-            x_last + ug.top_plate.x1,
-            ug.top_plate.y1,
-        );
-        b.draw(Layer::TopMetal1, r);
-        top_rects.push((format!("TOP_{side}"), r));
-    }
-    // rails
-    let vdd = Rect::new(0, ug.vdd_rail.y0, width, ug.vdd_rail.y1);
-    let vss = Rect::new(0, ug.vss_rail.y0, width, ug.vss_rail.y1);
-    b.draw(Layer::Metal1, vdd);
-    b.draw(Layer::Metal1, vss);
-
-    // ports, in contract order
-    for (name, r) in &top_rects {
-        b.add_port(name, Direction::Output, Use::Signal, Layer::TopMetal1, *r);
-    }
-    b.add_port("VDD", Direction::Inout, Use::Power, Layer::Metal1, vdd);
-    b.add_port("VSS", Direction::Inout, Use::Ground, Layer::Metal1, vss);
-    for (si, (side, _)) in SIDES.iter().enumerate() {
-        for (gname, pin) in [("GP", ug.gp_pin), ("GN", ug.gn_pin)] {
-            for i in 0..n {
-                let k = si as i64 * n + i;
-                let r = pin.translate(k * ug.w, 0);
-                b.draw(Layer::Metal3, r);
-                b.add_port(&format!("{gname}_{side}{i}"), Direction::Input, Use::Signal, Layer::Metal3, r);
-            }
-        }
-    }
-    b.params = vec![
-        ("cells_per_side".into(), n.to_string()),
-        ("unit".into(), unit.name.clone()),
-        ("size_nm".into(), format!("{} x {}", b.size.0, b.size.1)),
-    ];
-    b.children.push(unit);
     b
 }

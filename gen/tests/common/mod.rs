@@ -3,7 +3,7 @@
 
 use std::path::{Path, PathBuf};
 
-use aster_gen::block::Block;
+use aster_gen::library::Library;
 use aster_gen::kit::CapModel;
 use aster_gen::params::{self, ParamsFile, ValidParams};
 
@@ -34,9 +34,13 @@ pub fn valid() -> ValidParams {
     ValidParams::new(&slice4_file(), &kit_cap()).expect("slice4 parameters are valid")
 }
 
-pub fn cells() -> (Block, Block) {
-    aster_gen::build(&valid())
+/// The design's library (unit and slice).
+pub fn lib() -> Library {
+    aster_gen::build(&valid()).expect("slice4 builds")
 }
+
+pub const UNIT: &str = "scpa_unit";
+pub const SLICE: &str = "scpa_slice4";
 
 /// A fresh, empty folder under the system temp dir for one test.
 pub fn scratch(name: &str) -> PathBuf {

@@ -1,0 +1,43 @@
+//! The cells of a design, one module a cell, and the library that holds
+//! them: `unit` (an inverter switching the bottom plate of one cap_cmim)
+//! and `slice` (the differential slice of unit-cell instances).
+
+pub mod slice;
+pub mod unit;
+
+use serde_json::{json, Value};
+
+use crate::library::Library;
+use crate::params::ValidParams;
+
+pub use slice::slice_cell;
+pub use unit::unit_cell;
+
+/// Height of the Metal1 supply rails (floor-plan choice).
+pub const RAIL_H: i64 = 1000;
+
+/// Unit-cell port names, in netlist order.
+pub const UNIT_PORTS: [&str; 5] = ["GP", "GN", "TOP", "VDD", "VSS"];
+/// Internal net of the bottom plate (inverter output).
+pub const BOT_NET: &str = "BOT";
+
+/// Side names of the slice and the suffix of their nets.
+pub const SIDES: [(&str, &str); 2] = [("P", "_P"), ("N", "_N")];
+
+/// Every cell of the design in one library, each after the cells it places.
+pub fn library(p: &ValidParams) -> Result<Library, String> {
+    let mut lib = Library::new();
+    let unit = lib.add(unit_cell(p))?;
+    lib.add(slice_cell(p, &unit)?)?;
+    Ok(lib)
+}
+
+/// Design facts a cell's manifest carries besides what the cell holds:
+/// the cap side of the design, and for the top cell its cells a side.
+pub fn manifest_extra(p: &ValidParams, cell: &str) -> Vec<(String, Value)> {
+    let mut v = vec![("cap_side_nm".to_string(), json!(p.cap_side_nm))];
+    if cell == p.top_name {
+        v.push(("cells_per_side".to_string(), json!(p.cells_per_side)));
+    }
+    v
+}
