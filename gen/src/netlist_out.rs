@@ -56,3 +56,33 @@ pub fn to_string(lib: &Library, top: &str, f: Flavor) -> Result<String, String> 
 pub fn write(lib: &Library, top: &str, f: Flavor, path: &Path) -> Result<(), String> {
     std::fs::write(path, to_string(lib, top, f)?).map_err(|e| format!("{}: {e}", path.display()))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::block::{Direction, Instance, Use};
+    use crate::geom::Rect;
+    use crate::layers::Layer;
+
+    /// Connections given in any order come out in the cell's port order.
+    #[test]
+    fn instance_nets_follow_the_cells_port_order() {
+        let mut lib = Library::new();
+        let mut c = Block::new("inv");
+        for (k, p) in ["A", "Y", "VDD", "VSS"].iter().enumerate() {
+            let r = Rect::from_size(1000 * k as i64, 0, 500, 500);
+            c.draw(Layer::Metal1, r);
+            c.add_port(p, Direction::Inout, Use::Signal, Layer::Metal1, r);
+        }
+        let c = lib.add(c).unwrap();
+        let mut top = Block::new("top");
+        top.add_instance(Instance::new("X1", &c, [("VSS", "gnd"), ("Y", "out"), ("VDD", "vdd"), ("A", "in")]))
+            .unwrap();
+        lib.add(top).unwrap();
+        for f in [Flavor::Ngspice, Flavor::Cdl] {
+            let t = to_string(&lib, "top", f).unwrap();
+            assert!(t.contains("\nX1 in out vdd gnd inv\n"), "{t}");
+            assert!(t.find(".subckt inv A Y VDD VSS").unwrap() < t.find(".subckt top").unwrap());
+        }
+    }
+}
