@@ -2,7 +2,7 @@
 #   make               generate, DRC, LVS, extraction, benches and the gate
 #                      for the default design (DESIGN=slice4)
 #   make test          Rust and Python tests (builds what they need)
-#   make golden        rewrite the generator's structural goldens
+#   make golden        rewrite the generator's goldens (structural and flattened)
 # Steps: generate drc lvs pex sim check. Outputs go to build/$(DESIGN)/.
 
 DESIGN   ?= slice4

@@ -21,15 +21,31 @@ each of these does all set-up it needs (Python venvs, the Rust build):
 ## Flow
 
     params/slice4.toml           typed parameters (unit cell, array, bench)
-      -> gen/ (Rust: aster-gen)  rule table, layer table, devices, blocks, views
-      -> build/slice4/           <cell>.gds .lef .spice .cdl .json for scpa_unit and scpa_slice4
+      -> gen/ (Rust: aster-gen)  rule and layer tables, devices, cells built with the
+                                 placement and routing helpers, one library of cells, views
+      -> build/slice4/           <cell>.gds .lef .spice .cdl .json for every cell of the
+                                 library (scpa_unit, scpa_slice4); a GDS holds its sub-cells
       -> drc, lvs, pex           python -m aster drc|lvs|pex   (build/slice4/<step>/report.json)
       -> sim                     python -m aster sim           (ngspice benches, results.json)
       -> check                   python -m aster check         (the gate and its UNMET list)
 
 `make generate|drc|lvs|pex|sim|check` runs one step; `DESIGN=name` picks
-`params/name.toml`. `make golden` rewrites the generator's structural
-goldens (tests/cases/golden); nothing else does.
+`params/name.toml`. `make golden` rewrites the generator's goldens
+(tests/cases/golden: `<cell>.txt`, the structural dump, and
+`<cell>.flat.txt`, the geometry flattened through the library); nothing
+else does.
+
+Inside the generator, each cell is a `Block` (shapes, ports, devices,
+instances) built by its own module under `gen/src/cells/`. A finished
+block enters one `Library` of unique cells: a cell that places a cell not
+in the library, two different cells under one name, or an instance port
+connected twice, left unconnected or unknown is an error. An instance
+holds its cell, origin and orientation (R0, MX, MY, R180; written to GDS
+as STRANS) and connects by port name. Cells are placed by relation
+(`place`: arrays, abutment, mirrored rows sharing a rail, pin alignment)
+and wired by `route` (straps, buses at the rule table's pitch, via stacks,
+a one-row channel router); every writer (GDS, LEF, netlists, manifest,
+dumps) reads the cells from the library.
 
 ## The design (params/slice4.toml)
 
@@ -141,7 +157,15 @@ enclosure fault shrinks the MIM, so its LVS is not claimed).
 ## Layout of the repository
 
 - `params/` typed design parameters.
-- `gen/` the Rust generator (gds21, lef21).
+- `gen/` the Rust generator (gds21, lef21). In `gen/src/`: the process
+  (`rules.rs`, `layers.rs`, `kit.rs`, `params.rs`), geometry and device
+  generators (`geom.rs`, `devices.rs`), the cell model (`block.rs`:
+  shapes, ports, devices, instances; `library.rs`: the library of unique
+  cells and its flattening), placement and routing helpers (`place.rs`,
+  `route.rs`), one module a cell (`cells/unit.rs`, `cells/slice.rs`;
+  `cells/mod.rs` builds the library), and the writers (`gds_out.rs`,
+  `lef_out.rs`, `netlist_out.rs`, `manifest.rs`, `dump.rs`). Its tests are
+  in `gen/tests/`.
 - `aster/` the Python package: `signoff/` (DRC, Vmim check, LVS, extraction),
   `bench/` (output network, decks, coherent DFT, runs), `spec.py`, `gate.py`,
   and what they share: `build.py` (manifests, step reports), `spice.py`
