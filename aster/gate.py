@@ -8,16 +8,21 @@ Holds each measured figure against the rows of spec/specification.toml
       {"step": name, "passed": bool}); a missing or failed one fails the gate;
   (b) the slice figures read from build/<design>/sim/results.json
       (P_out, P_s, DE per netlist kind, corner and code), headed as figures
-      of the design checked, not rows of the specification;
+      of the design checked, not rows of the specification. The file must
+      hold every planned run and no other: the plan is every netlist kind
+      (schematic, extracted) x every corner of the specification x every
+      code of params/<design>.toml [bench] codes; a planned run it lacks
+      or a run it holds that was not planned fails the gate, named;
   (c) the rows met (binding and stretch), then ONE list headed UNMET:
       every binding row not met (its worst figure over corners where
       measured, and why), every stretch row not met (marked stretch: gates
       nothing) and every not_built item of spec/brief_items.toml.
 
-The gate returns non-zero only when a step report is missing or failed, an
-input is garbled or missing (FlowError, raised after everything else is
-printed), or a row listed in spec/met_rows.toml is not met or not
-measured. While the UNMET list holds entries CI passes and no release is
+The gate returns non-zero only when a step report is missing or failed,
+the results file lacks a planned run or holds one not planned, an input
+is garbled or missing (FlowError, raised after everything else is
+printed; the design's parameter file is such an input), or a row listed
+in spec/met_rows.toml is not met or not measured. While the UNMET list holds entries CI passes and no release is
 cut; the printed list says so.
 
 Where figures come from. A row names its bench (an item of
@@ -51,7 +56,7 @@ from typing import Iterable, TextIO
 
 from . import spec as specmod
 from .build import products, write_step_report
-from .paths import FlowError, build_dir, params_file, load_params
+from .paths import FlowError, build_dir, params_file
 
 PASS = "pass"
 FAIL = "fail"
@@ -365,6 +370,51 @@ def measured_values(row: dict, results: dict, name: str | None = None) -> dict:
     return out
 
 
+# ================================================================ the plan
+
+def params_plan(params: dict) -> tuple[str, list[int]]:
+    """(top cell, bench codes) of a parameter file: [design] name and
+    [bench] codes, a non-empty list of distinct non-negative integers.
+    FlowError when either is missing or ill-formed."""
+    top = params.get("design", {}).get("name") if isinstance(params.get("design"), dict) else None
+    if not isinstance(top, str) or not top:
+        raise FlowError("parameter file lacks [design] name (the top cell)")
+    bench = params.get("bench")
+    codes = bench.get("codes") if isinstance(bench, dict) else None
+    if not isinstance(codes, list) or not codes:
+        raise FlowError(f"parameter file [bench] codes is missing or empty: {codes!r}")
+    if not all(isinstance(c, int) and not isinstance(c, bool) and c >= 0 for c in codes):
+        raise FlowError(f"parameter file [bench] codes must be non-negative integers: {codes!r}")
+    if len(set(codes)) != len(codes):
+        raise FlowError(f"parameter file [bench] codes lists a code twice: {codes!r}")
+    return top, list(codes)
+
+
+def planned_runs(corner_names: Iterable[str], codes: Iterable[int],
+                 kinds: Iterable[str] = NETLIST_KINDS) -> list[tuple[str, str, int]]:
+    """The runs a results file must hold: every netlist kind x every corner
+    of the specification x every bench code, as (netlist, corner, code)."""
+    corner_names, codes = list(corner_names), list(codes)
+    return [(k, c, n) for k in kinds for c in corner_names for n in codes]
+
+
+def run_name(key: tuple[str, str, int]) -> str:
+    return f"{key[0]}/{key[1]}/code {key[2]}"
+
+
+def compare_runs(runs: Iterable[dict], plan: list[tuple[str, str, int]]) -> tuple[list[str], list[str]]:
+    """(planned runs the results lack, in plan order; runs the results hold
+    that were not planned, in file order)."""
+    have = [(r["netlist"], r["corner"], r["code"]) for r in runs]
+    have_set, plan_set = set(have), set(plan)
+    return ([run_name(k) for k in plan if k not in have_set],
+            [run_name(k) for k in have if k not in plan_set])
+
+
+def _plural(n: int, word: str) -> str:
+    return f"{n} {word}" + ("" if n == 1 else "s")
+
+
 # ================================================================ the check
 
 def _fmt(v: object, unit: str) -> str:
@@ -421,11 +471,14 @@ def evaluate_row(row: dict, items: list[dict], results_for) -> dict:
 
 
 def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[str],
-          design_names: Iterable[str] | None = None, out: TextIO | None = None) -> tuple[int, dict]:
+          params: dict, design_names: Iterable[str] | None = None,
+          out: TextIO | None = None) -> tuple[int, dict]:
     """Run the gate on build/<design>/ (given as `build`). Returns (exit
-    code, report). A garbled or missing input is printed where it stands,
-    everything else is still printed, and then FlowError is raised (its
-    `report` attribute holds the report, passed: false)."""
+    code, report). `params` is the design's parameter file (read for its
+    top cell and its [bench] codes: the plan of the results file). A
+    garbled or missing input is printed where it stands, everything else
+    is still printed, and then FlowError is raised (its `report` attribute
+    holds the report, passed: false)."""
     out = sys.stdout if out is None else out
 
     def say(line: str = "") -> None:
@@ -452,10 +505,28 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
     results_path = build / "sim" / "results.json"
     names = set(design_names) if design_names is not None else {design}
     try:
+        top, codes = params_plan(params)
+    except FlowError as exc:
+        top, codes = None, None
+        errors.append(str(exc))
+    try:
         results = load_results(results_path, corner_names, names)
     except FlowError as exc:
         results = None
         errors.append(str(exc))
+    runs_missing: list[str] = []
+    runs_unplanned: list[str] = []
+    if results is not None and codes is not None:
+        # the results must hold every planned run and nothing else
+        plan = planned_runs(corner_names, codes)
+        runs_missing, runs_unplanned = compare_runs(results["runs"], plan)
+        if runs_missing:
+            failures.append(f"results lack {_plural(len(runs_missing), 'planned run')}: "
+                            + ", ".join(runs_missing))
+        if runs_unplanned:
+            failures.append(f"results hold {_plural(len(runs_unplanned), 'run')} that "
+                            f"{'was' if len(runs_unplanned) == 1 else 'were'} not planned: "
+                            + ", ".join(runs_unplanned))
     say("")
     say(f"SLICE FIGURES of design {design} ({results_path}): figures of the design checked,")
     say("  NOT rows of the specification (the rows are judged below, on their own benches)")
@@ -474,6 +545,12 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
         say(f"  none: {errors[-1]}")
     elif not runs:
         say("  none (the results file holds no runs)")
+    if codes is not None:
+        say(f"  plan: {len(NETLIST_KINDS) * len(corner_names) * len(codes)} runs "
+            f"({' and '.join(NETLIST_KINDS)} x {', '.join(corner_names)} x codes "
+            f"{', '.join(str(c) for c in codes)} of the parameter file); "
+            + ("results not read" if results is None else
+               f"missing {len(runs_missing)}, not planned {len(runs_unplanned)}"))
 
     cache: dict[str, tuple[dict | None, str]] = {}
 
@@ -561,6 +638,8 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
         "failures": failures,
         "errors": errors,
         "signoff": signoff,
+        "runs_missing": runs_missing,
+        "runs_unplanned": runs_unplanned,
         "rows": entries,
         "unmet": [e["id"] for e in unmet],
         "not_built": [it["id"] for it in not_built],
@@ -580,33 +659,32 @@ def step(design: str, *, spec_path: Path = specmod.SPEC_FILE,
          out: TextIO | None = None) -> int:
     """The gate step: read the inputs, print, write build/<design>/check/report.json.
 
-    On a garbled or missing input the report says so (passed: false) and
-    FlowError is raised."""
+    On a garbled or missing input (the parameter file of the design
+    included) the report says so (passed: false) and FlowError is raised."""
     build = build_dir(design)
-    # what the gate read: the specification files and every step report and
-    # results file present
-    read = [Path(spec_path), Path(items_path), Path(met_path)] + [
+    try:
+        pfile, params_error = params_file(design), None
+    except FlowError as exc:
+        pfile, params_error = None, exc
+    # what the gate read: the specification files, the parameter file and
+    # every step report and results file present
+    read = [Path(spec_path), Path(items_path), Path(met_path)] + ([pfile] if pfile else []) + [
         f for f in [build / s / "report.json" for s in SIGNOFF_STEPS] + [build / "sim" / "results.json"]
         if f.is_file()]
     judged = products(design, [f for f in read if Path(f).is_file()])
     try:
+        if params_error is not None:
+            raise params_error
+        params = specmod.load_toml(pfile, "parameter file")
         spec = specmod.load(spec_path)
         spec_rows = specmod.rows(spec)
         items = specmod.load_items(items_path)
         for r in spec_rows:
             specmod.bench_item(items, r["bench"])
         met = specmod.load_met(met_path, spec_rows)
-        names = {design}
-        try:
-            params_file(design)
-        except FlowError:
-            pass
-        else:
-            top = load_params(design).get("design", {}).get("name")
-            if isinstance(top, str):
-                names.add(top)
-        rc, report = check(design, build=build, spec=spec, items=items, met=met,
-                           design_names=names, out=out)
+        top, _ = params_plan(params)
+        rc, report = check(design, build=build, spec=spec, items=items, met=met, params=params,
+                           design_names={design, top}, out=out)
     except FlowError as exc:
         rep = getattr(exc, "report", None) or {"step": "check", "design": design, "passed": False,
                                               "errors": [str(exc)]}

@@ -87,6 +87,11 @@ def _load_toml(path: Path, what: str) -> dict:
         raise FlowError(f"{what} unreadable: {path}: {exc}") from exc
 
 
+def load_toml(path: Path, what: str) -> dict:
+    """A TOML file; FlowError naming `what` when it is missing or garbled."""
+    return _load_toml(path, what)
+
+
 def load(path: Path = SPEC_FILE) -> dict:
     return _load_toml(path, "specification")
 

@@ -205,6 +205,120 @@ def test_results_named_by_the_top_cell_are_accepted(build):
     assert run_step()[0] == 0
 
 
+# ------------------------------------------------------------ planned runs
+
+# The plan of slice4: both netlist kinds x the specification's three corners
+# x the codes of params/slice4.toml [bench] codes (0..4): 30 runs.
+
+def _runs_text(text: str) -> str:
+    return text.split("check: FAILED", 1)[1] if "check: FAILED" in text else ""
+
+
+def test_the_plan_is_every_kind_corner_and_code():
+    plan = gate.planned_runs(["typical", "slow", "fast"], [0, 1, 2, 3, 4])
+    assert len(plan) == 30 and len(set(plan)) == 30
+    assert plan[0] == ("schematic", "typical", 0) and plan[-1] == ("extracted", "fast", 4)
+
+
+def test_results_lacking_one_corners_runs_fail(build):
+    data = _results(lambda d: d.update(runs=[r for r in d["runs"] if r["corner"] != "slow"]))
+    (build / "sim" / "results.json").write_text(json.dumps(data))
+    rc, text = run_step()
+    assert rc != 0
+    failed = _runs_text(text)
+    assert "lack 10 planned runs" in failed
+    for kind in ("schematic", "extracted"):
+        for code in range(5):
+            assert f"{kind}/slow/code {code}" in failed
+    assert "typical/code" not in failed and "fast/code" not in failed
+    rep = report(build)
+    assert rep["passed"] is False and len(rep["runs_missing"]) == 10
+
+
+def test_results_lacking_one_code_fail(build):
+    data = _results(lambda d: d.update(runs=[r for r in d["runs"] if r["code"] != 3]))
+    (build / "sim" / "results.json").write_text(json.dumps(data))
+    rc, text = run_step()
+    assert rc != 0
+    failed = _runs_text(text)
+    assert "lack 6 planned runs" in failed
+    assert all(f"{k}/{c}/code 3" in failed for k in ("schematic", "extracted")
+               for c in ("typical", "slow", "fast"))
+
+
+def test_results_lacking_a_single_run_fail(build):
+    data = _results(lambda d: d.update(runs=[r for r in d["runs"] if
+                                            (r["netlist"], r["corner"], r["code"]) != ("extracted", "fast", 4)]))
+    (build / "sim" / "results.json").write_text(json.dumps(data))
+    rc, text = run_step()
+    assert rc != 0 and "lack 1 planned run: extracted/fast/code 4" in _runs_text(text)
+
+
+def test_results_holding_a_run_not_planned_fail(build):
+    def extra(d):
+        r = copy.deepcopy(next(r for r in d["runs"] if (r["netlist"], r["corner"], r["code"])
+                               == ("extracted", "typical", 4)))
+        r["code"] = 5
+        d["runs"].append(r)
+    (build / "sim" / "results.json").write_text(json.dumps(_results(extra)))
+    rc, text = run_step()
+    assert rc != 0
+    assert "1 run that was not planned: extracted/typical/code 5" in _runs_text(text)
+    assert report(build)["runs_unplanned"] == ["extracted/typical/code 5"]
+
+
+def test_results_holding_every_planned_run_pass(build):
+    rc, _ = run_step()
+    assert rc == 0
+    rep = report(build)
+    assert rep["runs_missing"] == [] and rep["runs_unplanned"] == []
+
+
+# ------------------------------------------------------------ the parameter file
+
+def _as_design(build: Path, name: str) -> Path:
+    """A copy of the build folder under another design name (no params/<name>.toml)."""
+    d = build.parent / name
+    shutil.copytree(build, d)
+    res = json.loads((d / "sim" / "results.json").read_text())
+    res["design"] = name
+    (d / "sim" / "results.json").write_text(json.dumps(res))
+    return d
+
+
+def test_a_design_without_a_parameter_file_fails(build):
+    d = _as_design(build, "noparams")
+    out = io.StringIO()
+    with pytest.raises(FlowError, match="no parameter file for design 'noparams'"):
+        gate.step("noparams", out=out)
+    rep = json.loads((d / "check" / "report.json").read_text())
+    assert rep["passed"] is False and "no parameter file" in rep["errors"][0]
+
+
+def test_a_garbled_parameter_file_fails(build, tmp_path, monkeypatch):
+    bad = tmp_path / "slice4.toml"
+    bad.write_text((REPO / "params" / "slice4.toml").read_text() + "\n[bench\n")
+    monkeypatch.setattr(gate, "params_file", lambda design: bad)
+    with pytest.raises(FlowError, match="parameter file unreadable"):
+        run_step()
+    assert report(build)["passed"] is False
+
+
+@pytest.mark.parametrize("mutate, words", [
+    (lambda p: p["bench"].pop("codes"), "codes"),
+    (lambda p: p["bench"].update(codes=[]), "codes"),
+    (lambda p: p["bench"].update(codes=[0, "1"]), "codes"),
+    (lambda p: p["bench"].update(codes=[0, 1, 1]), "codes"),
+    (lambda p: p["design"].pop("name"), "name"),
+])
+def test_a_parameter_file_without_a_plan_fails(mutate, words):
+    import tomllib
+    params = tomllib.loads((REPO / "params" / "slice4.toml").read_text())
+    mutate(params)
+    with pytest.raises(FlowError, match=words):
+        gate.params_plan(params)
+
+
 # ------------------------------------------------------------ met rows
 
 def test_a_met_row_not_measured_fails_the_step(build):
@@ -230,7 +344,9 @@ def with_bench_built(bench: str, design: str) -> list[dict]:
 
 def run_check(build: Path, items: list[dict], met: list[str]) -> tuple[int, dict, str]:
     out = io.StringIO()
-    rc, rep = gate.check(DESIGN, build=build, spec=spec.load(), items=items, met=met, out=out)
+    params = spec.load_toml(REPO / "params" / f"{DESIGN}.toml", "parameter file")
+    rc, rep = gate.check(DESIGN, build=build, spec=spec.load(), items=items, met=met,
+                         params=params, out=out)
     return rc, rep, out.getvalue()
 
 
