@@ -5,7 +5,13 @@ Holds each measured figure against the rows of spec/specification.toml
 
   (a) the sign-off summary: the drc, lvs, pex and sim step reports
       (build/<design>/<step>/report.json, each at least
-      {"step": name, "passed": bool}); a missing or failed one fails the gate;
+      {"step": name, "passed": bool, "products": {file key: sha256}}); a
+      missing or failed one fails the gate. Each report is held against
+      the design as it is now: its products must match the files
+      (aster.build.verify_products: a report older than its products
+      fails) and must cover what the step has to judge (required_products:
+      every cell of the build folder's manifests); a report that does not
+      is printed NOT CURRENT and fails the gate;
   (b) the slice figures read from build/<design>/sim/results.json
       (P_out, P_s, DE per netlist kind, corner and code), headed as figures
       of the design checked, not rows of the specification. The file must
@@ -55,7 +61,7 @@ from pathlib import Path
 from typing import Iterable, TextIO
 
 from . import spec as specmod
-from .build import products, write_step_report
+from .build import design_manifests, product_key, products, verify_products, write_step_report
 from .paths import FlowError, build_dir, params_file
 
 PASS = "pass"
@@ -230,6 +236,58 @@ def signoff_summary(build: Path, steps: Iterable[str] = SIGNOFF_STEPS) -> list[d
         out.append({"step": s, "state": "passed" if rep["passed"] else "FAILED", "path": str(p),
                     "summary": summary if isinstance(summary, str) else ""})
     return out
+
+
+def required_products(design: str, *, top: str, pex_netlist: str | None,
+                      extracted_runs: bool) -> dict[str, list[str]]:
+    """Product keys (aster.build.product_key) each sign-off report must name:
+    what its step has to judge in the design as it is now. The cells are
+    the build folder's manifests (aster.build.design_manifests).
+
+      drc  every cell's .gds
+      lvs  every cell's .gds, .cdl and .spice
+      pex  every cell's .gds, .cdl and .spice and the extracted netlist
+           the pex report names under "netlist" (pex_netlist)
+      sim  the parameter file, the top cell's .spice and, when the results
+           hold extracted runs, the extracted netlist
+
+    A pex_netlist of None (no readable pex report naming one) leaves it out
+    of pex and sim; the caller reports that on its own."""
+    bdir = build_dir(design)
+    cells = sorted(design_manifests(design))
+    gds = [product_key(design, bdir / f"{c}.gds") for c in cells]
+    views = [product_key(design, bdir / f"{c}.{ext}") for c in cells for ext in ("gds", "cdl", "spice")]
+    need = {"drc": gds, "lvs": views, "pex": list(views),
+            "sim": [product_key(design, params_file(design)), product_key(design, bdir / f"{top}.spice")]}
+    if pex_netlist is not None:
+        net = Path(pex_netlist)
+        if not net.is_absolute():
+            net = bdir / "pex" / net       # as the bench reads a relative name
+        key = product_key(design, net)
+        need["pex"].append(key)
+        if extracted_runs:
+            need["sim"].append(key)
+    return need
+
+
+def report_problems(design: str, step: str, report: dict, required: list[str]) -> list[str]:
+    """Why a step report does not speak for the design now (empty when it
+    does): a product changed or removed since the step judged it
+    (aster.build.verify_products), no products named, or a file the step
+    must judge that the report does not name."""
+    problems = verify_products(design, report)
+    prods = report.get("products")
+    if isinstance(prods, dict) and prods:
+        problems += [f"{step} report did not judge {k}" for k in required if k not in prods]
+    return problems
+
+
+def pex_netlist_of(report: dict | None) -> str | None:
+    """The extracted netlist a pex report names under "netlist", or None."""
+    if report is None:
+        return None
+    name = report.get("netlist")
+    return name if isinstance(name, str) and name else None
 
 
 def load_results(path: Path, corner_names: Iterable[str], design_names: Iterable[str] | None = None) -> dict:
@@ -485,23 +543,16 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
         print(line, file=out)
 
     build = Path(build)
+    if build.resolve() != build_dir(design).resolve():
+        # the reports' products are named relative to build_dir(design)
+        raise FlowError(f"check: {build} is not the build folder of design {design} "
+                        f"({build_dir(design)}; set ASTER_BUILD)")
     spec_rows = specmod.rows(spec)
     corner_names = list(specmod.corners(spec))
     failures: list[str] = []
     errors: list[str] = []       # garbled or missing inputs: the gate cannot decide
 
     # (a) sign-off summary
-    say(f"check: design {design} ({build})")
-    say("SIGN-OFF STEPS (reports <step>/report.json)")
-    signoff = signoff_summary(build)
-    for s in signoff:
-        say(f"  {s['step']:4s} {s['state']}" + (f": {s['summary']}" if s["summary"] else ""))
-        if s["state"] == "GARBLED":
-            errors.append(s["summary"])
-        elif s["state"] != "passed":
-            failures.append(f"{s['step']} report {s['state'].lower()}")
-
-    # (b) slice figures of this design
     results_path = build / "sim" / "results.json"
     names = set(design_names) if design_names is not None else {design}
     try:
@@ -514,6 +565,44 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
     except FlowError as exc:
         results = None
         errors.append(str(exc))
+
+    say(f"check: design {design} ({build})")
+    say("SIGN-OFF STEPS (reports <step>/report.json, each held against the design's files now)")
+    signoff = signoff_summary(build)
+    reports = {s["step"]: load_step_report(Path(s["path"]), s["step"])
+               for s in signoff if s["state"] in ("passed", "FAILED")}
+    # what each report must have judged in the design as it is now
+    pex_net = pex_netlist_of(reports.get("pex"))
+    extracted_runs = results is None or any(r["netlist"] == "extracted" for r in results["runs"])
+    need = None
+    if top is not None:
+        try:
+            need = required_products(design, top=top, pex_netlist=pex_net,
+                                     extracted_runs=extracted_runs)
+        except FlowError as exc:
+            errors.append(f"cannot tell what the step reports must have judged: {exc}")
+    for s in signoff:
+        s["problems"] = []
+        rep = reports.get(s["step"])
+        if rep is not None and need is not None:
+            s["problems"] = report_problems(design, s["step"], rep, need[s["step"]])
+            if s["step"] == "pex" and pex_net is None:
+                s["problems"].append("pex report names no extracted netlist (\"netlist\")")
+            if s["step"] == "sim" and extracted_runs and pex_net is None:
+                s["problems"].append("sim report: the extracted netlist it must have judged is "
+                                     "unknown (no pex report naming one)")
+            if s["problems"] and s["state"] == "passed":
+                s["state"] = "NOT CURRENT"
+        say(f"  {s['step']:4s} {s['state']}" + (f": {s['summary']}" if s["summary"] else ""))
+        for prob in s["problems"]:
+            say(f"       {prob}")
+        if s["state"] == "GARBLED":
+            errors.append(s["summary"])
+        elif s["state"] == "FAILED" or s["state"] == "MISSING":
+            failures.append(f"{s['step']} report {s['state'].lower()}")
+        failures.extend(s["problems"])
+
+    # (b) slice figures of this design
     runs_missing: list[str] = []
     runs_unplanned: list[str] = []
     if results is not None and codes is not None:

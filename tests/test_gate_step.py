@@ -1,6 +1,8 @@
 """The gate step on copies of a build folder (ASTER_BUILD points at tmp).
 
-Inputs are the made-up files of tests/cases/gate/ (see its README).
+Inputs are a copy of the generated slice4 and the made-up files of
+tests/cases/gate/ (see its README); the step reports are written over the
+copy by tests/conftest_gate.py.
 """
 from __future__ import annotations
 
@@ -16,20 +18,19 @@ import pytest
 from aster import gate, spec
 from aster.paths import REPO, FlowError
 
+from conftest_gate import write_reports
+from conftest_signoff import built_slice4, design_copy  # noqa: F401
+
 CASES = REPO / "tests" / "cases" / "gate"
 DESIGN = "slice4"
 
 
 @pytest.fixture
-def build(tmp_path, monkeypatch) -> Path:
-    """tmp/slice4 with four passed step reports and slice results."""
-    monkeypatch.setenv("ASTER_BUILD", str(tmp_path))
-    d = tmp_path / DESIGN
-    for s in gate.SIGNOFF_STEPS:
-        (d / s).mkdir(parents=True)
-        shutil.copy(CASES / "reports" / f"{s}.json", d / s / "report.json")
-    shutil.copy(CASES / "results_slice4.json", d / "sim" / "results.json")
-    return d
+def build(design_copy) -> Path:
+    """A copy of build/slice4 (ASTER_BUILD set) with four passed step reports
+    naming the products they judged, and made-up slice results."""
+    write_reports(design_copy, DESIGN)
+    return design_copy
 
 
 def run_step(**kw) -> tuple[int, str]:
