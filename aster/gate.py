@@ -391,6 +391,14 @@ def _convert(value, from_unit: str, to_unit: str):
     return specmod.convert(value, from_unit, to_unit)
 
 
+def _row_netlist(row: dict) -> str:
+    """The netlist kind a row's runs are taken on: conditions.netlist, required."""
+    netlist = row["conditions"].get("netlist")
+    if netlist not in NETLIST_KINDS:
+        raise FlowError(f"row {row['id']}: conditions.netlist is {netlist!r}, not one of {NETLIST_KINDS}")
+    return netlist
+
+
 def measured_values(row: dict, results: dict, name: str | None = None) -> dict:
     """corner -> figure of the row (in the row's unit) found in a checked
     results file. Corners without a figure are absent. `name` picks a
@@ -400,7 +408,7 @@ def measured_values(row: dict, results: dict, name: str | None = None) -> dict:
     measure = row["measure"] if name is None else name
     out: dict = {}
     if name is None and measure in RUN_MEASURES:
-        netlist = cond.get("netlist", "extracted")
+        netlist = _row_netlist(row)
         if "n" not in cond:
             raise FlowError(f"row {row['id']}: measure {measure} needs conditions.n")
         for r in results.get("runs", []):
@@ -409,7 +417,7 @@ def measured_values(row: dict, results: dict, name: str | None = None) -> dict:
                 out[r["corner"]] = specmod.convert(r[measure], RUN_FIELDS[measure], row["unit"])
         return out
     if name is None and measure == "amplitude":
-        netlist = cond.get("netlist", "extracted")
+        netlist = _row_netlist(row)
         try:
             first, last, r_load = cond["code_first"], cond["code_last"], float(cond["r_load_ohm"])
         except KeyError as exc:

@@ -292,3 +292,19 @@ def test_the_gap_row_reads_gap_s_at_code_n_in_picoseconds():
     runs[1]["gap_s"] = None                                 # no gap measured at slow
     v = gate.verdict(gap_row, gate.measured_values(gap_row, {"runs": runs}))
     assert not v["passed"] and v["missing"] == ["slow"]
+
+
+@pytest.mark.parametrize("netlist", [None, "layout"])
+def test_a_row_without_its_netlist_kind_is_an_error(netlist):
+    r = copy.deepcopy(MIN_ROW)
+    if netlist is None:
+        del r["conditions"]["netlist"]
+    else:
+        r["conditions"]["netlist"] = netlist
+    res = {"runs": [_run("typical", 64, 10e-3, 30e-3)]}
+    with pytest.raises(FlowError, match="conditions.netlist"):
+        gate.measured_values(r, res)
+    seq = copy.deepcopy(SEQ_ROW)
+    seq["conditions"]["netlist"] = netlist
+    with pytest.raises(FlowError, match="conditions.netlist"):
+        gate.measured_values(seq, res)

@@ -165,6 +165,218 @@ def test_row_conditions_match_the_brief_words():
             assert c[key] == pytest.approx(f, rel=1e-12), r["id"]
 
 
+# ------------------------------------------------------------ row conditions
+
+# Every key of every row's [row.conditions], and the row's corners, with the
+# value the brief gives it. A Phrase is searched in the brief's own text
+# (whitespace folded) and must stand there exactly once; its groups give the
+# value. Where the brief says nothing, a Choice holds the project's value and
+# its reason. A key that this table does not list for a row fails.
+
+class Phrase:
+    def __init__(self, pattern: str, value, prefix: bool = False):
+        self.pattern, self.value, self.prefix = pattern, value, prefix
+
+    def expected(self, text: str, corners: dict):
+        hits = list(re.finditer(self.pattern, text))
+        if len(hits) != 1:
+            raise LookupError(f"phrase {self.pattern!r} stands {len(hits)} times in the brief")
+        return self.value(hits[0], corners)
+
+
+class Choice:
+    def __init__(self, value, reason: str):
+        assert reason.strip()
+        self.val, self.reason = value, reason
+
+    def expected(self, text: str, corners: dict):
+        return self.val
+
+
+def _typical_and_extremes(m, corners):
+    # "typical and two extreme corners": the typical corner and the corners
+    # at the kit's slow and fast MOS sections (the extremes of cornerMOSlv)
+    return [n for n, c in corners.items() if c["mos"] in ("mos_tt", "mos_ss", "mos_ff")]
+
+
+DUTY = Phrase(r"phi_n/phi_p clocks at D = (\d+)%", lambda m, c: int(m[1]) / 100)
+FC = Phrase(r"for the (\d+(?:\.\d+)?) GHz transmit tile", lambda m, c: float(m[1]) * 1e9)
+FC_RIPPLE = Phrase(r"ripple on the regulated rail at (\d+(?:\.\d+)?) GHz", lambda m, c: float(m[1]) * 1e9)
+CELLS = Phrase(r"differential array of (\d+) unit cells", lambda m, c: int(m[1]))
+R_LOAD = Phrase(r"at n=\d+ into (\d+) ohm", lambda m, c: float(m[1]))
+N_POUT = Phrase(r"output power at n=(\d+)", lambda m, c: int(m[1]))
+N_DE = Phrase(r"drain efficiency of the switch rail at n=(\d+)", lambda m, c: int(m[1]))
+N_RIPPLE = Phrase(r"peak-to-peak at n=(\d+)", lambda m, c: int(m[1]))
+# "all 65 codes" of the 64-cell array: n = 0 .. 64
+CODE_FIRST = Phrase(r"array of (\d+) unit cells.*strictly increasing over all (\d+) codes",
+                    lambda m, c: int(m[1]) + 1 - int(m[2]))
+CODE_LAST = Phrase(r"strictly increasing over all (\d+) codes", lambda m, c: int(m[1]) - 1)
+CODE_FROM = Phrase(r"droop on a (\d+)-to-\d+ code step", lambda m, c: int(m[1]))
+CODE_TO = Phrase(r"droop on a \d+-to-(\d+) code step", lambda m, c: int(m[1]))
+F_PSRR = Phrase(r"PSRR of at least \d+ dB at (\d+) MHz", lambda m, c: float(m[1]) * 1e6)
+PHASE_MARGIN = Phrase(r"with phase margin (taken from a loop-gain probe)", lambda m, c: m[1],
+                      prefix=True)
+FUNDAMENTAL = Phrase(r"the fundamental is taken by (coherent DFT)", lambda m, c: m[1])
+# use case 1: "Acceptance: ngspice transient runs on the extracted netlist"
+NETLIST_UC1 = Phrase(r"Acceptance: ngspice transient runs on the (extracted) netlist", lambda m, c: m[1])
+# every layout "meets its figures after parasitic extraction" (CI paragraph)
+NETLIST_PEX = Phrase(r"meets its figures after parasitic extraction", lambda m, c: "extracted")
+CORNERS_BINDING = Phrase(r"Binding rows, checked at typical and two extreme corners",
+                         _typical_and_extremes)
+CORNERS_EVERY = Phrase(r"non-overlap gap of at least \d+ ps at every corner", lambda m, c: list(c))
+# CI paragraph: "holds each measured figure against the specification table
+# at typical and at least two extreme corners"
+CORNERS_MEASURED = Phrase(r"each measured figure against the specification table at typical and "
+                          r"at least two extreme corners", _typical_and_extremes)
+
+PA_DRIVE = {"cells_per_side": CELLS, "fc_hz": FC, "duty": DUTY}
+
+CONDITIONS = {
+    "pa_pout_n64": {"n": N_POUT, **PA_DRIVE, "r_load_ohm": R_LOAD, "netlist": NETLIST_UC1,
+                    "fundamental": FUNDAMENTAL, "corners": CORNERS_BINDING},
+    "pa_de_n64": {"n": N_DE, **PA_DRIVE, "r_load_ohm": R_LOAD, "netlist": NETLIST_UC1,
+                  "fundamental": FUNDAMENTAL, "corners": CORNERS_BINDING},
+    "pa_amplitude_monotonic": {"code_first": CODE_FIRST, "code_last": CODE_LAST, **PA_DRIVE,
+                               "r_load_ohm": R_LOAD, "netlist": NETLIST_UC1,
+                               "fundamental": FUNDAMENTAL, "corners": CORNERS_BINDING},
+    "pa_nonoverlap_gap": {
+        "n": Choice(64, "the brief gives the gap row no code; it is taken at n=64, where "
+                        "every cell's switches are driven"),
+        **PA_DRIVE, "netlist": NETLIST_UC1, "corners": CORNERS_EVERY},
+    "rail_ripple_n64": {"n": N_RIPPLE, "cells_per_side": CELLS, "fc_hz": FC_RIPPLE, "duty": DUTY,
+                        "netlist": NETLIST_PEX, "corners": CORNERS_BINDING},
+    "rail_droop_step": {"code_from": CODE_FROM, "code_to": CODE_TO, **PA_DRIVE,
+                        "netlist": NETLIST_PEX, "corners": CORNERS_BINDING},
+    "ldo_psrr_10mhz": {"f_hz": F_PSRR, "phase_margin": PHASE_MARGIN, "netlist": NETLIST_PEX,
+                       "corners": CORNERS_MEASURED},
+    "ldo_iq": {
+        "n": Choice(0, "the brief gives quiescent current no code; quiescent is taken as the "
+                       "LDO's own draw with no PA load: code 0, no cell switching"),
+        "netlist": NETLIST_PEX, "corners": CORNERS_MEASURED},
+    "ldo_startup": {"netlist": NETLIST_PEX, "corners": CORNERS_MEASURED},
+    "macro_area": {
+        "view": Choice("macro LEF", "the brief says not where the area is read; the hand-over "
+                                    "macro's LEF (use case 4) gives its size"),
+        "corners": Choice([], "the area is layout geometry: one figure, no corner")},
+}
+
+
+def _same(got, want, prefix: bool) -> bool:
+    if isinstance(want, str):
+        return isinstance(got, str) and (got.startswith(want) if prefix else got == want)
+    if isinstance(want, list):
+        return got == want
+    if isinstance(got, bool) or not isinstance(got, (int, float)):
+        return False
+    return got == pytest.approx(want, rel=1e-12, abs=0)
+
+
+def condition_mismatches(rows: list[dict], text: str, corners: dict) -> list[str]:
+    """Every row's condition keys and corners against CONDITIONS (values
+    read from the brief's text, or the listed project choices)."""
+    out = []
+    for r in rows:
+        table = CONDITIONS.get(r["id"])
+        if table is None:
+            out.append(f"row {r['id']}: its conditions are not listed in this test")
+            continue
+        have = dict(r["conditions"], corners=r["corners"])
+        for key in sorted(set(have) - set(table)):
+            out.append(f"row {r['id']}: condition {key} is not known to this test")
+        for key, source in table.items():
+            if key not in have:
+                out.append(f"row {r['id']}: lacks condition {key}")
+                continue
+            try:
+                want = source.expected(text, corners)
+            except LookupError as exc:
+                out.append(f"row {r['id']}: {key}: {exc}")
+                continue
+            if not _same(have[key], want, getattr(source, "prefix", False)):
+                out.append(f"row {r['id']}: {key} = {have[key]!r}, the brief gives {want!r}")
+    return out
+
+
+def _flat_brief() -> str:
+    return " ".join(brief_text().split())
+
+
+def test_every_row_condition_is_the_briefs_or_a_listed_choice():
+    s = spec.load()
+    assert condition_mismatches(spec.rows(s), _flat_brief(), spec.corners(s)) == []
+
+
+def test_every_phrase_stands_once_in_the_brief():
+    text, corners = _flat_brief(), spec.corners(spec.load())
+    for rid, table in CONDITIONS.items():
+        for key, source in table.items():
+            if isinstance(source, Phrase):
+                source.expected(text, corners)            # raises unless exactly once
+
+
+def test_phrases_read_the_values_the_brief_states():
+    text, corners = _flat_brief(), spec.corners(spec.load())
+    got = {name: src.expected(text, corners) for name, src in {
+        "duty": DUTY, "fc": FC, "cells": CELLS, "r_load": R_LOAD, "n": N_POUT,
+        "first": CODE_FIRST, "last": CODE_LAST, "from": CODE_FROM, "to": CODE_TO,
+        "f_psrr": F_PSRR, "corners": CORNERS_BINDING}.items()}
+    assert got == {"duty": 0.8, "fc": pytest.approx(2.2e9), "cells": 64, "r_load": 50.0, "n": 64,
+                   "first": 0, "last": 64, "from": 0, "to": 64, "f_psrr": pytest.approx(1e7),
+                   "corners": ["typical", "slow", "fast"]}
+
+
+def _planted(rid: str, change) -> list[dict]:
+    rows = copy.deepcopy(spec_rows())
+    change(next(r for r in rows if r["id"] == rid))
+    return rows
+
+
+@pytest.mark.parametrize("rid, change, words", [
+    ("pa_pout_n64", lambda r: r["conditions"].update(netlist="schematic"), "netlist"),
+    ("pa_amplitude_monotonic", lambda r: r["conditions"].update(netlist="schematic"), "netlist"),
+    ("rail_ripple_n64", lambda r: r["conditions"].update(netlist="schematic"), "netlist"),
+    ("pa_de_n64", lambda r: r["conditions"].update(duty=0.9), "duty"),
+    ("rail_droop_step", lambda r: r["conditions"].update(duty=0.9), "duty"),
+    ("pa_pout_n64", lambda r: r["conditions"].update(n=63), "n = 63"),
+    ("pa_nonoverlap_gap", lambda r: r["conditions"].update(n=63), "n = 63"),
+    ("pa_pout_n64", lambda r: r["conditions"].update(r_load_ohm=25.0), "r_load_ohm"),
+    ("pa_amplitude_monotonic", lambda r: r["conditions"].update(code_last=63), "code_last"),
+    ("rail_droop_step", lambda r: r["conditions"].update(code_to=63), "code_to"),
+    ("ldo_psrr_10mhz", lambda r: r["conditions"].update(f_hz=1e6), "f_hz"),
+    ("ldo_psrr_10mhz", lambda r: r["conditions"].update(phase_margin="60 deg"), "phase_margin"),
+    ("rail_ripple_n64", lambda r: r["conditions"].update(fc_hz=2.4e9), "fc_hz"),
+    ("pa_de_n64", lambda r: r["conditions"].update(cells_per_side=32), "cells_per_side"),
+    ("pa_pout_n64", lambda r: r["conditions"].update(vdd_v=1.1), "vdd_v is not known"),
+    ("macro_area", lambda r: r["conditions"].update(corner="typical"), "corner is not known"),
+    ("pa_pout_n64", lambda r: r["conditions"].pop("netlist"), "lacks condition netlist"),
+    ("pa_pout_n64", lambda r: r.update(corners=["typical", "fast"]), "corners"),
+    ("pa_nonoverlap_gap", lambda r: r.update(corners=["typical", "slow"]), "corners"),
+    ("ldo_startup", lambda r: r.update(corners=["typical"]), "corners"),
+    ("macro_area", lambda r: r.update(corners=["typical"]), "corners"),
+    ("pa_de_n64", lambda r: r.update(corners=["typical", "fast", "slow"]), "corners"),
+    ("ldo_iq", lambda r: r["conditions"].update(n=64), "n = 64"),
+    ("pa_de_n64", lambda r: r["conditions"].update(n=True), "n = True"),
+])
+def test_a_planted_condition_is_caught(rid, change, words):
+    s = spec.load()
+    found = condition_mismatches(_planted(rid, change), _flat_brief(), spec.corners(s))
+    assert found and all(rid in f for f in found), found
+    assert any(words in f for f in found), found
+
+
+def test_a_row_the_table_does_not_know_is_caught():
+    rows = copy.deepcopy(spec_rows())
+    rows[0]["id"] = "pa_pout_n64_copy"
+    found = condition_mismatches(rows, _flat_brief(), spec.corners(spec.load()))
+    assert found == ["row pa_pout_n64_copy: its conditions are not listed in this test"]
+
+
+def test_a_phrase_not_in_the_brief_is_caught():
+    text = _flat_brief().replace("D = 80%", "D = 75 percent")
+    found = condition_mismatches(spec_rows(), text, spec.corners(spec.load()))
+    assert found and all("duty" in f and "stands 0 times" in f for f in found)
+
+
 def test_rows_at_n64_are_on_the_64_cell_array():
     # "The PA is a differential array of 64 unit cells"
     assert "differential array of 64 unit cells" in brief_text()
