@@ -168,6 +168,9 @@ def test_the_brief_and_issue_items_are_listed():
         "check_model_vs_ngspice", "model_veriloga", "doc_datasheet", "check_guard_ring",
         "fault_remove_nonoverlap_delay", "fault_pmos_quarter", "fault_open_bottom_plate",
         "fault_rail_short_to_input", "fault_guard_ring_deleted", "test_memory_pattern",
+        # the next release, the Verilog-A curve against the model, the CI bound
+        "next_release_class_g", "next_release_split_array_8bit", "check_veriloga_tracks_model",
+        "check_ci_time_bound",
     }
     assert want <= {i["id"] for i in items()}
     mem = next(i for i in items() if i["id"] == "test_memory_pattern")
@@ -253,3 +256,25 @@ def test_met_rows_missing_or_garbled_fails(tmp_path):
     p.write_text("met = 'pa_pout_n64'\n")
     with pytest.raises(FlowError, match="list of row ids"):
         spec.load_met(p)
+
+
+@pytest.mark.parametrize("iid, words", [
+    ("next_release_class_g", "a class-G option with two LDO output levels"),
+    ("next_release_split_array_8bit", "then a split-array 8-bit variant"),
+    ("check_veriloga_tracks_model", "whose P_out-versus-code curve tracks the model from use case 2"),
+    ("check_ci_time_bound", "ends within 60 minutes"),
+])
+def test_the_later_items_quote_the_brief(iid, words):
+    it = next(i for i in items() if i["id"] == iid)
+    assert it["brief"] == words and words in brief_words()
+
+
+def test_the_ci_bound_is_built_and_the_rest_not():
+    by = {i["id"]: i for i in items()}
+    ci = by["check_ci_time_bound"]
+    assert ci["status"] == "built"
+    assert {".ci/run", ".ci/timing.sh"} <= set(spec.item_paths(ci))
+    assert "tests/test_ci_timing.py" in spec.item_paths(ci)
+    for iid in ("next_release_class_g", "next_release_split_array_8bit",
+                "check_veriloga_tracks_model"):
+        assert by[iid]["status"] == "not_built", iid
