@@ -24,12 +24,15 @@ Holds each measured figure against the rows of spec/specification.toml
       measured, and why), every stretch row not met (marked stretch: gates
       nothing) and every not_built item of spec/brief_items.toml.
 
-The gate returns non-zero only when a step report is missing or failed,
-the results file lacks a planned run or holds one not planned, an input
-is garbled or missing (FlowError, raised after everything else is
-printed; the design's parameter file is such an input), or a row listed
-in spec/met_rows.toml is not met or not measured. While the UNMET list holds entries CI passes and no release is
-cut; the printed list says so.
+The gate returns non-zero only when a step report is missing, failed or
+not current, the results file lacks a planned run or holds one not
+planned, an input is garbled or missing (FlowError, raised after
+everything else is printed; the design's parameter file and its cell
+manifests are such inputs), or a row listed in spec/met_rows.toml is not
+met or not measured. While the UNMET list holds entries CI passes and no
+release is cut; the printed list says so. The plan is held for the
+design checked; the results of other bench designs are judged row by
+row (a corner or code they lack leaves the row unmet).
 
 Where figures come from. A row names its bench (an item of
 spec/brief_items.toml). A bench that is not built measures nothing: its
@@ -560,7 +563,7 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
     failures: list[str] = []
     errors: list[str] = []       # garbled or missing inputs: the gate cannot decide
 
-    # (a) sign-off summary
+    # the plan (parameter file) and the results, which (a) and (b) both use
     results_path = build / "sim" / "results.json"
     names = set(design_names) if design_names is not None else {design}
     try:
@@ -574,6 +577,7 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
         results = None
         errors.append(str(exc))
 
+    # (a) sign-off summary
     say(f"check: design {design} ({build})")
     say("SIGN-OFF STEPS (reports <step>/report.json, each held against the design's files now)")
     signoff = signoff_summary(build)

@@ -234,3 +234,12 @@ def test_a_short_planted_after_a_passing_run_fails_the_check(build, tmp_path):
     assert "lvs report is older than its product scpa_unit.gds" in bad.stdout
     assert "drc report is older than its product scpa_unit.gds" in bad.stdout
     assert "check: PASSED" not in bad.stdout
+
+
+def test_a_build_folder_without_manifests_cannot_be_decided(build):
+    for m in build.glob("*.json"):
+        m.unlink()
+    out = io.StringIO()
+    with pytest.raises(FlowError, match="cannot tell what the step reports must have judged"):
+        gate.step(DESIGN, out=out)
+    assert "no cell manifests" in out.getvalue()
