@@ -4,8 +4,10 @@ The limits are read out of the brief (found through the reference index)
 with regular expressions on its phrases and compared with
 spec/specification.toml in both directions: every limit of the brief has a
 row, every row has a limit of the brief, and value, unit, sense, binding or
-stretch and the stated conditions agree. The corners are compared with
-those of the hand-over issue and with the kit's corner libraries.
+stretch agree. Every key of every row's conditions, and the row's corners,
+is held against a phrase of the brief or a project choice listed here with
+its reason (CONDITIONS); a key not listed fails. The corners are compared
+with those of the hand-over issue and with the kit's corner libraries.
 """
 from __future__ import annotations
 
