@@ -16,7 +16,13 @@ each of these does all set-up it needs (Python venvs, the Rust build):
     make          # the main job: generate, sign off and gate the default design (slice4)
     make test     # the tests: Rust tests, the whole sign-off (its gate must pass), Python tests and planted faults
 
-`.ci/run` installs the Debian packages the flow calls and runs `make test`.
+`.ci/run` installs the Debian packages the flow calls and runs `make test`'s
+targets (test-rust, check, test-python) one by one. It prints the machine's
+core count first and, at the end, a table of its parts (package check, Rust
+tests, sign-off, Python tests) with their seconds and the total; it fails
+when a part fails or the total exceeds 60 minutes (3600 s, fixed in
+`.ci/timing.sh`; tests/test_ci_timing.py sets the start back 3601 s and
+3599 s).
 
 ## Flow
 
@@ -119,13 +125,47 @@ P_out at codes 2 and 4 against a hand analysis of the lossless SCPA
 
 `spec/specification.toml` holds every row of the hand-over brief's table,
 each limit as the brief states it (a test reads the brief and compares);
-`spec/brief_items.toml` every cell, bench, model, view and planted fault
-of the brief, built or not; `spec/met_rows.toml` the rows once met. `make
-check` prints the slice figures, then one UNMET list: every binding row
-not met, every stretch row not met (gating nothing) and every item not
-built. At this commit no row of the specification is measured: each needs
-the 64-cell PA or the LDO. CI passes while the list holds rows; no release
-is cut then. A row listed in met_rows.toml that is missed fails CI.
+`spec/brief_items.toml` every cell, bench, model, view, check and planted
+fault of the brief, built or not, the next release's two items among them;
+`spec/met_rows.toml` the rows once met. `make check` prints the sign-off
+reports, the slice figures, then one UNMET list: every binding row not
+met, every stretch row not met (gating nothing) and every item not built.
+At this commit no row of the specification is measured: each needs the
+64-cell PA or the LDO. CI passes while the list holds rows; no release is
+cut then. A row listed in met_rows.toml that is missed fails CI.
+
+What else fails the gate (each with a test in tests/test_gate_*.py):
+
+- A sign-off report (drc, lvs, pex, sim) missing, failed or garbled.
+- A report that does not speak for the design as it is now (printed NOT
+  CURRENT): a product changed or removed since the step judged it
+  ("older than its products", by `aster.build.verify_products`), a report
+  without "products", or one that did not judge a file its step must
+  judge in the cells of the build folder's manifests: drc every cell's
+  .gds; lvs every cell's .gds, .cdl and .spice; pex those and the
+  extracted netlist it names under "netlist"; sim the parameter file, the
+  top cell's .spice and, when the results hold extracted runs, that
+  extracted netlist. So `python -m aster check` run alone after a layout
+  change fails until the steps are run again. The pex step of this commit
+  extracts the top cell only, so its report does not judge scpa_unit's
+  views and `make check` fails on that until the extraction covers every
+  cell.
+- A results file that lacks a planned run or holds one not planned: the
+  plan is both netlist kinds x the specification's three corners x the
+  codes of params/<design>.toml [bench] (30 runs for slice4); the runs are
+  named. Results of other bench designs are judged row by row (a missing
+  corner or code leaves the row unmet).
+- A design without a readable parameter file, or one lacking [design] name
+  or [bench] codes.
+
+tests/test_spec_brief.py holds each row's limit, unit and sense, and every
+key of its conditions and its corners, against the brief: each value is
+read from a phrase of the brief ("D = 80%", "into 50 ohm", "Acceptance:
+ngspice transient runs on the extracted netlist", "all 65 codes", "checked
+at typical and two extreme corners", ...) or is a project choice the test
+lists with its reason (the gap row at n = 64, quiescent current at code 0,
+the area read from the macro LEF, no corner for the area). A key the test
+does not know fails.
 
 ## Planted faults (tests/faults, applied to copies)
 
