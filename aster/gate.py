@@ -5,20 +5,34 @@ Holds each measured figure against the rows of spec/specification.toml
 
   (a) the sign-off summary: the drc, lvs, pex and sim step reports
       (build/<design>/<step>/report.json, each at least
-      {"step": name, "passed": bool}); a missing or failed one fails the gate;
+      {"step": name, "passed": bool, "products": {file key: sha256}}); a
+      missing or failed one fails the gate. Each report is held against
+      the design as it is now: its products must match the files
+      (aster.build.verify_products: a report older than its products
+      fails) and must cover what the step has to judge (required_products:
+      every cell of the build folder's manifests); a report that does not
+      is printed NOT CURRENT and fails the gate;
   (b) the slice figures read from build/<design>/sim/results.json
       (P_out, P_s, DE per netlist kind, corner and code), headed as figures
-      of the design checked, not rows of the specification;
+      of the design checked, not rows of the specification. The file must
+      hold every planned run and no other: the plan is every netlist kind
+      (schematic, extracted) x every corner of the specification x every
+      code of params/<design>.toml [bench] codes; a planned run it lacks
+      or a run it holds that was not planned fails the gate, named;
   (c) the rows met (binding and stretch), then ONE list headed UNMET:
       every binding row not met (its worst figure over corners where
       measured, and why), every stretch row not met (marked stretch: gates
       nothing) and every not_built item of spec/brief_items.toml.
 
-The gate returns non-zero only when a step report is missing or failed, an
-input is garbled or missing (FlowError, raised after everything else is
-printed), or a row listed in spec/met_rows.toml is not met or not
-measured. While the UNMET list holds entries CI passes and no release is
-cut; the printed list says so.
+The gate returns non-zero only when a step report is missing, failed or
+not current, the results file lacks a planned run or holds one not
+planned, an input is garbled or missing (FlowError, raised after
+everything else is printed; the design's parameter file and its cell
+manifests are such inputs), or a row listed in spec/met_rows.toml is not
+met or not measured. While the UNMET list holds entries CI passes and no
+release is cut; the printed list says so. The plan is held for the
+design checked; the results of other bench designs are judged row by
+row (a corner or code they lack leaves the row unmet).
 
 Where figures come from. A row names its bench (an item of
 spec/brief_items.toml). A bench that is not built measures nothing: its
@@ -50,8 +64,8 @@ from pathlib import Path
 from typing import Iterable, TextIO
 
 from . import spec as specmod
-from .build import products, write_step_report
-from .paths import FlowError, build_dir, params_file, load_params
+from .build import design_manifests, product_key, products, verify_products, write_step_report
+from .paths import FlowError, build_dir, params_file
 
 PASS = "pass"
 FAIL = "fail"
@@ -227,6 +241,58 @@ def signoff_summary(build: Path, steps: Iterable[str] = SIGNOFF_STEPS) -> list[d
     return out
 
 
+def required_products(design: str, *, top: str, pex_netlist: str | None,
+                      extracted_runs: bool) -> dict[str, list[str]]:
+    """Product keys (aster.build.product_key) each sign-off report must name:
+    what its step has to judge in the design as it is now. The cells are
+    the build folder's manifests (aster.build.design_manifests).
+
+      drc  every cell's .gds
+      lvs  every cell's .gds, .cdl and .spice
+      pex  every cell's .gds, .cdl and .spice and the extracted netlist
+           the pex report names under "netlist" (pex_netlist)
+      sim  the parameter file, the top cell's .spice and, when the results
+           hold extracted runs, the extracted netlist
+
+    A pex_netlist of None (no readable pex report naming one) leaves it out
+    of pex and sim; the caller reports that on its own."""
+    bdir = build_dir(design)
+    cells = sorted(design_manifests(design))
+    gds = [product_key(design, bdir / f"{c}.gds") for c in cells]
+    views = [product_key(design, bdir / f"{c}.{ext}") for c in cells for ext in ("gds", "cdl", "spice")]
+    need = {"drc": gds, "lvs": views, "pex": list(views),
+            "sim": [product_key(design, params_file(design)), product_key(design, bdir / f"{top}.spice")]}
+    if pex_netlist is not None:
+        net = Path(pex_netlist)
+        if not net.is_absolute():
+            net = bdir / "pex" / net       # as the bench reads a relative name
+        key = product_key(design, net)
+        need["pex"].append(key)
+        if extracted_runs:
+            need["sim"].append(key)
+    return need
+
+
+def report_problems(design: str, step: str, report: dict, required: list[str]) -> list[str]:
+    """Why a step report does not speak for the design now (empty when it
+    does): a product changed or removed since the step judged it
+    (aster.build.verify_products), no products named, or a file the step
+    must judge that the report does not name."""
+    problems = verify_products(design, report)
+    prods = report.get("products")
+    if isinstance(prods, dict) and prods:
+        problems += [f"{step} report did not judge {k}" for k in required if k not in prods]
+    return problems
+
+
+def pex_netlist_of(report: dict | None) -> str | None:
+    """The extracted netlist a pex report names under "netlist", or None."""
+    if report is None:
+        return None
+    name = report.get("netlist")
+    return name if isinstance(name, str) and name else None
+
+
 def load_results(path: Path, corner_names: Iterable[str], design_names: Iterable[str] | None = None) -> dict:
     """Read and check a results file (schema in this module's docstring).
 
@@ -328,6 +394,14 @@ def _convert(value, from_unit: str, to_unit: str):
     return specmod.convert(value, from_unit, to_unit)
 
 
+def _row_netlist(row: dict) -> str:
+    """The netlist kind a row's runs are taken on: conditions.netlist, required."""
+    netlist = row["conditions"].get("netlist")
+    if netlist not in NETLIST_KINDS:
+        raise FlowError(f"row {row['id']}: conditions.netlist is {netlist!r}, not one of {NETLIST_KINDS}")
+    return netlist
+
+
 def measured_values(row: dict, results: dict, name: str | None = None) -> dict:
     """corner -> figure of the row (in the row's unit) found in a checked
     results file. Corners without a figure are absent. `name` picks a
@@ -337,7 +411,7 @@ def measured_values(row: dict, results: dict, name: str | None = None) -> dict:
     measure = row["measure"] if name is None else name
     out: dict = {}
     if name is None and measure in RUN_MEASURES:
-        netlist = cond.get("netlist", "extracted")
+        netlist = _row_netlist(row)
         if "n" not in cond:
             raise FlowError(f"row {row['id']}: measure {measure} needs conditions.n")
         for r in results.get("runs", []):
@@ -346,7 +420,7 @@ def measured_values(row: dict, results: dict, name: str | None = None) -> dict:
                 out[r["corner"]] = specmod.convert(r[measure], RUN_FIELDS[measure], row["unit"])
         return out
     if name is None and measure == "amplitude":
-        netlist = cond.get("netlist", "extracted")
+        netlist = _row_netlist(row)
         try:
             first, last, r_load = cond["code_first"], cond["code_last"], float(cond["r_load_ohm"])
         except KeyError as exc:
@@ -363,6 +437,51 @@ def measured_values(row: dict, results: dict, name: str | None = None) -> dict:
             unit = row["unit"] if name is None else f["unit"]
             out[f["corner"]] = _convert(f["value"], f["unit"], unit)
     return out
+
+
+# ================================================================ the plan
+
+def params_plan(params: dict) -> tuple[str, list[int]]:
+    """(top cell, bench codes) of a parameter file: [design] name and
+    [bench] codes, a non-empty list of distinct non-negative integers.
+    FlowError when either is missing or ill-formed."""
+    top = params.get("design", {}).get("name") if isinstance(params.get("design"), dict) else None
+    if not isinstance(top, str) or not top:
+        raise FlowError("parameter file lacks [design] name (the top cell)")
+    bench = params.get("bench")
+    codes = bench.get("codes") if isinstance(bench, dict) else None
+    if not isinstance(codes, list) or not codes:
+        raise FlowError(f"parameter file [bench] codes is missing or empty: {codes!r}")
+    if not all(isinstance(c, int) and not isinstance(c, bool) and c >= 0 for c in codes):
+        raise FlowError(f"parameter file [bench] codes must be non-negative integers: {codes!r}")
+    if len(set(codes)) != len(codes):
+        raise FlowError(f"parameter file [bench] codes lists a code twice: {codes!r}")
+    return top, list(codes)
+
+
+def planned_runs(corner_names: Iterable[str], codes: Iterable[int],
+                 kinds: Iterable[str] = NETLIST_KINDS) -> list[tuple[str, str, int]]:
+    """The runs a results file must hold: every netlist kind x every corner
+    of the specification x every bench code, as (netlist, corner, code)."""
+    corner_names, codes = list(corner_names), list(codes)
+    return [(k, c, n) for k in kinds for c in corner_names for n in codes]
+
+
+def run_name(key: tuple[str, str, int]) -> str:
+    return f"{key[0]}/{key[1]}/code {key[2]}"
+
+
+def compare_runs(runs: Iterable[dict], plan: list[tuple[str, str, int]]) -> tuple[list[str], list[str]]:
+    """(planned runs the results lack, in plan order; runs the results hold
+    that were not planned, in file order)."""
+    have = [(r["netlist"], r["corner"], r["code"]) for r in runs]
+    have_set, plan_set = set(have), set(plan)
+    return ([run_name(k) for k in plan if k not in have_set],
+            [run_name(k) for k in have if k not in plan_set])
+
+
+def _plural(n: int, word: str) -> str:
+    return f"{n} {word}" + ("" if n == 1 else "s")
 
 
 # ================================================================ the check
@@ -421,41 +540,94 @@ def evaluate_row(row: dict, items: list[dict], results_for) -> dict:
 
 
 def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[str],
-          design_names: Iterable[str] | None = None, out: TextIO | None = None) -> tuple[int, dict]:
+          params: dict, design_names: Iterable[str] | None = None,
+          out: TextIO | None = None) -> tuple[int, dict]:
     """Run the gate on build/<design>/ (given as `build`). Returns (exit
-    code, report). A garbled or missing input is printed where it stands,
-    everything else is still printed, and then FlowError is raised (its
-    `report` attribute holds the report, passed: false)."""
+    code, report). `params` is the design's parameter file (read for its
+    top cell and its [bench] codes: the plan of the results file). A
+    garbled or missing input is printed where it stands, everything else
+    is still printed, and then FlowError is raised (its `report` attribute
+    holds the report, passed: false)."""
     out = sys.stdout if out is None else out
 
     def say(line: str = "") -> None:
         print(line, file=out)
 
     build = Path(build)
+    if build.resolve() != build_dir(design).resolve():
+        # the reports' products are named relative to build_dir(design)
+        raise FlowError(f"check: {build} is not the build folder of design {design} "
+                        f"({build_dir(design)}; set ASTER_BUILD)")
     spec_rows = specmod.rows(spec)
     corner_names = list(specmod.corners(spec))
     failures: list[str] = []
     errors: list[str] = []       # garbled or missing inputs: the gate cannot decide
 
-    # (a) sign-off summary
-    say(f"check: design {design} ({build})")
-    say("SIGN-OFF STEPS (reports <step>/report.json)")
-    signoff = signoff_summary(build)
-    for s in signoff:
-        say(f"  {s['step']:4s} {s['state']}" + (f": {s['summary']}" if s["summary"] else ""))
-        if s["state"] == "GARBLED":
-            errors.append(s["summary"])
-        elif s["state"] != "passed":
-            failures.append(f"{s['step']} report {s['state'].lower()}")
-
-    # (b) slice figures of this design
+    # the plan (parameter file) and the results, which (a) and (b) both use
     results_path = build / "sim" / "results.json"
     names = set(design_names) if design_names is not None else {design}
+    try:
+        top, codes = params_plan(params)
+    except FlowError as exc:
+        top, codes = None, None
+        errors.append(str(exc))
     try:
         results = load_results(results_path, corner_names, names)
     except FlowError as exc:
         results = None
         errors.append(str(exc))
+
+    # (a) sign-off summary
+    say(f"check: design {design} ({build})")
+    say("SIGN-OFF STEPS (reports <step>/report.json, each held against the design's files now)")
+    signoff = signoff_summary(build)
+    reports = {s["step"]: load_step_report(Path(s["path"]), s["step"])
+               for s in signoff if s["state"] in ("passed", "FAILED")}
+    # what each report must have judged in the design as it is now
+    pex_net = pex_netlist_of(reports.get("pex"))
+    extracted_runs = results is None or any(r["netlist"] == "extracted" for r in results["runs"])
+    need = None
+    if top is not None:
+        try:
+            need = required_products(design, top=top, pex_netlist=pex_net,
+                                     extracted_runs=extracted_runs)
+        except FlowError as exc:
+            errors.append(f"cannot tell what the step reports must have judged: {exc}")
+    for s in signoff:
+        s["problems"] = []
+        rep = reports.get(s["step"])
+        if rep is not None and need is not None:
+            s["problems"] = report_problems(design, s["step"], rep, need[s["step"]])
+            if s["step"] == "pex" and pex_net is None:
+                s["problems"].append("pex report names no extracted netlist (\"netlist\")")
+            if s["step"] == "sim" and extracted_runs and pex_net is None:
+                s["problems"].append("sim report: the extracted netlist it must have judged is "
+                                     "unknown (no pex report naming one)")
+            if s["problems"] and s["state"] == "passed":
+                s["state"] = "NOT CURRENT"
+        say(f"  {s['step']:4s} {s['state']}" + (f": {s['summary']}" if s["summary"] else ""))
+        for prob in s["problems"]:
+            say(f"       {prob}")
+        if s["state"] == "GARBLED":
+            errors.append(s["summary"])
+        elif s["state"] == "FAILED" or s["state"] == "MISSING":
+            failures.append(f"{s['step']} report {s['state'].lower()}")
+        failures.extend(s["problems"])
+
+    # (b) slice figures of this design
+    runs_missing: list[str] = []
+    runs_unplanned: list[str] = []
+    if results is not None and codes is not None:
+        # the results must hold every planned run and nothing else
+        plan = planned_runs(corner_names, codes)
+        runs_missing, runs_unplanned = compare_runs(results["runs"], plan)
+        if runs_missing:
+            failures.append(f"results lack {_plural(len(runs_missing), 'planned run')}: "
+                            + ", ".join(runs_missing))
+        if runs_unplanned:
+            failures.append(f"results hold {_plural(len(runs_unplanned), 'run')} that "
+                            f"{'was' if len(runs_unplanned) == 1 else 'were'} not planned: "
+                            + ", ".join(runs_unplanned))
     say("")
     say(f"SLICE FIGURES of design {design} ({results_path}): figures of the design checked,")
     say("  NOT rows of the specification (the rows are judged below, on their own benches)")
@@ -474,6 +646,12 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
         say(f"  none: {errors[-1]}")
     elif not runs:
         say("  none (the results file holds no runs)")
+    if codes is not None:
+        say(f"  plan: {len(NETLIST_KINDS) * len(corner_names) * len(codes)} runs "
+            f"({' and '.join(NETLIST_KINDS)} x {', '.join(corner_names)} x codes "
+            f"{', '.join(str(c) for c in codes)} of the parameter file); "
+            + ("results not read" if results is None else
+               f"missing {len(runs_missing)}, not planned {len(runs_unplanned)}"))
 
     cache: dict[str, tuple[dict | None, str]] = {}
 
@@ -561,6 +739,8 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
         "failures": failures,
         "errors": errors,
         "signoff": signoff,
+        "runs_missing": runs_missing,
+        "runs_unplanned": runs_unplanned,
         "rows": entries,
         "unmet": [e["id"] for e in unmet],
         "not_built": [it["id"] for it in not_built],
@@ -580,33 +760,32 @@ def step(design: str, *, spec_path: Path = specmod.SPEC_FILE,
          out: TextIO | None = None) -> int:
     """The gate step: read the inputs, print, write build/<design>/check/report.json.
 
-    On a garbled or missing input the report says so (passed: false) and
-    FlowError is raised."""
+    On a garbled or missing input (the parameter file of the design
+    included) the report says so (passed: false) and FlowError is raised."""
     build = build_dir(design)
-    # what the gate read: the specification files and every step report and
-    # results file present
-    read = [Path(spec_path), Path(items_path), Path(met_path)] + [
+    try:
+        pfile, params_error = params_file(design), None
+    except FlowError as exc:
+        pfile, params_error = None, exc
+    # what the gate read: the specification files, the parameter file and
+    # every step report and results file present
+    read = [Path(spec_path), Path(items_path), Path(met_path)] + ([pfile] if pfile else []) + [
         f for f in [build / s / "report.json" for s in SIGNOFF_STEPS] + [build / "sim" / "results.json"]
         if f.is_file()]
     judged = products(design, [f for f in read if Path(f).is_file()])
     try:
+        if params_error is not None:
+            raise params_error
+        params = specmod.load_toml(pfile, "parameter file")
         spec = specmod.load(spec_path)
         spec_rows = specmod.rows(spec)
         items = specmod.load_items(items_path)
         for r in spec_rows:
             specmod.bench_item(items, r["bench"])
         met = specmod.load_met(met_path, spec_rows)
-        names = {design}
-        try:
-            params_file(design)
-        except FlowError:
-            pass
-        else:
-            top = load_params(design).get("design", {}).get("name")
-            if isinstance(top, str):
-                names.add(top)
-        rc, report = check(design, build=build, spec=spec, items=items, met=met,
-                           design_names=names, out=out)
+        top, _ = params_plan(params)
+        rc, report = check(design, build=build, spec=spec, items=items, met=met, params=params,
+                           design_names={design, top}, out=out)
     except FlowError as exc:
         rep = getattr(exc, "report", None) or {"step": "check", "design": design, "passed": False,
                                               "errors": [str(exc)]}
