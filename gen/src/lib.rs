@@ -14,6 +14,7 @@ pub mod geom;
 pub mod kit;
 pub mod layers;
 pub mod lef_out;
+pub mod logic;
 pub mod manifest;
 pub mod netlist_out;
 pub mod params;
