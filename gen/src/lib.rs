@@ -17,6 +17,7 @@ pub mod kit;
 pub mod layers;
 pub mod lef_out;
 pub mod library;
+pub mod logic;
 pub mod manifest;
 pub mod netlist_out;
 pub mod params;
