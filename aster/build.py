@@ -41,6 +41,19 @@ def manifest_ports(manifest: dict) -> list[str]:
     return names
 
 
+def manifest_devices(manifest: dict) -> dict[str, int]:
+    """The manifest's "devices": {kit model: instances under the cell, counted
+    through its sub-cells}. Missing or not a map of counts: FlowError."""
+    devices = manifest.get("devices")
+    if not isinstance(devices, dict):
+        raise FlowError(f"manifest of {manifest.get('cell')!r} has no \"devices\" map")
+    for model, n in devices.items():
+        if not isinstance(n, int) or isinstance(n, bool) or n < 0:
+            raise FlowError(f"manifest of {manifest.get('cell')!r}: \"devices\" {model}: "
+                            f"{n!r} is not a count")
+    return dict(devices)
+
+
 def design_manifests(design: str) -> dict[str, dict]:
     """cell -> manifest for every build/<design>/*.json that names a cell."""
     bdir = build_dir(design)

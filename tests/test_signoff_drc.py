@@ -233,7 +233,7 @@ def test_step_writes_report(design_copy, capsys):
     assert rep["passed"] == (total == 0) and rc == (0 if total == 0 else 1)
     for cell, c in rep["cells"].items():
         assert c["errors"] == sum(c["by_rule"].values())
-        assert c["kit_rules_checked"] == 893 and c["vmim_rules_checked"] == 7
+        assert c["kit_rules_checked"] == 893 and c["vmim_rules_checked"] == 8
         assert f"drc: {cell}: {c['errors']} errors" in out
     assert rep["passed"], {c: v["by_rule"] for c, v in rep["cells"].items()}
 
@@ -253,4 +253,18 @@ def test_step_one_cell_failing_fails_the_step(design_copy, capsys):
 def test_step_missing_gds_is_error(design_copy):
     (design_copy / "scpa_unit.gds").unlink()
     with pytest.raises(FlowError, match="missing"):
+        drc.step("slice4")
+
+
+@pytest.mark.parametrize("devices", [None, {"cap_cmim": "1"}, {"cap_cmim": -1}, []])
+def test_step_manifest_without_a_cap_cmim_count_is_error(design_copy, devices):
+    """The Vmim check takes the number of MIM devices from the manifest: no guess."""
+    path = design_copy / "scpa_unit.json"
+    man = json.loads(path.read_text())
+    if devices is None:
+        del man["devices"]
+    else:
+        man["devices"] = devices
+    path.write_text(json.dumps(man))
+    with pytest.raises(FlowError, match="devices"):
         drc.step("slice4")

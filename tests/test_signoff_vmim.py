@@ -10,8 +10,8 @@ import pytest
 from aster.paths import FlowError, shared_references
 from aster.signoff.drc import count_lyrdb
 from aster.signoff.lvs import run_lvs
-from aster.signoff.vmim import (CATEGORIES, GRID, MIM_D, MIM_H, RULES, TV1_A, TV1_B, TV1_C, TV1_D,
-                                category, check_regions, run_vmim)
+from aster.signoff.vmim import (CATEGORIES, GRID, LAYERS, MIM_D, MIM_H, NO_MIM, RULES, TV1_A, TV1_B,
+                                TV1_C, TV1_D, category, check_regions, run_vmim)
 
 from conftest_signoff import TINY_CELL, UNIT_PORTS, built_slice4, draw_tiny, load_fault  # noqa: F401
 
@@ -133,22 +133,22 @@ def test_one_bad_vmim_among_good_ones():
 @pytest.mark.parametrize("enc,expect", [(355, 2), (360, 0)])
 def test_tiny_mim_enclosure_pair(tmp_path, enc, expect):
     gds = draw_tiny(tmp_path / "t.gds", vmim_mim_enclosure_nm=enc)
-    rep = run_vmim(gds, TINY_CELL, tmp_path / "run")
+    rep = run_vmim(gds, TINY_CELL, tmp_path / "run", cap_cmim=1)
     assert rep.by_rule[category(MIM_D)] == expect
     assert rep.errors == expect
-    assert rep.rules_checked == len(RULES)
+    assert rep.rules_checked == len(CATEGORIES)
 
 
 @pytest.mark.parametrize("gap,expect", [(415, 2), (420, 0)])
 def test_tiny_spacing_pair(tmp_path, gap, expect):
     gds = draw_tiny(tmp_path / "t.gds", vmim_gap_nm=gap)
-    rep = run_vmim(gds, TINY_CELL, tmp_path / "run")
+    rep = run_vmim(gds, TINY_CELL, tmp_path / "run", cap_cmim=1)
     assert rep.by_rule[category(TV1_B)] == expect and rep.errors == expect
 
 
 def test_report_is_a_lyrdb_with_every_rule(tmp_path):
     gds = draw_tiny(tmp_path / "t.gds", vmim_mim_enclosure_nm=355)
-    rep = run_vmim(gds, TINY_CELL, tmp_path / "run")
+    rep = run_vmim(gds, TINY_CELL, tmp_path / "run", cap_cmim=1)
     (path,) = rep.reports
     c = count_lyrdb(path)
     assert set(CATEGORIES) <= c.categories
@@ -157,7 +157,7 @@ def test_report_is_a_lyrdb_with_every_rule(tmp_path):
 
 def test_garbled_or_missing_vmim_report_is_error(tmp_path, monkeypatch):
     gds = draw_tiny(tmp_path / "t.gds")
-    rep = run_vmim(gds, TINY_CELL, tmp_path / "run")
+    rep = run_vmim(gds, TINY_CELL, tmp_path / "run", cap_cmim=1)
     (path,) = rep.reports
     path.write_bytes(path.read_bytes()[:300])
     with pytest.raises(FlowError):
@@ -165,26 +165,26 @@ def test_garbled_or_missing_vmim_report_is_error(tmp_path, monkeypatch):
     # the product path: a report that is not written, or written garbled
     monkeypatch.setattr(krdb.ReportDatabase, "save", lambda self, p: None)
     with pytest.raises(FlowError, match="missing"):
-        run_vmim(gds, TINY_CELL, tmp_path / "run2")
+        run_vmim(gds, TINY_CELL, tmp_path / "run2", cap_cmim=1)
     monkeypatch.setattr(krdb.ReportDatabase, "save",
                         lambda self, p: open(p, "w").write("<report-database><categ"))
     with pytest.raises(FlowError, match="does not parse"):
-        run_vmim(gds, TINY_CELL, tmp_path / "run3")
+        run_vmim(gds, TINY_CELL, tmp_path / "run3", cap_cmim=1)
 
 
 def test_missing_gds_or_cell_is_error(tmp_path):
     with pytest.raises(FlowError):
-        run_vmim(tmp_path / "absent.gds", TINY_CELL, tmp_path / "run")
+        run_vmim(tmp_path / "absent.gds", TINY_CELL, tmp_path / "run", cap_cmim=1)
     gds = draw_tiny(tmp_path / "t.gds")
     with pytest.raises(FlowError, match="no cell"):
-        run_vmim(gds, "NOPE", tmp_path / "run")
+        run_vmim(gds, "NOPE", tmp_path / "run", cap_cmim=1)
 
 
 # ------------------------------------------------ the generator's layout
 
 def test_generator_cells_pass_vmim(built_slice4, tmp_path):
-    for cell in ("scpa_unit", "scpa_slice4"):
-        rep = run_vmim(built_slice4 / f"{cell}.gds", cell, tmp_path / cell)
+    for cell, n in (("scpa_unit", 1), ("scpa_slice4", 8)):
+        rep = run_vmim(built_slice4 / f"{cell}.gds", cell, tmp_path / cell, cap_cmim=n)
         assert rep.errors == 0, rep.by_rule
         assert "0 Vmim" not in rep.notes[0]
 
@@ -193,7 +193,7 @@ def test_generator_cells_pass_vmim(built_slice4, tmp_path):
 def test_unit_mim_enclosure_fault(built_slice4, tmp_path, enc, fails):
     dst = tmp_path / "u.gds"
     load_fault("vmim_mim_enclosure").apply(built_slice4 / "scpa_unit.gds", dst, "scpa_unit", enc)
-    rep = run_vmim(dst, "scpa_unit", tmp_path / "run")
+    rep = run_vmim(dst, "scpa_unit", tmp_path / "run", cap_cmim=1)
     others = {k: n for k, n in rep.by_rule.items() if n and k != category(MIM_D)}
     assert others == {}
     assert (rep.by_rule[category(MIM_D)] > 0) == fails
@@ -203,10 +203,74 @@ def test_unit_mim_enclosure_fault(built_slice4, tmp_path, enc, fails):
 def test_unit_spacing_fault(built_slice4, tmp_path, gap, fails):
     dst = tmp_path / "u.gds"
     load_fault("vmim_spacing").apply(built_slice4 / "scpa_unit.gds", dst, "scpa_unit", gap)
-    rep = run_vmim(dst, "scpa_unit", tmp_path / "run")
+    rep = run_vmim(dst, "scpa_unit", tmp_path / "run", cap_cmim=1)
     assert {k: n for k, n in rep.by_rule.items() if n} == ({category(TV1_B): 1} if fails else {})
     if fails:
         # only its own step: the Vmim spacing copy still passes LVS
         lvs = run_lvs(dst, built_slice4 / "scpa_unit.cdl", "scpa_unit", tmp_path / "lvs",
                       ports=UNIT_PORTS, spice=built_slice4 / "scpa_unit.spice")
         assert lvs.passed, lvs.problems
+
+
+# ------------------------------------- MIM and Vmim against the manifest
+
+def _drop(src, dst, *names: str):
+    """A copy of src without the layers named (keys of LAYERS)."""
+    ly = kdb.Layout()
+    ly.read(str(src))
+    for name in names:
+        li = ly.find_layer(*LAYERS[name])
+        assert li is not None, name
+        ly.delete_layer(li)
+    ly.write(str(dst))
+    return dst
+
+
+@pytest.mark.parametrize("layer", ["MIM", "Vmim"])
+def test_mim_device_without_its_layer_is_error(tmp_path, layer):
+    """The manifest lists a cap_cmim: a GDS without MIM or Vmim is no clean check."""
+    gds = _drop(draw_tiny(tmp_path / "t.gds"), tmp_path / "drop.gds", layer)
+    with pytest.raises(FlowError, match=rf"cap_cmim.*no {layer} "):
+        run_vmim(gds, TINY_CELL, tmp_path / "run", cap_cmim=1)
+
+
+def test_mim_layer_without_shapes_in_the_cell_is_error(tmp_path):
+    """The layer exists in the file but not under the cell checked."""
+    ly = kdb.Layout()
+    ly.read(str(draw_tiny(tmp_path / "t.gds")))
+    top = ly.cell(TINY_CELL)
+    top.shapes(ly.find_layer(*LAYERS["Vmim"])).clear()
+    other = ly.create_cell("OTHER")
+    other.shapes(ly.find_layer(*LAYERS["Vmim"])).insert(kdb.Box(0, 0, 420, 420))
+    ly.write(str(tmp_path / "novmim.gds"))
+    with pytest.raises(FlowError, match="no Vmim "):
+        run_vmim(tmp_path / "novmim.gds", TINY_CELL, tmp_path / "run", cap_cmim=1)
+
+
+def test_cell_without_mim_device_and_shapes_passes(tmp_path):
+    gds = _drop(draw_tiny(tmp_path / "t.gds"), tmp_path / "nomim.gds",
+                "MIM", "Vmim", "Metal5", "TopMetal1")
+    rep = run_vmim(gds, TINY_CELL, tmp_path / "run", cap_cmim=0)
+    assert rep.passed and rep.errors == 0
+    assert rep.notes[0] == "no MIM device in this cell: 0 Vmim expected"
+    assert rep.rules_checked == len(CATEGORIES) == len(RULES) + 1
+
+
+@pytest.mark.parametrize("keep,expect", [("Vmim", 4), ("MIM", 1), (None, 5)])
+def test_cell_without_mim_device_fails_on_any_mim_or_vmim_shape(tmp_path, keep, expect):
+    """Manifest lists no cap_cmim: each MIM or Vmim shape is an item of NO_MIM."""
+    gds = draw_tiny(tmp_path / "t.gds")
+    if keep is not None:
+        gds = _drop(gds, tmp_path / "one.gds", "MIM" if keep == "Vmim" else "Vmim")
+    rep = run_vmim(gds, TINY_CELL, tmp_path / "run", cap_cmim=0)
+    assert rep.by_rule[NO_MIM] == expect and not rep.passed
+    assert rep.notes[0] == "no MIM device in this cell: 0 Vmim expected"
+    (path,) = rep.reports
+    assert count_lyrdb(path).by_rule.get(NO_MIM) == expect
+
+
+@pytest.mark.parametrize("bad", [-1, 1.0, "1", None, True])
+def test_cap_cmim_count_must_be_a_count(tmp_path, bad):
+    gds = draw_tiny(tmp_path / "t.gds")
+    with pytest.raises(FlowError, match="cap_cmim"):
+        run_vmim(gds, TINY_CELL, tmp_path / "run", cap_cmim=bad)

@@ -6,7 +6,7 @@ line in a tool's log, raises FlowError; it is never read as a pass. Exit
 codes are recorded but never taken as the verdict.
 
 Shared here: running a tool into its run folder, the heavy-job slots that
-keep at most two DRC/LVS/extraction runs going on the machine at once, the
+keep at most two DRC/LVS/extraction runs going on the machine at once,
 the top cell of a design and the port-order check.
 """
 from __future__ import annotations
@@ -17,6 +17,7 @@ import os
 import shutil
 import subprocess
 import time
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 from typing import Iterator
@@ -118,12 +119,19 @@ def run_tool(cmd: list[str], run_dir: Path, log_name: str, *, timeout: float,
 
 
 def top_cell(design: str, manifests: dict[str, dict]) -> str:
-    """The design's top cell: the one no other cell lists as a sub-cell; it
-    must agree with params/<design>.toml [design] name where that file exists."""
+    """The design's top cell: the one no other cell lists as a sub-cell. It
+    must be the cell that params/<design>.toml names in [design] name; a
+    missing or unreadable parameter file, or one without that string, is a
+    FlowError (the cross-check is never skipped)."""
     try:
-        named = load_params(design)["design"]["name"]
-    except (FlowError, KeyError, TypeError):
-        named = None
+        params = load_params(design)
+    except tomllib.TOMLDecodeError as exc:
+        raise FlowError(f"design {design}: parameter file is not TOML: {exc}") from exc
+    section = params.get("design")
+    named = section.get("name") if isinstance(section, dict) else None
+    if not isinstance(named, str) or not named:
+        raise FlowError(f"design {design}: parameter file has no [design] name (a string "
+                        f"naming the top cell), so the top cell cannot be cross-checked")
     used = set()
     for m in manifests.values():
         for s in m.get("subcells") or []:
@@ -132,7 +140,7 @@ def top_cell(design: str, manifests: dict[str, dict]) -> str:
     if len(tops) != 1:
         raise FlowError(f"design {design}: cannot tell the top cell among {sorted(manifests)} "
                         f"(candidates {tops})")
-    if named is not None and named != tops[0]:
+    if named != tops[0]:
         raise FlowError(f"design {design}: params name the top cell {named!r}, "
                         f"the manifests make it {tops[0]!r}")
     return tops[0]

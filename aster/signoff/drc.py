@@ -13,8 +13,9 @@ only. The run is an error (FlowError) when:
   - the driver log has no completion line, or says it skipped a report it
     could not parse, or names violated rules other than the ones counted.
 
-step(design) runs both checks on every cell of build/<design>/ and writes
-build/<design>/drc/report.json.
+step(design) runs both checks on every cell of build/<design>/ (the Vmim
+check told the number of cap_cmim devices the cell's manifest lists) and
+writes build/<design>/drc/report.json.
 """
 from __future__ import annotations
 
@@ -26,7 +27,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..paths import FlowError, build_dir
-from ..build import cell_file, design_manifests, products, write_step_report
+from ..build import cell_file, design_manifests, manifest_devices, products, write_step_report
 from . import TOOL_THREADS, fresh_run_dir, kit_klayout_dir, kit_python, run_tool
 
 DRC_TIMEOUT_S = 1800.0
@@ -221,10 +222,11 @@ def run_drc(gds: Path, cell: str, run_dir: Path) -> DrcReport:
 
 # -------------------------------------------------------------------- step
 
-def check_cell(gds: Path, cell: str, run_root: Path) -> tuple[DrcReport, DrcReport]:
+def check_cell(gds: Path, cell: str, run_root: Path, *, cap_cmim: int) -> tuple[DrcReport, DrcReport]:
+    """Kit DRC and the Vmim check of one cell that holds cap_cmim MIM devices."""
     from .vmim import run_vmim  # local: vmim imports count_lyrdb from here
     kit = run_drc(gds, cell, run_root / cell / "kit")
-    vm = run_vmim(gds, cell, run_root / cell / "vmim")
+    vm = run_vmim(gds, cell, run_root / cell / "vmim", cap_cmim=cap_cmim)
     return kit, vm
 
 
@@ -234,9 +236,11 @@ def step(design: str) -> int:
     cells: dict[str, dict] = {}
     total = 0
     judged = products(design, [cell_file(design, c, "gds") for c in manifests])
+    # read every manifest's MIM count before any tool runs
+    mims = {cell: manifest_devices(man).get("cap_cmim", 0) for cell, man in manifests.items()}
     for cell in manifests:
         gds = cell_file(design, cell, "gds")
-        kit, vm = check_cell(gds, cell, run_root)
+        kit, vm = check_cell(gds, cell, run_root, cap_cmim=mims[cell])
         by_rule = {r: n for r, n in kit.by_rule.items() if n}
         by_rule.update({r: n for r, n in vm.by_rule.items() if n})
         errors = kit.errors + vm.errors

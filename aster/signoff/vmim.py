@@ -11,11 +11,18 @@ meets that). The kit's deck codes
 these on TopVia1 (125/0) only; a Vmim too close to the MIM edge gives no
 error there.
 
-run_vmim(gds, cell, run_dir) checks the flattened cell with klayout.db
-Regions (Euclidian metrics, as the kit deck uses), writes the markers to a
-KLayout report database (.lyrdb) with one category per rule, reads it back
-and counts its <item> elements like the kit deck's report. A category
-missing from the written report is an error.
+run_vmim(gds, cell, run_dir, cap_cmim=n) checks the flattened cell with
+klayout.db Regions (Euclidian metrics, as the kit deck uses), writes the
+markers to a KLayout report database (.lyrdb) with one category per rule,
+reads it back and counts its <item> elements like the kit deck's report. A
+category missing from the written report is an error.
+
+n is the number of cap_cmim devices the cell's manifest lists ("devices":
+{"cap_cmim": n}, counted through the cell's sub-cells). With n > 0 a cell
+whose layout has no MIM or no Vmim shape is a FlowError (a missing layer is
+never read as a clean check). With n = 0 the check is reported as "no MIM
+device in this cell: 0 Vmim expected", and every MIM or Vmim shape of the
+cell is an item of the category NO_MIM, so such a cell fails.
 """
 from __future__ import annotations
 
@@ -71,14 +78,24 @@ def category(rule: Rule) -> str:
     return f"{rule.name}.Vmim"
 
 
-CATEGORIES = tuple(category(r) for r in RULES)
+# Items: MIM or Vmim shapes of a cell whose manifest lists no cap_cmim.
+NO_MIM = "MIM_Vmim_without_cap_cmim"
+NO_MIM_TEXT = "MIM or Vmim shape in a cell whose manifest lists no cap_cmim device"
+NO_MIM_NOTE = "no MIM device in this cell: 0 Vmim expected"
+
+CATEGORIES = tuple(category(r) for r in RULES) + (NO_MIM,)
 
 
-def _region(layout: kdb.Layout, cell: kdb.Cell, name: str) -> kdb.Region:
+def _shapes(layout: kdb.Layout, cell: kdb.Cell, name: str) -> kdb.Region:
+    """The shapes of one layer under cell, flattened (empty if the file lacks the layer)."""
     li = layout.find_layer(*LAYERS[name])
     if li is None:
         return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(li)).merged()
+    return kdb.Region(cell.begin_shapes_rec(li))
+
+
+def _region(layout: kdb.Layout, cell: kdb.Cell, name: str) -> kdb.Region:
+    return _shapes(layout, cell, name).merged()
 
 
 def _enclosed(inner: kdb.Region, outer: kdb.Region, d_nm: int) -> kdb.EdgePairs:
@@ -121,8 +138,12 @@ def _count(markers: object) -> int:
     return markers.count()
 
 
-def run_vmim(gds: Path, cell: str, run_dir: Path) -> DrcReport:
-    """Vmim rules on cell of gds; report written to run_dir/<stem>_<cell>_vmim.lyrdb."""
+def run_vmim(gds: Path, cell: str, run_dir: Path, *, cap_cmim: int) -> DrcReport:
+    """Vmim rules on cell of gds, which holds cap_cmim MIM devices by its
+    manifest; report written to run_dir/<stem>_<cell>_vmim.lyrdb."""
+    if not isinstance(cap_cmim, int) or isinstance(cap_cmim, bool) or cap_cmim < 0:
+        raise FlowError(f"{cell}: cap_cmim device count {cap_cmim!r} is not a count "
+                        f"(the manifest's \"devices\")")
     gds = Path(gds).resolve()
     if not gds.is_file() or gds.stat().st_size == 0:
         raise FlowError(f"GDS missing or empty: {gds}")
@@ -139,8 +160,17 @@ def run_vmim(gds: Path, cell: str, run_dir: Path) -> DrcReport:
         raise FlowError(f"{gds} has no cell {cell!r}")
     top = layout.cell(cell)
     regs = {n: _region(layout, top, n) for n in LAYERS}
+    if cap_cmim > 0:
+        for name in ("MIM", "Vmim"):
+            if regs[name].is_empty():
+                raise FlowError(f"{gds}: the manifest of {cell} lists {cap_cmim} cap_cmim "
+                                f"but the cell has no {name} shape (layer {LAYERS[name][0]}/"
+                                f"{LAYERS[name][1]})")
     markers = check_regions(regs["Vmim"], regs["MIM"], regs["Metal5"],
                             regs["TopMetal1"], regs["TopVia1"])
+    # With no cap_cmim in the manifest, every MIM and Vmim shape is an item.
+    markers[NO_MIM] = (_shapes(layout, top, "MIM") + _shapes(layout, top, "Vmim")
+                       if cap_cmim == 0 else kdb.Region())
 
     db = krdb.ReportDatabase("Vmim check")
     db.description = ("Vmim (129/0) against the TopVia1 and MIM rules of "
@@ -148,12 +178,14 @@ def run_vmim(gds: Path, cell: str, run_dir: Path) -> DrcReport:
     db.top_cell_name = cell
     rcell = db.create_cell(cell)
     trans = kdb.CplxTrans(layout.dbu)
-    for rule in RULES:
-        cat = db.create_category(category(rule))
-        cat.description = (f"{rule.section} {rule.name}: {rule.text}"
-                           + (f" = {rule.um:g} um" if rule.um else "")
-                           + " (applied to Vmim)")
-        parts = markers[category(rule)]
+    descriptions = {category(rule): (f"{rule.section} {rule.name}: {rule.text}"
+                                     + (f" = {rule.um:g} um" if rule.um else "")
+                                     + " (applied to Vmim)") for rule in RULES}
+    descriptions[NO_MIM] = NO_MIM_TEXT
+    for name in CATEGORIES:
+        cat = db.create_category(name)
+        cat.description = descriptions[name]
+        parts = markers[name]
         for part in parts if isinstance(parts, tuple) else (parts,):
             if part.count():
                 db.create_items(rcell.rdb_id(), cat.rdb_id(), trans, part)
@@ -165,16 +197,17 @@ def run_vmim(gds: Path, cell: str, run_dir: Path) -> DrcReport:
     missing = set(CATEGORIES) - counted.categories
     if missing:
         raise FlowError(f"{out}: rule categories missing {sorted(missing)}")
-    expected = {category(r): _count(markers[category(r)]) for r in RULES}
+    expected = {c: _count(markers[c]) for c in CATEGORIES}
     got = {c: counted.by_rule.get(c, 0) for c in CATEGORIES}
     if got != expected:
         raise FlowError(f"{out}: item counts {got} differ from the markers made {expected}")
-    notes = (f"{regs['Vmim'].count()} Vmim shapes (merged) checked",)
+    checked = f"{regs['Vmim'].count()} Vmim shapes (merged) checked"
+    notes = (NO_MIM_NOTE, checked) if cap_cmim == 0 else (checked,)
     return DrcReport("vmim", gds, cell, run_dir, (out,), got, len(CATEGORIES), dt,
                      None, notes)
 
 
 if __name__ == "__main__":
-    rep = run_vmim(Path(sys.argv[1]), sys.argv[2], Path(sys.argv[3]))
+    rep = run_vmim(Path(sys.argv[1]), sys.argv[2], Path(sys.argv[3]), cap_cmim=int(sys.argv[4]))
     print(rep.by_rule, rep.notes)
     sys.exit(0 if rep.passed else 1)

@@ -1,0 +1,52 @@
+"""What the sign-off steps share (aster/signoff/__init__.py): the design's top cell."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pytest
+
+from aster import paths
+from aster.paths import FlowError
+from aster.signoff import top_cell
+
+MANIFESTS = {"unit": {"cell": "unit", "subcells": []},
+             "top": {"cell": "top", "subcells": ["unit"]}}
+
+
+def _params(tmp_path: Path, monkeypatch, text: str | None) -> None:
+    (tmp_path / "params").mkdir()
+    if text is not None:
+        (tmp_path / "params" / "d.toml").write_text(text)
+    monkeypatch.setattr(paths, "REPO", tmp_path)
+
+
+def test_top_cell_agrees_with_params(tmp_path, monkeypatch):
+    _params(tmp_path, monkeypatch, '[design]\nname = "top"\n')
+    assert top_cell("d", MANIFESTS) == "top"
+
+
+def test_top_cell_params_disagree(tmp_path, monkeypatch):
+    _params(tmp_path, monkeypatch, '[design]\nname = "unit"\n')
+    with pytest.raises(FlowError, match="params name the top cell 'unit'"):
+        top_cell("d", MANIFESTS)
+
+
+@pytest.mark.parametrize("text,match", [
+    (None, "no parameter file"),
+    ('[array]\nn = 4\n', r"\[design\] name"),
+    ('[design]\nunit_name = "unit"\n', r"\[design\] name"),
+    ('[design]\nname = 4\n', r"\[design\] name"),
+    ('design = "top"\n', r"\[design\] name"),
+    ('[design\nname = "top"\n', "not TOML"),
+])
+def test_top_cell_without_a_named_top_is_error(tmp_path, monkeypatch, text, match):
+    """The cross-check against params/<design>.toml is never skipped."""
+    _params(tmp_path, monkeypatch, text)
+    with pytest.raises(FlowError, match=match):
+        top_cell("d", MANIFESTS)
+
+
+def test_top_cell_ambiguous_manifests(tmp_path, monkeypatch):
+    _params(tmp_path, monkeypatch, '[design]\nname = "top"\n')
+    with pytest.raises(FlowError, match="cannot tell the top cell"):
+        top_cell("d", {"a": {"cell": "a"}, "b": {"cell": "b"}})
