@@ -9,6 +9,7 @@ from __future__ import annotations
 
 import re
 from collections import Counter
+from fractions import Fraction
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -65,6 +66,12 @@ _NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|mil|[tgkmun
 MOS_MODELS = frozenset({"sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos"})
 
 
+_SUFFIX_EXACT = {"t": Fraction(10**12), "g": Fraction(10**9), "meg": Fraction(10**6),
+                 "k": Fraction(10**3), "m": Fraction(1, 10**3), "u": Fraction(1, 10**6),
+                 "n": Fraction(1, 10**9), "p": Fraction(1, 10**12), "f": Fraction(1, 10**15),
+                 "a": Fraction(1, 10**18), "mil": Fraction(254, 10**7)}
+
+
 def spice_number(tok: str) -> float:
     m = _NUM.match(tok.strip().lower())
     if not m:
@@ -72,6 +79,17 @@ def spice_number(tok: str) -> float:
     val = float(m.group(1))
     if m.group(2):
         val *= _SUFFIX[m.group(2)]
+    return val
+
+
+def spice_fraction(tok: str) -> Fraction:
+    """The exact value of a SPICE number's decimal text (4u -> 4/10**6)."""
+    m = _NUM.match(tok.strip().lower())
+    if not m:
+        raise FlowError(f"not a SPICE number: {tok!r}")
+    val = Fraction(m.group(1))
+    if m.group(2):
+        val *= _SUFFIX_EXACT[m.group(2)]
     return val
 
 
@@ -158,26 +176,45 @@ def parse_netlist(text: str) -> dict[str, Subckt]:
     return subs
 
 
+def exact_text(x: Fraction) -> str:
+    """An exact value as decimal text when it has one (4000, 4000.4), else p/q."""
+    x = Fraction(x)
+    d, twos, fives = x.denominator, 0, 0
+    while d % 2 == 0:
+        d, twos = d // 2, twos + 1
+    while d % 5 == 0:
+        d, fives = d // 5, fives + 1
+    if d != 1:
+        return f"{x.numerator}/{x.denominator}"
+    k = max(twos, fives)
+    digits = str(abs(x.numerator) * 10**k // x.denominator).rjust(k + 1, "0")
+    text = digits if k == 0 else (digits[:-k] + "." + digits[-k:]).rstrip("0").rstrip(".")
+    return ("-" if x < 0 else "") + text
+
+
 @dataclass
 class DeviceTally:
-    """Flattened tally of one model under a top cell."""
+    """Flattened tally of one model under a top cell; sizes are exact
+    (fractions.Fraction of nanometres, from the SPICE numbers' decimal text)."""
     instances: int = 0
     fingers: int = 0
-    w_total_nm: int = 0
+    w_total_nm: Fraction = Fraction(0)
     # (W of one finger, L) in nm -> number of fingers; W of a finger is the
     # instance's w over its ng (the kit models take w as the total width).
     finger_wl: Counter = field(default_factory=Counter)
 
     def as_dict(self) -> dict:
         return {"instances": self.instances, "fingers": self.fingers,
-                "w_total_nm": self.w_total_nm,
-                "finger_w_l_nm": {f"{w:g}x{l:g}": n for (w, l), n in sorted(self.finger_wl.items())}}
+                "w_total_nm": exact_text(self.w_total_nm),
+                "finger_w_l_nm": {f"{exact_text(w)}x{exact_text(l)}": n
+                                  for (w, l), n in sorted(self.finger_wl.items())}}
 
 
-def _nm(params: dict[str, str], key: str, where: str) -> int:
+def _nm(params: dict[str, str], key: str, where: str) -> Fraction:
+    """params[key] in nanometres, exactly."""
     if key not in params:
         raise FlowError(f"{where}: no {key}=")
-    return round(spice_number(params[key]) * 1e9)
+    return spice_fraction(params[key]) * 10**9
 
 
 def flat_tally(subs: dict[str, Subckt], top: str) -> tuple[dict[str, DeviceTally], dict[str, int]]:
@@ -199,15 +236,16 @@ def flat_tally(subs: dict[str, Subckt], top: str) -> tuple[dict[str, DeviceTally
                 continue
             t = tallies.setdefault(el.model, DeviceTally())
             where = f"{el.name} in {name}"
-            ng = int(spice_number(el.params.get("ng", "1")))
-            if ng < 1:
-                raise FlowError(f"{where}: ng={ng}")
+            ng_exact = spice_fraction(el.params.get("ng", "1"))
+            if ng_exact.denominator != 1 or ng_exact < 1:
+                raise FlowError(f"{where}: ng={el.params.get('ng')} is not a whole number of fingers")
+            ng = int(ng_exact)
             t.instances += mult
             t.fingers += mult * ng
             w = _nm(el.params, "w", where)
             l = _nm(el.params, "l", where)
             t.w_total_nm += mult * w
-            t.finger_wl[(round(w / ng, 3), l)] += mult * ng
+            t.finger_wl[(w / ng, l)] += mult * ng
     walk(top, 1, ())
     return tallies, dict(parasitics)
 

@@ -32,6 +32,7 @@ from __future__ import annotations
 import gzip
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -39,7 +40,8 @@ import klayout.db as kdb
 
 from ..paths import FlowError, build_dir
 from ..build import cell_file, design_manifests, manifest_ports, products, write_step_report
-from . import check_port_order, fresh_run_dir, kit_klayout_dir, kit_python, run_tool
+from . import HEAVY_SLOTS, check_port_order, fresh_run_dir, kit_klayout_dir, kit_python, run_tool
+from ..spice import MOS_MODELS, Element, Subckt, read_netlist, spice_fraction, spice_logical_lines, subckt_ports
 
 LVS_TIMEOUT_S = 1800.0
 
@@ -53,6 +55,63 @@ _ENTRY = re.compile(r"\b(?:M|entry)\((E|W|I|error|warning|info)\s+(?:B|descripti
 _SEVERITY = {"E": "error", "W": "warning", "I": "info"}
 
 _OK = {"Match", "MatchWithWarning"}
+
+
+# Kit devices that the ngspice netlist instantiates as X sub-circuit lines:
+# the element letter the kit LVS deck's reader takes for each (its custom
+# reader reads M, C and R lines) and the node count of the device's .subckt
+# in the kit's ngspice models (tests/test_signoff_lvs.py compares them).
+KIT_DEVICES = {
+    "sg13_lv_nmos": ("M", 4), "sg13_lv_pmos": ("M", 4),
+    "sg13_hv_nmos": ("M", 4), "sg13_hv_pmos": ("M", 4),
+    "cap_cmim": ("C", 2),
+    "rsil": ("R", 3), "rppd": ("R", 3), "rhigh": ("R", 3),
+}
+
+KINDS = ("cdl", "ngspice")
+
+
+def kit_lvs_netlist(text: str, source: str = "ngspice netlist") -> str:
+    """The ngspice netlist text with each kit device as the deck's element line.
+
+    An X line whose model is a .subckt of the same text stays as it is; one
+    whose model is a kit device of KIT_DEVICES becomes that device's letter
+    followed by the X line, e.g. `XMN D G S B sg13_lv_nmos w=..` becomes
+    `MXMN D G S B sg13_lv_nmos w=..` (the deck's reader drops the letter, so
+    the device keeps the name XMN). Any other X line, a kit device with the
+    wrong node count, or a control line other than .subckt/.ends/.end is a
+    FlowError: nothing is passed through unchecked. Other element lines stay."""
+    subckts = {name.lower() for name in subckt_ports(text)}
+    out = [f"* {source}: kit devices written as element lines for the kit LVS deck "
+           f"(aster.signoff.lvs.kit_lvs_netlist)"]
+    for line in spice_logical_lines(text):
+        tok = line.split()
+        head = tok[0].lower()
+        if head.startswith("."):
+            if head not in (".subckt", ".ends", ".end"):
+                raise FlowError(f"{source}: control line {line!r} is not handled in a netlist for LVS")
+            out.append(line)
+            continue
+        if head[0] != "x":
+            out.append(line)
+            continue
+        pos = [t for t in tok[1:] if "=" not in t]
+        if not pos:
+            raise FlowError(f"{source}: instance line without nodes or model: {line!r}")
+        model, nodes = pos[-1], pos[:-1]
+        if model.lower() in subckts:
+            out.append(line)
+            continue
+        if model.lower() not in KIT_DEVICES:
+            raise FlowError(f"{source}: {tok[0]}: model {model!r} is neither a .subckt of this "
+                            f"netlist nor a kit device the LVS conversion knows "
+                            f"({', '.join(sorted(KIT_DEVICES))}): {line!r}")
+        letter, n_nodes = KIT_DEVICES[model.lower()]
+        if len(nodes) != n_nodes:
+            raise FlowError(f"{source}: {tok[0]}: {len(nodes)} nodes for {model}, which has "
+                            f"{n_nodes}: {line!r}")
+        out.append(letter + line)
+    return "\n".join(out) + "\n"
 
 
 @dataclass(frozen=True)
@@ -70,6 +129,9 @@ class LvsReport:
     seconds: float
     exit_code: int | None = None
     notes: tuple[str, ...] = field(default=())
+    kind: str = "cdl"
+    # "<cell>/<device>": [layout gate fingers, schematic ng] of each matched MOS pair
+    fingers: dict[str, list[int]] = field(default_factory=dict)
 
     @property
     def passed(self) -> bool:
@@ -112,8 +174,90 @@ def log_entries(text: str) -> list[tuple[str, str]]:
     return out
 
 
-def judge_lvsdb(path: Path, cell: str, ports: list[str] | None) -> tuple[list[str], list[str], dict[str, str], dict[str, int]]:
-    """Problems, warnings, circuit statuses and counts from an .lvsdb."""
+_NETLIST_LABEL = {"cdl": "CDL", "ngspice": "ngspice netlist"}
+
+
+def _sizes_close(a: float, b: float) -> bool:
+    return abs(a - b) <= 1e-9 * max(abs(a), abs(b))
+
+
+def _ng(el: Element, where: str) -> int:
+    ng = spice_fraction(el.params.get("ng", "1"))
+    if ng.denominator != 1 or ng < 1:
+        raise FlowError(f"{where}: {el.name}: ng={el.params.get('ng')} is not a whole number of fingers")
+    return int(ng)
+
+
+def check_fingers(xref, subs: dict[str, Subckt], kind: str,
+                  netlist: Path) -> tuple[list[str], dict[str, list[int]]]:
+    """Gate fingers of each matched MOS device pair: layout against schematic ng.
+
+    The kit deck's reader drops ng (its MOS devices carry W, L and rfmode), and
+    its extracted netlist holds one device of the summed W for the parallel
+    fingers it combined; the .lvsdb keeps, for a combined layout device, the
+    abstracts of the devices merged into it (each_combined_abstract). So the
+    layout's fingers are 1 + those, and the schematic's are the sum of ng over
+    the netlist's lines of the same model, gate, bulk, {source, drain} and L
+    in that .subckt (the lines KLayout combines into one device). A matched
+    device with no such line is a FlowError (the netlist read here is not the
+    one the deck compared)."""
+    by_name = {name.upper(): sub for name, sub in subs.items()}
+    problems: list[str] = []
+    fingers: dict[str, list[int]] = {}
+    for cp in xref.each_circuit_pair():
+        lay_c, sch_c = cp.first(), cp.second()
+        if lay_c is None or sch_c is None:
+            continue
+        sub = by_name.get(sch_c.name.upper())
+        if sub is None:
+            raise FlowError(f"{netlist}: no .subckt {sch_c.name} (the deck compared one)")
+        for dp in xref.each_device_pair(cp):
+            a, b = dp.first(), dp.second()
+            if a is None or b is None:
+                continue
+            cls = b.device_class()
+            model = cls.name.lower()
+            if model not in MOS_MODELS:
+                continue
+            net = {}
+            for t in cls.terminal_definitions():
+                n = b.net_for_terminal(t.id())
+                net[t.name] = n.expanded_name().upper() if n is not None else None
+            length_um = b.parameter(cls.parameter_id("L"))
+            lines = [el for el in sub.elements
+                     if el.model is not None and el.model.lower() == model
+                     and len(el.nodes) == 4
+                     and el.nodes[1].upper() == net["G"] and el.nodes[3].upper() == net["B"]
+                     and {el.nodes[0].upper(), el.nodes[2].upper()} == {net["D"], net["S"]}
+                     and "l" in el.params
+                     and _sizes_close(float(spice_fraction(el.params["l"]) * 10**6), length_um)]
+            if not lines:
+                raise FlowError(f"{netlist}: no line of .subckt {sub.name} is the {model} device "
+                                f"{b.expanded_name()} the deck compared (G {net['G']}, "
+                                f"B {net['B']}, D/S {net['D']}/{net['S']}, L {length_um:g} um)")
+            sch = sum(_ng(el, f"{netlist.name} .subckt {sub.name}") for el in lines)
+            lay = 1 + len(list(a.each_combined_abstract()))
+            names = "+".join(el.name if kind == "cdl" else el.name[1:] for el in lines)
+            fingers[f"{lay_c.name}/{names}"] = [lay, sch]
+            if lay != sch:
+                problems.append(f"{lay_c.name}: device {names} ({model}): {lay} gate "
+                                f"finger{'s' if lay != 1 else ''} in the layout, ng={sch} in "
+                                f"the {_NETLIST_LABEL[kind]}")
+    return problems, fingers
+
+
+def judge_lvsdb(path: Path, cell: str, ports: list[str] | None, netlist: Path,
+                kind: str = "cdl") -> tuple[list[str], list[str], dict[str, str], dict[str, int]]:
+    """Problems, warnings, circuit statuses and counts from an .lvsdb; netlist
+    is the schematic the deck compared (read here for the MOS finger counts)."""
+    devices, problems, warnings, circuits, counts, _ = _judge(path, cell, ports, netlist, kind)
+    return devices + problems, warnings, circuits, counts
+
+
+def _judge(path: Path, cell: str, ports: list[str] | None, netlist: Path, netlist_kind: str):
+    if netlist_kind not in KINDS:
+        raise FlowError(f"unknown LVS netlist kind {netlist_kind!r}")
+    subs = read_netlist(netlist)
     text = read_lvsdb_text(path)
     lvs = kdb.LayoutVsSchematic()
     try:
@@ -138,12 +282,15 @@ def judge_lvsdb(path: Path, cell: str, ports: list[str] | None) -> tuple[list[st
         st = _status(cp)
         circuits[cname] = st
         counts["circuits"] += 1
+        is_top = (a and a.name.upper() == cell.upper()) or (b and b.name.upper() == cell.upper())
         if a is None or b is None:
             problems.append(f"circuit {cname}: only in the "
                             f"{'schematic' if a is None else 'layout'}")
+        elif st == "Skipped" and is_top:
+            pass    # said below: the top could not be compared
         elif st not in _OK:
             problems.append(f"circuit {cname}: {st}")
-        if (a and a.name.upper() == cell.upper()) or (b and b.name.upper() == cell.upper()):
+        if is_top:
             top_pair = cp
         for kind, it in (("net", xref.each_net_pair), ("device", xref.each_device_pair),
                          ("pin", xref.each_pin_pair), ("subcircuit", xref.each_subcircuit_pair)):
@@ -152,6 +299,8 @@ def judge_lvsdb(path: Path, cell: str, ports: list[str] | None) -> tuple[list[st
                 pa, pb = p.first(), p.second()
                 pst = _status(p)
                 label = f"{kind} {_name(pa, kind)} / {_name(pb, kind)} in {cname}"
+                if kind == "device" and a is not None and b is not None and pst not in _OK:
+                    continue    # named with its parameters by device_differences
                 if pa is None or pb is None:
                     problems.append(f"unmatched {label}")
                 elif pst not in _OK:
@@ -163,6 +312,12 @@ def judge_lvsdb(path: Path, cell: str, ports: list[str] | None) -> tuple[list[st
 
     if top_pair is None:
         problems.append(f"no circuit pair for the top cell {cell}")
+    elif _status(top_pair) == "Skipped":
+        # KLayout compares a circuit only once its sub-circuits matched: the
+        # top's pins were not compared, so their (empty) lists say nothing.
+        bad = [n for n, st in circuits.items() if n.upper() != cell.upper() and st not in _OK]
+        problems.append(f"top cell {cell} not compared: its sub-cell{'s' if len(bad) != 1 else ''} "
+                        f"{', '.join(bad) or '(none named)'} did not match")
     else:
         a, b = top_pair.first(), top_pair.second()
         if a is not None and b is not None:
@@ -188,9 +343,115 @@ def judge_lvsdb(path: Path, cell: str, ports: list[str] | None) -> tuple[list[st
             problems.append(f"lvsdb: {msg}")
         elif sev == "warning":
             warnings.append(f"lvsdb: {msg}")
-    for err in lvs.each_error() if hasattr(lvs, "each_error") else ():
-        problems.append(f"extraction error: {err.message() if hasattr(err, 'message') else err}")
-    return problems, warnings, circuits, counts
+    problems += extraction_errors(lvs)
+    finger_problems, fingers = check_fingers(xref, subs, netlist_kind, Path(netlist))
+    problems += finger_problems
+    return device_differences(xref, subs, netlist_kind), problems, warnings, circuits, counts, fingers
+
+
+# Units of the device parameters KLayout compares (its values are in um, um2).
+_UNIT = {"W": "um", "L": "um", "w": "um", "l": "um", "A": "um2", "P": "um"}
+
+
+def _display_name(dev, sub: Subckt | None, netlist_kind: str) -> str:
+    """The schematic device's name as its netlist line has it (the deck's
+    reader drops the first letter: MN -> N; converted MXMN -> XMN)."""
+    for el in (sub.elements if sub is not None else ()):
+        if el.name[1:].upper() == dev.name.upper():
+            return el.name if netlist_kind == "cdl" else el.name[1:]
+    return dev.expanded_name()
+
+
+def _net_names(dev) -> tuple:
+    cls = dev.device_class()
+    out = []
+    for t in cls.terminal_definitions():
+        n = dev.net_for_terminal(t.id())
+        out.append((t.name, n.expanded_name().upper() if n is not None else None))
+    return tuple(out)
+
+
+def device_differences(xref, subs: dict[str, Subckt], netlist_kind: str) -> list[str]:
+    """Each device of a compared circuit pair that did not match, named with
+    its cell and the parameters that differ.
+
+    KLayout leaves a device whose parameters differ unpaired on both sides.
+    Unpaired devices of one class are paired here by their terminals' net
+    names, or when the class has one unpaired device on each side; each
+    primary parameter of the class (W, L for MOS; A, P for cap_cmim) that
+    differs is named with both values."""
+    label = _NETLIST_LABEL[netlist_kind]
+    by_name = {name.upper(): sub for name, sub in subs.items()}
+    out: list[str] = []
+    for cp in xref.each_circuit_pair():
+        lay_c, sch_c = cp.first(), cp.second()
+        if lay_c is None or sch_c is None:
+            continue
+        sub = by_name.get(sch_c.name.upper())
+        lay_only, sch_only, pairs = [], [], []
+        for dp in xref.each_device_pair(cp):
+            a, b = dp.first(), dp.second()
+            if a is None:
+                sch_only.append(b)
+            elif b is None:
+                lay_only.append(a)
+            elif _status(dp) not in _OK:
+                pairs.append((a, b))
+        for b in list(sch_only):
+            model = b.device_class().name.lower()
+            same = [a for a in lay_only if a.device_class().name.lower() == model]
+            by_nets = [a for a in same if _net_names(a) == _net_names(b)]
+            pick = by_nets[0] if len(by_nets) == 1 else same[0] if len(same) == 1 else None
+            if pick is not None:
+                pairs.append((pick, b))
+                lay_only.remove(pick)
+                sch_only.remove(b)
+        for a, b in pairs:
+            cls_a, cls_b = a.device_class(), b.device_class()
+            name = _display_name(b, sub, netlist_kind)
+            diffs = []
+            for pd in cls_b.parameter_definitions():
+                if not pd.is_primary:
+                    continue
+                va, vb = a.parameter(cls_a.parameter_id(pd.name)), b.parameter(pd.id())
+                if abs(va - vb) > 1e-12 * max(abs(va), abs(vb)):
+                    unit = _UNIT.get(pd.name, "")
+                    unit = f" {unit}" if unit else ""
+                    diffs.append(f"{pd.name} {va:.10g}{unit} in the layout, {vb:.10g}{unit} in the {label}")
+            head = f"{lay_c.name}: device {name} ({cls_b.name.lower()})"
+            if diffs:
+                out += [f"{head}: {d}" for d in diffs]
+            else:
+                out.append(f"{head}: paired with layout device {a.expanded_name()}; no compared "
+                           f"parameter differs: its connections do")
+        for a in lay_only:
+            out.append(f"{lay_c.name}: device {a.expanded_name()} ({a.device_class().name.lower()}) "
+                       f"of the layout has no counterpart in the {label}")
+        for b in sch_only:
+            out.append(f"{lay_c.name}: device {_display_name(b, sub, netlist_kind)} "
+                       f"({b.device_class().name.lower()}) of the {label} has no counterpart "
+                       f"in the layout")
+    return out
+
+
+_SEVERITY_NAME = {kdb.LogEntryData.Error: "error", kdb.LogEntryData.Warning: "warning",
+                  kdb.LogEntryData.Info: "info"}
+
+
+def extraction_errors(lvs: kdb.LayoutVsSchematic) -> list[str]:
+    """Every entry of the layout extraction's log (each_error), as problems.
+
+    The API came with KLayout 0.28.13; a KLayout without it cannot show the
+    extraction's errors, so that is a FlowError, never a check dropped."""
+    each = getattr(lvs, "each_error", None)
+    if each is None:
+        raise FlowError("this KLayout's LayoutVsSchematic has no each_error (KLayout 0.28.13 "
+                        "or later): the layout extraction's errors cannot be read")
+    out = []
+    for err in each():
+        sev = _SEVERITY_NAME.get(err.severity, str(err.severity))
+        out.append(f"layout extraction: {sev}: {err.to_s()}")
+    return out
 
 
 def find_lvsdb(run_dir: Path, cell: str, gds_stem: str) -> Path:
@@ -214,8 +475,13 @@ def deck_verdict(log_text: str, log: Path) -> bool:
 
 
 def run_lvs(gds: Path, cdl: Path, cell: str, run_dir: Path, *,
-            ports: list[str] | None = None, spice: Path | None = None) -> LvsReport:
-    """Kit LVS of cell in gds against cdl; ports/spice enable the port-order checks."""
+            ports: list[str] | None = None, spice: Path | None = None,
+            kind: str = "cdl") -> LvsReport:
+    """Kit LVS of cell in gds against the netlist cdl (the generator's CDL, or
+    with kind="ngspice" the kit_lvs_netlist copy of its ngspice netlist);
+    ports/spice enable the port-order checks of cdl's and spice's top lines."""
+    if kind not in KINDS:
+        raise FlowError(f"unknown LVS netlist kind {kind!r}")
     gds, cdl = Path(gds).resolve(), Path(cdl).resolve()
     for p in (gds, cdl):
         if not p.is_file() or p.stat().st_size == 0:
@@ -230,47 +496,81 @@ def run_lvs(gds: Path, cdl: Path, cell: str, run_dir: Path, *,
     log_text = run.text()
     deck_match = deck_verdict(log_text, run.log)
     lvsdb = find_lvsdb(run_dir, cell, gds.stem)
-    problems, warnings, circuits, counts = judge_lvsdb(lvsdb, cell, ports)
+    devices, problems, warnings, circuits, counts, fingers = _judge(lvsdb, cell, ports, cdl, kind)
     if ports is not None:
         problems += check_port_order(cdl, cell, ports)
         if spice is not None:
             problems += check_port_order(Path(spice), cell, ports)
     if not deck_match:
         problems.insert(0, "the kit deck reports: netlists don't match")
+    problems = devices + problems      # the devices that differ, named, come first
     return LvsReport(cell, gds, cdl, run_dir, lvsdb, deck_match, tuple(problems),
-                     tuple(warnings), circuits, counts, run.seconds, run.returncode)
+                     tuple(warnings), circuits, counts, run.seconds, run.returncode, kind=kind,
+                     fingers=fingers)
+
+
+def _kind_entry(rep: LvsReport) -> dict:
+    return {
+        "passed": rep.passed,
+        "netlist": str(rep.cdl),
+        "errors": len(rep.problems),
+        "problems": list(rep.problems),
+        "warnings": list(rep.warnings),
+        "circuits": rep.circuits,
+        "counts": rep.counts,
+        "fingers": rep.fingers,
+        "lvsdb": str(rep.lvsdb),
+        "seconds": round(rep.seconds, 2),
+    }
+
+
+_LABEL = {"cdl": "CDL", "ngspice": "ngspice"}
 
 
 def step(design: str) -> int:
+    """Kit LVS of every cell against its CDL and against its ngspice netlist."""
     manifests = design_manifests(design)
     run_root = build_dir(design) / "lvs"
-    cells: dict[str, dict] = {}
-    all_ok = True
     judged = products(design, [cell_file(design, c, ext) for c in manifests
                                for ext in ("gds", "cdl", "spice")])
+    # every netlist is converted (or refused) before any tool runs
+    jobs = []
     for cell, man in manifests.items():
-        rep = run_lvs(cell_file(design, cell, "gds"), cell_file(design, cell, "cdl"), cell,
-                      run_root / cell, ports=manifest_ports(man),
-                      spice=cell_file(design, cell, "spice"))
-        all_ok &= rep.passed
-        cells[cell] = {
-            "passed": rep.passed,
-            "errors": len(rep.problems),
-            "problems": list(rep.problems),
-            "warnings": list(rep.warnings),
-            "circuits": rep.circuits,
-            "counts": rep.counts,
-            "lvsdb": str(rep.lvsdb),
-            "seconds": round(rep.seconds, 2),
-        }
-        print(f"lvs: {cell}: {'match' if rep.passed else 'MISMATCH'} "
-              f"({rep.counts['devices']} device pairs, {rep.counts['nets']} net pairs, "
-              f"{rep.counts['pins']} pin pairs, {len(rep.problems)} problems, "
-              f"{len(rep.warnings)} warnings) [{rep.seconds:.1f} s]")
-        for p in rep.problems[:20]:
-            print(f"lvs: {cell}:   {p}")
+        gds, cdl, spice = (cell_file(design, cell, ext) for ext in ("gds", "cdl", "spice"))
+        ports = manifest_ports(man)
+        cell_root = fresh_run_dir(run_root / cell)
+        conv = cell_root / f"{cell}.ngspice.cdl"
+        conv.write_text(kit_lvs_netlist(spice.read_text(), str(spice)))
+        jobs.append((cell, "cdl", dict(gds=gds, cdl=cdl, cell=cell, run_dir=cell_root / "cdl",
+                                       ports=ports, spice=spice, kind="cdl")))
+        jobs.append((cell, "ngspice", dict(gds=gds, cdl=conv, cell=cell,
+                                           run_dir=cell_root / "ngspice", ports=ports,
+                                           kind="ngspice")))
+    # the runs take heavy-job slots (at most HEAVY_SLOTS at once on the machine)
+    with ThreadPoolExecutor(max_workers=HEAVY_SLOTS) as pool:
+        futures = {(cell, kind): pool.submit(run_lvs, **kw) for cell, kind, kw in jobs}
+        reps = {key: f.result() for key, f in futures.items()}
+    cells: dict[str, dict] = {}
+    all_ok = True
+    for cell in manifests:
+        both = {kind: reps[(cell, kind)] for kind in KINDS}
+        ok = all(r.passed for r in both.values())
+        all_ok &= ok
+        cells[cell] = {"passed": ok, **{kind: _kind_entry(r) for kind, r in both.items()}}
+        verdicts = ", ".join(f"{_LABEL[k]} {'match' if r.passed else 'MISMATCH'}"
+                             for k, r in both.items())
+        c = both["cdl"].counts
+        print(f"lvs: {cell}: {verdicts} ({c['devices']} device pairs, {c['nets']} net pairs, "
+              f"{c['pins']} pin pairs) "
+              + " ".join(f"[{_LABEL[k]} {r.seconds:.1f} s]" for k, r in both.items()))
+        for kind, r in both.items():
+            for p in r.problems[:20]:
+                print(f"lvs: {cell}: {_LABEL[kind]}:   {p}")
+            for w in r.warnings[:5]:
+                print(f"lvs: {cell}: {_LABEL[kind]}:   warning: {w}")
     write_step_report(design, "lvs", all_ok, {"cells": cells}, judged)
-    print(f"lvs: {'PASSED' if all_ok else 'FAILED'}: {len(cells)} cells")
+    print(f"lvs: {'PASSED' if all_ok else 'FAILED'}: {len(cells)} cells, each against its "
+          f"CDL and its ngspice netlist")
     return 0 if all_ok else 1
 
 
