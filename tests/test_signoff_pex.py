@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import re
 import shutil
 from collections import Counter
 from pathlib import Path
@@ -86,7 +87,7 @@ def test_compare_equal():
     problems, table = compare_devices(e, s)
     assert problems == []
     assert table["m"] == {"extracted": 8, "schematic_fingers": 8, "schematic_instances": 1,
-                          "extracted_w_total_nm": 32000, "schematic_w_total_nm": 32000}
+                          "extracted_w_total_nm": "32000", "schematic_w_total_nm": "32000"}
 
 
 @pytest.mark.parametrize("n_ext,n_sch", [(7, 8), (8, 7)])
@@ -120,14 +121,14 @@ def test_compare_model_on_one_side_only(side):
 # ------------------------------------------------------ check_extracted
 
 PORTS = ["IN0", "IN1", "VDD", "VSS"]
+SMALL = {"cdl": CASES / "spice_schematic_small.cdl", "ngspice": CASES / "spice_schematic_small.sp"}
 
 
 def test_check_extracted_small_case():
-    chk = check_extracted(CASES / "spice_extracted_ok.sp", "top", CASES / "spice_schematic_small.sp",
-                          PORTS, {"sg13_lv_nmos": 2})
+    chk = check_extracted(CASES / "spice_extracted_ok.sp", "top", SMALL, PORTS, {"sg13_lv_nmos": 2})
     assert chk.problems == []
     assert chk.parasitics == {"C": 3}
-    assert chk.nets == {"extracted": 5, "schematic": 5}  # VDD touches no device here
+    assert chk.nets == {"extracted": 5, "cdl": 5, "ngspice": 5}  # VDD touches no device here
     assert chk.pre_layout["set_in_netlist"] is False
     assert chk.pre_layout["model_default"] == {"sg13_lv_nmos": "1"}
 
@@ -137,33 +138,32 @@ def test_check_extracted_flags(tmp_path):
     f = tmp_path / "x.sp"
     # a port missing from the top line
     f.write_text(src.replace(".SUBCKT top VSS IN0 IN1 VDD", ".SUBCKT top VSS IN0 IN1"))
-    chk = check_extracted(f, "top", CASES / "spice_schematic_small.sp", PORTS)
+    chk = check_extracted(f, "top", SMALL, PORTS)
     assert any("ports" in p for p in chk.problems)
     # a floating node carrying a capacitor
     f.write_text(src.replace("Cext_3 IN0 IN1 0.01f", "Cext_3 IN0 lost 0.01f"))
-    chk = check_extracted(f, "top", CASES / "spice_schematic_small.sp", PORTS)
+    chk = check_extracted(f, "top", SMALL, PORTS)
     assert chk.problems == ["extracted .subckt top: nodes that only parasitics touch (floating): ['lost']"]
     # pre_layout reported when set
     f.write_text(src.replace("w=4e-06 l=1.3e-07 as=1e-12", "w=4e-06 l=1.3e-07 pre_layout=0 as=1e-12"))
-    chk = check_extracted(f, "top", CASES / "spice_schematic_small.sp", PORTS)
+    chk = check_extracted(f, "top", SMALL, PORTS)
     assert chk.pre_layout["set_in_netlist"] is True and chk.pre_layout["values"] == {"sg13_lv_nmos": ["0"]}
     # the manifest disagreeing with the schematic netlist
-    chk = check_extracted(CASES / "spice_extracted_ok.sp", "top", CASES / "spice_schematic_small.sp",
-                          PORTS, {"sg13_lv_nmos": 3})
+    chk = check_extracted(CASES / "spice_extracted_ok.sp", "top", SMALL, PORTS, {"sg13_lv_nmos": 3})
     assert any("manifest lists 3" in p for p in chk.problems)
 
 
 def test_missing_or_empty_netlist_is_error(tmp_path):
     with pytest.raises(FlowError, match="missing"):
-        check_extracted(tmp_path / "none.spice", "top", CASES / "spice_schematic_small.sp", PORTS)
+        check_extracted(tmp_path / "none.spice", "top", SMALL, PORTS)
     empty = tmp_path / "empty.spice"
     empty.write_text("\n \n")
     with pytest.raises(FlowError, match="empty"):
-        check_extracted(empty, "top", CASES / "spice_schematic_small.sp", PORTS)
+        check_extracted(empty, "top", SMALL, PORTS)
     other = tmp_path / "other.spice"
     other.write_text(".subckt other a\n.ends\n")
     with pytest.raises(FlowError, match="no .subckt top"):
-        check_extracted(other, "top", CASES / "spice_schematic_small.sp", PORTS)
+        check_extracted(other, "top", SMALL, PORTS)
 
 
 # -------------------------------------------------------- tool wrapping
@@ -196,10 +196,11 @@ def test_kpex_run_failures_are_errors(tmp_path, monkeypatch, rc, log, match):
 def test_tiny_extraction(tmp_path):
     d = write_tiny_design(tmp_path / "tiny")
     run = run_pex(d / "TINY.gds", d / "TINY.cdl", TINY_CELL, tmp_path / "run")
-    chk = check_extracted(run.netlist, TINY_CELL, d / "TINY.spice", TINY_PORTS,
-                          {"sg13_lv_nmos": 1, "cap_cmim": 1})
+    chk = check_extracted(run.netlist, TINY_CELL, {"cdl": d / "TINY.cdl", "ngspice": d / "TINY.spice"},
+                          TINY_PORTS, {"sg13_lv_nmos": 1, "cap_cmim": 1})
     assert chk.problems == []
-    assert chk.devices["cap_cmim"]["extracted"] == 1   # kept as a device (--blackbox true)
+    for kind in ("cdl", "ngspice"):
+        assert chk.devices[kind]["cap_cmim"]["extracted"] == 1   # kept as a device (--blackbox true)
     ports = json.loads((d / "TINY.json").read_text())["ports"]
     lt = load_test(run.netlist, TINY_CELL, ports, tmp_path / "load")
     assert lt["passed"], lt
@@ -231,26 +232,32 @@ def _ports(built: Path) -> list[str]:
     return [p["name"] for p in _man(built)["ports"]]
 
 
+def _schematics(built: Path, cell: str = "scpa_slice4") -> dict[str, Path]:
+    return {"cdl": built / f"{cell}.cdl", "ngspice": built / f"{cell}.spice"}
+
+
 def test_slice_extraction_matches_schematic(built_slice4, slice_pex):
     man = _man(built_slice4)
-    chk = check_extracted(slice_pex.netlist, "scpa_slice4", built_slice4 / "scpa_slice4.spice",
+    chk = check_extracted(slice_pex.netlist, "scpa_slice4", _schematics(built_slice4),
                           _ports(built_slice4), man["devices"])
     assert chk.problems == []
     unit = json.loads((built_slice4 / "scpa_unit.json").read_text())
     n_cells = 2 * man["cells_per_side"]
-    for model, k in unit["fingers"].items():
-        assert chk.devices[model]["extracted"] == n_cells * k
-    assert chk.devices["cap_cmim"]["extracted"] == n_cells
+    for kind in ("cdl", "ngspice"):
+        for model, k in unit["fingers"].items():
+            assert chk.devices[kind][model]["extracted"] == n_cells * k
+        assert chk.devices[kind]["cap_cmim"]["extracted"] == n_cells
     assert sorted(chk.ports) == sorted(_ports(built_slice4))
-    assert chk.nets["extracted"] == chk.nets["schematic"] == len(_ports(built_slice4)) + n_cells
+    assert chk.nets == dict.fromkeys(("extracted", "cdl", "ngspice"), len(_ports(built_slice4)) + n_cells)
 
 
 @pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"])
 def test_device_count_fault_fails(built_slice4, slice_pex, tmp_path, model):
     bad = tmp_path / "bad.spice"
     load_fault("pex_drop_device").apply(slice_pex.netlist, bad, model)
-    chk = check_extracted(bad, "scpa_slice4", built_slice4 / "scpa_slice4.spice", _ports(built_slice4))
-    assert any(p.startswith(f"{model}:") for p in chk.problems)
+    chk = check_extracted(bad, "scpa_slice4", _schematics(built_slice4), _ports(built_slice4))
+    for label in ("CDL", "ngspice netlist"):
+        assert any(p.startswith(f"{label}: {model}:") for p in chk.problems), chk.problems
 
 
 def test_extra_device_fails(built_slice4, slice_pex, tmp_path):
@@ -258,25 +265,108 @@ def test_extra_device_fails(built_slice4, slice_pex, tmp_path):
     extra = "X$999 VDD VSS VSS VSS sg13_lv_nmos w=4e-06 l=1.3e-07\n"
     bad = tmp_path / "extra.spice"
     bad.write_text(text.replace(".ENDS scpa_slice4", extra + ".ENDS scpa_slice4"))
-    chk = check_extracted(bad, "scpa_slice4", built_slice4 / "scpa_slice4.spice", _ports(built_slice4))
+    chk = check_extracted(bad, "scpa_slice4", _schematics(built_slice4), _ports(built_slice4))
     assert any("65 extracted devices" in p for p in chk.problems)
+
+
+def _check_step_report(design_copy: Path, rep: dict, out: str) -> None:
+    """What every extraction report holds: each cell, its netlist, its time, the products."""
+    cells = ("scpa_unit", "scpa_slice4")
+    assert rep["step"] == "pex" and rep["cell"] == "scpa_slice4"
+    assert set(rep["cells"]) == set(cells)
+    assert rep["netlist"] == rep["cells"]["scpa_slice4"]["netlist"]
+    products = set(rep["products"])
+    for cell in cells:
+        c = rep["cells"][cell]
+        net = Path(c["netlist"])
+        assert net.is_absolute() and net.is_file() and net.stat().st_size > 0
+        assert net.name == f"{cell}_k25d_pex_netlist.spice"
+        assert str(net.relative_to(design_copy)) in products
+        for ext in ("gds", "cdl", "spice"):
+            assert f"{cell}.{ext}" in products
+        assert set(c["devices"]) == {"cdl", "ngspice"}
+        assert c["seconds"] > 0
+        assert re.search(rf"^pex: {cell}: .*extraction \[\d+\.\d s\]", out, re.M), out
+    assert len(products) == 4 * len(cells)
 
 
 def test_step_writes_report(design_copy, capsys):
     rc = pex.step("slice4")
     rep = json.loads((design_copy / "pex" / "report.json").read_text())
     out = capsys.readouterr().out
-    assert rep["step"] == "pex"
     assert rc == 0 and rep["passed"] is True, rep["problems"]
-    net = Path(rep["netlist"])
-    assert net.is_absolute() and net.is_file() and net.stat().st_size > 0
-    assert sorted(rep["ports"]) == sorted(_ports(design_copy))
-    assert rep["load_test"]["passed"]
-    assert rep["pre_layout"]["set_in_netlist"] is False
+    _check_step_report(design_copy, rep, out)
+    assert sorted(rep["cells"]["scpa_slice4"]["ports"]) == sorted(_ports(design_copy))
+    for c in rep["cells"].values():
+        assert c["passed"] and c["problems"] == [] and c["load_test"]["passed"]
+        assert c["pre_layout"]["set_in_netlist"] is False
+    unit = rep["cells"]["scpa_unit"]["devices"]["cdl"]
+    assert {m: r["extracted"] for m, r in unit.items()} == {"cap_cmim": 1, "sg13_lv_nmos": 8,
+                                                            "sg13_lv_pmos": 16}
     assert "pex: PASSED" in out
+
+
+def test_step_extracts_and_checks_every_cell(design_copy, capsys):
+    """A finger fault in the unit cell's own ngspice netlist (not the slice's):
+    only the unit cell's extraction check can see it, and it fails the step."""
+    sp = design_copy / "scpa_unit.spice"
+    load_fault("lvs_fingers").apply(sp, sp, "XMN", 4)
+    rc = pex.step("slice4")
+    rep = json.loads((design_copy / "pex" / "report.json").read_text())
+    out = capsys.readouterr().out
+    assert rc == 1 and rep["passed"] is False
+    _check_step_report(design_copy, rep, out)
+    assert rep["cells"]["scpa_slice4"]["passed"] is True
+    unit = rep["cells"]["scpa_unit"]
+    assert unit["passed"] is False
+    assert unit["problems"] and all(p.startswith("ngspice netlist: sg13_lv_nmos:") for p in unit["problems"])
+    assert "pex: FAILED" in out
 
 
 def test_step_missing_gds_is_error(design_copy):
     (design_copy / "scpa_slice4.gds").unlink()
     with pytest.raises(FlowError, match="missing"):
         pex.step("slice4")
+
+
+# --------------------------------------- both schematics, exact sizes, fingers
+
+@pytest.mark.parametrize("kind,device,label", [("cdl", "MN", "CDL"), ("spice", "XMN", "ngspice netlist")])
+def test_finger_count_fault_fails_extraction(built_slice4, slice_pex, tmp_path, kind, device, label):
+    """ng=8 -> ng=4 at the same total W in one schematic netlist: fails against that one."""
+    good = _schematics(built_slice4)
+    bad = tmp_path / f"scpa_slice4.{kind}"
+    load_fault("lvs_fingers").apply(built_slice4 / f"scpa_slice4.{kind}", bad, device, 4)
+    schematics = dict(good, **{"cdl" if kind == "cdl" else "ngspice": bad})
+    chk = check_extracted(slice_pex.netlist, "scpa_slice4", schematics, _ports(built_slice4))
+    assert chk.problems and all(p.startswith(f"{label}: sg13_lv_nmos:") for p in chk.problems), chk.problems
+    assert any("64 extracted devices, schematic has 32 fingers" in p for p in chk.problems)
+
+
+@pytest.mark.parametrize("w,fails", [("4.0004e-06", True), ("3.9999999e-06", True),
+                                     ("4e-06", False), ("4.000e-6", False), ("4000n", False)])
+def test_size_differing_by_less_than_a_nanometre_fails(tmp_path, w, fails):
+    """Sizes are compared exactly (decimal text), not rounded to whole nanometres."""
+    f = tmp_path / "x.sp"
+    f.write_text((CASES / "spice_extracted_ok.sp").read_text().replace(
+        "X$1 \\$5 IN0 VSS VSS sg13_lv_nmos w=4e-06", f"X$1 \\$5 IN0 VSS VSS sg13_lv_nmos w={w}"))
+    assert f"w={w}" in f.read_text()
+    chk = check_extracted(f, "top", SMALL, PORTS)
+    if fails:
+        for label in ("CDL", "ngspice netlist"):
+            assert any(p.startswith(f"{label}: sg13_lv_nmos: total W") for p in chk.problems), chk.problems
+            assert any(p.startswith(f"{label}: sg13_lv_nmos: finger (W, L)") for p in chk.problems)
+    else:
+        assert chk.problems == []
+
+
+def test_schematics_both_required():
+    with pytest.raises(FlowError, match="CDL and the ngspice"):
+        check_extracted(CASES / "spice_extracted_ok.sp", "top", {"ngspice": SMALL["ngspice"]}, PORTS)
+
+
+def test_ng_must_be_a_whole_number(tmp_path):
+    f = tmp_path / "s.sp"
+    f.write_text((CASES / "spice_schematic_small.sp").read_text().replace("ng=1", "ng=1.5"))
+    with pytest.raises(FlowError, match="ng="):
+        check_extracted(CASES / "spice_extracted_ok.sp", "top", dict(SMALL, ngspice=f), PORTS)

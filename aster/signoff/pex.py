@@ -1,9 +1,10 @@
-"""Extraction: klayout-pex (2.5D engine, --mode CC) on the design's top cell.
+"""Extraction: klayout-pex (2.5D engine, --mode CC) on every cell of a design.
 
 run_pex(gds, cdl, cell, run_dir) runs
     kpex extract --pdk ihp-sg13g2 --gds G --schematic CDL --cell C --2.5D
          --mode CC --blackbox true --threads 2 --out-dir run_dir
-from the klayout-pex venv. --blackbox true keeps each MIM capacitor as a
+from the klayout-pex venv, on a flattened copy of the cell (see
+flatten_for_extraction). --blackbox true keeps each MIM capacitor as a
 cap_cmim device (the kit model, with its corners and series resistance) and
 leaves its plate-to-plate capacitance out of the parasitics; without it,
 klayout-pex 0.6.12 writes the MIM as a plain capacitor (35.44 fF for a
@@ -18,8 +19,10 @@ gate finger stays a device of its own: on the slice its compare reported
 measured). That verdict is not read here; the LVS step is the LVS sign-off,
 and check_extracted compares the extracted devices and nets below.
 
-check_extracted(...) compares that netlist with the schematic (the
-generator's ngspice netlist):
+check_extracted(netlist, cell, {"cdl": ..., "ngspice": ...}, ports) compares
+that netlist with each of the two schematic netlists the generator writes
+(the CDL and the ngspice netlist), each problem labelled with the one it was
+found against:
   - the top .subckt exists and its ports are the manifest's ports (as a set:
     klayout-pex orders them its own way);
   - per device model, counted flat through the hierarchy:
@@ -29,19 +32,25 @@ generator's ngspice netlist):
         one extracted device with w = one finger's width; a schematic
         instance with ng=k is k fingers of w/k each. Non-MOS devices
         (cap_cmim) have ng=1: one extracted device per instance.
-      finger sizes: the multiset of (finger W, L) in integer nm is equal;
-      total W: equal in integer nm.
-    Every comparison is exact (integers); a model present on one side only
-    fails.
+      finger sizes: the multiset of (finger W, L) is equal;
+      total W: equal.
+    Sizes are exact fractions of the SPICE numbers' decimal text (no
+    rounding: 0.4 nm apart is a difference); ng must be a whole number; a
+    model present on one side only fails; the manifest's instance count of
+    each model must be the netlist's.
   - no node that only parasitic elements touch (a floating node), and as
     many distinct nets touching devices as in the flattened schematic;
   - whether the extracted devices set pre_layout, against the kit model's
     default (reported, not judged: the bench decides what to do with it);
-  - an ngspice load test: an operating point of the extracted top cell with
+  - an ngspice load test: an operating point of the extracted cell with
     the kit models (typical corners), which must complete without errors.
 
-step(design) writes build/<design>/pex/report.json with "netlist" (absolute
-path of the extracted netlist), "devices", "ports", "pre_layout", "load_test".
+step(design) extracts and checks every cell with a manifest in
+build/<design>/ and writes build/<design>/pex/report.json: per cell under
+"cells" (its "netlist", "devices", "ports", "load_test", "problems",
+"seconds", ...), and the top cell's extracted netlist under "netlist" (the
+bench reads it). Its products are every cell's gds, cdl and spice and every
+extracted netlist.
 """
 from __future__ import annotations
 
@@ -51,16 +60,18 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 
 from ..paths import REPO, FlowError, build_dir, pdk_root
-from ..build import cell_file, design_manifests, file_sha256, manifest_ports, product_key, products, write_step_report
-from . import TOOL_THREADS, fresh_run_dir, run_tool, top_cell
-from ..spice import (MOS_MODELS, DeviceTally, flat_device_nets, flat_tally, parasitic_only_nodes,
-                    parse_element, read_netlist, spice_logical_lines)
+from ..build import (cell_file, design_manifests, file_sha256, manifest_devices, manifest_ports,
+                     product_key, products, write_step_report)
+from . import HEAVY_SLOTS, TOOL_THREADS, fresh_run_dir, run_tool, top_cell
+from ..spice import (MOS_MODELS, DeviceTally, exact_text, flat_device_nets, flat_tally,
+                    parasitic_only_nodes, parse_element, read_netlist, spice_logical_lines)
 
 PEX_TIMEOUT_S = 1800.0
 LOAD_TIMEOUT_S = 300.0
@@ -188,6 +199,10 @@ def pre_layout_report(extracted_text: str, models: list[str]) -> dict:
     return out
 
 
+def _wl_text(wl) -> dict[str, int]:
+    return {f"{exact_text(w)} x {exact_text(l)} nm": n for (w, l), n in sorted(wl.items())}
+
+
 def compare_devices(extracted: dict[str, DeviceTally], schematic: dict[str, DeviceTally]) -> tuple[list[str], dict]:
     problems: list[str] = []
     table: dict[str, dict] = {}
@@ -196,8 +211,8 @@ def compare_devices(extracted: dict[str, DeviceTally], schematic: dict[str, Devi
         row = {"extracted": e.fingers if e else 0,
                "schematic_fingers": s.fingers if s else 0,
                "schematic_instances": s.instances if s else 0,
-               "extracted_w_total_nm": e.w_total_nm if e else 0,
-               "schematic_w_total_nm": s.w_total_nm if s else 0}
+               "extracted_w_total_nm": exact_text(e.w_total_nm if e else 0),
+               "schematic_w_total_nm": exact_text(s.w_total_nm if s else 0)}
         table[model] = row
         if e is None or s is None:
             problems.append(f"{model}: only in the {'schematic' if e is None else 'extracted netlist'}")
@@ -209,25 +224,35 @@ def compare_devices(extracted: dict[str, DeviceTally], schematic: dict[str, Devi
             problems.append(f"{model}: {e.fingers} extracted devices, schematic has {s.fingers} "
                             f"fingers in {s.instances} instances")
         if e.w_total_nm != s.w_total_nm:
-            problems.append(f"{model}: total W {e.w_total_nm} nm extracted, {s.w_total_nm} nm in the schematic")
+            problems.append(f"{model}: total W {exact_text(e.w_total_nm)} nm extracted, "
+                            f"{exact_text(s.w_total_nm)} nm in the schematic")
         if e.finger_wl != s.finger_wl:
-            problems.append(f"{model}: finger (W, L) differ: extracted {dict(e.finger_wl)}, "
-                            f"schematic {dict(s.finger_wl)}")
+            problems.append(f"{model}: finger (W, L) differ: extracted {_wl_text(e.finger_wl)}, "
+                            f"schematic {_wl_text(s.finger_wl)}")
     return problems, table
 
 
 @dataclass
 class PexCheck:
     problems: list[str]
-    devices: dict
+    devices: dict            # {"cdl": {model: row}, "ngspice": {model: row}}
     ports: list[str]
     pre_layout: dict
     parasitics: dict[str, int]
     nets: dict[str, int] = field(default_factory=dict)
 
 
-def check_extracted(netlist: Path, cell: str, schematic: Path, ports: list[str],
+SCHEMATIC_LABEL = {"cdl": "CDL", "ngspice": "ngspice netlist"}
+
+
+def check_extracted(netlist: Path, cell: str, schematics: dict[str, Path], ports: list[str],
                     manifest_devices: dict | None = None) -> PexCheck:
+    """The extracted netlist of cell against both schematic netlists
+    (schematics = {"cdl": the CDL, "ngspice": the ngspice netlist}); each
+    problem found against one of them starts with its label."""
+    if set(schematics) != set(SCHEMATIC_LABEL):
+        raise FlowError(f"extraction check of {cell}: needs the CDL and the ngspice netlist, "
+                        f"got {sorted(schematics)}")
     check_netlist_file(netlist)
     ext = read_netlist(netlist)
     problems: list[str] = []
@@ -237,27 +262,34 @@ def check_extracted(netlist: Path, cell: str, schematic: Path, ports: list[str],
     if sorted(got_ports) != sorted(ports) or len(set(got_ports)) != len(got_ports):
         problems.append(f"extracted top ports {got_ports} are not the manifest ports {ports}")
     e_tally, parasitics = flat_tally(ext, cell)
-    sch = read_netlist(schematic)
-    s_tally, _ = flat_tally(sch, cell)
-    dev_problems, table = compare_devices(e_tally, s_tally)
-    problems += dev_problems
-    if manifest_devices is not None:
-        for model, n in manifest_devices.items():
-            have = s_tally[model].instances if model in s_tally else 0
-            if have != n:
-                problems.append(f"{model}: manifest lists {n} instances, the schematic netlist has {have}")
     lone = parasitic_only_nodes(ext)
     for sub, nodes in lone.items():
         problems.append(f"extracted .subckt {sub}: nodes that only parasitics touch "
                         f"(floating): {nodes[:10]}")
-    e_nets, s_nets = flat_device_nets(ext, cell), flat_device_nets(sch, cell)
-    if len(e_nets) != len(s_nets):
-        problems.append(f"{len(e_nets)} nets touch devices in the extracted netlist, "
-                        f"{len(s_nets)} in the schematic")
-    pre = pre_layout_report(netlist.read_text(errors="replace"), sorted(s_tally))
-    chk = PexCheck(problems, table, got_ports, pre, parasitics)
-    chk.nets = {"extracted": len(e_nets), "schematic": len(s_nets)}
-    return chk
+    e_nets = flat_device_nets(ext, cell)
+    tables: dict[str, dict] = {}
+    nets = {"extracted": len(e_nets)}
+    models: set[str] = set()
+    for kind, path in schematics.items():
+        label = SCHEMATIC_LABEL[kind]
+        sch = read_netlist(path)
+        s_tally, _ = flat_tally(sch, cell)
+        models |= set(s_tally)
+        dev_problems, tables[kind] = compare_devices(e_tally, s_tally)
+        problems += [f"{label}: {p}" for p in dev_problems]
+        if manifest_devices is not None:
+            for model, n in manifest_devices.items():
+                have = s_tally[model].instances if model in s_tally else 0
+                if have != n:
+                    problems.append(f"{label}: {model}: manifest lists {n} instances, "
+                                    f"the netlist has {have}")
+        s_nets = flat_device_nets(sch, cell)
+        nets[kind] = len(s_nets)
+        if len(e_nets) != len(s_nets):
+            problems.append(f"{label}: {len(e_nets)} nets touch devices in the extracted "
+                            f"netlist, {len(s_nets)} in the schematic")
+    pre = pre_layout_report(netlist.read_text(errors="replace"), sorted(models))
+    return PexCheck(problems, tables, got_ports, pre, parasitics, nets)
 
 
 # ------------------------------------------------------------ load test
@@ -312,26 +344,26 @@ def load_test(netlist: Path, cell: str, ports: list[dict], run_dir: Path) -> dic
 
 # ---------------------------------------------------------------- step
 
-def step(design: str) -> int:
-    manifests = design_manifests(design)
-    cell = top_cell(design, manifests)
-    man = manifests[cell]
+DEVICE_COUNT_RULE = ("one extracted device per gate finger; schematic fingers = sum of ng; "
+                     "exact comparison (sizes as fractions of their decimal text) of count, "
+                     "total W and (finger W, L) multiset per model, against the CDL and "
+                     "against the ngspice netlist")
+
+
+def extract_cell(design: str, cell: str, man: dict, out_dir: Path) -> dict:
+    """Extract one cell (flattened), check it against both schematic netlists,
+    and load it in ngspice. Returns the cell's entry of the step report."""
     ports = manifest_ports(man)
-    out_dir = build_dir(design) / "pex"
-    judged = products(design, [cell_file(design, cell, ext) for ext in ("gds", "cdl", "spice")])
-    run = run_pex(cell_file(design, cell, "gds"), cell_file(design, cell, "cdl"), cell,
-                  out_dir / "run")
-    chk = check_extracted(run.netlist, cell, cell_file(design, cell, "spice"), ports,
-                          man.get("devices"))
-    load = load_test(run.netlist, cell, man["ports"], out_dir / "load")
+    devices = manifest_devices(man)
+    gds, cdl, spice = (cell_file(design, cell, ext) for ext in ("gds", "cdl", "spice"))
+    run = run_pex(gds, cdl, cell, out_dir / cell / "run")
+    chk = check_extracted(run.netlist, cell, {"cdl": cdl, "ngspice": spice}, ports, devices)
+    load = load_test(run.netlist, cell, man["ports"], out_dir / cell / "load")
     problems = list(chk.problems)
     if not load["passed"]:
         problems.append(f"ngspice load test failed: exit {load['exit_code']}, {load['errors'][:3]}")
-    passed = not problems
-    # the extracted netlist is a product of this step, judged by its checks
-    judged[product_key(design, run.netlist)] = file_sha256(run.netlist)
-    write_step_report(design, "pex", passed, {
-        "cell": cell,
+    return {
+        "passed": not problems,
         "netlist": str(run.netlist.resolve()),
         "devices": chk.devices,
         "ports": chk.ports,
@@ -341,20 +373,54 @@ def step(design: str) -> int:
         "load_test": load,
         "problems": problems,
         "seconds": round(run.seconds, 2),
-        "device_count_rule": ("one extracted device per gate finger; schematic fingers = "
-                              "sum of ng; exact integer comparison of count, total W and "
-                              "(finger W, L) multiset per model"),
+    }
+
+
+def step(design: str) -> int:
+    """Extract and check every cell of the design (each build/<design>/*.json)."""
+    manifests = design_manifests(design)
+    top = top_cell(design, manifests)
+    out_dir = build_dir(design) / "pex"
+    judged = products(design, [cell_file(design, c, ext) for c in manifests
+                               for ext in ("gds", "cdl", "spice")])
+    for man in manifests.values():      # refuse a bad manifest before any tool runs
+        manifest_ports(man)
+        manifest_devices(man)
+    t0 = time.monotonic()
+    # the extractions take heavy-job slots (at most HEAVY_SLOTS at once on the machine)
+    with ThreadPoolExecutor(max_workers=HEAVY_SLOTS) as pool:
+        futures = {c: pool.submit(extract_cell, design, c, m, out_dir) for c, m in manifests.items()}
+        cells = {c: f.result() for c, f in futures.items()}
+    wall = time.monotonic() - t0
+    # each extracted netlist is a product of this step, judged by its checks
+    for entry in cells.values():
+        net = Path(entry["netlist"])
+        judged[product_key(design, net)] = file_sha256(net)
+    passed = all(c["passed"] for c in cells.values())
+    problems = [f"{cell}: {p}" for cell, c in cells.items() for p in c["problems"]]
+    write_step_report(design, "pex", passed, {
+        "cell": top,
+        "netlist": cells[top]["netlist"],
+        "cells": cells,
+        "problems": problems,
+        "seconds": round(wall, 2),
+        "device_count_rule": DEVICE_COUNT_RULE,
     }, judged)
-    for model, row in chk.devices.items():
-        print(f"pex: {cell}: {model}: {row['extracted']} extracted, schematic "
-              f"{row['schematic_fingers']} fingers in {row['schematic_instances']} instances")
-    print(f"pex: {cell}: parasitic elements {chk.parasitics}; pre_layout set in netlist: "
-          f"{chk.pre_layout['set_in_netlist']} (model default {chk.pre_layout['model_default']})")
-    print(f"pex: {cell}: ngspice load test {'passed' if load['passed'] else 'FAILED'} "
-          f"[{load['seconds']} s]; extraction [{run.seconds:.1f} s]")
-    for p in problems:
-        print(f"pex: {cell}:   {p}")
-    print(f"pex: {'PASSED' if passed else 'FAILED'}: netlist {run.netlist.resolve()}")
+    for cell, c in cells.items():
+        for kind, table in c["devices"].items():
+            for model, row in table.items():
+                print(f"pex: {cell}: {model}: {row['extracted']} extracted, {SCHEMATIC_LABEL[kind]} "
+                      f"{row['schematic_fingers']} fingers in {row['schematic_instances']} instances")
+        pre = c["pre_layout"]
+        print(f"pex: {cell}: parasitic elements {c['parasitics']}; pre_layout set in netlist: "
+              f"{pre['set_in_netlist']} (model default {pre['model_default']})")
+        print(f"pex: {cell}: {'passed' if c['passed'] else 'FAILED'}; ngspice load test "
+              f"{'passed' if c['load_test']['passed'] else 'FAILED'} [{c['load_test']['seconds']} s]; "
+              f"extraction [{c['seconds']:.1f} s]")
+        for p in c["problems"]:
+            print(f"pex: {cell}:   {p}")
+    print(f"pex: {'PASSED' if passed else 'FAILED'}: {len(cells)} cells extracted "
+          f"[{wall:.1f} s]; top cell netlist {cells[top]['netlist']}")
     return 0 if passed else 1
 
 
