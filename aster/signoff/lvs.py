@@ -1,22 +1,36 @@
 """LVS: the kit's KLayout deck in deep mode, read from its .lvsdb.
 
-run_lvs(gds, cdl, cell, run_dir, ports=..., spice=...) runs the kit's
-run_lvs.py --run_mode=deep (never --ignore_top_ports_mismatch; the deck then
-compares in strict port mode). Its exit code is 0 even on a mismatch, so it
-is recorded only. The verdict is the conjunction of:
+step(design) runs the deck twice on every cell: against the generator's CDL,
+and against its ngspice netlist (a copy with each kit device's X line
+written as the deck's M/C/R element line, kit_lvs_netlist: the deck's reader
+takes no X lines for kit devices). A cell passes when both match.
+
+run_lvs(gds, netlist, cell, run_dir, ports=..., spice=..., kind=...) runs
+the kit's run_lvs.py --run_mode=deep (never --ignore_top_ports_mismatch; the
+deck then compares in strict port mode). Its exit code is 0 even on a
+mismatch, so it is recorded only. The verdict is the conjunction of:
   - the deck's own verdict line in its log ("Netlists match");
   - the cross-reference read with klayout.db.LayoutVsSchematic: every
     circuit pair, net pair, device pair, pin pair and sub-circuit pair has
     both sides and the status Match (or MatchWithWarning, which KLayout
     gives to nets matched by resolving an ambiguity: counted and printed);
+    a device that does not match is named with its cell and the parameters
+    that differ (device_differences);
   - no error entry in the .lvsdb text (the cross-reference log holds the
     port-mismatch entries of the deck's strict port mode, which the Python
-    API does not show), and no layout extraction error;
+    API does not show), and no entry in the layout extraction's log
+    (each_error, required);
   - the top circuit's pins: the same names on both sides, and exactly the
     manifest's ports (KLayout drops a schematic pin that connects nothing);
-  - the top .subckt line of the CDL, and of the ngspice netlist, lists the
-    ports in the manifest's order (KLayout matches top pins by name, so a
-    swapped top line would pass its compare).
+    when KLayout skipped the top because a sub-cell did not match, that is
+    the problem reported instead;
+  - the top .subckt line of the netlist (and of the ngspice netlist given
+    as spice) lists the ports in the manifest's order (KLayout matches top
+    pins by name, so a swapped top line would pass its compare);
+  - gate fingers: each matched MOS device has as many fingers in the layout
+    as the sum of ng of its schematic lines (check_fingers). The deck does
+    not compare them: its reader keeps W, L and rfmode of a MOS line, not
+    ng, and ng=4 instead of 8 at the same W matched (measured on scpa_unit).
 A missing or unreadable .lvsdb, or a log without its completion line, is a
 FlowError.
 
