@@ -55,21 +55,41 @@ The switch sizes are the measured starting point of the hand-over issue
   the report database, with each table's report and completion line
   required. The kit deck does not check Vmim; `aster/signoff/vmim.py` holds
   Vmim against the rules of the layout rules' sections 5.21 (TopVia1) and
-  6.11 (MIM).
-- LVS: the kit's KLayout LVS in deep mode against the generated CDL, read
-  from the .lvsdb (pins, device sizes, port-mismatch entries). KLayout
-  matches top pins by name, so the step also requires the top `.subckt`
-  lines of the CDL and the ngspice netlist to list the manifest's ports in
-  order. The deck sets no tolerance; KLayout's default (relative 1e-6 on W
-  and L) was measured and the faults sit just past it.
+  6.11 (MIM). It takes the number of MIM devices from the cell's manifest
+  (`"devices": {"cap_cmim": n}`): a cell that lists some but has no MIM or
+  no Vmim shape is an error; a cell that lists none is reported as "no MIM
+  device in this cell: 0 Vmim expected" and fails on any MIM or Vmim shape.
+- LVS: the kit's KLayout LVS in deep mode, run twice on every cell: against
+  the generated CDL, and against the generated ngspice netlist (a copy in
+  which each kit device's `X` line is written as the deck's `M`/`C`/`R`
+  element line; an `X` line whose model is neither a `.subckt` of the file
+  nor a kit device the conversion knows is an error). A cell passes when
+  both match. Each verdict is read from the .lvsdb (circuit, net, device,
+  pin and sub-circuit pairs, port-mismatch entries, the layout extraction's
+  log). KLayout matches top pins by name, so the step also requires the top
+  `.subckt` lines of both netlists to list the manifest's ports in order.
+  The deck does not compare gate fingers (its reader keeps W, L and rfmode
+  of a MOS line, not `ng`; `ng=4` for `ng=8` at the same W matched): the
+  step compares the layout's fingers of each matched MOS device (the .lvsdb
+  keeps, for a device combined from parallel fingers, the fingers merged
+  into it: 7 more for the unit's 8-finger nMOS, 15 for the 16-finger pMOS)
+  with the sum of `ng` of its schematic lines. A device that does not match
+  is named with its cell and the parameters that differ. The deck sets no
+  tolerance; KLayout's default (relative 1e-6 on W and L) was measured and
+  the faults sit just past it.
 - Extraction: klayout-pex 0.6.12, 2.5D, `--mode CC`, `--blackbox true`
-  (keeps each MIM as a cap_cmim device), on a flattened copy of the layout:
-  on the hierarchical GDS it merged the bottom plates of all eight cells
-  into one floating node (kept as a test fixture). The extracted device
-  count must equal the schematic's: klayout-pex keeps every gate finger a
-  device, so fingers are compared (64 nMOS, 128 pMOS, 8 cap_cmim), with
-  their sizes and total W. One extraction (the tool's nominal stack) is
-  used at every device corner: no RC corners are extracted.
+  (keeps each MIM as a cap_cmim device), on a flattened copy of each cell's
+  layout: on the hierarchical GDS it merged the bottom plates of all eight
+  cells into one floating node (kept as a test fixture). Every cell with a
+  manifest is extracted and checked; the report keeps each under "cells"
+  and the top cell's netlist under "netlist" (the bench's input). The
+  extracted devices are compared with the CDL and with the ngspice
+  netlist: klayout-pex keeps every gate finger a device, so fingers are
+  compared (on the slice 64 nMOS, 128 pMOS, 8 cap_cmim; on the unit cell 8,
+  16, 1), with their sizes and total W, exactly (fractions of the SPICE
+  numbers' decimal text, no rounding), and the nets touching devices are
+  counted. One extraction (the tool's nominal stack) is used at every
+  device corner: no RC corners are extracted.
 - The extracted netlist does not set the MOS models' `pre_layout`, so its
   default of 1 stands in the extracted runs. klayout-pex extracts the
   wiring above the devices but not, as far as its netlist shows, the gate
@@ -131,12 +151,17 @@ is cut then. A row listed in met_rows.toml that is missed fails CI.
 
 A Metal1 rectangle 5 nm under M1.b fails DRC (at M1.b it passes); Vmim
 enclosure and spacing 5 nm under their rules fail the Vmim check; a CDL
-device W scaled by 1 +/- 2e-6 fails LVS (1 +/- 0.5e-6 matches); two ports
-swapped in the unit cell's `.subckt` line and in the top line fail LVS; a
-Metal bridge between two nets fails LVS and keeps DRC's counts; a missing or
-garbled report fails each step; a missing or empty extracted netlist, and
-one with a device dropped or added, fail extraction. Each layout fault fails its own step only (the Vmim
-enclosure fault shrinks the MIM, so its LVS is not claimed).
+device W scaled by 1 +/- 2e-6 fails LVS (1 +/- 0.5e-6 matches), and inside
+the slice the problem names the unit cell, the device and W; two ports
+swapped in the unit cell's `.subckt` line and in the top line fail LVS, in
+the CDL and in the ngspice netlist; `ng=8` changed to 4 at the same total W
+fails LVS and the extraction check, in the CDL and in the ngspice netlist
+(16 is tried on LVS too); a Metal bridge between two nets (a short) and a deleted via array
+(an open, `lvs_open.py`: 25 Via4 cuts of the unit's pMOS drain) fail LVS and
+keep DRC's counts; a missing or garbled report fails each step; a missing or
+empty extracted netlist, one with a device dropped or added, and one with a
+size 0.4 nm off, fail extraction. Each layout fault fails its own step only
+(the Vmim enclosure fault shrinks the MIM, so its LVS is not claimed).
 
 ## Layout of the repository
 

@@ -13,7 +13,11 @@ Written for tests/test_signoff_*.py; each file's role:
   on a two-rectangle layout (`.txt` because `*.log` is ignored by git); the
   antenna log is whole (it has no completion line: the parser looks for its
   last rule, Ant.i).
-- `spice_*.sp`: small netlists for the SPICE reader and the extraction
-  comparison.
+- `spice_*.sp`, `spice_schematic_small.cdl`: small netlists for the SPICE
+  reader and the extraction comparison (the CDL is spice_schematic_small.sp
+  with M element lines: the check compares with both).
+- `tinyn*.cdl`: the schematic netlists of the three tinyn .lvsdb fixtures in
+  tests/fixtures/signoff/ (the LVS judge reads the netlist the deck compared
+  for the MOS finger counts).
 
 Real reports copied from runs live in tests/fixtures/signoff/.
