@@ -217,6 +217,15 @@ def _nm(params: dict[str, str], key: str, where: str) -> Fraction:
     return spice_fraction(params[key]) * 10**9
 
 
+def whole_param(el: Element, key: str, where: str) -> int:
+    """A count parameter of a device line (ng fingers, m multiplier): a whole
+    number >= 1, 1 when absent."""
+    v = spice_fraction(el.params.get(key, "1"))
+    if v.denominator != 1 or v < 1:
+        raise FlowError(f"{where}: {key}={el.params.get(key)} is not a whole number >= 1")
+    return int(v)
+
+
 def flat_tally(subs: dict[str, Subckt], top: str) -> tuple[dict[str, DeviceTally], dict[str, int]]:
     """Per-model device tallies and parasitic element counts, flattened from top."""
     if top not in subs:
@@ -236,16 +245,14 @@ def flat_tally(subs: dict[str, Subckt], top: str) -> tuple[dict[str, DeviceTally
                 continue
             t = tallies.setdefault(el.model, DeviceTally())
             where = f"{el.name} in {name}"
-            ng_exact = spice_fraction(el.params.get("ng", "1"))
-            if ng_exact.denominator != 1 or ng_exact < 1:
-                raise FlowError(f"{where}: ng={el.params.get('ng')} is not a whole number of fingers")
-            ng = int(ng_exact)
-            t.instances += mult
-            t.fingers += mult * ng
+            ng = whole_param(el, "ng", where)
+            m = mult * whole_param(el, "m", where)
+            t.instances += m
+            t.fingers += m * ng
             w = _nm(el.params, "w", where)
             l = _nm(el.params, "l", where)
-            t.w_total_nm += mult * w
-            t.finger_wl[(w / ng, l)] += mult * ng
+            t.w_total_nm += m * w
+            t.finger_wl[(w / ng, l)] += m * ng
     walk(top, 1, ())
     return tallies, dict(parasitics)
 

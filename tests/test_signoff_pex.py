@@ -370,3 +370,13 @@ def test_ng_must_be_a_whole_number(tmp_path):
     f.write_text((CASES / "spice_schematic_small.sp").read_text().replace("ng=1", "ng=1.5"))
     with pytest.raises(FlowError, match="ng="):
         check_extracted(CASES / "spice_extracted_ok.sp", "top", dict(SMALL, ngspice=f), PORTS)
+
+
+def test_multiplier_counts_fingers_and_width():
+    """m= multiplies a device (ngspice and the kit LVS reader both take it so)."""
+    subs = parse_netlist(".subckt t a b c d\nXM a b c d sg13_lv_nmos w=8u l=0.13u ng=2 m=3\n.ends t\n")
+    t = flat_tally(subs, "t")[0]["sg13_lv_nmos"]
+    assert (t.instances, t.fingers, t.w_total_nm) == (3, 6, 24000)
+    assert t.finger_wl == Counter({(4000, 130): 6})
+    with pytest.raises(FlowError, match="m="):
+        flat_tally(parse_netlist(".subckt t a b c d\nXM a b c d sg13_lv_nmos w=8u l=0.13u m=0.5\n.ends t\n"), "t")

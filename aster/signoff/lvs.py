@@ -55,7 +55,8 @@ import klayout.db as kdb
 from ..paths import FlowError, build_dir
 from ..build import cell_file, design_manifests, manifest_ports, products, write_step_report
 from . import HEAVY_SLOTS, check_port_order, fresh_run_dir, kit_klayout_dir, kit_python, run_tool
-from ..spice import MOS_MODELS, Element, Subckt, read_netlist, spice_fraction, spice_logical_lines, subckt_ports
+from ..spice import (MOS_MODELS, Subckt, read_netlist, spice_fraction, spice_logical_lines,
+                     subckt_ports, whole_param)
 
 LVS_TIMEOUT_S = 1800.0
 
@@ -195,13 +196,6 @@ def _sizes_close(a: float, b: float) -> bool:
     return abs(a - b) <= 1e-9 * max(abs(a), abs(b))
 
 
-def _ng(el: Element, where: str) -> int:
-    ng = spice_fraction(el.params.get("ng", "1"))
-    if ng.denominator != 1 or ng < 1:
-        raise FlowError(f"{where}: {el.name}: ng={el.params.get('ng')} is not a whole number of fingers")
-    return int(ng)
-
-
 def check_fingers(xref, subs: dict[str, Subckt], kind: str,
                   netlist: Path) -> tuple[list[str], dict[str, list[int]]]:
     """Gate fingers of each matched MOS device pair: layout against schematic ng.
@@ -212,7 +206,8 @@ def check_fingers(xref, subs: dict[str, Subckt], kind: str,
     abstracts of the devices merged into it (each_combined_abstract). So the
     layout's fingers are 1 + those, and the schematic's are the sum of ng over
     the netlist's lines of the same model, gate, bulk, {source, drain} and L
-    in that .subckt (the lines KLayout combines into one device). A matched
+    in that .subckt (the lines KLayout combines into one device), each times
+    its m (the reader multiplies W by m). A matched
     device with no such line is a FlowError (the netlist read here is not the
     one the deck compared)."""
     by_name = {name.upper(): sub for name, sub in subs.items()}
@@ -249,13 +244,18 @@ def check_fingers(xref, subs: dict[str, Subckt], kind: str,
                 raise FlowError(f"{netlist}: no line of .subckt {sub.name} is the {model} device "
                                 f"{b.expanded_name()} the deck compared (G {net['G']}, "
                                 f"B {net['B']}, D/S {net['D']}/{net['S']}, L {length_um:g} um)")
-            sch = sum(_ng(el, f"{netlist.name} .subckt {sub.name}") for el in lines)
+            ng_m = []
+            for el in lines:
+                where = f"{netlist.name} .subckt {sub.name}: {el.name}"
+                ng_m.append((whole_param(el, "ng", where), whole_param(el, "m", where)))
+            sch = sum(ng * m for ng, m in ng_m)
             lay = 1 + len(list(a.each_combined_abstract()))
             names = "+".join(el.name if kind == "cdl" else el.name[1:] for el in lines)
             fingers[f"{lay_c.name}/{names}"] = [lay, sch]
             if lay != sch:
+                said = f"ng={sch}" if all(m == 1 for _, m in ng_m) else f"ng x m = {sch}"
                 problems.append(f"{lay_c.name}: device {names} ({model}): {lay} gate "
-                                f"finger{'s' if lay != 1 else ''} in the layout, ng={sch} in "
+                                f"finger{'s' if lay != 1 else ''} in the layout, {said} in "
                                 f"the {_NETLIST_LABEL[kind]}")
     return problems, fingers
 
