@@ -1,8 +1,10 @@
 //! The cells of a design, one module a cell, and the library that holds
-//! them: `unit` (an inverter switching the bottom plate of one cap_cmim)
-//! and `slice` (the differential slice of unit-cell instances).
+//! them: `unit` (an inverter switching the bottom plate of one cap_cmim),
+//! `slice` (the differential slice of unit-cell instances) and `stdcells`
+//! (sized INV and NAND2 in one row frame, added by the cells that use them).
 
 pub mod slice;
+pub mod stdcells;
 pub mod unit;
 
 use serde_json::{json, Value};
