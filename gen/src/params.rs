@@ -19,6 +19,8 @@ pub struct ParamsFile {
     pub design: DesignSection,
     pub unit: UnitSection,
     pub array: ArraySection,
+    pub drivers: DriversSection,
+    pub decoder: DecoderSection,
     #[serde(default)]
     pub bench: toml::Table,
 }
@@ -28,8 +30,12 @@ pub struct ParamsFile {
 pub struct DesignSection {
     /// Top cell (the slice).
     pub name: String,
-    /// Unit cell.
+    /// Unit cell (switch inverter and cap).
     pub unit_name: String,
+    /// Gated unit cell (unit cell plus its switch drivers).
+    pub cell_name: String,
+    /// Thermometer decoder.
+    pub decoder_name: String,
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -47,6 +53,42 @@ pub struct UnitSection {
 #[serde(deny_unknown_fields)]
 pub struct ArraySection {
     pub cells_per_side: i64,
+}
+
+/// One logic gate's transistor sizes: every nMOS of the gate has the
+/// first size, every pMOS the second (a NAND2's series nMOS and parallel
+/// pMOS alike).
+#[derive(Clone, Copy, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct GateSection {
+    pub n_finger_w_nm: i64,
+    pub n_fingers: i64,
+    pub p_finger_w_nm: i64,
+    pub p_fingers: i64,
+    pub l_nm: i64,
+}
+
+/// The switch drivers of the gated cell: per path NAND2(EN, phase) and two
+/// inverters, supplied from the driver rail.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DriversSection {
+    pub p_nand: GateSection,
+    pub p_inv1: GateSection,
+    pub p_inv2: GateSection,
+    pub n_nand: GateSection,
+    pub n_inv1: GateSection,
+    pub n_inv2: GateSection,
+}
+
+/// The thermometer decoder: rows x cols arrangement of the cells of a side
+/// and the size of its gates.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct DecoderSection {
+    pub rows: i64,
+    pub cols: i64,
+    pub gate: GateSection,
 }
 
 /// A parameter that breaks a limit; the message names the limit.
@@ -89,6 +131,37 @@ pub struct ValidParams {
     pub cap_drawn_ff: f64,
     pub cap_model: CapModel,
     pub cells_per_side: i64,
+    pub cell_name: String,
+    pub decoder_name: String,
+    pub drivers: DriverParams,
+    pub decoder: DecoderParams,
+}
+
+/// One gate's checked sizes: every nMOS of the gate, every pMOS.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct GateSize {
+    pub n: MosParams,
+    pub p: MosParams,
+}
+
+/// Checked driver sizes, per path (p: to the pMOS switch gate, n: to the
+/// nMOS switch gate) and stage.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct DriverParams {
+    pub p_nand: GateSize,
+    pub p_inv1: GateSize,
+    pub p_inv2: GateSize,
+    pub n_nand: GateSize,
+    pub n_inv1: GateSize,
+    pub n_inv2: GateSize,
+}
+
+/// Checked decoder arrangement (rows * cols = cells a side) and gate size.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct DecoderParams {
+    pub rows: usize,
+    pub cols: usize,
+    pub gate: GateSize,
 }
 
 /// One transistor's parameters.
@@ -160,10 +233,23 @@ fn check_mos(dev: &str, w: i64, nf: i64, l: i64, lmin: &Rule) -> Result<MosParam
     Ok(MosParams { finger_w_nm: w, fingers: nf, l_nm: l })
 }
 
+fn check_gate(what: &str, g: &GateSection) -> Result<GateSize, ParamError> {
+    Ok(GateSize {
+        n: check_mos(&format!("{what} nmos"), g.n_finger_w_nm, g.n_fingers, g.l_nm, &rules::GAT_A1)?,
+        p: check_mos(&format!("{what} pmos"), g.p_finger_w_nm, g.p_fingers, g.l_nm, &rules::GAT_A2)?,
+    })
+}
+
 impl ValidParams {
     /// Check a parsed file against the kit's limits.
     pub fn new(f: &ParamsFile, cap_model: &CapModel) -> Result<ValidParams, ParamError> {
-        for (what, name) in [("design.name", &f.design.name), ("design.unit_name", &f.design.unit_name)] {
+        let names = [
+            ("design.name", &f.design.name),
+            ("design.unit_name", &f.design.unit_name),
+            ("design.cell_name", &f.design.cell_name),
+            ("design.decoder_name", &f.design.decoder_name),
+        ];
+        for (what, name) in names {
             if name.is_empty()
                 || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
                 || name.chars().next().is_some_and(|c| c.is_ascii_digit())
@@ -173,8 +259,12 @@ impl ValidParams {
                 )));
             }
         }
-        if f.design.name == f.design.unit_name {
-            return Err(ParamError("design.name and design.unit_name must differ".into()));
+        for (i, (wa, a)) in names.iter().enumerate() {
+            for (wb, b) in &names[i + 1..] {
+                if a == b {
+                    return Err(ParamError(format!("{wa} and {wb} must differ (both {a:?})")));
+                }
+            }
         }
         let u = &f.unit;
         let nmos = check_mos("nmos", u.nmos_finger_w_nm, u.nmos_fingers, u.l_nm, &rules::GAT_A1)?;
@@ -211,6 +301,29 @@ impl ValidParams {
                 "array.cells_per_side = {n}: a slice needs at least 1 cell a side"
             )));
         }
+        let d = &f.drivers;
+        let drivers = DriverParams {
+            p_nand: check_gate("drivers.p_nand", &d.p_nand)?,
+            p_inv1: check_gate("drivers.p_inv1", &d.p_inv1)?,
+            p_inv2: check_gate("drivers.p_inv2", &d.p_inv2)?,
+            n_nand: check_gate("drivers.n_nand", &d.n_nand)?,
+            n_inv1: check_gate("drivers.n_inv1", &d.n_inv1)?,
+            n_inv2: check_gate("drivers.n_inv2", &d.n_inv2)?,
+        };
+        let dec = &f.decoder;
+        if dec.rows < 1 || dec.cols < 1 || dec.rows.checked_mul(dec.cols) != Some(n) {
+            return Err(ParamError(format!(
+                "decoder.rows x decoder.cols = {} x {} must equal array.cells_per_side = {n}",
+                dec.rows, dec.cols
+            )));
+        }
+        crate::logic::decoder(dec.rows as usize, dec.cols as usize)
+            .map_err(|e| ParamError(format!("decoder: {e}")))?;
+        let decoder = DecoderParams {
+            rows: dec.rows as usize,
+            cols: dec.cols as usize,
+            gate: check_gate("decoder.gate", &dec.gate)?,
+        };
         let s_um = side as f64 / 1e3;
         Ok(ValidParams {
             top_name: f.design.name.clone(),
@@ -222,6 +335,10 @@ impl ValidParams {
             cap_drawn_ff: cap_model.cap_ff(s_um, s_um),
             cap_model: cap_model.clone(),
             cells_per_side: n,
+            cell_name: f.design.cell_name.clone(),
+            decoder_name: f.design.decoder_name.clone(),
+            drivers,
+            decoder,
         })
     }
 }

@@ -119,16 +119,58 @@ fn cap_limits_mim() {
 
 #[test]
 fn cells_per_side_at_least_one() {
-    passes("cells_per_side", "1");
     fails_naming("cells_per_side", "0", &["at least 1 cell"]);
+    // one cell a side is a valid array but no decoder arrangement holds it
+    fails_naming("cells_per_side", "1", &["decoder.rows x decoder.cols", "cells_per_side = 1"]);
+}
+
+const GATE_OK: &str = "{ n_finger_w_nm = 720, n_fingers = 1, p_finger_w_nm = 1000, p_fingers = 1, l_nm = 130 }";
+
+fn gate(n_w: i64, n_f: i64, p_w: i64, p_f: i64, l: i64) -> String {
+    format!("{{ n_finger_w_nm = {n_w}, n_fingers = {n_f}, p_finger_w_nm = {p_w}, p_fingers = {p_f}, l_nm = {l} }}")
+}
+
+#[test]
+fn driver_and_decoder_gates_are_checked_like_the_switches() {
+    for key in ["p_nand", "p_inv1", "p_inv2", "n_nand", "n_inv1", "n_inv2", "gate"] {
+        passes(key, GATE_OK);
+        let what = if key == "gate" { "decoder.gate".to_string() } else { format!("drivers.{key}") };
+        fails_naming(key, &gate(720, 1, 1000, 1, 125), &[&what, "nmos", "Gat.a1"]);
+        fails_naming(key, &gate(720, 1, 1000, 1, 131), &[&what, "grid"]);
+        fails_naming(key, &gate(145, 1, 1000, 1, 130), &[&what, "nmos", "Act.a"]);
+        fails_naming(key, &gate(720, 1, 10005, 1, 130), &[&what, "pmos", "A.h1"]);
+        fails_naming(key, &gate(720, 0, 1000, 1, 130), &[&what, "nmos", "at least 1 finger"]);
+        fails_naming(key, &gate(720, 1, 1000, 0, 130), &[&what, "pmos", "at least 1 finger"]);
+        passes(key, &gate(10000, 256, 10000, 256, 130));
+    }
+    let p = common::valid();
+    assert_eq!(p.drivers.p_inv2.p.fingers, common::slice4_file().drivers.p_inv2.p_fingers);
+    assert_eq!(p.decoder.gate.n.finger_w_nm, common::slice4_file().decoder.gate.n_finger_w_nm);
+}
+
+#[test]
+fn decoder_arrangement_holds_the_cells_of_a_side() {
+    let p = common::valid();
+    assert_eq!(p.decoder.rows * p.decoder.cols, p.cells_per_side as usize);
+    passes("rows", "2");
+    fails_naming("rows", "1", &["decoder.rows x decoder.cols = 1 x 2", "cells_per_side = 4"]);
+    fails_naming("rows", "4", &["decoder.rows x decoder.cols = 4 x 2", "cells_per_side = 4"]);
+    fails_naming("cols", "0", &["decoder.rows x decoder.cols = 2 x 0"]);
+    // 4 x 1 holds 4 cells but logic.rs needs at least 2 columns
+    let t = common::slice4_text().replace("rows = 2\ncols = 2", "rows = 4\ncols = 1");
+    let f = params::parse(&t).unwrap();
+    let e = ValidParams::new(&f, &model()).unwrap_err();
+    assert!(e.0.contains("decoder") && e.0.contains("power of two"), "{e}");
+    let t = common::slice4_text().replace("gate = { n_finger_w_nm", "gate = { m = 2, n_finger_w_nm");
+    assert!(params::parse(&t).unwrap_err().0.contains("unknown field"));
 }
 
 #[test]
 fn unknown_and_missing_keys_fail() {
-    let t = common::slice4_text().replace("l_nm = 130", "l_nm = 130\nm = 2");
+    let t = common::slice4_text().replacen("l_nm = 130\n", "l_nm = 130\nm = 2\n", 1);
     let e = params::parse(&t).unwrap_err();
     assert!(e.0.contains("unknown field"), "{e}");
-    let t = common::slice4_text().replace("l_nm = 130", "");
+    let t = common::slice4_text().replacen("l_nm = 130\n", "\n", 1);
     let e = params::parse(&t).unwrap_err();
     assert!(e.0.contains("l_nm"), "{e}");
     let e = params::parse("garbage [[[").unwrap_err();
@@ -139,4 +181,7 @@ fn unknown_and_missing_keys_fail() {
 fn bad_cell_names_fail() {
     fails_naming("name", "\"9slice\"", &["cell name"]);
     fails_naming("unit_name", "\"scpa_slice4\"", &["must differ"]);
+    fails_naming("cell_name", "\"scpa_unit\"", &["design.unit_name and design.cell_name must differ"]);
+    fails_naming("decoder_name", "\"scpa_cell\"", &["design.cell_name and design.decoder_name must differ"]);
+    fails_naming("decoder_name", "\"scpa dec\"", &["design.decoder_name", "cell name"]);
 }
