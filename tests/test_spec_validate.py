@@ -171,6 +171,8 @@ def test_the_brief_and_issue_items_are_listed():
         # the next release, the Verilog-A curve against the model, the CI bound
         "next_release_class_g", "next_release_split_array_8bit", "check_veriloga_tracks_model",
         "check_ci_time_bound",
+        # PA core, part 1a
+        "cell_logic_gates", "cell_gated_unit",
     }
     assert want <= {i["id"] for i in items()}
     mem = next(i for i in items() if i["id"] == "test_memory_pattern")
