@@ -69,7 +69,7 @@ pub const N_FINGER_W_MAX: i64 = 2000;
 /// Largest pMOS finger width a row takes (floor-plan choice).
 pub const P_FINGER_W_MAX: i64 = 3000;
 /// Height of every standard cell: `frame().row_h` (test `row_h_is_the_frame`).
-pub const ROW_H: i64 = 8160;
+pub const ROW_H: i64 = 8390;
 
 /// INV ports, netlist order.
 pub const INV_PORTS: [&str; 4] = ["A", "Y", "VDD", "VSS"];
@@ -253,6 +253,8 @@ fn compute_frame() -> Frame {
             n_gcont + CNT_E.v + p_abot,
             n_atop + GAT_D.v + p_poly,
             n_atop + CNT_E.v + p_gcont,
+            // the two gate-contact rows of a column stay apart (Cnt.b)
+            n_gcont + CNT_B.v + p_gcont,
             n_gm1 + M1_B.v + p_strips,
             n_strips + M1_B.v + p_gm1,
             pin_c_lo + pw / 2 + p_gm1_near,
@@ -438,15 +440,22 @@ fn column(
     let pm = draw_mos(p_name, MosType::P, p, p_nets, vdd_cy - f.yp1).map(|r| r.mirror_y().translate(0, f.yp1));
     let mut shapes = mos_shapes(&nm);
     shapes.extend(mos_shapes(&pm));
-    // gate bars: the poly bars (top of the nMOS poly, bottom of the pMOS
-    // poly) bridged over the x range both bars cover, and a Metal1 strap
-    // over the first gate from one gate Metal1 to the other
+    // gate bars: the nMOS poly bar (top) and the pMOS poly bar (bottom),
+    // and their gate Metal1, are either apart by the layer's space or
+    // joined over the x range both cover (no notch between them); a
+    // Metal1 strap over the first gate joins the two gate Metal1 bars
     let n_bar = nm.drawing.rects.iter().filter(|(l, _)| *l == Layer::GatPoly).map(|(_, r)| *r).max_by_key(|r| r.y1).unwrap();
     let p_bar = pm.drawing.rects.iter().filter(|(l, _)| *l == Layer::GatPoly).map(|(_, r)| *r).min_by_key(|r| r.y0).unwrap();
-    let bx0 = n_bar.x0.max(p_bar.x0);
-    let bx1 = n_bar.x1.min(p_bar.x1);
-    assert!(bx1 - bx0 >= GAT_A.v, "gate bars of {input} do not overlap in x");
-    shapes.push(shape(Layer::GatPoly, Rect::new(bx0, n_bar.y0, bx1, p_bar.y1), None));
+    for (layer, lo, hi, space, width, net) in [
+        (Layer::GatPoly, n_bar, p_bar, GAT_B.v, GAT_A.v, None),
+        (Layer::Metal1, nm.gate_m1, pm.gate_m1, M1_B.v, M1_A.v, Some(input)),
+    ] {
+        if hi.y0 - lo.y1 < space {
+            let (x0, x1) = (lo.x0.max(hi.x0), lo.x1.min(hi.x1));
+            assert!(x1 - x0 >= width, "gate bars of {input} on {layer:?} do not overlap in x");
+            shapes.push(shape(layer, Rect::new(x0, lo.y0, x1, hi.y1), net));
+        }
+    }
     let g = GRID.v;
     let pw = pin_w();
     // centre of the first gate finger (same in both: left-aligned drawings)
