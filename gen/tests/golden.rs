@@ -60,7 +60,7 @@ fn structural_golden_every_cell() {
             errs.push(e);
         }
     }
-    assert_eq!(lib.cells().count(), 2);
+    assert_eq!(lib.cells().count(), 5);
     assert!(errs.is_empty(), "{}", errs.join("\n"));
 }
 

@@ -1,8 +1,10 @@
 //! The cells of a design, one module a cell, and the library that holds
 //! them: `unit` (an inverter switching the bottom plate of one cap_cmim),
-//! `slice` (the differential slice of unit-cell instances) and `stdcells`
-//! (sized INV and NAND2 in one row frame, added by the cells that use them).
+//! `slice` (the differential slice of unit-cell instances), `stdcells`
+//! (sized INV and NAND2 in one row frame, added by the cells that use them)
+//! and `decoder` (the thermometer decoder built from them).
 
+pub mod decoder;
 pub mod slice;
 pub mod stdcells;
 pub mod unit;
@@ -30,6 +32,9 @@ pub const SIDES: [(&str, &str); 2] = [("P", "_P"), ("N", "_N")];
 pub fn library(p: &ValidParams) -> Result<Library, String> {
     let mut lib = Library::new();
     let unit = lib.add(unit_cell(p))?;
+    let (inv, nand) = decoder::gate_cells(p);
+    let (inv, nand) = (lib.add(inv)?, lib.add(nand)?);
+    lib.add(decoder::decoder_cell(p, &inv, &nand)?)?;
     lib.add(slice_cell(p, &unit)?)?;
     Ok(lib)
 }
