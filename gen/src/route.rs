@@ -28,6 +28,8 @@ pub struct MetalRules {
     pub space: &'static Rule,
     /// Wide-line rules, the larger space last.
     pub wide: Vec<WideRule>,
+    /// Least area of one shape (M1.d, Mn.d; none in the table for TopMetal1).
+    pub area: Option<&'static Rule>,
 }
 
 impl MetalRules {
@@ -59,14 +61,16 @@ pub fn metal_rules(layer: Layer) -> Result<MetalRules, String> {
             width: &M1_A,
             space: &M1_B,
             wide: wide([&M1_E_W, &M1_E_CR, &M1_E], [&M1_F_W, &M1_F_CR, &M1_F]),
+            area: Some(&M1_D),
         },
         Layer::Metal2 | Layer::Metal3 | Layer::Metal4 | Layer::Metal5 => MetalRules {
             layer,
             width: &MN_A,
             space: &MN_B,
             wide: wide([&MN_E_W, &MN_E_CR, &MN_E], [&MN_F_W, &MN_F_CR, &MN_F]),
+            area: Some(&MN_D),
         },
-        Layer::TopMetal1 => MetalRules { layer, width: &TM1_A, space: &TM1_B, wide: Vec::new() },
+        Layer::TopMetal1 => MetalRules { layer, width: &TM1_A, space: &TM1_B, wide: Vec::new(), area: None },
         other => return Err(format!("{} is not a routing metal", other.name())),
     })
 }
@@ -288,7 +292,8 @@ pub struct Channel {
 }
 
 /// One-row channel router. Each net gets a horizontal track on
-/// `track_layer`, from its leftmost to its rightmost pin; tracks are
+/// `track_layer`, from its leftmost to its rightmost pin (lengthened
+/// equally at both ends to meet the layer's area rule); tracks are
 /// filled bottom-up by the left-edge algorithm (nets whose spans keep the
 /// layer's space share a track), and a net whose pin below faces another
 /// net's pin above (their verticals would come closer than the space) is
@@ -344,9 +349,13 @@ pub fn channel(pins: &[ChannelPin], track_layer: Layer, vertical_layer: Layer) -
         e.0 = e.0.min(p.x);
         e.1 = e.1.max(p.x);
     }
+    // a track at least as long as the track layer's area rule asks (a net
+    // whose pins share one x would otherwise get a w x w square)
+    let track_min = rt.area.map_or(0, |a| crate::geom::snap_up((a.v + w - 1) / w, g2));
     let track_x = |n: &str| {
         let (a, b) = span[n];
-        (a - w / 2, b + w / 2)
+        let grow = crate::geom::snap_up((track_min - (b - a + w)).max(0), g2) / 2;
+        (a - w / 2 - grow, b + w / 2 + grow)
     };
     // vertical constraints: net below (from a pin below) under net above
     let mut below_of: BTreeMap<String, Vec<String>> = BTreeMap::new();

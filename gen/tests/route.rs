@@ -175,18 +175,32 @@ fn channel_shares_a_track_between_disjoint_nets() {
     let g = groups(&all);
     assert!(g.iter().all(|nets| nets.len() == 1), "{g:?}");
     assert_eq!(g.len(), 3);
-    // span gap just at Mn.b still shares; 5 nm less does not
+    // span gap just at Mn.b still shares; 5 nm less does not. A net of one
+    // pin has a track as long as Mn.d asks (lengthened equally both ends),
+    // so two such nets share a track when their pins are that length plus
+    // Mn.b apart
     let w = ch.wire_width;
+    let len = (MN_D.v + w - 1) / w;
+    let len = len + (10 - len % 10) % 10;
     let gap = |x: i64| {
         vec![
             ChannelPin::new("a", 0, Layer::Metal2, 0, Below),
             ChannelPin::new("b", x, Layer::Metal2, 0, Below),
         ]
     };
-    let at = route::channel(&gap(w + MN_B.v), Layer::Metal3, Layer::Metal4).unwrap();
+    let at = route::channel(&gap(len + MN_B.v), Layer::Metal3, Layer::Metal4).unwrap();
     assert_eq!(at.track_count, 1);
-    let e = route::channel(&gap(w + MN_B.v - 5), Layer::Metal3, Layer::Metal4).unwrap_err();
-    assert!(e.contains("Metal4") && e.contains("Mn.b"), "{e}");
+    let at = route::channel(&gap(len + MN_B.v - 5), Layer::Metal3, Layer::Metal4).unwrap();
+    assert_eq!(at.track_count, 2);
+    // a net with two pins w + Mn.b apart keeps that span and shares with
+    // the next net one Mn.b beyond it
+    let two = vec![
+        ChannelPin::new("a", 0, Layer::Metal2, 0, Below),
+        ChannelPin::new("a", len, Layer::Metal2, 0, Below),
+        ChannelPin::new("b", 2 * len + MN_B.v, Layer::Metal2, 0, Below),
+        ChannelPin::new("b", 3 * len + MN_B.v, Layer::Metal2, 0, Below),
+    ];
+    assert_eq!(route::channel(&two, Layer::Metal3, Layer::Metal4).unwrap().track_count, 1);
 }
 
 #[test]
@@ -331,4 +345,29 @@ fn spacing_check_sees_shorts_and_ignores_one_net() {
     assert!(route::spacing_violations(&[a.clone(), c]).is_empty()); // 150,150 -> 212 nm >= 210
     let d = Shape::net(Layer::Metal2, Rect::new(345, 1145, 545, 1345), "d");
     assert_eq!(route::spacing_violations(&[a, d]).len(), 1); // 145,145 -> 205 nm
+}
+
+/// A net whose pins share one x still gets a track that meets the track
+/// layer's area rule (Mn.d), lengthened equally at both ends; the nets
+/// beside it keep their space.
+#[test]
+fn channel_track_meets_the_area_rule() {
+    use Side::*;
+    let pins = vec![
+        ChannelPin::new("a", 0, Layer::Metal2, 0, Below),
+        ChannelPin::new("a", 0, Layer::Metal3, 5000, Above),
+        ChannelPin::new("b", 500, Layer::Metal2, 0, Below),
+        ChannelPin::new("b", 3000, Layer::Metal2, 0, Below),
+    ];
+    let ch = route::channel(&pins, Layer::Metal4, Layer::Metal3).unwrap();
+    // the track of each net (the widest Metal4 shape of the net)
+    for net in ["a", "b"] {
+        let t = ch.shapes.iter().filter(|s| s.layer == Layer::Metal4 && s.net.as_deref() == Some(net)).max_by_key(|s| s.rect.w()).unwrap();
+        assert!(t.rect.area() >= MN_D.v, "{t:?} under {}", MN_D.cite());
+    }
+    let a = ch.shapes.iter().filter(|s| s.layer == Layer::Metal4 && s.net.as_deref() == Some("a")).max_by_key(|s| s.rect.w()).unwrap();
+    assert_eq!(a.rect.cx(), 0, "lengthened equally: {:?}", a.rect);
+    assert!(route::spacing_violations(&ch.shapes).is_empty());
+    // a and b overlap once a is lengthened: two tracks
+    assert_eq!(ch.track_count, 2);
 }

@@ -14,8 +14,9 @@
 //!
 //! Routing is over the cells, by `route::channel`: the cells' Metal2 pins
 //! (top of the stdcell pin band) come up on Metal3 verticals to one
-//! Metal4 track a net; the tied inputs reach the VSS rail through a
-//! Metal1-to-Metal3 via stack in the tie region. The external signal
+//! Metal4 track a net (each track at least as long as Mn.d asks); the
+//! tied inputs reach the VSS rail through a Metal2 pad with Via1 on the
+//! rail in the tie region. The external signal
 //! ports come down from the block's top edge on Metal3 to their nets'
 //! tracks.
 //!
@@ -36,6 +37,7 @@ use std::collections::BTreeMap;
 use std::sync::Arc;
 
 use crate::block::{Block, Direction, Instance, Shape, Use};
+use crate::devices::via_cuts;
 use crate::geom::{snap_up, Rect};
 use crate::layers::Layer;
 use crate::logic::{self, Gate, GateKind, Netlist};
@@ -146,8 +148,15 @@ pub fn decoder_cell(p: &ValidParams, inv: &Arc<Block>, nand: &Arc<Block>) -> Res
             pins.push(ChannelPin::new(&net, r.cx(), layer, r.y1, Side::Below));
         }
     }
+    // the VSS tie: a Metal2 pad (as large as a cell pin) with Via1 on the
+    // VSS rail, a pin below the channel like the cells' pins
+    let mut tie: Vec<Shape> = Vec::new();
     if !nl.tied_low.is_empty() {
-        pins.push(ChannelPin::new("VSS", tie_x, Layer::Metal1, RAIL_H, Side::Below));
+        let pad = Rect::new(tie_x - pw / 2, RAIL_H - stdcells::pin_h(), tie_x + pw / 2, RAIL_H);
+        let (cut, cuts) = via_cuts(Layer::Metal1, Rect::centered(pad.cx(), pad.cy(), pw, pw));
+        tie.push(Shape::net(Layer::Metal2, pad, "VSS"));
+        tie.extend(cuts.into_iter().map(|c| Shape::net(cut, c, "VSS")));
+        pins.push(ChannelPin::new("VSS", tie_x, Layer::Metal2, pad.y1, Side::Below));
     }
     // external ports: B above its first sink, EN above its driver's output
     let mut ext: Vec<(String, i64)> = Vec::new();
@@ -182,6 +191,7 @@ pub fn decoder_cell(p: &ValidParams, inv: &Arc<Block>, nand: &Arc<Block>) -> Res
     b.size = (w, h);
     b.add_instances(insts.iter().cloned())?;
     b.add_shapes(ch.shapes.iter().cloned());
+    b.add_shapes(tie);
     let vss = Shape::net(Layer::Metal1, Rect::new(0, 0, w, RAIL_H), "VSS");
     let vdd = Shape::net(Layer::Metal1, Rect::new(0, ROW_H - RAIL_H, w, ROW_H), "VDD");
     b.add_shapes([vss.clone(), vdd.clone()]);
