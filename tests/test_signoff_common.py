@@ -50,3 +50,15 @@ def test_top_cell_ambiguous_manifests(tmp_path, monkeypatch):
     _params(tmp_path, monkeypatch, '[design]\nname = "top"\n')
     with pytest.raises(FlowError, match="cannot tell the top cell"):
         top_cell("d", {"a": {"cell": "a"}, "b": {"cell": "b"}})
+
+
+def test_top_cell_beside_an_unplaced_library_cell(tmp_path, monkeypatch):
+    """A cell no one places yet (signed off on its own) does not hide the
+    named top; a named cell that another cell places is still an error."""
+    _params(tmp_path, monkeypatch, '[design]\nname = "top"\n')
+    both = dict(MANIFESTS, dec={"cell": "dec", "subcells": ["inv"]}, inv={"cell": "inv"})
+    assert top_cell("d", both) == "top"
+    _params2 = '[design]\nname = "unit"\n'
+    (tmp_path / "params" / "d.toml").write_text(_params2)
+    with pytest.raises(FlowError, match="cannot tell the top cell"):
+        top_cell("d", both)

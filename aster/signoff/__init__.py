@@ -119,10 +119,13 @@ def run_tool(cmd: list[str], run_dir: Path, log_name: str, *, timeout: float,
 
 
 def top_cell(design: str, manifests: dict[str, dict]) -> str:
-    """The design's top cell: the one no other cell lists as a sub-cell. It
-    must be the cell that params/<design>.toml names in [design] name; a
-    missing or unreadable parameter file, or one without that string, is a
-    FlowError (the cross-check is never skipped)."""
+    """The design's top cell: the cell that params/<design>.toml names in
+    [design] name, which no other cell may list as a sub-cell. Other cells
+    that no cell places may be in the build folder (a library cell signed
+    off on its own before a parent places it, such as the decoder); a named
+    cell that some cell places, or that is not among several unplaced
+    cells, is a FlowError, and so is a missing or unreadable parameter
+    file or one without that string (the cross-check is never skipped)."""
     try:
         params = load_params(design)
     except tomllib.TOMLDecodeError as exc:
@@ -137,13 +140,13 @@ def top_cell(design: str, manifests: dict[str, dict]) -> str:
         for s in m.get("subcells") or []:
             used.add(s if isinstance(s, str) else s.get("cell", s.get("name")))
     tops = [c for c in manifests if c not in used]
-    if len(tops) != 1:
-        raise FlowError(f"design {design}: cannot tell the top cell among {sorted(manifests)} "
-                        f"(candidates {tops})")
-    if named != tops[0]:
+    if named in tops:
+        return named
+    if len(tops) == 1:
         raise FlowError(f"design {design}: params name the top cell {named!r}, "
                         f"the manifests make it {tops[0]!r}")
-    return tops[0]
+    raise FlowError(f"design {design}: cannot tell the top cell among {sorted(manifests)} "
+                    f"(candidates {tops}; params name {named!r})")
 
 
 # -------------------------------------------------------- SPICE .subckt lines
