@@ -1,8 +1,10 @@
 //! The cells of a design, one module a cell, and the library that holds
 //! them: `unit` (an inverter switching the bottom plate of one cap_cmim),
+//! `gcell` (the gated unit cell: the unit and its switch drivers),
 //! `slice` (the differential slice of unit-cell instances) and `stdcells`
 //! (sized INV and NAND2 in one row frame, added by the cells that use them).
 
+pub mod gcell;
 pub mod slice;
 pub mod stdcells;
 pub mod unit;
@@ -12,6 +14,7 @@ use serde_json::{json, Value};
 use crate::library::Library;
 use crate::params::ValidParams;
 
+pub use gcell::gated_cell;
 pub use slice::slice_cell;
 pub use unit::unit_cell;
 
@@ -30,6 +33,8 @@ pub const SIDES: [(&str, &str); 2] = [("P", "_P"), ("N", "_N")];
 pub fn library(p: &ValidParams) -> Result<Library, String> {
     let mut lib = Library::new();
     let unit = lib.add(unit_cell(p))?;
+    let cell = gated_cell(p, &mut lib, &unit)?;
+    lib.add(cell)?;
     lib.add(slice_cell(p, &unit)?)?;
     Ok(lib)
 }
