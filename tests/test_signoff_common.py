@@ -50,3 +50,13 @@ def test_top_cell_ambiguous_manifests(tmp_path, monkeypatch):
     _params(tmp_path, monkeypatch, '[design]\nname = "top"\n')
     with pytest.raises(FlowError, match="cannot tell the top cell"):
         top_cell("d", {"a": {"cell": "a"}, "b": {"cell": "b"}})
+
+
+def test_top_cell_among_other_unplaced_cells(tmp_path, monkeypatch):
+    """A library cell that no cell places (signed off on its own) beside the top."""
+    _params(tmp_path, monkeypatch, '[design]\nname = "top"\n')
+    man = dict(MANIFESTS, cell={"cell": "cell", "subcells": ["unit"]})
+    assert top_cell("d", man) == "top"
+    (tmp_path / "params" / "d.toml").write_text('[design]\nname = "nothere"\n')
+    with pytest.raises(FlowError, match="cannot tell the top cell: params name 'nothere'"):
+        top_cell("d", man)

@@ -119,10 +119,12 @@ def run_tool(cmd: list[str], run_dir: Path, log_name: str, *, timeout: float,
 
 
 def top_cell(design: str, manifests: dict[str, dict]) -> str:
-    """The design's top cell: the one no other cell lists as a sub-cell. It
-    must be the cell that params/<design>.toml names in [design] name; a
-    missing or unreadable parameter file, or one without that string, is a
-    FlowError (the cross-check is never skipped)."""
+    """The design's top cell: the cell params/<design>.toml names in
+    [design] name. It must have a manifest and be one that no other cell
+    lists as a sub-cell; other cells that no cell places may exist (the
+    library holds cells signed off on their own before a top places them).
+    A missing or unreadable parameter file, or one without that string, is
+    a FlowError (the cross-check is never skipped)."""
     try:
         params = load_params(design)
     except tomllib.TOMLDecodeError as exc:
@@ -137,13 +139,13 @@ def top_cell(design: str, manifests: dict[str, dict]) -> str:
         for s in m.get("subcells") or []:
             used.add(s if isinstance(s, str) else s.get("cell", s.get("name")))
     tops = [c for c in manifests if c not in used]
-    if len(tops) != 1:
-        raise FlowError(f"design {design}: cannot tell the top cell among {sorted(manifests)} "
-                        f"(candidates {tops})")
-    if named != tops[0]:
+    if named not in manifests:
+        raise FlowError(f"design {design}: cannot tell the top cell: params name {named!r}, "
+                        f"which has no manifest among {sorted(manifests)} (unplaced cells {tops})")
+    if named not in tops:
         raise FlowError(f"design {design}: params name the top cell {named!r}, "
-                        f"the manifests make it {tops[0]!r}")
-    return tops[0]
+                        f"but the manifests place it under another cell (unplaced cells {tops})")
+    return named
 
 
 # -------------------------------------------------------- SPICE .subckt lines
