@@ -60,7 +60,12 @@ fn structural_golden_every_cell() {
             errs.push(e);
         }
     }
-    assert_eq!(lib.cells().count(), 2);
+    // the design's named cells are among them (the standard cells they
+    // place come with them)
+    let p = common::valid();
+    for name in [&p.unit_name, &p.cell_name, &p.top_name] {
+        assert!(lib.get(name).is_ok(), "library lacks {name}");
+    }
     assert!(errs.is_empty(), "{}", errs.join("\n"));
 }
 
