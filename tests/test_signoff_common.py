@@ -60,5 +60,15 @@ def test_top_cell_beside_an_unplaced_library_cell(tmp_path, monkeypatch):
     assert top_cell("d", both) == "top"
     _params2 = '[design]\nname = "unit"\n'
     (tmp_path / "params" / "d.toml").write_text(_params2)
-    with pytest.raises(FlowError, match="cannot tell the top cell"):
+    with pytest.raises(FlowError, match="place it under another cell"):
         top_cell("d", both)
+
+
+def test_top_cell_among_other_unplaced_cells(tmp_path, monkeypatch):
+    """A library cell that no cell places (signed off on its own) beside the top."""
+    _params(tmp_path, monkeypatch, '[design]\nname = "top"\n')
+    man = dict(MANIFESTS, cell={"cell": "cell", "subcells": ["unit"]})
+    assert top_cell("d", man) == "top"
+    (tmp_path / "params" / "d.toml").write_text('[design]\nname = "nothere"\n')
+    with pytest.raises(FlowError, match="cannot tell the top cell: params name 'nothere'"):
+        top_cell("d", man)
