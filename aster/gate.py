@@ -13,7 +13,9 @@ Holds each measured figure against the rows of spec/specification.toml
       every cell of the build folder's manifests); a report that does not
       is printed NOT CURRENT and fails the gate;
   (b) the slice figures read from build/<design>/sim/results.json
-      (P_out, P_s, DE per netlist kind, corner and code), headed as figures
+      (P_out, P_s, DE, the driver-rail power P_drv, the least gap at the
+      switch gates and the input gap per netlist kind, corner and code),
+      headed as figures
       of the design checked, not rows of the specification. The file must
       hold every planned run and no other: the plan is every netlist kind
       (schematic, extracted) x every corner of the specification x every
@@ -40,11 +42,16 @@ rows are "unmet: not measured (bench <name> not built)". A built bench's
 figures are read from build/<bench design>/sim/results.json (the bench
 item's `design`, by default the design checked):
   runs     [{"netlist": "schematic"|"extracted", "corner", "code",
-             "p_out_w", "p_out_dbm", "p_s_w", "de", optional "gap_s"}]
+             "p_out_w", "p_out_dbm", "p_s_w", "de", "p_drv_w",
+             "gap_n_off_p_on_s", "gap_p_off_n_on_s", "gap_s", "gap_in_s"}]
            (de = P_out/P_s, a fraction, null when P_s <= 0; p_out_dbm null
-           only when P_out is 0; gap_s in seconds or null) give the rows
-           measuring p_out_dbm, de or gap_s at conditions.n, and the
-           amplitude sequence sqrt(2 R_L P_out) over codes
+           only when P_out is 0; p_drv_w the driver rail's power in W, not
+           in de; the gaps in seconds: the two dead times at the switch
+           gates, gap_s the smaller of them, null exactly at code 0 (idle
+           cells, static gates), and gap_in_s the input gap of the phase
+           lines, a number at every code) give the rows measuring
+           p_out_dbm, de or gap_s at conditions.n, and the amplitude
+           sequence sqrt(2 R_L P_out) over codes
            conditions.code_first..code_last;
   figures  (optional) [{"row": id, "corner": name or "-", "value": number
            or list, "unit": unit, "name": optional}] give the other rows
@@ -76,10 +83,13 @@ NO_CORNER = "-"
 
 SIGNOFF_STEPS = ("drc", "lvs", "pex", "sim")
 NETLIST_KINDS = ("schematic", "extracted")
-RUN_FIELDS = {"p_out_w": "W", "p_out_dbm": "dBm", "p_s_w": "W", "de": "1", "gap_s": "s"}
-# p_out_dbm is null only for p_out_w == 0, de null only for p_s_w <= 0; gap_s
-# (optional, seconds or null) is printed with the slice figures.
-RUN_MEASURES = {"p_out_dbm", "de", "p_out_w", "p_s_w", "gap_s"}
+RUN_FIELDS = {"p_out_w": "W", "p_out_dbm": "dBm", "p_s_w": "W", "de": "1", "p_drv_w": "W",
+              "gap_n_off_p_on_s": "s", "gap_p_off_n_on_s": "s", "gap_s": "s", "gap_in_s": "s"}
+# p_out_dbm is null only for p_out_w == 0, de null only for p_s_w <= 0; the
+# gaps at the switch gates (gap_s the least of the two) are null exactly at
+# code 0; p_drv_w and gap_in_s are always numbers.
+RUN_MEASURES = set(RUN_FIELDS)
+GATE_GAPS = ("gap_n_off_p_on_s", "gap_p_off_n_on_s", "gap_s")
 
 
 # ================================================================ judging
@@ -251,7 +261,8 @@ def required_products(design: str, *, top: str, pex_netlist: str | None,
       lvs  every cell's .gds, .cdl and .spice
       pex  every cell's .gds, .cdl and .spice and the extracted netlist
            the pex report names under "netlist" (pex_netlist)
-      sim  the parameter file, the top cell's .spice and, when the results
+      sim  the parameter file, the top cell's .spice and .json (the
+           manifest naming the ports' bench roles) and, when the results
            hold extracted runs, the extracted netlist
 
     A pex_netlist of None (no readable pex report naming one) leaves it out
@@ -261,7 +272,8 @@ def required_products(design: str, *, top: str, pex_netlist: str | None,
     gds = [product_key(design, bdir / f"{c}.gds") for c in cells]
     views = [product_key(design, bdir / f"{c}.{ext}") for c in cells for ext in ("gds", "cdl", "spice")]
     need = {"drc": gds, "lvs": views, "pex": list(views),
-            "sim": [product_key(design, params_file(design)), product_key(design, bdir / f"{top}.spice")]}
+            "sim": [product_key(design, params_file(design)), product_key(design, bdir / f"{top}.spice"),
+                    product_key(design, bdir / f"{top}.json")]}
     if pex_netlist is not None:
         net = Path(pex_netlist)
         if not net.is_absolute():
@@ -357,9 +369,22 @@ def load_results(path: Path, corner_names: Iterable[str], design_names: Iterable
             if abs(de - want) > 1e-3 * max(abs(want), 1e-6):
                 raise FlowError(f"results garbled: {where}: de {de} is not p_out_w/p_s_w = {want:.6g} "
                                 "(de is a fraction)")
-        gap = r.get("gap_s")
-        if gap is not None and not _finite(gap):
-            raise FlowError(f"results garbled: {where}: gap_s = {gap!r}")
+        for k in ("p_drv_w", "gap_in_s"):
+            if not _finite(r.get(k)):
+                raise FlowError(f"results garbled: {where}: {k} = {r.get(k, 'absent')!r}")
+        gaps = {k: r.get(k, "absent") for k in GATE_GAPS}
+        if code == 0:
+            # idle cells: the switch gates are static, no gap
+            if any(g is not None for g in gaps.values()):
+                raise FlowError(f"results garbled: {where}: code 0 (static gates) with gaps {gaps}")
+        else:
+            for k, g in gaps.items():
+                if not _finite(g):
+                    raise FlowError(f"results garbled: {where}: {k} = {g!r} at code {code}")
+            least = min(gaps["gap_n_off_p_on_s"], gaps["gap_p_off_n_on_s"])
+            if abs(gaps["gap_s"] - least) > 1e-6 * abs(least) + 1e-18:
+                raise FlowError(f"results garbled: {where}: gap_s {gaps['gap_s']} is not the least "
+                                f"of the two gaps ({least})")
         key = (r["netlist"], r["corner"], code)
         if key in seen:
             raise FlowError(f"results garbled: {where}: repeated run {key}")
@@ -632,16 +657,19 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
     say(f"SLICE FIGURES of design {design} ({results_path}): figures of the design checked,")
     say("  NOT rows of the specification (the rows are judged below, on their own benches)")
     say(f"  {'netlist':10s} {'corner':8s} {'code':>4s} {'P_out/dBm':>10s} {'P_s/mW':>10s} "
-        f"{'DE/%':>7s} {'gap/ps':>7s}")
+        f"{'DE/%':>7s} {'P_drv/mW':>9s} {'gap/ps':>7s} {'in/ps':>7s}")
+    say("  (P_drv: driver rail, not in DE; gap: least dead time at the switch gates of cell 0,")
+    say("   both sides and edges, n/a at code 0; in: the same on the phase lines)")
     order = {c: i for i, c in enumerate(corner_names)}
     runs = [] if results is None else sorted(
         results["runs"], key=lambda r: (NETLIST_KINDS.index(r["netlist"]), order[r["corner"]], r["code"]))
     for r in runs:
         dbm = "-inf" if r["p_out_dbm"] is None else f"{r['p_out_dbm']:.3f}"
         de = "n/a" if r["de"] is None else f"{100 * r['de']:.2f}"
-        gap = "n/a" if r.get("gap_s") is None else f"{r['gap_s'] * 1e12:.2f}"
+        gap = "n/a" if r["gap_s"] is None else f"{r['gap_s'] * 1e12:.2f}"
         say(f"  {r['netlist']:10s} {r['corner']:8s} {r['code']:4d} {dbm:>10s} "
-            f"{r['p_s_w'] * 1e3:10.4f} {de:>7s} {gap:>7s}")
+            f"{r['p_s_w'] * 1e3:10.4f} {de:>7s} {r['p_drv_w'] * 1e3:9.4f} {gap:>7s} "
+            f"{r['gap_in_s'] * 1e12:7.2f}")
     if results is None:
         say(f"  none: {errors[-1]}")
     elif not runs:

@@ -9,7 +9,8 @@ own, from the build folder's files, not taken from aster.gate:
   drc  every cell's .gds
   lvs  every cell's .gds, .cdl, .spice
   pex  every cell's .gds, .cdl, .spice and the extracted netlist it names
-  sim  params/<design>.toml, the top cell's .spice, the extracted netlist
+  sim  params/<design>.toml, the top cell's .spice and .json, the extracted
+       netlist
 """
 from __future__ import annotations
 
@@ -42,7 +43,7 @@ def judged_files(design_dir: Path, design: str, step: str) -> list[Path]:
         return views + [design_dir / PEX_NETLIST]
     if step == "sim":
         return [REPO / "params" / f"{design}.toml", design_dir / f"{TOP}.spice",
-                design_dir / PEX_NETLIST]
+                design_dir / f"{TOP}.json", design_dir / PEX_NETLIST]
     raise ValueError(step)
 
 

@@ -4,7 +4,8 @@ Each report (drc, lvs, pex, sim) must name the products it judged with
 their SHA-256 (aster.build.verify_products holds them against the files),
 and cover what its step must judge in the design now: drc every cell's
 .gds; lvs every cell's .gds, .cdl, .spice; pex those and the extracted
-netlist it names; sim the parameter file, the top cell's .spice and, when
+netlist it names; sim the parameter file, the top cell's .spice and .json
+(the manifest's bench_roles name the ports the bench drives) and, when
 the results hold extracted runs, the extracted netlist. Reports are
 written over a copy of the built slice4 (tests/conftest_gate.py).
 """
@@ -64,7 +65,7 @@ def test_the_judged_sets_of_the_helper_are_the_gates(build):
         want = sorted(product_key(DESIGN, f) for f in judged_files(build, DESIGN, step))
         assert sorted(need[step]) == want, step
     assert len(need["drc"]) == 2 and len(need["lvs"]) == 6 and len(need["pex"]) == 7
-    assert len(need["sim"]) == 3
+    assert len(need["sim"]) == 4
 
 
 # ------------------------------------------------------------ stale reports
@@ -74,11 +75,13 @@ def test_the_judged_sets_of_the_helper_are_the_gates(build):
     ("scpa_slice4.gds", ("drc", "lvs", "pex")),
     ("scpa_unit.cdl", ("lvs", "pex")),
     ("scpa_slice4.spice", ("lvs", "pex", "sim")),
+    ("scpa_slice4.json", ("sim",)),
     (str(PEX_NETLIST), ("pex", "sim")),
 ])
 def test_a_product_changed_after_the_reports_fails(build, name, steps):
     f = build / name
-    f.write_bytes(f.read_bytes() + b"\0")          # changed after every report was written
+    # changed after every report was written (a manifest stays JSON)
+    f.write_bytes(f.read_bytes() + (b"\n" if name.endswith(".json") else b"\0"))
     rc, text, rep = run_step()
     assert rc == 1 and rep["passed"] is False
     failed = failed_part(text)
@@ -130,6 +133,7 @@ def test_a_report_lacking_products_fails(build, step):
     ("pex", PEX_NETLIST.name),
     ("sim", "slice4.toml"),
     ("sim", "scpa_slice4.spice"),
+    ("sim", "scpa_slice4.json"),
     ("sim", PEX_NETLIST.name),
 ])
 def test_a_report_not_covering_one_file_fails(design_copy, step, name):

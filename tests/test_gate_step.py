@@ -78,6 +78,11 @@ def test_slice_figures_are_printed_per_code_corner_and_netlist(build):
     assert float(ext_typ4[3]) == pytest.approx(run["p_out_dbm"], abs=1e-3)
     assert float(ext_typ4[4]) == pytest.approx(run["p_s_w"] * 1e3, abs=1e-4)
     assert float(ext_typ4[5]) == pytest.approx(run["de"] * 100, abs=1e-2)
+    assert float(ext_typ4[6]) == pytest.approx(run["p_drv_w"] * 1e3, abs=1e-4)
+    assert float(ext_typ4[7]) == pytest.approx(run["gap_s"] * 1e12, abs=1e-2)
+    assert float(ext_typ4[8]) == pytest.approx(run["gap_in_s"] * 1e12, abs=1e-2)
+    ext_typ0 = next(l for l in lines if l[:3] == ["extracted", "typical", "0"])
+    assert ext_typ0[7] == "n/a"                     # code 0: static gates, no gap
 
 
 @pytest.mark.parametrize("step_name", gate.SIGNOFF_STEPS)
@@ -169,7 +174,7 @@ def test_null_dbm_and_efficiency_where_they_have_no_value_are_accepted(build):
     (build / "sim" / "results.json").write_text(json.dumps(_results(_zero_rail)))
     rc, text = run_step()
     assert rc == 0
-    assert re.search(r"schematic\s+typical\s+0\s+-inf\s+-0\.0000\s+n/a\s+n/a", text)
+    assert re.search(r"schematic\s+typical\s+0\s+-inf\s+-0\.0000\s+n/a\s+0\.2000\s+n/a\s+45\.45", text)
 
 
 @pytest.mark.parametrize("mutate, words", [
@@ -185,11 +190,45 @@ def test_nulls_where_a_figure_exists_fail(build, mutate, words):
         run_step()
 
 
-def test_the_slice_gap_is_printed(build):
-    data = _results(lambda d: [r.update(gap_s=25e-12) for r in d["runs"]])
-    (build / "sim" / "results.json").write_text(json.dumps(data))
+# the driver-rail power and the gaps (runs[3]: schematic, typical, code 3;
+# runs[0]: code 0)
+@pytest.mark.parametrize("mutate, words", [
+    (lambda d: d["runs"][3].pop("p_drv_w"), "p_drv_w = 'absent'"),
+    (lambda d: d["runs"][3].update(p_drv_w=None), "p_drv_w = None"),
+    (lambda d: d["runs"][3].update(p_drv_w="1 mW"), "p_drv_w"),
+    (lambda d: d["runs"][3].update(p_drv_w=float("inf")), "p_drv_w = inf"),
+    (lambda d: d["runs"][0].pop("p_drv_w"), "p_drv_w"),
+    (lambda d: d["runs"][3].pop("gap_in_s"), "gap_in_s"),
+    (lambda d: d["runs"][0].update(gap_in_s=None), "gap_in_s"),
+    (lambda d: d["runs"][3].pop("gap_s"), "gap_s = 'absent' at code 3"),
+    (lambda d: d["runs"][3].update(gap_s=None), "gap_s = None at code 3"),
+    (lambda d: d["runs"][3].pop("gap_n_off_p_on_s"), "gap_n_off_p_on_s"),
+    (lambda d: d["runs"][3].update(gap_p_off_n_on_s=float("nan")), "gap_p_off_n_on_s"),
+    (lambda d: d["runs"][3].update(gap_s=d["runs"][3]["gap_s"] + 1e-12), "not the least"),
+    (lambda d: d["runs"][0].update(gap_s=20e-12), "code 0 \\(static gates\\)"),
+    (lambda d: d["runs"][0].pop("gap_p_off_n_on_s"), "code 0"),
+])
+def test_missing_or_garbled_driver_power_and_gaps_fail(build, mutate, words):
+    (build / "sim" / "results.json").write_text(json.dumps(_results(mutate)))
+    with pytest.raises(FlowError, match=words):
+        run_step()
+    assert report(build)["passed"] is False
+
+
+def test_the_slice_gap_and_driver_power_are_printed(build):
+    def mutate(d):
+        for r in d["runs"]:
+            r["p_drv_w"] = 6.25e-3
+            if r["code"] > 0:
+                r.update(gap_n_off_p_on_s=30e-12, gap_p_off_n_on_s=25e-12, gap_s=25e-12)
+    (build / "sim" / "results.json").write_text(json.dumps(_results(mutate)))
     rc, text = run_step()
-    assert rc == 0 and "gap/ps" in text and " 25.00" in text
+    assert rc == 0 and "P_drv/mW" in text and "gap/ps" in text
+    fig = text.split("SLICE FIGURES", 1)[1].split("MET ROWS", 1)[0]
+    rows = [l.split() for l in fig.splitlines() if l.strip().startswith(("schematic", "extracted"))]
+    assert len(rows) == 30
+    assert all(r[6] == "6.2500" for r in rows)
+    assert all(r[7] == ("n/a" if r[2] == "0" else "25.00") for r in rows)
 
 
 def test_results_with_a_nan_fail(build):
@@ -470,18 +509,14 @@ def test_a_met_stretch_row_is_printed_with_its_phase_margin(build, tmp_path):
     assert "ldo_psrr_10mhz" not in rep["unmet"]
 
 
-def test_results_written_by_the_sim_step_are_read(build):
-    # a results file written by `python -m aster sim` (tests/fixtures/gate/README.md)
+def test_results_of_the_spine_sim_step_fail(build):
+    # a results file written by the spine's `python -m aster sim`, before the
+    # bench reported the driver-rail power and the gaps
+    # (tests/fixtures/gate/README.md): the gate names the missing field.
+    # That the gate reads what the sim step writes now is tested on a real
+    # run in tests/test_bench_run.py (test_step_results_are_read_by_the_gate).
     shutil.copy(REPO / "tests" / "fixtures" / "gate" / "results_slice4_sim.json",
                 build / "sim" / "results.json")
-    rc, text = run_step()
-    assert rc == 0
-    fig = text.split("SLICE FIGURES", 1)[1].split("MET ROWS", 1)[0]
-    rows = [l.split() for l in fig.splitlines() if l.strip().startswith(("schematic", "extracted"))]
-    assert len(rows) == 30
-    data = json.loads((REPO / "tests" / "fixtures" / "gate" / "results_slice4_sim.json").read_text())
-    r = next(r for r in data["runs"] if (r["netlist"], r["corner"], r["code"]) == ("extracted", "slow", 4))
-    line = next(l for l in rows if l[:3] == ["extracted", "slow", "4"])
-    assert float(line[3]) == pytest.approx(r["p_out_dbm"], abs=1e-3)
-    assert float(line[5]) == pytest.approx(100 * r["de"], abs=1e-2)
-    assert float(line[6]) == pytest.approx(r["gap_s"] * 1e12, abs=1e-2)
+    with pytest.raises(FlowError, match="p_drv_w = 'absent'"):
+        run_step()
+    assert report(build)["passed"] is False

@@ -1,23 +1,35 @@
-"""ngspice transient deck of the slice: one per (netlist kind, corner, code).
+"""ngspice transient deck of the gated slice: one per (netlist kind, corner, code).
+
+Every port of the DUT is found by its role, read from the top cell's
+manifest key `bench_roles` (interface contract of part 1a, "Signals and
+the bench"); the bench types no port name. Its own nodes are named after
+the roles (ROLE_NODES). The DUT is instantiated by port name: the order
+is the one of the netlist's own `.subckt` header (an extracted netlist may
+order its ports otherwise). A role's port that the header lacks, a header
+port with no role, or a missing or garbled `bench_roles` is a FlowError.
 
 Bench (per side, the positive side shown; the negative side is the same
 shifted by T/2):
 
-- the DUT's top subcircuit, instantiated by port name (its `.subckt`
-  header is parsed: an extracted netlist may order its ports otherwise);
-- the output network of aster.bench.network (L1/R1 to ground, R2/L2 to
-  u+-, Cm to ground, R_L between u+ and u-);
-- the switch rail: an ideal source of aster.spec.switch_rail_v();
-- ideal gate drive at duty D with non-overlapping clocks as in "RF
-  Switched-Capacitor Power Amplifier Modeling", Section II.B / Fig. 5:
-  phi_p (pMOS gate low = Up) is on for D*T/2 starting at t0, phi_n (nMOS
-  gate high = Down) is on for D*T/2 starting at t0 + T/2, leaving gaps of
-  (1-D)*T/2 (the Open1/Open2 phases). Times are between 50% crossings of
-  the drive swing; edges are linear ramps of EDGE_S. Code k switches cells
-  0..k-1 of each side; the idle cells hold their nMOS on and pMOS off
-  (both gates high), which grounds their bottom plates as in the paper's
-  Section II.A (grounded cells).
-- gate-drive level = the switch-rail voltage.
+- the output network of aster.bench.network on each output (L1/R1 to
+  ground, R2/L2 to u+-, Cm to ground, R_L between u+ and u-);
+- switch rail: an ideal source VRAIL of aster.spec.switch_rail_v(); its
+  power P_s is the DE figure;
+- driver rail: a separate ideal source VDRIVE at the corner's input-rail
+  voltage vin_v (1.2 V nominal); its power P_drv is reported beside P_s,
+  not in DE;
+- phases: ideal PULSE sources at levels 0 and VDRV with linear edges of
+  EDGE_S, times between 50 % crossings, as in "RF Switched-Capacitor Power
+  Amplifier Modeling", Section II.B / Fig. 5: phi_p (pMOS on, "Up") is on
+  for D*T/2 from t0, phi_n (nMOS on, "Down") for D*T/2 from t0 + T/2,
+  leaving gaps of (1-D)*T/2 (Open1/Open2). The php line of a side is phi_p
+  (high = pMOS on), its phnb line NOT phi_n (high = nMOS off);
+- code bits: static DC sources at 0 or VDRV, the code n in binary with
+  code_bits[i] of weight 2^i. The DUT's decoder enables cells k < n; idle
+  cells hold their nMOS on and pMOS off (bottom plate grounded);
+- probes: the switch gates of cell 0 of each side are written as waves
+  (the gaps at the switch gates are measured on them), as are the phase
+  lines (the input gap).
 
 The kit's corner libraries are loaded with `.lib` from
 $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models; the kit's .spiceinit is
@@ -26,6 +38,7 @@ PDK=ihp-sg13g2; `set num_threads=1` keeps ngspice on one thread.
 """
 from __future__ import annotations
 
+import math
 import re
 import shutil
 from dataclasses import dataclass, field
@@ -36,18 +49,40 @@ from ..paths import FlowError, pdk_root
 from .network import OutputNetwork, spice_lines
 
 KINDS = ("schematic", "extracted")
+SIDES = ("P", "N")
 
-# Edge time of the ideal gate drive: a linear ramp of 10 ps (0 to 100%),
-# a quarter of the (1-D)*T/2 = 45.5 ps dead time at 2.2 GHz and D = 0.8,
-# so each gate is fully off before the other starts to turn on.
+# Edge time of the ideal phase sources: a linear ramp of 10 ps (0 to 100%),
+# a quarter of the (1-D)*T/2 = 45.5 ps dead time at 2.2 GHz and D = 0.8.
 EDGE_S = 10e-12
 
 WAVES_FILE = "waves.txt"
 DECK_FILE = "bench.cir"
 
+# Sources of the rails (their branch currents are written as waves).
+SWITCH_SOURCE = "VRAIL"
+DRIVER_SOURCE = "VDRIVE"
+
+# Bench nodes by role (the DUT's ports are mapped onto these).
+ROLE_NODES = {
+    "outputs": {"P": "out_p", "N": "out_n"},
+    "switch_rail": "vsw",
+    "driver_rail": "vdrv",
+    "ground": "0",
+    "phases": {"P": {"php": "php_p", "phnb": "phnb_p"}, "N": {"php": "php_n", "phnb": "phnb_n"}},
+    "probes": {"P": {"gp": "gp_p", "gn": "gn_p"}, "N": {"gp": "gp_n", "gn": "gn_n"}},
+}
+U_NODES = {"P": "u_p", "N": "u_n"}
+
+
+def bit_node(i: int) -> str:
+    return f"bit{i}"
+
+
 # Vectors written by wrdata, in order (time comes first as the scale).
-VECTORS = ["v(top_p)", "v(top_n)", "v(u_p)", "v(u_n)", "v(vdd)", "i(vrail)",
-           "v(gp_p0)", "v(gn_p0)", "v(gp_n0)", "v(gn_n0)"]
+VECTORS = ["v(out_p)", "v(out_n)", "v(u_p)", "v(u_n)",
+           "v(vsw)", f"i({SWITCH_SOURCE.lower()})", "v(vdrv)", f"i({DRIVER_SOURCE.lower()})",
+           "v(php_p)", "v(phnb_p)", "v(php_n)", "v(phnb_n)",
+           "v(gp_p)", "v(gn_p)", "v(gp_n)", "v(gn_n)"]
 
 
 def models_dir() -> Path:
@@ -65,13 +100,91 @@ def kit_spiceinit() -> Path:
     return p
 
 
-def slice_ports(n_cells: int) -> list[str]:
-    """The slice's ports of the generator contract, in contract order."""
-    ports = ["TOP_P", "TOP_N", "VDD", "VSS"]
-    for side in ("P", "N"):
-        ports += [f"GP_{side}{i}" for i in range(n_cells)]
-        ports += [f"GN_{side}{i}" for i in range(n_cells)]
-    return ports
+# ---------------------------------------------------------------- roles
+
+_PORT_RE = re.compile(r"^[^\s=(),]+$")
+
+
+@dataclass(frozen=True)
+class Roles:
+    """The DUT's ports by role (from the manifest's `bench_roles`)."""
+
+    outputs: tuple[str, str]                  # (P, N)
+    switch_rail: str
+    driver_rail: str
+    ground: str
+    phases: tuple[tuple[str, str], ...]       # per side (P, N): (php, phnb)
+    code_bits: tuple[str, ...]                # code_bits[i] has weight 2^i
+    probes: tuple[tuple[str, str], ...]       # per side (P, N): (gp, gn)
+
+    def port_nodes(self) -> dict[str, str]:
+        """DUT port (upper case) -> bench node."""
+        pairs = [(self.outputs[k], ROLE_NODES["outputs"][s]) for k, s in enumerate(SIDES)]
+        pairs += [(self.switch_rail, ROLE_NODES["switch_rail"]),
+                  (self.driver_rail, ROLE_NODES["driver_rail"]),
+                  (self.ground, ROLE_NODES["ground"])]
+        for k, s in enumerate(SIDES):
+            pairs += [(self.phases[k][0], ROLE_NODES["phases"][s]["php"]),
+                      (self.phases[k][1], ROLE_NODES["phases"][s]["phnb"]),
+                      (self.probes[k][0], ROLE_NODES["probes"][s]["gp"]),
+                      (self.probes[k][1], ROLE_NODES["probes"][s]["gn"])]
+        pairs += [(p, bit_node(i)) for i, p in enumerate(self.code_bits)]
+        return {p.upper(): n for p, n in pairs}
+
+    def ports(self) -> list[str]:
+        return list(self.port_nodes())
+
+
+def _role_map(obj: object, keys: tuple[str, ...], where: str) -> dict:
+    if not isinstance(obj, dict):
+        raise FlowError(f"bench_roles garbled: {where} is {obj!r}, not a map")
+    if set(obj) != set(keys):
+        raise FlowError(f"bench_roles garbled: {where} has keys {sorted(obj)}, "
+                        f"expected {sorted(keys)}")
+    return obj
+
+
+def _port_name(obj: object, where: str) -> str:
+    if not isinstance(obj, str) or not _PORT_RE.match(obj):
+        raise FlowError(f"bench_roles garbled: {where} is {obj!r}, not a port name")
+    return obj
+
+
+def parse_roles(obj: object, where: str = "manifest") -> Roles:
+    """Roles from a manifest's `bench_roles` value; FlowError when it is
+    missing (None), not of the contract's shape, or names a port twice."""
+    if obj is None:
+        raise FlowError(f"{where} has no \"bench_roles\": the bench cannot tell the DUT's ports")
+    top = _role_map(obj, ("outputs", "switch_rail", "driver_rail", "ground", "phases",
+                          "code_bits", "probes"), "bench_roles")
+    outs = _role_map(top["outputs"], SIDES, "outputs")
+    phases = _role_map(top["phases"], SIDES, "phases")
+    probes = _role_map(top["probes"], SIDES, "probes")
+    ph, pr = [], []
+    for s in SIDES:
+        m = _role_map(phases[s], ("php", "phnb"), f"phases.{s}")
+        ph.append((_port_name(m["php"], f"phases.{s}.php"), _port_name(m["phnb"], f"phases.{s}.phnb")))
+        m = _role_map(probes[s], ("gp", "gn"), f"probes.{s}")
+        pr.append((_port_name(m["gp"], f"probes.{s}.gp"), _port_name(m["gn"], f"probes.{s}.gn")))
+    bits = top["code_bits"]
+    if not isinstance(bits, list) or not bits:
+        raise FlowError(f"bench_roles garbled: code_bits is {bits!r}, not a non-empty list")
+    roles = Roles(
+        outputs=tuple(_port_name(outs[s], f"outputs.{s}") for s in SIDES),
+        switch_rail=_port_name(top["switch_rail"], "switch_rail"),
+        driver_rail=_port_name(top["driver_rail"], "driver_rail"),
+        ground=_port_name(top["ground"], "ground"),
+        phases=tuple(ph),
+        code_bits=tuple(_port_name(b, f"code_bits[{i}]") for i, b in enumerate(bits)),
+        probes=tuple(pr))
+    names = [roles.outputs[0], roles.outputs[1], roles.switch_rail, roles.driver_rail,
+             roles.ground, *[p for pair in ph for p in pair], *roles.code_bits,
+             *[p for pair in pr for p in pair]]
+    upper = [n.upper() for n in names]
+    twice = sorted({n for n in upper if upper.count(n) > 1})
+    if twice:
+        raise FlowError(f"bench_roles garbled: port(s) {twice} given more than one role")
+    return roles
 
 
 def subckt_ports(netlist_text: str, name: str) -> list[str]:
@@ -89,24 +202,21 @@ def subckt_ports(netlist_text: str, name: str) -> list[str]:
     return found[0]
 
 
-def bench_node(port: str) -> str:
-    """Bench node for a DUT port: the port name in lower case, VSS -> 0."""
-    p = port.upper()
-    return "0" if p == "VSS" else p.lower()
-
-
-def instance_line(top: str, header_ports: list[str], n_cells: int) -> str:
+def instance_line(top: str, header_ports: list[str], roles: Roles) -> str:
     """`XDUT ... top`, nodes in the header's own order, matched by name."""
-    want = {p.upper() for p in slice_ports(n_cells)}
+    nodes = roles.port_nodes()
     have = [p.upper() for p in header_ports]
     if len(set(have)) != len(have):
         raise FlowError(f".subckt {top} repeats a port: {header_ports}")
-    missing = sorted(want - set(have))
-    extra = sorted(set(have) - want)
+    missing = [p for p in nodes if p not in set(have)]
+    extra = [p for p in header_ports if p.upper() not in nodes]
     if missing or extra:
-        raise FlowError(f".subckt {top} ports differ from the contract: missing {missing}, unexpected {extra}")
-    return "XDUT " + " ".join(bench_node(p) for p in header_ports) + f" {top}"
+        raise FlowError(f".subckt {top} ports differ from bench_roles: missing {missing}, "
+                        f"without a role {extra}")
+    return "XDUT " + " ".join(nodes[p] for p in have) + f" {top}"
 
+
+# ---------------------------------------------------------------- the bench
 
 @dataclass(frozen=True)
 class Bench:
@@ -117,8 +227,9 @@ class Bench:
     netlist: Path             # DUT netlist (.subckt top ...)
     top: str
     n_cells: int
+    roles: Roles
     network: OutputNetwork
-    vdd_v: float
+    vdd_v: float              # switch rail
     duty: float
     skip_periods: int
     take_periods: int
@@ -127,12 +238,17 @@ class Bench:
     extra_control: tuple[str, ...] = field(default=())
 
     @property
+    def vdrv_v(self) -> float:
+        """Driver rail: the corner's input-rail voltage."""
+        return float(self.corner["vin_v"])
+
+    @property
     def period_s(self) -> float:
         return 1.0 / self.network.fc_hz
 
     @property
     def t0_s(self) -> float:
-        """50% crossing of the first pMOS turn-on of the positive side."""
+        """50% crossing of the first phi_p rise of the positive side."""
         return self.edge_s
 
     @property
@@ -147,25 +263,39 @@ class Bench:
     def name(self) -> str:
         return f"{self.kind}_{self.corner_name}_c{self.code}"
 
+    def bits(self) -> list[int]:
+        """The code in binary, code_bits order (least significant first)."""
+        return [(self.code >> i) & 1 for i in range(len(self.roles.code_bits))]
+
     def validate(self) -> None:
         if self.kind not in KINDS:
             raise FlowError(f"netlist kind {self.kind!r} not in {KINDS}")
+        if not isinstance(self.roles, Roles):
+            raise FlowError("bench has no port roles")
         if not (isinstance(self.code, int) and 0 <= self.code <= self.n_cells):
             raise FlowError(f"code {self.code!r} outside 0..{self.n_cells}")
+        k = len(self.roles.code_bits)
+        if self.n_cells >= 2 ** k:
+            raise FlowError(f"{k} code bits cannot hold the codes 0..{self.n_cells}")
         if not 0.0 < self.duty < 1.0:
             raise FlowError(f"duty {self.duty} must be inside (0, 1) for non-overlapping drive")
         on = self.duty * self.period_s / 2.0
         if not self.edge_s < on:
             raise FlowError(f"edge {self.edge_s} s not shorter than the on time {on} s")
+        if not self.edge_s < (1.0 - self.duty) * self.period_s / 2.0:
+            raise FlowError(f"edge {self.edge_s} s not shorter than the phase gap")
         if not (self.skip_periods >= 0 and self.take_periods >= 1):
             raise FlowError("skip_periods >= 0 and take_periods >= 1 required")
         if not (0 < self.tstep_s < self.period_s / 20):
             raise FlowError(f"tstep {self.tstep_s} s too coarse for the period {self.period_s} s")
         if not self.vdd_v > 0:
             raise FlowError(f"switch rail {self.vdd_v} V")
-        for key in ("mos", "res", "cap", "temp_c"):
+        for key in ("mos", "res", "cap", "temp_c", "vin_v"):
             if key not in self.corner:
                 raise FlowError(f"corner {self.corner_name} lacks {key}")
+        v = self.corner["vin_v"]
+        if not (isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0):
+            raise FlowError(f"corner {self.corner_name}: vin_v {v!r} is not a positive voltage")
 
 
 def _pulse(v_off: float, v_on: float, t_on: float, b: Bench) -> str:
@@ -179,24 +309,24 @@ def _pulse(v_off: float, v_on: float, t_on: float, b: Bench) -> str:
             f"{pw:.9e} {b.period_s:.9e})")
 
 
-def drive_lines(b: Bench) -> list[str]:
-    """Gate sources of every cell of both sides for code b.code."""
-    lines = []
-    v = b.vdd_v
+def phase_times(b: Bench) -> dict[str, tuple[float, float]]:
+    """Side -> (start of phi_p, start of phi_n), 50% crossings, in [0, T)."""
     half = b.period_s / 2.0
-    # (side, start of this side's Up phase)
-    for side, t_up in (("p", b.t0_s), ("n", b.t0_s + half)):
-        t_down = t_up + half if side == "p" else b.t0_s
-        for i in range(b.n_cells):
-            gp, gn = f"gp_{side}{i}", f"gn_{side}{i}"
-            if i < b.code:
-                # pMOS gate low during Up, nMOS gate high during Down
-                lines.append(f"VGP{side.upper()}{i} {gp} 0 {_pulse(v, 0.0, t_up, b)}")
-                lines.append(f"VGN{side.upper()}{i} {gn} 0 {_pulse(0.0, v, t_down, b)}")
-            else:
-                # idle: nMOS on, pMOS off -> bottom plate grounded
-                lines.append(f"VGP{side.upper()}{i} {gp} 0 DC {v:.6g}")
-                lines.append(f"VGN{side.upper()}{i} {gn} 0 DC {v:.6g}")
+    return {"P": (b.t0_s, b.t0_s + half), "N": (b.t0_s + half, b.t0_s)}
+
+
+def drive_lines(b: Bench) -> list[str]:
+    """Phase sources of both sides and the static code bits."""
+    v = b.vdrv_v
+    lines = []
+    for s, (t_p, t_n) in phase_times(b).items():
+        php = ROLE_NODES["phases"][s]["php"]
+        phnb = ROLE_NODES["phases"][s]["phnb"]
+        # php high while phi_p is on; phnb low while phi_n is on
+        lines.append(f"V{php.upper()} {php} 0 {_pulse(0.0, v, t_p, b)}")
+        lines.append(f"V{phnb.upper()} {phnb} 0 {_pulse(v, 0.0, t_n, b)}")
+    for i, bit in enumerate(b.bits()):
+        lines.append(f"VBIT{i} {bit_node(i)} 0 DC {v if bit else 0.0:.6g}")
     return lines
 
 
@@ -210,9 +340,11 @@ def deck_text(b: Bench) -> str:
     ports = subckt_ports(netlist_text, b.top)
     c = b.corner
     net = b.network
+    out = ROLE_NODES["outputs"]
     lines = [
         f"* aster bench: {b.top} {b.kind} netlist, corner {b.corner_name}, code {b.code}",
-        "* written by aster.bench.deck; every value computed from params and the specification",
+        "* written by aster.bench.deck; every value computed from params and the specification,",
+        "* every DUT port found by its role in the manifest's bench_roles",
         f".lib {mdir / 'cornerMOSlv.lib'} {c['mos']}",
         f".lib {mdir / 'cornerRES.lib'} {c['res']}",
         f".lib {mdir / 'cornerCAP.lib'} {c['cap']}",
@@ -221,17 +353,19 @@ def deck_text(b: Bench) -> str:
         ".option warn=1",
         "",
         "* DUT, ports matched by name",
-        instance_line(b.top, ports, b.n_cells),
+        instance_line(b.top, ports, b.roles),
         "",
-        "* switch rail",
-        f"VRAIL vdd 0 DC {b.vdd_v:.6g}",
+        "* switch rail (P_s, the DE figure) and driver rail (P_drv, the corner's vin_v)",
+        f"{SWITCH_SOURCE} {ROLE_NODES['switch_rail']} 0 DC {b.vdd_v:.6g}",
+        f"{DRIVER_SOURCE} {ROLE_NODES['driver_rail']} 0 DC {b.vdrv_v:.6g}",
         "",
         f"* output network: {net.r_x_ohm} ohm single-sided at the top plates",
-        *spice_lines(net, "p", "top_p", "u_p"),
-        *spice_lines(net, "n", "top_n", "u_n"),
-        f"RL u_p u_n {net.r_load_ohm:.9e}",
+        *spice_lines(net, "p", out["P"], U_NODES["P"]),
+        *spice_lines(net, "n", out["N"], U_NODES["N"]),
+        f"RL {U_NODES['P']} {U_NODES['N']} {net.r_load_ohm:.9e}",
         "",
-        f"* gate drive: D={b.duty}, T={b.period_s:.9e} s, edges {b.edge_s:.3e} s, code {b.code}",
+        f"* phases: D={b.duty}, T={b.period_s:.9e} s, edges {b.edge_s:.3e} s, levels 0/{b.vdrv_v:g} V;"
+        f" code {b.code} = bits {''.join(str(x) for x in reversed(b.bits()))}",
         *drive_lines(b),
         "",
         ".control",
@@ -267,7 +401,8 @@ _LIB_RE = re.compile(r"^\.lib\s+(\S+)\s+(\S+)\s*$", re.IGNORECASE)
 
 
 def deck_corner(text: str) -> dict:
-    """Read back the corner a deck loads: {mos, res, cap, temp_c, vrail_v}.
+    """Read back the corner a deck loads: {mos, res, cap, temp_c, vrail_v,
+    vdrv_v} (the switch and driver rail sources).
 
     Used by tests to compare decks with the specification's corners.
     """
@@ -284,9 +419,12 @@ def deck_corner(text: str) -> dict:
             out[key] = m.group(2)
         elif line.lower().startswith(".temp"):
             out["temp_c"] = float(line.split()[1])
-        elif line.upper().startswith("VRAIL "):
+        elif line.upper().startswith((SWITCH_SOURCE + " ", DRIVER_SOURCE + " ")):
             toks = line.split()
             if toks[3].upper() != "DC":
                 raise FlowError(f"rail source not DC: {line}")
-            out["vrail_v"] = float(toks[4])
+            key = "vrail_v" if toks[0].upper() == SWITCH_SOURCE else "vdrv_v"
+            if key in out:
+                raise FlowError(f"deck has two {toks[0]} sources")
+            out[key] = float(toks[4])
     return out

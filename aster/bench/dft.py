@@ -11,7 +11,12 @@ P_out = |U1|^2 / (2 R_L) for the differential output u_out = u+ - u-
 ("RF Switched-Capacitor Power Amplifier Modeling", Section III.A: the
 power of the fundamental of u_out into R_L). P_s is the mean over the
 same window of the power the switch-rail source delivers (Section III.C
-counts the supply power from V_dd only). DE = P_out / P_s.
+counts the supply power from V_dd only). DE = P_out / P_s. The driver
+rail's power is taken the same way (window_mean of -v*i of its source)
+and kept out of DE.
+
+dead_times gives the two gaps between the switch gates of one cell (nMOS
+off to pMOS on, pMOS off to nMOS on) at a level crossing.
 """
 from __future__ import annotations
 
@@ -148,14 +153,18 @@ def crossings(t, y, level: float, rising: bool, t_start: float, t_stop: float) -
     return tc[(tc >= t_start) & (tc <= t_stop)]
 
 
-def nonoverlap_gap(t, gp, gn, level: float, t_start: float, t_stop: float) -> float:
-    """Least dead time between the pMOS and nMOS of one cell in the window.
+def dead_times(t, gp, gn, level: float, t_start: float, t_stop: float) -> tuple[float, float]:
+    """Least dead time of each direction between the pMOS and nMOS of one cell.
 
     The pMOS is on while its gate gp is below level, the nMOS while its
-    gate gn is above it (level: half the drive swing). After each turn-off
-    of one device the gap is the time to the next turn-on of the other; if
-    the other is already on at that instant, the gap is minus the time the
-    two have conducted together. Returns the least gap of the window.
+    gate gn is above it (level: half the drive swing). Returns
+    (n_off_p_on, p_off_n_on): the least time, over the turn-offs inside
+    [t_start, t_stop] whose partner edge is inside it too, from gn falling
+    (nMOS off) to the next gp falling (pMOS on), and from gp rising (pMOS
+    off) to the next gn rising (nMOS on). When the other device is already
+    on at a turn-off, that gap is minus the time the two have conducted
+    together. Times are linear interpolations of the crossings. A direction
+    without such a pair raises FlowError.
     """
     t = _check_vector("time", t)
     gp = _check_vector("pMOS gate", gp)
@@ -166,11 +175,12 @@ def nonoverlap_gap(t, gp, gn, level: float, t_start: float, t_stop: float) -> fl
     p_on = crossings(t, gp, level, False, t_start, t_stop)
     n_on = crossings(t, gn, level, True, t_start, t_stop)
     n_off = crossings(t, gn, level, False, t_start, t_stop)
-    gaps = []
+    out = []
     # (turn-offs of A, turn-ons of B, "B is on" test on B's gate at a time)
-    cases = ((p_off, n_on, lambda x: np.interp(x, t, gn) > level),
-             (n_off, p_on, lambda x: np.interp(x, t, gp) < level))
-    for offs, ons, other_on in cases:
+    cases = (("nMOS off -> pMOS on", n_off, p_on, lambda x: np.interp(x, t, gp) < level),
+             ("pMOS off -> nMOS on", p_off, n_on, lambda x: np.interp(x, t, gn) > level))
+    for what, offs, ons, other_on in cases:
+        gaps = []
         for a in offs:
             if other_on(a):
                 before = ons[ons < a]
@@ -179,6 +189,13 @@ def nonoverlap_gap(t, gp, gn, level: float, t_start: float, t_stop: float) -> fl
             after = ons[ons >= a]
             if after.size:
                 gaps.append(after[0] - a)
-    if not gaps:
-        raise FlowError("no switching edges in the window: no non-overlap gap to measure")
-    return float(min(gaps))
+        if not gaps:
+            raise FlowError(f"no switching edges in the window: no {what} gap to measure")
+        out.append(float(min(gaps)))
+    return out[0], out[1]
+
+
+def nonoverlap_gap(t, gp, gn, level: float, t_start: float, t_stop: float) -> float:
+    """Least dead time of one cell in the window, over both directions
+    (the smaller of dead_times())."""
+    return min(dead_times(t, gp, gn, level, t_start, t_stop))

@@ -4,9 +4,22 @@
     python -m aster.bench.run --design slice4 --schematic-only
 
 Inputs: params/<design>.toml ([design], [unit], [array], [bench]), the
-specification's corners and switch rail (aster.spec), the generator's
-build/<design>/<top>.spice and <top>.json, and for the extracted set
-the netlist named by build/<design>/pex/report.json (key "netlist").
+specification's corners (their vin_v is the driver rail) and switch rail
+(aster.spec), the generator's build/<design>/<top>.spice and <top>.json
+(its `bench_roles` name every port the bench drives or reads), and for
+the extracted set the netlist named by build/<design>/pex/report.json
+(key "netlist").
+
+A run is run_ngspice (deck, ngspice, log) then measure (figures from the
+vector file): P_out, P_s and DE as aster.bench.dft defines them; p_drv_w,
+the driver rail's mean power over the same window; the gaps at the switch
+gates of cell 0 of each side (the probes), at 50 % of VDRV, least over the
+window and both sides: gap_n_off_p_on_s (GN falling to GP falling),
+gap_p_off_n_on_s (GP rising to GN rising) and gap_s, the smaller; and
+gap_in_s, the same least gap on the phase lines (NOT php against phnb,
+i.e. what the gates would see through ideal drivers). At code 0 every
+cell is idle: the gate gaps are null, and the probes must stay high
+(pMOS off, nMOS on) or the run fails.
 
 Outputs: build/<design>/sim/<kind>_<corner>_c<code>/ (deck, .spiceinit,
 ngspice log, vectors, result.json), build/<design>/sim/results.json and
@@ -17,6 +30,7 @@ specification row (the gate does).
 from __future__ import annotations
 
 import argparse
+import dataclasses
 import json
 import math
 import os
@@ -28,12 +42,14 @@ from concurrent.futures import ProcessPoolExecutor
 from concurrent.futures.process import BrokenProcessPool
 from pathlib import Path
 
+import numpy as np
+
 from .. import spec as spec_mod
 from ..build import load_manifest, manifest_ports, products, write_step_report
 from ..paths import FlowError, build_dir, load_params, params_file
 from . import deck as deck_mod
-from .deck import KINDS, Bench
-from .dft import figures, nonoverlap_gap
+from .deck import KINDS, ROLE_NODES, SIDES, Bench, Roles
+from .dft import dead_times, figures, window_mean
 from .network import OutputNetwork, describe, from_params
 from .waves import read_wrdata
 
@@ -73,17 +89,27 @@ def schematic_netlist(design: str, top: str) -> Path:
     return p
 
 
-def check_manifest(design: str, top: str, n_cells: int) -> dict:
-    p = build_dir(design) / f"{top}.json"
+def manifest_file(design: str, top: str) -> Path:
+    return build_dir(design) / f"{top}.json"
+
+
+def check_manifest(design: str, top: str, n_cells: int) -> Roles:
+    """The top cell's port roles (manifest key `bench_roles`), checked
+    against the manifest's own ports and the parameter file's cells."""
+    p = manifest_file(design, top)
     man = load_manifest(p)
     if man["cell"] != top:
         raise FlowError(f"manifest {p} is of cell {man['cell']!r}, not {top!r}")
     if man.get("cells_per_side") != n_cells:
         raise FlowError(f"manifest cells_per_side {man.get('cells_per_side')!r} != params {n_cells}")
-    names = manifest_ports(man)
-    if sorted(n.upper() for n in names) != sorted(deck_mod.slice_ports(n_cells)):
-        raise FlowError(f"manifest ports {names} differ from the bench's {deck_mod.slice_ports(n_cells)}")
-    return man
+    roles = deck_mod.parse_roles(man.get("bench_roles"), f"manifest {p}")
+    names = [n.upper() for n in manifest_ports(man)]
+    missing = [r for r in roles.ports() if r not in names]
+    extra = [n for n in names if n not in roles.port_nodes()]
+    if missing or extra:
+        raise FlowError(f"manifest {p}: bench_roles and the ports differ: ports missing {missing}, "
+                        f"ports without a role {extra}")
+    return roles
 
 
 def extracted_netlist(design: str) -> Path:
@@ -125,20 +151,20 @@ def plan(design: str, kinds: tuple[str, ...] = KINDS, codes: list[int] | None = 
     spec = spec_mod.load()
     all_corners = spec_mod.corners(spec)
     vdd = spec_mod.switch_rail_v(spec)
+    roles = check_manifest(design, top, n_cells)
     netlists = {}
     if "schematic" in kinds:
         netlists["schematic"] = schematic_netlist(design, top)
-        check_manifest(design, top, n_cells)
     if "extracted" in kinds:
         netlists["extracted"] = extracted_netlist(design)
     for kind, path in netlists.items():
-        # the top .subckt header must carry the contract's ports, by name
+        # the top .subckt header must carry the ports of bench_roles, by name
         try:
             text = path.read_text()
         except OSError as exc:
             raise FlowError(f"{kind} netlist unreadable: {path}: {exc}") from exc
         try:
-            deck_mod.instance_line(top, deck_mod.subckt_ports(text, top), n_cells)
+            deck_mod.instance_line(top, deck_mod.subckt_ports(text, top), roles)
         except FlowError as exc:
             raise FlowError(f"{kind} netlist {path}: {exc}") from exc
     use_codes = bp["codes"] if codes is None else codes
@@ -153,7 +179,8 @@ def plan(design: str, kinds: tuple[str, ...] = KINDS, codes: list[int] | None = 
                 raise FlowError(f"corner {cname!r} not in the specification")
             for code in use_codes:
                 b = Bench(kind=kind, corner_name=cname, corner=all_corners[cname], code=code,
-                          netlist=netlists[kind], top=top, n_cells=n_cells, network=net,
+                          netlist=netlists[kind], top=top, n_cells=n_cells, roles=roles,
+                          network=net,
                           vdd_v=vdd, duty=bp["duty"], skip_periods=bp["skip_periods"],
                           take_periods=bp["take_periods"], tstep_s=bp["tstep_s"])
                 b.validate()
@@ -181,14 +208,80 @@ def check_log(log: str) -> int:
     return sum(1 for line in log.splitlines() if _WARNING.search(line))
 
 
-def measured_gap(w: dict, level: float, t_start: float, t_stop: float) -> float:
-    """Least non-overlap gap of cell 0 over both sides (cell 0 switches for code >= 1)."""
-    return min(nonoverlap_gap(w["time"], w[f"v(gp_{s}0)"], w[f"v(gn_{s}0)"], level,
-                              t_start, t_stop) for s in ("p", "n"))
+def _vec(w: dict, name: str):
+    if name not in w:
+        raise FlowError(f"vector {name} missing")
+    return w[name]
 
 
-def simulate(b: Bench, run_dir: Path, timeout_s: float) -> dict:
-    """Write, run and measure one bench. Raises FlowError on any failure."""
+def measure_gaps(b: Bench, w: dict) -> dict:
+    """Gaps of one run (see the module docstring), from the vectors w."""
+    t = _vec(w, "time")
+    v = b.vdrv_v
+    level = v / 2.0
+    t0, t1 = b.t_start_s, b.t_stop_s
+    gate, inp = [], []
+    for s in SIDES:
+        ph = ROLE_NODES["phases"][s]
+        pr = ROLE_NODES["probes"][s]
+        # through ideal drivers an enabled cell has GP = NOT php, GN = NOT phnb
+        try:
+            inp.append(dead_times(t, v - _vec(w, f"v({ph['php']})"), v - _vec(w, f"v({ph['phnb']})"),
+                                  level, t0, t1))
+        except FlowError as exc:
+            raise FlowError(f"phase lines of side {s}: {exc}") from exc
+        gp, gn = _vec(w, f"v({pr['gp']})"), _vec(w, f"v({pr['gn']})")
+        if b.code == 0:
+            # every cell idle: GP and GN held high (pMOS off, nMOS on), no gap
+            inside = (t >= t0) & (t <= t1)
+            low = [n for n, x in (("GP", gp), ("GN", gn)) if not np.all(x[inside] > level)]
+            if low:
+                raise FlowError(f"code 0: probe {', '.join(low)} of side {s} falls below "
+                                f"{level:g} V: the idle cell 0 is not held with its pMOS off and nMOS on")
+            continue
+        try:
+            gate.append(dead_times(t, gp, gn, level, t0, t1))
+        except FlowError as exc:
+            raise FlowError(f"switch gates of side {s} (cell 0, code {b.code}): {exc}") from exc
+    out = {"gap_in_s": min(min(g) for g in inp)}
+    if gate:
+        np_gap = min(g[0] for g in gate)
+        pn_gap = min(g[1] for g in gate)
+        out.update(gap_n_off_p_on_s=np_gap, gap_p_off_n_on_s=pn_gap, gap_s=min(np_gap, pn_gap))
+    else:
+        out.update(gap_n_off_p_on_s=None, gap_p_off_n_on_s=None, gap_s=None)
+    return out
+
+
+def measure(b: Bench, w: dict) -> dict:
+    """Figures of one run from its vectors (read_wrdata of deck.VECTORS)."""
+    t = _vec(w, "time")
+    f0 = b.network.fc_hz
+    fig = figures(t, _vec(w, f"v({deck_mod.U_NODES['P']})"),
+                  _vec(w, f"v({deck_mod.U_NODES['N']})"),
+                  _vec(w, f"v({ROLE_NODES['switch_rail']})"),
+                  _vec(w, f"i({deck_mod.SWITCH_SOURCE.lower()})"),
+                  f0, b.t_start_s, b.take_periods, b.network.r_load_ohm)
+    v_drv = _vec(w, f"v({ROLE_NODES['driver_rail']})")
+    i_drv = _vec(w, f"i({deck_mod.DRIVER_SOURCE.lower()})")
+    p_drv = window_mean(t, -v_drv * i_drv, b.t_start_s, b.t_stop_s)
+    res = {
+        "p_out_w": fig.p_out_w,
+        "p_out_dbm": fig.p_out_dbm,
+        "p_s_w": fig.p_s_w,
+        "de": fig.de,
+        "p_drv_w": p_drv,
+        "u_out_amp_v": abs(fig.u1),
+        "u_out_phase_deg": math.degrees(math.atan2(fig.u1.imag, fig.u1.real)),
+    }
+    res.update(measure_gaps(b, w))
+    return res
+
+
+def run_ngspice(b: Bench, run_dir: Path, timeout_s: float) -> tuple[float, int]:
+    """Write the deck and run ngspice in run_dir; (seconds, warning count).
+
+    Raises FlowError on a failed run (exit status, time-out, log)."""
     run_dir = Path(run_dir)
     deck = deck_mod.write(b, run_dir)
     t_begin = time.monotonic()
@@ -208,27 +301,33 @@ def simulate(b: Bench, run_dir: Path, timeout_s: float) -> dict:
         warnings = check_log(log)
     except FlowError as exc:
         raise FlowError(f"{b.name}: {exc}") from exc
-    w = read_wrdata(run_dir / deck_mod.WAVES_FILE, deck_mod.VECTORS)
-    f0 = b.network.fc_hz
-    fig = figures(w["time"], w["v(u_p)"], w["v(u_n)"], w["v(vdd)"], w["i(vrail)"],
-                  f0, b.t_start_s, b.take_periods, b.network.r_load_ohm)
-    gap = measured_gap(w, b.vdd_v / 2.0, b.t_start_s, b.t_stop_s) if b.code > 0 else None
+    return seconds, warnings
+
+
+def measure_file(b: Bench, waves: Path) -> dict:
+    """measure() of a vector file."""
+    return measure(b, read_wrdata(waves, deck_mod.VECTORS))
+
+
+def simulate(b: Bench, run_dir: Path, timeout_s: float) -> dict:
+    """Write, run and measure one bench. Raises FlowError on any failure."""
+    run_dir = Path(run_dir)
+    seconds, warnings = run_ngspice(b, run_dir, timeout_s)
+    try:
+        fig = measure_file(b, run_dir / deck_mod.WAVES_FILE)
+    except FlowError as exc:
+        raise FlowError(f"{b.name}: {exc}") from exc
     res = {
         "netlist": b.kind,
         "corner": b.corner_name,
         "code": b.code,
-        "p_out_w": fig.p_out_w,
-        "p_out_dbm": fig.p_out_dbm,
-        "p_s_w": fig.p_s_w,
-        "de": fig.de,
+        **fig,
         "periods": b.take_periods,
         "skip_periods": b.skip_periods,
         "tstep_s": b.tstep_s,
         "vdd_v": b.vdd_v,
+        "vdrv_v": b.vdrv_v,
         "temp_c": float(b.corner["temp_c"]),
-        "u_out_amp_v": abs(fig.u1),
-        "u_out_phase_deg": math.degrees(math.atan2(fig.u1.imag, fig.u1.real)),
-        "gap_s": gap,
         "warnings": warnings,
         "seconds": seconds,
         "run_dir": str(run_dir),
@@ -286,16 +385,21 @@ def run_benches(benches: list[Bench], sim_dir: Path, timeout_s: float,
     return results, failures
 
 
+def _ps(x: float | None) -> str:
+    return "none" if x is None else f"{x * 1e12:.2f}"
+
+
 def format_table(results: list[dict]) -> list[str]:
     out = [f"{'netlist':10s} {'corner':8s} {'code':>4s} {'P_out(dBm)':>10s} {'P_s(mW)':>9s} "
-           f"{'DE(%)':>7s} {'|U1|(V)':>8s} {'gap(ps)':>8s} {'run(s)':>7s}"]
+           f"{'DE(%)':>7s} {'P_drv(mW)':>9s} {'|U1|(V)':>8s} {'gap(ps)':>8s} {'n>p(ps)':>8s} "
+           f"{'p>n(ps)':>8s} {'in(ps)':>7s} {'run(s)':>7s}"]
     for r in results:
         dbm = "-inf" if r["p_out_dbm"] is None else f"{r['p_out_dbm']:.3f}"
         de = "n/a" if r["de"] is None else f"{100 * r['de']:.2f}"
-        gap = "n/a" if r["gap_s"] is None else f"{r['gap_s'] * 1e12:.2f}"
         out.append(f"{r['netlist']:10s} {r['corner']:8s} {r['code']:4d} {dbm:>10s} "
-                   f"{r['p_s_w'] * 1e3:9.4f} {de:>7s} {r['u_out_amp_v']:8.4f} {gap:>8s} "
-                   f"{r['seconds']:7.2f}")
+                   f"{r['p_s_w'] * 1e3:9.4f} {de:>7s} {r['p_drv_w'] * 1e3:9.4f} "
+                   f"{r['u_out_amp_v']:8.4f} {_ps(r['gap_s']):>8s} {_ps(r['gap_n_off_p_on_s']):>8s} "
+                   f"{_ps(r['gap_p_off_n_on_s']):>8s} {_ps(r['gap_in_s']):>7s} {r['seconds']:7.2f}")
     return out
 
 
@@ -322,8 +426,10 @@ def step(design: str, kinds: tuple[str, ...] = KINDS) -> int:
                                                  "error": str(exc)},
                           products(design, [params_file(design)]))
         raise
-    # the netlists every figure comes from, and the parameters of the benches
-    judged = products(design, [params_file(design)] + sorted({b.netlist for b in benches}))
+    # the netlists every figure comes from, the manifest naming the ports'
+    # roles, and the parameters of the benches
+    judged = products(design, [params_file(design), manifest_file(design, benches[0].top)]
+                      + sorted({b.netlist for b in benches}))
     timeout_s = _bench_params(load_params(design))["timeout_s"]
     jobs = jobs_for(len(benches))
     print(f"sim: {design}: {len(benches)} runs ({', '.join(kinds)}), {jobs} workers, "
@@ -349,8 +455,10 @@ def step(design: str, kinds: tuple[str, ...] = KINDS) -> int:
         "workers": jobs,
         "network": _network_dict(b0.network),
         "drive": {"duty": b0.duty, "edge_s": b0.edge_s, "vdd_v": b0.vdd_v,
+                  "vdrv_v": {b.corner_name: b.vdrv_v for b in benches},
                   "period_s": b0.period_s, "skip_periods": b0.skip_periods,
                   "take_periods": b0.take_periods, "tstep_s": b0.tstep_s},
+        "roles": dataclasses.asdict(b0.roles),
     }
     write_step_report(design, "sim", passed, report, judged)
     for line in format_table(results):
