@@ -159,3 +159,25 @@ def test_gap_without_edges_raises():
     t = np.linspace(0, 4 * T, 1001)
     with pytest.raises(FlowError, match="no switching edges"):
         dft.nonoverlap_gap(t, np.ones_like(t), np.ones_like(t), 0.5, T, 3 * T)
+
+
+@pytest.mark.parametrize("up,down", [(20.0, 30.0), (30.0, 20.0), (-10.0, 25.0)])
+def test_dead_times_name_each_direction(up, down):
+    """_gates: the nMOS turns on `up` ps after the pMOS turns off (pMOS off
+    -> nMOS on), the pMOS `down` ps after the nMOS turns off (nMOS off ->
+    pMOS on); an overlap is negative."""
+    t = np.arange(0, 4000e-12, 0.05e-12)
+    gp, gn, cyc = _gates(t, up, down)
+    n_off_p_on, p_off_n_on = dft.dead_times(t, gp, gn, 0.5, cyc, 3 * cyc)
+    assert n_off_p_on * 1e12 == pytest.approx(down, abs=0.1)
+    assert p_off_n_on * 1e12 == pytest.approx(up, abs=0.1)
+
+
+def test_dead_times_need_both_directions():
+    """One pair of edges only (the nMOS never turns on again inside the
+    window): the missing direction is named."""
+    t = np.arange(0, 400e-12, 0.05e-12)
+    gp = np.where(t < 100e-12, 0.0, 1.0)        # pMOS on, then off at 100 ps
+    gn = np.where(t < 150e-12, 0.0, 1.0)        # nMOS on from 150 ps
+    with pytest.raises(FlowError, match="no nMOS off -> pMOS on gap"):
+        dft.dead_times(t, gp, gn, 0.5, 0.0, 400e-12)

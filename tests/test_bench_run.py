@@ -1,18 +1,33 @@
-"""The sim step on the generator's slice, with independent cross-checks.
+"""The sim step on a gated slice, with independent cross-checks.
 
-Runs ngspice (about 0.6 s a run). Every test works on a copy of the
-generated build in tmp_path (ASTER_BUILD), with at most 2 workers.
+The DUT is the hand-written gated slice of tests/cases/bench/
+(slice_gated.spice: 4 gated cells a side and a small decoder, with the
+ports of the interface contract; slice_gated.json: its manifest with
+`bench_roles`), copied into a build folder under tmp (ASTER_BUILD), until
+the generator draws the slice. ngspice runs (about 7 s a run, at most 2
+at a time) are few: one step of 6 runs (codes 0, 2, 4 at the typical
+corner, schematic and an "extracted" netlist whose header lists the ports
+in reverse) and one long run (skip 20, take 4 periods, code 4) that
+carries ngspice's own measurements. Every other test reuses their waves
+(copied, then damaged) or plants a failure without running ngspice.
 
-Cross-checks:
+Cross-checks (independent calculations):
 (a) ngspice's own `fourier` of u+ - u- against aster.bench.dft;
-(b) ngspice's `meas tran avg` of the rail power against P_s;
-(c) P_out against a hand analysis of the ideal lossless SCPA with this
+(b) ngspice's `meas tran avg` of the switch-rail power against P_s and of
+    the driver-rail power -v*i of VDRIVE against P_drv;
+(c) ngspice's `meas tran ... TRIG ... TARG` of each dead time at the
+    switch gates and on the phase lines against the gaps;
+(d) P_out against a hand analysis of the ideal lossless SCPA with this
     network (derivation in test_p_out_against_hand_analysis);
-(e) the short bench against a long one (skip 20, take 4 periods).
+(e) the short bench (the parameter file's window) against a long one
+    (skip 20, take 4 periods), and the first 8 periods of the long run
+    against the step's own short run.
 """
 from __future__ import annotations
 
+import contextlib
 import dataclasses
+import io
 import json
 import math
 import re
@@ -22,117 +37,317 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from aster import spec
+from aster import gate, spec
+from aster.bench import deck as deck_mod
 from aster.bench import dft
 from aster.bench import run as run_mod
+from aster.bench.network import from_params
 from aster.bench.waves import read_wrdata
-from aster.bench import deck as deck_mod
 from aster.paths import FlowError, load_params
 
+CASES = Path(__file__).parent / "cases" / "bench"
+DUT = CASES / "slice_gated.spice"
+MANIFEST = CASES / "slice_gated.json"
 PARAMS = load_params("slice4")
 TOP = PARAMS["design"]["name"]
 N = PARAMS["array"]["cells_per_side"]
-RESULT_KEYS = {"netlist", "corner", "code", "p_out_w", "p_out_dbm", "p_s_w", "de", "periods",
-               "tstep_s", "vdd_v"}
+T = 1 / PARAMS["bench"]["fc_hz"]
+D = PARAMS["bench"]["duty"]
+GAP_IN = (1 - D) * T / 2              # the phase lines' gap, (1-D)T/2
+STEP_CODES = [0, 2, 4]
+RESULT_KEYS = {"netlist", "corner", "code", "p_out_w", "p_out_dbm", "p_s_w", "de", "p_drv_w",
+               "gap_n_off_p_on_s", "gap_p_off_n_on_s", "gap_s", "gap_in_s", "periods",
+               "tstep_s", "vdd_v", "vdrv_v"}
+GAPS = ("gap_n_off_p_on_s", "gap_p_off_n_on_s", "gap_s")
+
+
+def _make_build(root: Path) -> Path:
+    """build/slice4 holding the hand-written DUT and its manifest."""
+    d = root / "slice4"
+    d.mkdir(parents=True)
+    shutil.copy(DUT, d / f"{TOP}.spice")
+    shutil.copy(MANIFEST, d / f"{TOP}.json")
+    return d
+
+
+def _fake_extraction(build: Path) -> Path:
+    """An 'extracted' netlist: the schematic one with the top header's ports reversed."""
+    text = (build / f"{TOP}.spice").read_text()
+    ports = deck_mod.subckt_ports(text, TOP)
+    head = f".subckt {TOP} " + " ".join(ports)
+    assert head in text
+    pex = build / "pex"
+    pex.mkdir(exist_ok=True)
+    net = pex / f"{TOP}_extracted.spice"
+    net.write_text(text.replace(head, f".subckt {TOP} " + " ".join(reversed(ports))))
+    (pex / "report.json").write_text(json.dumps({"step": "pex", "passed": True, "netlist": str(net)}))
+    return net
+
+
+def _small_plan(orig, codes, corners):
+    """run_mod.plan reduced to some codes and corners (for monkeypatch)."""
+    def plan(design, kinds=deck_mod.KINDS, **_ignored):
+        return orig(design, kinds, codes=codes, corners=corners)
+    return plan
+
+
+@pytest.fixture(scope="module")
+def step_run(tmp_path_factory) -> dict:
+    """One sim step: schematic and 'extracted', codes 0, 2, 4, typical (6 runs)."""
+    root = tmp_path_factory.mktemp("step")
+    build = _make_build(root)
+    _fake_extraction(build)
+    out = io.StringIO()
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setenv("ASTER_BUILD", str(root))
+        mp.setenv("ASTER_SIM_JOBS", "2")
+        mp.setattr(run_mod, "plan", _small_plan(run_mod.plan, STEP_CODES, ["typical"]))
+        with contextlib.redirect_stdout(out):
+            rc = run_mod.step("slice4")
+        benches = run_mod.plan("slice4")
+    sim = build / "sim"
+    return {"rc": rc, "out": out.getvalue(), "build": build, "benches": benches,
+            "report": json.loads((sim / "report.json").read_text()),
+            "results": json.loads((sim / "results.json").read_text()) if rc == 0 else None}
+
+
+def _bench(code=N, corner="typical", **over) -> deck_mod.Bench:
+    roles = deck_mod.parse_roles(json.loads(MANIFEST.read_text())["bench_roles"])
+    b = deck_mod.Bench(kind="schematic", corner_name=corner, corner=spec.corners()[corner],
+                       code=code, netlist=DUT, top=TOP, n_cells=N, roles=roles,
+                       network=from_params(PARAMS), vdd_v=spec.switch_rail_v(), duty=D,
+                       skip_periods=PARAMS["bench"]["skip_periods"],
+                       take_periods=PARAMS["bench"]["take_periods"],
+                       tstep_s=PARAMS["bench"]["tstep_ps"] * 1e-12)
+    return dataclasses.replace(b, **over) if over else b
+
+
+LONG = dict(skip_periods=20, take_periods=4)
+
+
+def _edge_meas(b: deck_mod.Bench) -> tuple[list[str], dict]:
+    """ngspice TRIG/TARG measurements of every dead time whose input edge
+    falls in b's window: (control lines, {name: (side, what, direction)})."""
+    lvl = b.vdrv_v / 2
+    on = b.duty * b.period_s / 2
+    lines, names = [], {}
+    for s, (t_p, t_n) in deck_mod.phase_times(b).items():
+        sl = s.lower()
+        ph, pr = deck_mod.ROLE_NODES["phases"][s], deck_mod.ROLE_NODES["probes"][s]
+        # (direction, input edge that starts it, trigger, target)
+        kinds = [
+            ("np", t_n + on, f"v({pr['gn']}) VAL={lvl} FALL=1", f"v({pr['gp']}) VAL={lvl} FALL=1",
+             f"v({ph['phnb']}) VAL={lvl} RISE=1", f"v({ph['php']}) VAL={lvl} RISE=1"),
+            ("pn", t_p + on, f"v({pr['gp']}) VAL={lvl} RISE=1", f"v({pr['gn']}) VAL={lvl} RISE=1",
+             f"v({ph['php']}) VAL={lvl} FALL=1", f"v({ph['phnb']}) VAL={lvl} FALL=1"),
+        ]
+        for d, t_edge, trig, targ, itrig, itarg in kinds:
+            for k in range(b.skip_periods + b.take_periods + 1):
+                td = t_edge + k * b.period_s
+                if not b.t_start_s - b.period_s <= td <= b.t_stop_s:
+                    continue
+                for what, a, z in (("gate", trig, targ), ("in", itrig, itarg)):
+                    name = f"m_{what}_{d}_{sl}_{k}"
+                    names[name] = (s, what, d)
+                    # from T/8 before the input edge: the trigger's and the
+                    # target's previous crossings of that direction lie
+                    # earlier still (drivers delay by about 0.3 T here)
+                    td_s = f"{td - b.period_s / 8:.9e}"
+                    lines.append(f"meas tran {name} TRIG {a} TD={td_s} TARG {z} TD={td_s}")
+    return lines, names
+
+
+@pytest.fixture(scope="module")
+def long_run(tmp_path_factory) -> dict:
+    """One long run (skip 20, take 4, code 4, typical) with ngspice's own
+    fourier, averages of the two rails' power and TRIG/TARG of every dead
+    time of the short window."""
+    b_short = _bench()
+    b = _bench(**LONG)
+    meas, names = _edge_meas(b_short)
+    ctl = [f"fourier {b.network.fc_hz:.9e} v(u_p,u_n)",
+           f"let psw = -v(vsw)*i({deck_mod.SWITCH_SOURCE.lower()})",
+           f"let pdrv = -v(vdrv)*i({deck_mod.DRIVER_SOURCE.lower()})",
+           "let esw = integ(psw)", "let edrv = integ(pdrv)"]
+    for tag, bb in (("short", b_short), ("long", b)):
+        for p, e in (("psw", "esw"), ("pdrv", "edrv")):
+            ctl += [f"meas tran {p}_{tag} avg {p} from={bb.t_start_s:.9e} to={bb.t_stop_s:.9e}",
+                    f"meas tran {e}_{tag}_a find {e} at={bb.t_start_s:.9e}",
+                    f"meas tran {e}_{tag}_b find {e} at={bb.t_stop_s:.9e}"]
+    b = dataclasses.replace(b, extra_control=tuple(ctl + meas))
+    d = tmp_path_factory.mktemp("long") / "run"
+    r = run_mod.simulate(b, d, 300)
+    return {"bench": b, "short": b_short, "result": r, "dir": d, "names": names,
+            "log": (d / "ngspice.log").read_text(),
+            "waves": read_wrdata(d / deck_mod.WAVES_FILE, deck_mod.VECTORS)}
 
 
 @pytest.fixture
-def sim_build(built_design, tmp_path, monkeypatch) -> Path:
-    """A copy of the generated views under tmp_path; the step writes there."""
-    d = tmp_path / "slice4"
-    d.mkdir()
-    for f in Path(built_design).iterdir():
-        if f.suffix in (".spice", ".json"):
-            shutil.copy(f, d / f.name)
+def sim_build(tmp_path, monkeypatch) -> Path:
+    """The hand-written DUT in a build folder under tmp_path; the step writes there."""
+    d = _make_build(tmp_path)
     monkeypatch.setenv("ASTER_BUILD", str(tmp_path))
     monkeypatch.setenv("ASTER_SIM_JOBS", "2")
     return d
 
 
-def _one(code=N, corner="typical", kind="schematic", **over):
-    b = run_mod.plan("slice4", (kind,), codes=[code], corners=[corner])[0]
-    return dataclasses.replace(b, **over) if over else b
-
-
-def _fake_extraction(sim_build: Path, reorder=True) -> Path:
-    """An 'extracted' netlist: the schematic one with the top header's ports reversed."""
-    text = (sim_build / f"{TOP}.spice").read_text()
-    ports = deck_mod.subckt_ports(text, TOP)
-    lines = text.splitlines()
-    out, skip = [], False
-    for ln in lines:
-        toks = ln.split()
-        if skip and ln.startswith("+"):
-            continue
-        skip = False
-        if len(toks) > 1 and toks[0].lower() == ".subckt" and toks[1] == TOP:
-            new = list(reversed(ports)) if reorder else ports
-            out.append(f".subckt {TOP} " + " ".join(new))
-            skip = True
-            continue
-        out.append(ln)
-    pex = sim_build / "pex"
-    pex.mkdir(exist_ok=True)
-    net = pex / f"{TOP}_extracted.spice"
-    net.write_text("\n".join(out) + "\n")
-    (pex / "report.json").write_text(json.dumps({"step": "pex", "passed": True, "netlist": str(net)}))
-    return net
-
-
 # ---------------------------------------------------------------- the step
 
-def test_schematic_step(sim_build, capsys):
-    rc = run_mod.step("slice4", kinds=("schematic",))
-    out = capsys.readouterr().out
-    assert rc == 0, out
-    sim = sim_build / "sim"
-    report = json.loads((sim / "report.json").read_text())
-    assert report["step"] == "sim" and report["passed"] is True
-    res = json.loads((sim / "results.json").read_text())
+def test_step_runs_the_plan(step_run):
+    assert step_run["rc"] == 0, step_run["out"]
+    rep, res = step_run["report"], step_run["results"]
+    assert rep["step"] == "sim" and rep["passed"] is True
+    assert rep["runs_planned"] == rep["runs_done"] == 2 * len(STEP_CODES)
     assert res["design"] == "slice4"
-    corners = list(spec.corners())
-    codes = PARAMS["bench"]["codes"]
-    assert len(res["runs"]) == len(corners) * len(codes) == report["runs_done"]
     seen = {(r["netlist"], r["corner"], r["code"]) for r in res["runs"]}
-    assert seen == {("schematic", c, k) for c in corners for k in codes}
-    T = 1 / PARAMS["bench"]["fc_hz"]
+    assert seen == {(k, "typical", c) for k in deck_mod.KINDS for c in STEP_CODES}
+    # the step judged the manifest whose roles it read, and both netlists
+    assert {"scpa_slice4.json", "scpa_slice4.spice", "pex/scpa_slice4_extracted.spice"} \
+        <= set(rep["products"])
+    assert rep["roles"]["code_bits"] == ["B0", "B1", "B2"]
+    assert rep["drive"]["vdrv_v"] == {"typical": spec.corners()["typical"]["vin_v"]}
     for r in res["runs"]:
         assert RESULT_KEYS <= set(r)
         assert r["vdd_v"] == spec.switch_rail_v()
+        assert r["vdrv_v"] == spec.corners()["typical"]["vin_v"]
         assert r["periods"] == PARAMS["bench"]["take_periods"]
-        assert math.isfinite(r["p_out_w"]) and math.isfinite(r["p_s_w"])
-        assert (sim / f"schematic_{r['corner']}_c{r['code']}" / "bench.cir").is_file()
-        if r["code"] > 0:
-            assert r["p_s_w"] > 0 and 0 < r["de"] < 1
-            assert r["p_out_dbm"] == pytest.approx(10 * math.log10(r["p_out_w"] / 1e-3))
-            assert r["de"] == pytest.approx(r["p_out_w"] / r["p_s_w"])
-            # the measured dead time is the drive's (1-D)T/2
-            assert r["gap_s"] == pytest.approx((1 - PARAMS["bench"]["duty"]) * T / 2, abs=0.5e-12)
-    # the printed table names every run
-    assert out.count("schematic ") >= len(res["runs"])
-    assert "PASSED" in out
+        run_dir = step_run["build"] / "sim" / f"{r['netlist']}_typical_c{r['code']}"
+        assert (run_dir / "bench.cir").is_file()
+        assert r["gap_in_s"] == pytest.approx(GAP_IN, abs=1e-15)
+    # the printed table names every run with its driver power and gaps
+    out = step_run["out"]
+    assert "P_drv(mW)" in out and "gap(ps)" in out and "in(ps)" in out and "PASSED" in out
+    rows = [ln.split()[1:] for ln in out.splitlines() if ln.startswith(("sim: schematic", "sim: extracted"))]
+    assert len(rows) == 2 * len(STEP_CODES)
+    for r in res["runs"]:
+        row = next(x for x in rows if x[:3] == [r["netlist"], r["corner"], str(r["code"])])
+        assert float(row[6]) == pytest.approx(r["p_drv_w"] * 1e3, abs=1e-4)
+        assert row[8] == ("none" if r["code"] == 0 else f"{r['gap_s'] * 1e12:.2f}")
 
 
-def test_one_failed_run_fails_the_step(sim_build, monkeypatch):
-    """A single run failing while the other 14 pass: the step fails and names it."""
-    orig = run_mod.simulate
+def _runs(step_run, netlist="schematic") -> dict[int, dict]:
+    return {r["code"]: r for r in step_run["results"]["runs"] if r["netlist"] == netlist}
+
+
+def test_code_zero_has_no_gap_and_the_others_do(step_run):
+    runs = _runs(step_run)
+    zero = runs[0]
+    assert all(zero[k] is None for k in GAPS)
+    assert zero["p_out_w"] < 1e-9 and abs(zero["p_s_w"]) < 1e-6
+    for c in (2, 4):
+        r = runs[c]
+        assert r["p_s_w"] > 0 and 0 < r["de"] < 1
+        assert r["p_out_dbm"] == pytest.approx(10 * math.log10(r["p_out_w"] / 1e-3))
+        assert r["de"] == pytest.approx(r["p_out_w"] / r["p_s_w"])
+        assert r["gap_s"] == min(r["gap_n_off_p_on_s"], r["gap_p_off_n_on_s"])
+        # both paths switch in the same direction per gap: the gaps stay
+        # positive and within the input gap plus the drivers' skew
+        assert 0 < r["gap_s"] <= max(r["gap_n_off_p_on_s"], r["gap_p_off_n_on_s"]) < 2 * GAP_IN
+    # the driver rail: leakage when idle, more as cells switch, kept out of DE
+    assert 0 < runs[0]["p_drv_w"] < runs[2]["p_drv_w"] < runs[4]["p_drv_w"]
+    assert runs[0]["p_drv_w"] < 0.01 * runs[2]["p_drv_w"]
+
+
+def test_extracted_ports_matched_by_name(step_run):
+    """Reversed header order gives the same figures as the schematic run."""
+    a, b = _runs(step_run), _runs(step_run, "extracted")
+    for c in STEP_CODES:
+        for k in ("p_out_w", "p_s_w", "p_drv_w", "gap_in_s") + (GAPS if c else ()):
+            assert b[c][k] == pytest.approx(a[c][k], rel=1e-6), (c, k)
+
+
+def test_step_results_are_read_by_the_gate(step_run):
+    """What the sim step writes passes the gate's results check; the same
+    file with p_drv_w removed or a gap garbled does not."""
+    path = step_run["build"] / "sim" / "results.json"
+    corners = list(spec.corners())
+    data = gate.load_results(path, corners, {"slice4"})
+    assert len(data["runs"]) == 2 * len(STEP_CODES)
+    for mutate, words in ((lambda r: r.pop("p_drv_w"), "p_drv_w"),
+                          (lambda r: r.update(gap_s=None), "gap_s"),
+                          (lambda r: r.update(gap_in_s="45 ps"), "gap_in_s")):
+        bad = json.loads(path.read_text())
+        mutate(next(r for r in bad["runs"] if r["code"] == 4))
+        p = path.parent / "results.bad.json"
+        p.write_text(json.dumps(bad))
+        with pytest.raises(FlowError, match=words):
+            gate.load_results(p, corners, {"slice4"})
+
+
+@pytest.mark.parametrize("code", [N // 2, N])
+def test_p_out_against_hand_analysis(step_run, code):
+    """(d) P_out against the ideal lossless SCPA with this network.
+
+    Hand analysis, one side: the n active cells' bottom plates swing
+    between Vdd (Up, D*T/2) and 0 (Down, D*T/2); during the two Open
+    phases take them at the mid value Vdd/2. That three-level wave has
+    the fundamental amplitude V1 = (4/pi)(Vdd/2) sin(pi D/2)
+    = (2/pi) Vdd sin(pi D/2). Seen from the top-plate node V, the array
+    is a Norton source j w n C V1 in parallel with N*C (idle plates are
+    grounded). L1 resonates N*C, so the whole Norton current flows into
+    the match, which presents r_x: |V| = w n C V1 r_x and the side
+    delivers |V|^2 / (2 r_x) = (w n C V1)^2 r_x / 2. A lossless match
+    passes it to R_L; two sides give
+
+        P_out = (w n C V1)^2 r_x.
+
+    N = 4, C = 500 fF, 2.2 GHz, r_x = 20 ohm, Vdd = 1 V, D = 0.8:
+    5.60 mW (7.49 dBm) at n = 4, 1.40 mW at n = 2. The bench adds inductor
+    loss (Q), switch on-resistance and drain capacitance, and the drivers
+    shift the switching edges, so it gives less; 0.5 < ratio < 1.0 catches
+    a factor of 2 either way, and a code error of n vs n^2 (ratio 0.5 at
+    n = 2) as well.
+    """
+    b = step_run["benches"][0]
+    r = _runs(step_run)[code]
+    net = b.network
+    w = 2 * math.pi * net.fc_hz
+    v1 = (2 / math.pi) * b.vdd_v * math.sin(math.pi * b.duty / 2)
+    p_hand = (w * code * net.c_unit_f * v1) ** 2 * net.r_x_ohm
+    ratio = r["p_out_w"] / p_hand
+    assert 0.5 < ratio < 1.0, f"P_out {r['p_out_w']:.4e} W vs hand {p_hand:.4e} W"
+
+
+def test_one_failed_run_fails_the_step(sim_build, monkeypatch, step_run):
+    """One run failing while the other passes: the step fails and names it.
+    No ngspice: the passing run returns the step fixture's result."""
+    canned = _runs(step_run)[4]
+    monkeypatch.setattr(run_mod, "plan", _small_plan(run_mod.plan, [2, 4], ["slow"]))
 
     def planted(b, run_dir, timeout_s):
         if b.name == "schematic_slow_c2":
             raise FlowError("planted failure of one run")
-        return orig(b, run_dir, timeout_s)
+        return dict(canned, corner=b.corner_name)
 
-    # the pool forks after this patch, so its workers see it
+    # the pool forks after these patches, so its workers see them
     monkeypatch.setattr(run_mod, "simulate", planted)
     rc = run_mod.step("slice4", kinds=("schematic",))
     assert rc == 1
     report = json.loads((sim_build / "sim" / "report.json").read_text())
     assert report["passed"] is False
     assert [f["run"] for f in report["failures"]] == ["schematic_slow_c2"]
-    assert report["runs_done"] == report["runs_planned"] - 1
+    assert report["runs_done"] == report["runs_planned"] - 1 == 1
     assert not (sim_build / "sim" / "results.json").exists()
     partial = json.loads((sim_build / "sim" / "results.partial.json").read_text())
     assert len(partial["runs"]) == report["runs_done"]
+
+
+def test_timeout_fails_the_step(sim_build, monkeypatch):
+    orig = run_mod._bench_params
+
+    def tiny(params):
+        bp = orig(params)
+        bp["timeout_s"] = 0.01
+        return bp
+
+    monkeypatch.setattr(run_mod, "_bench_params", tiny)
+    monkeypatch.setattr(run_mod, "plan", _small_plan(run_mod.plan, [0, 4], ["typical"]))
+    rc = run_mod.step("slice4", kinds=("schematic",))
+    assert rc == 1
+    report = json.loads((sim_build / "sim" / "report.json").read_text())
+    assert report["passed"] is False and len(report["failures"]) == 2
+    assert all("time-out" in f["error"] for f in report["failures"])
+    assert not (sim_build / "sim" / "results.json").exists()
 
 
 def test_cli_exit_codes(sim_build, capsys):
@@ -182,16 +397,6 @@ def test_bad_extraction_report_fails(sim_build, doc, msg):
         run_mod.step("slice4")
 
 
-def test_extracted_netlist_ports_matched_by_name(sim_build):
-    """Reversed header order gives the same figures as the schematic run."""
-    _fake_extraction(sim_build)
-    a = run_mod.simulate(_one(kind="schematic"), sim_build / "a", 300)
-    b = run_mod.simulate(_one(kind="extracted"), sim_build / "b", 300)
-    assert b["netlist"] == "extracted"
-    assert b["p_out_w"] == pytest.approx(a["p_out_w"], rel=1e-6)
-    assert b["p_s_w"] == pytest.approx(a["p_s_w"], rel=1e-6)
-
-
 def test_missing_schematic_netlist_fails(sim_build):
     (sim_build / f"{TOP}.spice").unlink()
     with pytest.raises(FlowError, match="schematic netlist missing"):
@@ -206,74 +411,173 @@ def test_garbled_schematic_netlist_fails(sim_build):
         run_mod.step("slice4", kinds=("schematic",))
 
 
-def test_manifest_mismatch_fails(sim_build):
-    p = sim_build / f"{TOP}.json"
+def _edit_manifest(build: Path, edit) -> None:
+    p = build / f"{TOP}.json"
     man = json.loads(p.read_text())
-    man["cells_per_side"] = N + 1
+    edit(man)
     p.write_text(json.dumps(man))
-    with pytest.raises(FlowError, match="cells_per_side"):
-        run_mod.step("slice4", kinds=("schematic",))
 
 
-def test_timeout_fails_the_step(sim_build, monkeypatch):
-    orig = run_mod._bench_params
-
-    def tiny(params):
-        bp = orig(params)
-        bp["timeout_s"] = 0.01
-        return bp
-
-    monkeypatch.setattr(run_mod, "_bench_params", tiny)
-    rc = run_mod.step("slice4", kinds=("schematic",))
-    assert rc == 1
-    report = json.loads((sim_build / "sim" / "report.json").read_text())
-    assert report["passed"] is False and report["failures"]
-    assert all("time-out" in f["error"] for f in report["failures"])
-    assert not (sim_build / "sim" / "results.json").exists()
-
-
-@pytest.mark.parametrize("script,msg", [
-    ("rm -f waves.txt", "unreadable"),
-    ("sed -i '20s/^ *[^ ]*  *[^ ]*/ 1e-10 nan/' waves.txt", "non-finite"),
-    ("sed -i '1s/v(u_p)/v(x)/' waves.txt", "header"),
-    ("sed -i '3,$d' waves.txt", "data rows"),
-    ("sed -i '30s/$/ junk/' waves.txt", "fields"),
+@pytest.mark.parametrize("edit,msg", [
+    (lambda m: m.update(cells_per_side=N + 1), "cells_per_side"),
+    (lambda m: m.pop("bench_roles"), "no \"bench_roles\""),
+    (lambda m: m.update(bench_roles="TOP_P TOP_N VDD VDRV"), "bench_roles garbled"),
+    (lambda m: m["bench_roles"].pop("driver_rail"), "bench_roles garbled"),
+    (lambda m: m["bench_roles"]["phases"]["N"].update(php="PHP_P"), "more than one role"),
+    (lambda m: m["bench_roles"].update(code_bits=["B0", "B1"]), "without a role \\['B2'\\]"),
+    # a role naming a port the manifest does not have, and a port without a role
+    (lambda m: m["bench_roles"]["probes"]["N"].update(gp="GP_N1"), "ports missing \\['GP_N1'\\]"),
+    (lambda m: m["ports"].append({"name": "SUB", "direction": "inout", "use": "ground"}),
+     "without a role \\['SUB'\\]"),
 ])
-def test_broken_vectors_raise(sim_build, script, msg):
-    """The run's vector file damaged after wrdata (a shell script run by ngspice)."""
-    sh = sim_build / "damage.sh"
-    sh.write_text(script + "\n")
-    b = _one(extra_control=(f"shell sh {sh}",))
+def test_missing_or_garbled_manifest_roles_fail(sim_build, edit, msg):
+    _edit_manifest(sim_build, edit)
     with pytest.raises(FlowError, match=msg):
-        run_mod.simulate(b, sim_build / "broken", 300)
+        run_mod.step("slice4", kinds=("schematic",))
+    report = json.loads((sim_build / "sim" / "report.json").read_text())
+    assert report["passed"] is False and not (sim_build / "sim" / "results.json").exists()
 
 
-def test_error_in_log_raises(sim_build):
-    b = _one(extra_control=("echo Error: planted in the log",))
-    with pytest.raises(FlowError, match="Error: planted"):
-        run_mod.simulate(b, sim_build / "broken", 300)
+@pytest.mark.parametrize("kind", ["schematic", "extracted"])
+def test_a_role_port_the_netlist_lacks_fails(sim_build, kind):
+    """GN_N0 (a probe of bench_roles, a port of the manifest) dropped from the
+    top .subckt header of one netlist."""
+    net = sim_build / f"{TOP}.spice" if kind == "schematic" else _fake_extraction(sim_build)
+    text = net.read_text()
+    head = next(ln for ln in text.splitlines() if ln.lower().startswith(f".subckt {TOP.lower()} "))
+    net.write_text(text.replace(head, head.replace(" GN_N0", "")))
+    with pytest.raises(FlowError, match=f"{kind} netlist .*missing \\['GN_N0'\\]"):
+        run_mod.step("slice4", kinds=(kind,))
+    assert json.loads((sim_build / "sim" / "report.json").read_text())["passed"] is False
 
 
-def test_missing_completion_mark_raises():
-    with pytest.raises(FlowError, match="completion mark"):
-        run_mod.check_log("Circuit: x\nNo. of Data Rows : 10\n")
+# ---------------------------------------------------------------- measuring
+
+def test_measure_the_long_runs_waves_again(long_run):
+    """measure() of the kept waves gives the run's own figures (so the tests
+    below, which damage copies, start from a file that measures)."""
+    b = long_run["bench"]
+    again = run_mod.measure_file(b, long_run["dir"] / deck_mod.WAVES_FILE)
+    for k, v in again.items():
+        assert v == long_run["result"][k], k
 
 
-def test_gap_is_least_over_sides(sim_build):
-    """measured_gap takes the smaller side's gap, in both orders."""
-    b = _one()
-    r = run_mod.simulate(b, sim_build / "g", 300)
-    w = read_wrdata(sim_build / "g" / deck_mod.WAVES_FILE, deck_mod.VECTORS)
+def _copy_waves(long_run, tmp_path) -> Path:
+    p = tmp_path / deck_mod.WAVES_FILE
+    shutil.copy(long_run["dir"] / deck_mod.WAVES_FILE, p)
+    return p
+
+
+def _column(name: str) -> int:
+    return (["time"] + deck_mod.VECTORS).index(name)
+
+
+def _drop_column(text: str, k: int) -> str:
+    return "\n".join(" ".join(x for j, x in enumerate(ln.split()) if j != k)
+                     for ln in text.splitlines()) + "\n"
+
+
+@pytest.mark.parametrize("damage,msg", [
+    (lambda s: "", "empty"),
+    (lambda s: s.replace("v(u_p)", "v(x)", 1), "header"),
+    (lambda s: _drop_column(s, _column("i(vdrive)")), "header"),
+    (lambda s: _drop_column(s, _column("v(gn_n)")), "header"),
+    (lambda s: "\n".join(s.splitlines()[:2]) + "\n", "data rows"),
+    (lambda s: s.replace("\n", " junk\n", 30).replace(" junk\n", "\n", 29), "fields"),
+])
+def test_broken_vectors_raise(long_run, tmp_path, damage, msg):
+    """A copy of the long run's vector file, damaged: measuring it fails."""
+    p = _copy_waves(long_run, tmp_path)
+    p.write_text(damage(p.read_text()))
+    with pytest.raises(FlowError, match=msg):
+        run_mod.measure_file(long_run["short"], p)
+
+
+def test_a_missing_vector_file_raises(long_run, tmp_path):
+    with pytest.raises(FlowError, match="unreadable"):
+        run_mod.measure_file(long_run["short"], tmp_path / deck_mod.WAVES_FILE)
+
+
+def test_a_nan_in_a_vector_raises(long_run, tmp_path):
+    p = _copy_waves(long_run, tmp_path)
+    lines = p.read_text().splitlines()
+    toks = lines[20].split()
+    toks[_column("i(vdrive)")] = "nan"
+    lines[20] = " ".join(toks)
+    p.write_text("\n".join(lines) + "\n")
+    with pytest.raises(FlowError, match="non-finite"):
+        run_mod.measure_file(long_run["short"], p)
+
+
+@pytest.mark.parametrize("name", ["i(vdrive)", "v(vdrv)", "i(vrail)", "v(u_n)", "v(gp_p)", "v(phnb_n)"])
+def test_a_vector_missing_from_the_waves_raises(long_run, name):
+    w = dict(long_run["waves"])
+    w.pop(name)
+    with pytest.raises(FlowError, match=re.escape(f"vector {name} missing")):
+        run_mod.measure(long_run["short"], w)
+
+
+@pytest.mark.parametrize("name", ["v(gp_p)", "v(gn_n)"])
+def test_a_probe_that_does_not_switch_raises(long_run, name):
+    """Code 4 enables cell 0: a switch gate held still is a failed run, not a
+    missing gap."""
+    w = dict(long_run["waves"])
+    w[name] = np.full_like(w[name], long_run["bench"].vdrv_v)
+    with pytest.raises(FlowError, match="no switching edges"):
+        run_mod.measure(long_run["short"], w)
+
+
+def test_a_probe_switching_at_code_zero_raises(long_run):
+    """At code 0 every cell is idle: probes that switch (here the code-4
+    waves measured as if code 0) fail the run."""
+    with pytest.raises(FlowError, match="code 0: probe GP, GN of side P"):
+        run_mod.measure(dataclasses.replace(long_run["short"], code=0), long_run["waves"])
+
+
+def test_gap_is_least_over_sides(long_run):
+    """The nMOS gate of one side delayed: its nMOS-off -> pMOS-on gap
+    shrinks and its pMOS-off -> nMOS-on gap grows; the reported gaps are
+    the least over both sides, in either order."""
+    b = long_run["short"]
+    w = long_run["waves"]
+    r = run_mod.measure(b, w)
+    per_side = {s: dft.dead_times(w["time"], w[f"v(gp_{s})"], w[f"v(gn_{s})"], b.vdrv_v / 2,
+                                  b.t_start_s, b.t_stop_s) for s in "pn"}
+    assert r["gap_n_off_p_on_s"] == min(g[0] for g in per_side.values())
+    assert r["gap_p_off_n_on_s"] == min(g[1] for g in per_side.values())
     shift = 5e-12
-    for late, early in (("p", "n"), ("n", "p")):
+    for late in "pn":
         w2 = dict(w)
-        # delay the nMOS gate of one side: its Up->Down gap grows, Down->Up shrinks
-        w2[f"v(gn_{late}0)"] = np.interp(w["time"] - shift, w["time"], w[f"v(gn_{late}0)"])
-        g = run_mod.measured_gap(w2, b.vdd_v / 2, b.t_start_s, b.t_stop_s)
-        assert g == pytest.approx(r["gap_s"] - shift, abs=0.3e-12)
+        w2[f"v(gn_{late})"] = np.interp(w["time"] - shift, w["time"], w[f"v(gn_{late})"])
+        r2 = run_mod.measure(b, w2)
+        other = per_side["n" if late == "p" else "p"]
+        assert r2["gap_n_off_p_on_s"] == pytest.approx(
+            min(per_side[late][0] - shift, other[0]), abs=0.2e-12)
+        assert r2["gap_p_off_n_on_s"] == pytest.approx(
+            min(per_side[late][1] + shift, other[1]), abs=0.2e-12)
+        assert r2["gap_s"] == min(r2["gap_n_off_p_on_s"], r2["gap_p_off_n_on_s"])
+
+
+def test_error_in_log_raises(long_run):
+    log = long_run["log"]
+    assert run_mod.check_log(log) == long_run["result"]["warnings"]
+    planted = log.replace("ASTER_BENCH_DONE", "Error: planted in the log\nASTER_BENCH_DONE", 1)
+    with pytest.raises(FlowError, match="Error: planted"):
+        run_mod.check_log(planted)
+
+
+def test_missing_completion_mark_raises(long_run):
+    with pytest.raises(FlowError, match="completion mark"):
+        run_mod.check_log(long_run["log"].replace("ASTER_BENCH_DONE", ""))
 
 
 # ---------------------------------------------------------------- cross-checks
+
+def _meas(log: str, name: str) -> float:
+    m = re.search(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.M)
+    assert m, f"meas {name} not in the log"
+    return float(m.group(1))
+
 
 def _fourier(log: str, label: str) -> tuple[float, float]:
     m = re.search(r"Fourier analysis for " + re.escape(label) + r":.*?\n\s*1\s+(\S+)\s+(\S+)\s+(\S+)",
@@ -282,73 +586,78 @@ def _fourier(log: str, label: str) -> tuple[float, float]:
     return float(m.group(2)), float(m.group(3))
 
 
-def test_dft_against_ngspice_fourier_and_supply_against_meas(sim_build):
-    """(a) and (b) on one real run (typical corner, top code)."""
-    b = _one()
-    b = dataclasses.replace(b, extra_control=(
-        f"fourier {b.network.fc_hz:.9e} v(u_p,u_n)",
-        "let psup = -v(vdd)*i(vrail)",
-        f"meas tran ps_avg avg psup from={b.t_start_s:.9e} to={b.t_stop_s:.9e}",
-    ))
-    r = run_mod.simulate(b, sim_build / "x", 300)
-    log = (sim_build / "x" / "ngspice.log").read_text()
+def test_dft_against_ngspice_fourier(long_run):
+    """(a) on the long run (code 4, typical)."""
+    b, r, log, w = long_run["bench"], long_run["result"], long_run["log"], long_run["waves"]
     mag, ph_deg = _fourier(log, "v(u_p,u_n)")
     # ngspice's fourier covers the last period only and reports the phase of
     # a sine referred to that period's start (a whole number of periods from
     # t = 0): a cosine phase is the sine phase minus 90 degrees.
-    w = read_wrdata(sim_build / "x" / deck_mod.WAVES_FILE, deck_mod.VECTORS)
     u = w["v(u_p)"] - w["v(u_n)"]
     last = dft.fundamental(w["time"], u, b.network.fc_hz, b.t_stop_s - b.period_s, 1)
     assert abs(last) == pytest.approx(mag, rel=0.01)
     d_ph = (math.degrees(math.atan2(last.imag, last.real)) - (ph_deg - 90.0) + 180) % 360 - 180
     assert abs(d_ph) < 1.0
-    # the step's own figure (take_periods window) against ngspice's
+    # the run's own figure (its take window) against ngspice's
     assert r["u_out_amp_v"] == pytest.approx(mag, rel=0.01)
     assert r["p_out_w"] == pytest.approx(mag ** 2 / (2 * b.network.r_load_ohm), rel=0.02)
-    m = re.search(r"^ps_avg\s*=\s*(\S+)", log, re.M)
-    assert m, "meas result not in the log"
-    assert r["p_s_w"] == pytest.approx(float(m.group(1)), rel=0.01)
 
 
-@pytest.mark.parametrize("code", [N // 2, N])
-def test_p_out_against_hand_analysis(sim_build, code):
-    """(c) P_out against the ideal lossless SCPA with this network.
+def test_rail_powers_against_ngspice_meas(long_run):
+    """(b) P_s and P_drv against ngspice's own figures for -v*i of each
+    source, over the short and the long window of the same run:
 
-    Hand analysis, one side: the n active cells' bottom plates swing
-    between Vdd (Up, D*T/2) and 0 (Down, D*T/2); during the two Open
-    phases take them at the mid value Vdd/2. That three-level wave has
-    the fundamental amplitude V1 = (4/pi)(Vdd/2) sin(pi D/2)
-    = (2/pi) Vdd sin(pi D/2). Seen from the top-plate node V, the array
-    is a Norton source j w n C V1 in parallel with N*C (idle plates are
-    grounded). L1 resonates N*C, so the whole Norton current flows into
-    the match, which presents r_x: |V| = w n C V1 r_x and the side
-    delivers |V|^2 / (2 r_x) = (w n C V1)^2 r_x / 2. A lossless match
-    passes it to R_L; two sides give
-
-        P_out = (w n C V1)^2 r_x.
-
-    N = 4, C = 500 fF, 2.2 GHz, r_x = 20 ohm, Vdd = 1 V, D = 0.8:
-    5.60 mW (7.49 dBm) at n = 4, 1.40 mW at n = 2. The bench adds inductor
-    loss (Q), switch on-resistance and drain capacitance, so it gives less;
-    0.5 < ratio < 1.0 catches a factor of 2 either way, and a code error
-    of n vs n^2 (ratio 0.5 at n = 2) as well.
+    - the energy: ngspice's running integral integ(-v*i) read with
+      `meas ... find ... at=` at the window's ends, over the window's
+      length; it differs from the bench's window_mean only in how the two
+      partial time steps at the ends are split (rel 1e-4);
+    - `meas tran avg`: ngspice integrates over the time points inside the
+      window and divides by their span, leaving the partial steps at both
+      ends out (up to 2 ps of 909 ps, where the current spikes): within 1 %.
     """
-    b = _one(code=code)
-    r = run_mod.simulate(b, sim_build / f"h{code}", 300)
-    net = b.network
-    w = 2 * math.pi * net.fc_hz
-    v1 = (2 / math.pi) * b.vdd_v * math.sin(math.pi * b.duty / 2)
-    p_hand = (w * code * net.c_unit_f * v1) ** 2 * net.r_x_ohm
-    ratio = r["p_out_w"] / p_hand
-    assert 0.5 < ratio < 1.0, f"P_out {r['p_out_w']:.4e} W vs hand {p_hand:.4e} W"
+    log, w = long_run["log"], long_run["waves"]
+    for tag, b in (("short", long_run["short"]), ("long", long_run["bench"])):
+        r = run_mod.measure(b, w)
+        span = b.t_stop_s - b.t_start_s
+        for key, p, e in (("p_s_w", "psw", "esw"), ("p_drv_w", "pdrv", "edrv")):
+            energy = _meas(log, f"{e}_{tag}_b") - _meas(log, f"{e}_{tag}_a")
+            assert r[key] == pytest.approx(energy / span, rel=1e-4), (tag, key)
+            assert r[key] == pytest.approx(_meas(log, f"{p}_{tag}"), rel=0.01), (tag, key)
+        assert r["p_drv_w"] > 0.1 * r["p_s_w"]          # a real driver load, not a stray current
 
 
-def test_short_bench_agrees_with_long(sim_build):
-    """(e) params' skip/take against skip 20, take 4 at the top code."""
-    b = _one()
-    long_b = dataclasses.replace(b, skip_periods=20, take_periods=4)
-    a = run_mod.simulate(b, sim_build / "short", 300)
-    z = run_mod.simulate(long_b, sim_build / "long", 300)
+def test_gaps_against_ngspice_trig_targ(long_run):
+    """(c) each dead time from ngspice's TRIG/TARG on the same run; the
+    least over the pairs inside the window against the bench's gaps."""
+    b, log = long_run["short"], long_run["log"]
+    r = run_mod.measure(b, long_run["waves"])
+    got: dict[tuple[str, str], list[float]] = {}
+    for name, (side, what, d) in long_run["names"].items():
+        m = re.search(rf"^{name}\s*=\s*(\S+)\s+targ=\s*(\S+)\s+trig=\s*(\S+)", log, re.M)
+        assert m, f"meas {name} not in the log"
+        val, targ, trig = (float(x) for x in m.groups())
+        if b.t_start_s <= trig <= b.t_stop_s and b.t_start_s <= targ <= b.t_stop_s:
+            got.setdefault((what, d), []).append(val)
+    assert all(len(got[(what, d)]) >= 2 for what in ("gate", "in") for d in ("np", "pn"))
+    assert r["gap_n_off_p_on_s"] == pytest.approx(min(got[("gate", "np")]), abs=1e-15)
+    assert r["gap_p_off_n_on_s"] == pytest.approx(min(got[("gate", "pn")]), abs=1e-15)
+    assert r["gap_s"] == pytest.approx(min(got[("gate", "np")] + got[("gate", "pn")]), abs=1e-15)
+    assert r["gap_in_s"] == pytest.approx(min(got[("in", "np")] + got[("in", "pn")]), abs=1e-15)
+    assert r["gap_in_s"] == pytest.approx(GAP_IN, abs=1e-15)
+
+
+def test_short_bench_agrees_with_long(long_run, step_run):
+    """(e) the parameter file's window (skip 6, take 2) against skip 20,
+    take 4 on the long run; and the long run's first window against the
+    step's own short run (same deck but its stop time)."""
+    w = long_run["waves"]
+    a = run_mod.measure(long_run["short"], w)
+    z = long_run["result"]
     assert a["p_out_dbm"] == pytest.approx(z["p_out_dbm"], abs=0.05)
     assert a["p_s_w"] == pytest.approx(z["p_s_w"], rel=0.01)
     assert a["de"] == pytest.approx(z["de"], rel=0.01)
+    assert a["p_drv_w"] == pytest.approx(z["p_drv_w"], rel=0.01)
+    assert a["gap_s"] == pytest.approx(z["gap_s"], abs=0.5e-12)
+    s = _runs(step_run)[N]
+    for k in ("p_out_w", "p_s_w", "p_drv_w", "gap_s", "gap_in_s"):
+        assert a[k] == pytest.approx(s[k], rel=1e-3), k

@@ -1,4 +1,5 @@
-* test input: slice header with a port the contract does not have (SUB)
-.subckt scpa_slice4 TOP_P TOP_N VDD VSS GP_P0 GP_P1 GP_P2 GP_P3 GN_P0 GN_P1 GN_P2 GN_P3
-+ GP_N0 GP_N1 GP_N2 GP_N3 GN_N0 GN_N1 GN_N2 GN_N3 SUB
+* test input: gated slice header with a port that has no role in
+* bench_roles (SUB)
+.subckt scpa_slice4 TOP_P TOP_N VDD VDRV VSS PHP_P PHNB_P PHP_N PHNB_N B0 B1 B2
++ GP_P0 GN_P0 GP_N0 GN_N0 SUB
 .ends scpa_slice4

@@ -4,8 +4,8 @@
 * 4 gated cells a side, each a switch inverter (the unit cell's sizes:
 * nMOS 32 um, pMOS 80 um, L 0.13 um) with a 500 fF cap_cmim, driven from
 * VDRV by two paths of NAND2 -> INV -> INV:
-*   GP = NOT (EN AND PHP)'' , i.e. GP = NAND(EN, PHP) inverted twice
-*   GN = NAND(EN, PHNB) inverted twice
+*   GP = NAND(EN, PHP) inverted twice (EN = 1: GP = NOT PHP)
+*   GN = NAND(EN, PHNB) inverted twice (EN = 1: GN = NOT PHNB)
 * (EN = 0: GP = GN = 1, pMOS off and nMOS on). The thermometer decoder is
 * small gate logic on VDRV: EN_k = 1 exactly when k < n, n = B2 B1 B0.
 * Driver sizes are a guess for the test, not a design.

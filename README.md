@@ -123,24 +123,51 @@ The switch sizes are the measured starting point of the hand-over issue
 
 ## The slice bench
 
+The bench finds every port of the DUT by its role, read from the top
+cell's manifest key `bench_roles` (outputs, switch rail, driver rail,
+ground, the phase lines of each side, the code bits, the probed switch
+gates); the port order comes from the netlist's own `.subckt` header. A
+missing or garbled `bench_roles`, or a port of it that the netlist lacks,
+fails the step.
+
 The output network of "RF Switched-Capacitor Power Amplifier Modeling",
 Section II.A, eqs. (3)-(6), per side: L1 from the top plate to ground
 resonating N*C at 2.2 GHz, L2 in series to u, Cm from u to ground, R_L =
 50 ohm between u+ and u-, series R on L1 and L2 for Q = 15. The bench script
 computes L1, L2, Cm and the series R from N, C, fc, r_x, R_L and Q. r_x is
 20 ohm: the N = 4 array reactance (36 ohm) is more than this match can
-present (r_x < R_L/2), see params/slice4.toml. Drive: ideal non-overlapping
-pulses at D = 0.8 (10 ps edges, gaps of (1-D)T/2), the negative side half a
-period later; idle cells have the nMOS on and the pMOS off. The switch rail
-is an ideal 1.0 V source until the LDO exists. Transient: 6 periods
-skipped, 2 taken, 2 ps step; P_out from a coherent DFT of u+ - u- over the
-taken periods, P_s the mean rail power over the same window, DE = P_out/P_s.
-Codes 0..4 run on the schematic and the extracted netlist at the three
-corners of the specification (30 runs, one ngspice thread each, in parallel).
+present (r_x < R_L/2), see params/slice4.toml.
 
-Slice figures (not rows of the specification), from `make test` at commit
-2f6e723 (the products of later commits are the same until the generator,
-params or bench change):
+Sources, all ideal: the switch rail VDD at 1.0 V (until the LDO exists),
+the driver rail VDRV at the corner's input rail (1.2 / 1.08 / 1.32 V at
+typical / slow / fast), each its own source; the phase lines PHP and PHNB
+of each side as pulses between 0 and VDRV at D = 0.8 (10 ps edges, gaps
+of (1-D)T/2, side N half a period later); the code bits static at 0 or
+VDRV, the code in binary. Transient: 6 periods skipped, 2 taken, 2 ps
+step. Per run: P_out from a coherent DFT of u+ - u- over the taken
+periods, P_s the mean switch-rail power (DE = P_out/P_s), P_drv the mean
+driver-rail power (printed beside, not in DE), the two dead times at the
+switch gates of cell 0 of each side (nMOS off to pMOS on, pMOS off to
+nMOS on, at 50 % of VDRV, least over the window and the sides; none at
+code 0, where the probes must stay high) and the same gap on the phase
+lines. Codes 0..4 run on the schematic and the extracted netlist at the
+three corners of the specification (30 runs, one ngspice thread each, in
+parallel).
+
+The tests run the bench on a hand-written gated slice with the contract's
+ports (tests/cases/bench/slice_gated.spice and its manifest), not on the
+generator's slice: 7 ngspice runs. Cross-checks: the DFT against
+ngspice's own `fourier`; P_s and P_drv against ngspice's running integral
+of each source's -v*i read at the window's ends (rel 1e-4) and its `meas
+tran avg` (1 %); each gap against ngspice's `meas ... TRIG ... TARG` on
+the same run; P_out at codes 2 and 4 against a hand analysis of the
+lossless SCPA (ratio held between 0.5 and 1); the short bench against a
+long one (skip 20, take 4); the network against a complex-impedance
+calculation.
+
+Figures of the spine's slice (ungated cells, gates driven by ideal
+sources at the switch rail; not rows of the specification), from `make
+test` at commit 2f6e723, kept to compare the gated slice with:
 
 | netlist | corner | code 1 dBm / DE | code 2 | code 3 | code 4 dBm / P_s mW / DE |
 |---|---|---|---|---|---|
@@ -150,12 +177,6 @@ params or bench change):
 | extracted | typical | -5.53 / 9.6 % | 0.40 / 18.9 % | 3.75 / 27.5 % | 6.00 / 11.53 / 34.5 % |
 | extracted | slow | -5.75 / 8.8 % | 0.15 / 17.5 % | 3.50 / 25.6 % | 5.74 / 11.55 / 32.5 % |
 | extracted | fast | -5.94 / 9.4 % | 0.01 / 18.7 % | 3.41 / 27.4 % | 5.74 / 10.73 / 34.9 % |
-
-Cross-checks run by the tests: the DFT against ngspice's own `fourier` on
-one bench run, P_s against ngspice's `meas tran avg` of the rail power,
-P_out at codes 2 and 4 against a hand analysis of the lossless SCPA
-(ratio held between 0.5 and 1), the short bench against a long one
-(skip 20, take 4), the network against a complex-impedance calculation.
 
 ## The gate and the unmet list
 
@@ -180,8 +201,8 @@ What else fails the gate (each with a test in tests/test_gate_*.py):
   judge in the cells of the build folder's manifests: drc every cell's
   .gds; lvs every cell's .gds, .cdl and .spice; pex those and the
   extracted netlist it names under "netlist"; sim the parameter file, the
-  top cell's .spice and, when the results hold extracted runs, that
-  extracted netlist. So `python -m aster check` run alone after a layout
+  top cell's .spice and .json (its `bench_roles`) and, when the results
+  hold extracted runs, that extracted netlist. So `python -m aster check` run alone after a layout
   change fails until the steps are run again. The pex step of this commit
   extracts the top cell only, so its report does not judge scpa_unit's
   views and `make check` fails on that until the extraction covers every
@@ -191,6 +212,10 @@ What else fails the gate (each with a test in tests/test_gate_*.py):
   codes of params/<design>.toml [bench] (30 runs for slice4); the runs are
   named. Results of other bench designs are judged row by row (a missing
   corner or code leaves the row unmet).
+- A run lacking P_drv or the input gap, or with the switch-gate gaps
+  missing at a code above 0, present at code 0, or a least gap that is
+  not the smaller of the two (a results file of the spine's bench fails
+  so).
 - A design without a readable parameter file, or one lacking [design] name
   or [bench] codes.
 
