@@ -36,20 +36,22 @@ pub fn library(p: &ValidParams) -> Result<Library, String> {
     let mut lib = Library::new();
     let unit = lib.add(unit_cell(p))?;
     let cell = gated_cell(p, &mut lib, &unit)?;
-    lib.add(cell)?;
+    let cell = lib.add(cell)?;
     let (inv, nand) = decoder::gate_cells(p);
     let (inv, nand) = (lib.add(inv)?, lib.add(nand)?);
-    lib.add(decoder::decoder_cell(p, &inv, &nand)?)?;
-    lib.add(slice_cell(p, &unit)?)?;
+    let dec = lib.add(decoder::decoder_cell(p, &inv, &nand)?)?;
+    lib.add(slice_cell(p, &cell, &dec)?)?;
     Ok(lib)
 }
 
 /// Design facts a cell's manifest carries besides what the cell holds:
-/// the cap side of the design, and for the top cell its cells a side.
+/// the cap side of the design, and for the top cell its cells a side and
+/// the parts its ports play in the benches (`slice::bench_roles`).
 pub fn manifest_extra(p: &ValidParams, cell: &str) -> Vec<(String, Value)> {
     let mut v = vec![("cap_side_nm".to_string(), json!(p.cap_side_nm))];
     if cell == p.top_name {
         v.push(("cells_per_side".to_string(), json!(p.cells_per_side)));
+        v.push(("bench_roles".to_string(), slice::bench_roles(p.cells_per_side as usize)));
     }
     v
 }
