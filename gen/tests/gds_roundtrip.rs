@@ -73,11 +73,27 @@ fn written_gds_reads_back_equal() {
         assert_eq!(nt, b.labels.len());
         assert_eq!(nr, b.instances.len());
     }
-    // the slice file carries the unit cell as a sub-cell, referenced 8 times
+    // the slice file carries every cell under it once, each after the
+    // cells it places, the slice last; the slice places the gated cell 8
+    // times and the decoder once
     let back = GdsLibrary::open(d.join("scpa_slice4.gds")).unwrap();
     let names: Vec<&str> = back.structs.iter().map(|s| s.name.as_str()).collect();
-    assert_eq!(names, ["scpa_unit", "scpa_slice4"]);
-    let top = &back.structs[1];
+    let under: Vec<&str> = lib.cells_under("scpa_slice4").unwrap().iter().map(|b| b.name.as_str()).collect();
+    let mut sorted_names = names.clone();
+    sorted_names.sort();
+    let mut sorted_under = under.clone();
+    sorted_under.sort();
+    assert_eq!(sorted_names, sorted_under);
+    assert_eq!(names.last(), Some(&"scpa_slice4"));
+    for (i, s) in back.structs.iter().enumerate() {
+        for e in &s.elems {
+            if let GdsElement::GdsStructRef(r) = e {
+                let j = names.iter().position(|n| *n == r.name).expect("referenced struct in the file");
+                assert!(j < i, "{} placed by {} comes after it", r.name, s.name);
+            }
+        }
+    }
+    let top = back.structs.last().unwrap();
     let refs: Vec<&str> = top
         .elems
         .iter()
@@ -86,8 +102,9 @@ fn written_gds_reads_back_equal() {
             _ => None,
         })
         .collect();
-    assert_eq!(refs.len(), 8);
-    assert!(refs.iter().all(|r| *r == "scpa_unit"));
+    assert_eq!(refs.len(), 9);
+    assert_eq!(refs.iter().filter(|r| **r == "scpa_cell").count(), 8);
+    assert_eq!(refs.iter().filter(|r| **r == "scpa_dec").count(), 1);
 }
 
 #[test]

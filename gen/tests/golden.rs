@@ -115,24 +115,29 @@ fn changed_dump_fails() {
     assert!(e.contains("w=31u"), "{e}");
 }
 
-/// One unit of the slice mirrored in y in its own place: the structural
-/// golden sees the orientation and the flattened one sees the geometry.
+/// One gated cell of the slice mirrored in y in its own place: the
+/// structural golden sees the orientation and the flattened one sees the
+/// geometry.
 #[test]
 fn mirrored_instance_fails_both_goldens() {
     if blessing() {
         return;
     }
     let lib = common::lib();
-    let unit = lib.get(common::UNIT).unwrap();
     let mut s = (**lib.get(common::SLICE).unwrap()).clone();
-    s.instances[1].orient = aster_gen::geom::Orient::MY;
-    s.instances[1].x += unit.size.0;
+    let i = s.instances.iter().position(|i| i.name == "XP1").unwrap();
+    let w = s.instances[i].cell.size.0;
+    s.instances[i].orient = aster_gen::geom::Orient::MY;
+    s.instances[i].x += w;
+    let want = format!("XP1 {} at {} {} MY", s.instances[i].cell.name, s.instances[i].x, s.instances[i].y);
     let mut l2 = aster_gen::library::Library::new();
-    l2.add((**unit).clone()).unwrap();
+    for c in lib.cells().filter(|c| c.name != common::SLICE) {
+        l2.add((**c).clone()).unwrap();
+    }
     l2.add(s).unwrap();
     let e = compare(common::SLICE, &aster_gen::dump::dump(&l2, common::SLICE).unwrap()).unwrap_err();
-    assert!(e.contains("XP1 scpa_unit at 40020 0 MY"), "{e}");
+    assert!(e.contains(&want), "{e}");
     let e = compare(&format!("{}.flat", common::SLICE), &aster_gen::dump::flat(&l2, common::SLICE).unwrap())
         .unwrap_err();
-    assert!(e.contains("Metal3.drawing"), "{e}");
+    assert!(e.contains(".drawing count") && e.contains("fnv1a64"), "{e}");
 }

@@ -33,23 +33,37 @@ fn unit_netlists_follow_the_contract() {
 fn slice_netlists_and_manifest_agree() {
     let lib = common::lib();
     let ng = to_string(&lib, common::SLICE, Flavor::Ngspice).unwrap();
-    let want_ports = "TOP_P TOP_N VDD VSS GP_P0 GP_P1 GP_P2 GP_P3 GN_P0 GN_P1 GN_P2 GN_P3 GP_N0 GP_N1 GP_N2 GP_N3 GN_N0 GN_N1 GN_N2 GN_N3";
-    assert!(ng.contains(&format!(".subckt scpa_slice4 {want_ports}\n")));
-    assert!(ng.contains("XP0 GP_P0 GN_P0 TOP_P VDD VSS scpa_unit\n"));
-    assert!(ng.contains("XN3 GP_N3 GN_N3 TOP_N VDD VSS scpa_unit\n"));
+    let cdl = to_string(&lib, common::SLICE, Flavor::Cdl).unwrap();
+    let want_ports = "TOP_P TOP_N VDD VDRV VSS PHP_P PHNB_P PHP_N PHNB_N B0 B1 B2 GP_P0 GN_P0 GP_N0 GN_N0";
+    for t in [&ng, &cdl] {
+        assert!(t.contains(&format!(".subckt scpa_slice4 {want_ports}\n")), "{t}");
+        assert!(t.contains("XP0 EN0 PHP_P PHNB_P GP_P0 GN_P0 TOP_P VDD VDRV VSS scpa_cell\n"));
+        assert!(t.contains("XN3 EN3 PHP_N PHNB_N GP_N3 GN_N3 TOP_N VDD VDRV VSS scpa_cell\n"));
+        assert!(t.contains("XDEC B0 B1 B2 EN0 EN1 EN2 EN3 VDRV VSS scpa_dec\n"));
+    }
     let m: serde_json::Value =
         serde_json::from_str(&aster_gen::manifest::to_string(&lib, common::SLICE, &extra()).unwrap()).unwrap();
     let ports: Vec<&str> = m["ports"].as_array().unwrap().iter().map(|p| p["name"].as_str().unwrap()).collect();
     assert_eq!(ports.join(" "), want_ports);
-    assert_eq!(m["devices"]["sg13_lv_nmos"], 8);
-    assert_eq!(m["devices"]["sg13_lv_pmos"], 8);
-    assert_eq!(m["devices"]["cap_cmim"], 8);
-    assert_eq!(m["fingers"]["sg13_lv_nmos"], 8);
-    assert_eq!(m["fingers"]["sg13_lv_pmos"], 16);
-    assert_eq!(m["cells_per_side"], 4);
-    assert_eq!(m["subcells"][0], "scpa_unit");
-    assert_eq!(m["cap_side_nm"], 18205);
+    for model in [Model::LvNmos, Model::LvPmos, Model::CapCmim] {
+        let flat = lib.flat_device_count(common::SLICE, model).unwrap();
+        assert_eq!(m["devices"][model.name()], flat, "{}", model.name());
+    }
     assert_eq!(lib.flat_device_count(common::SLICE, Model::CapCmim).unwrap(), 8);
+    assert_eq!(m["cells_per_side"], 4);
+    assert_eq!(m["cap_side_nm"], 18205);
+    let roles = serde_json::json!({
+        "outputs": {"P": "TOP_P", "N": "TOP_N"},
+        "switch_rail": "VDD", "driver_rail": "VDRV", "ground": "VSS",
+        "phases": {"P": {"php": "PHP_P", "phnb": "PHNB_P"}, "N": {"php": "PHP_N", "phnb": "PHNB_N"}},
+        "code_bits": ["B0", "B1", "B2"],
+        "probes": {"P": {"gp": "GP_P0", "gn": "GN_P0"}, "N": {"gp": "GP_N0", "gn": "GN_N0"}},
+    });
+    assert_eq!(m["bench_roles"], roles);
+    // every port a role names is a port of the slice
+    let named: Vec<String> = ["TOP_P", "TOP_N", "VDD", "VDRV", "VSS", "PHP_P", "PHNB_P", "PHP_N", "PHNB_N",
+        "B0", "B1", "B2", "GP_P0", "GN_P0", "GP_N0", "GN_N0"].iter().map(|s| s.to_string()).collect();
+    assert_eq!(ports, named);
 }
 
 #[test]
@@ -166,7 +180,7 @@ fn missing_child_cell_is_an_error() {
     let slice = (**lib.get(common::SLICE).unwrap()).clone();
     let mut partial = aster_gen::library::Library::new();
     let e = partial.add(slice).unwrap_err();
-    assert!(e.contains("scpa_slice4 instance XP0 refers to cell scpa_unit, which is not defined"), "{e}");
+    assert!(e.contains("scpa_slice4 instance XP0 refers to cell scpa_cell, which is not defined"), "{e}");
     let e = partial.flat_device_count(common::SLICE, Model::CapCmim).unwrap_err();
     assert_eq!(e, "cell scpa_slice4 is not defined in the library");
     assert!(partial.flat_rects_on(common::SLICE, Layer::Mim).is_err());
