@@ -23,12 +23,13 @@ import re
 import sys
 import xml.etree.ElementTree as ET
 from collections import Counter
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..paths import FlowError, build_dir
 from ..build import cell_file, design_manifests, manifest_devices, products, write_step_report
-from . import TOOL_THREADS, fresh_run_dir, kit_klayout_dir, kit_python, run_tool
+from . import HEAVY_SLOTS, TOOL_THREADS, fresh_run_dir, kit_klayout_dir, kit_python, run_tool
 
 DRC_TIMEOUT_S = 1800.0
 
@@ -238,9 +239,13 @@ def step(design: str) -> int:
     judged = products(design, [cell_file(design, c, "gds") for c in manifests])
     # read every manifest's MIM count before any tool runs
     mims = {cell: manifest_devices(man).get("cap_cmim", 0) for cell, man in manifests.items()}
+    # the cells' runs take heavy-job slots (at most HEAVY_SLOTS at once on the machine)
+    with ThreadPoolExecutor(max_workers=HEAVY_SLOTS) as pool:
+        futures = {cell: pool.submit(check_cell, cell_file(design, cell, "gds"), cell, run_root,
+                                     cap_cmim=mims[cell]) for cell in manifests}
+        runs = {cell: f.result() for cell, f in futures.items()}
     for cell in manifests:
-        gds = cell_file(design, cell, "gds")
-        kit, vm = check_cell(gds, cell, run_root, cap_cmim=mims[cell])
+        kit, vm = runs[cell]
         by_rule = {r: n for r, n in kit.by_rule.items() if n}
         by_rule.update({r: n for r, n in vm.by_rule.items() if n})
         errors = kit.errors + vm.errors
