@@ -63,7 +63,8 @@ def test_the_judged_sets_of_the_helper_are_the_gates(build):
     for step in gate.SIGNOFF_STEPS:
         want = sorted(product_key(DESIGN, f) for f in judged_files(build, DESIGN, step))
         assert sorted(need[step]) == want, step
-    assert len(need["drc"]) == 2 and len(need["lvs"]) == 6 and len(need["pex"]) == 7
+    n = len(list(build.glob("*.json")))   # every cell of the build folder
+    assert n >= 2 and len(need["drc"]) == n and len(need["lvs"]) == 3 * n and len(need["pex"]) == 3 * n + 1
     assert len(need["sim"]) == 3
 
 

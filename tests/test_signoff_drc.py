@@ -228,7 +228,8 @@ def test_step_writes_report(design_copy, capsys):
     out = capsys.readouterr().out
     rep = json.loads((design_copy / "drc" / "report.json").read_text())
     assert rep["step"] == "drc"
-    assert set(rep["cells"]) == set(SLICE_CELLS)
+    # every cell of the build folder (the slice's and the library cells beside it)
+    assert set(rep["cells"]) == {p.stem for p in design_copy.glob("*.json")} >= set(SLICE_CELLS)
     total = sum(c["errors"] for c in rep["cells"].values())
     assert rep["passed"] == (total == 0) and rc == (0 if total == 0 else 1)
     for cell, c in rep["cells"].items():

@@ -298,7 +298,8 @@ def test_step_writes_report(design_copy, capsys):
     rc = lvs.step("slice4")
     rep = json.loads((design_copy / "lvs" / "report.json").read_text())
     out = capsys.readouterr().out
-    assert rep["step"] == "lvs" and set(rep["cells"]) == {"scpa_unit", "scpa_slice4"}
+    cells = {p.stem for p in design_copy.glob("*.json")}
+    assert rep["step"] == "lvs" and set(rep["cells"]) == cells >= {"scpa_unit", "scpa_slice4"}
     assert rc == 0 and rep["passed"] is True, rep["cells"]
     for cell, c in rep["cells"].items():
         assert c["passed"] is True

@@ -271,7 +271,8 @@ def test_extra_device_fails(built_slice4, slice_pex, tmp_path):
 
 def _check_step_report(design_copy: Path, rep: dict, out: str) -> None:
     """What every extraction report holds: each cell, its netlist, its time, the products."""
-    cells = ("scpa_unit", "scpa_slice4")
+    cells = tuple(sorted(p.stem for p in design_copy.glob("*.json")))
+    assert {"scpa_unit", "scpa_slice4"} <= set(cells)
     assert rep["step"] == "pex" and rep["cell"] == "scpa_slice4"
     assert set(rep["cells"]) == set(cells)
     assert rep["netlist"] == rep["cells"]["scpa_slice4"]["netlist"]

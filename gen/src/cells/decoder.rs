@@ -1,11 +1,11 @@
-//! The thermometer decoder `scpa_dec` (name from [design] decoder_name):
+//! The thermometer decoder `scpa_dec` (name from `[design] decoder_name`):
 //! the gates of `logic::decoder(rows, cols)` plus each cell's local enable
-//! EN_k = NAND2(RALLB[r], NAND2(RSEL[r], COL[c])), k = r * cols + c, with
+//! `EN_k = NAND2(RALLB[r], NAND2(RSEL[r], COL[c]))`, `k = r * cols + c`, with
 //! the last column's COL input tied to VSS (`logic` makes it constant 0).
 //! EN_k is 1 exactly when k < n, n the binary code on B (saturating at N).
 //!
 //! # Layout
-//! One row of standard-cell instances (`stdcells`, all of the [decoder]
+//! One row of standard-cell instances (`stdcells`, all of the `[decoder]`
 //! gate size), abutted left to right in netlist order: the decoder gates,
 //! then for k = 0 .. N-1 the pair NAND2(RSEL, COL) and NAND2(RALLB, NX_k).
 //! A tie region right of the last cell carries the VSS tie of the
@@ -57,8 +57,8 @@ fn nx_name(k: usize) -> String {
 }
 
 /// The decoder's whole gate netlist: `logic::decoder(rows, cols)` and the
-/// two NAND2 of each cell's enable (`XNX{k}` = NAND2(RSEL[r], COL[c]),
-/// `XEN{k}` = NAND2(RALLB[r], NX{k})); outputs EN0 .. EN{N-1}; the tied-low
+/// two NAND2 of each cell's enable (`XNX{k} = NAND2(RSEL[r], COL[c])`,
+/// `XEN{k} = NAND2(RALLB[r], NX{k})`); outputs EN0 .. EN{N-1}; the tied-low
 /// COL nets stay in `tied_low`.
 pub fn netlist(rows: usize, cols: usize) -> Result<Netlist, String> {
     let mut nl = logic::decoder(rows, cols).map_err(|e| e.to_string())?;
@@ -109,7 +109,7 @@ fn gate_conns(g: &Gate, tied_low: &[String]) -> Vec<(String, String)> {
 }
 
 /// Build the decoder from its gate cells (an INV and a NAND2 of the
-/// [decoder] gate size, already in the library).
+/// `[decoder]` gate size, already in the library).
 pub fn decoder_cell(p: &ValidParams, inv: &Arc<Block>, nand: &Arc<Block>) -> Result<Block, String> {
     let d = &p.decoder;
     let nl = netlist(d.rows, d.cols)?;
@@ -221,7 +221,7 @@ pub fn decoder_cell(p: &ValidParams, inv: &Arc<Block>, nand: &Arc<Block>) -> Res
     Ok(b)
 }
 
-/// The decoder's gate cells (INV, NAND2 of the [decoder] gate size).
+/// The decoder's gate cells (INV, NAND2 of the `[decoder]` gate size).
 pub fn gate_cells(p: &ValidParams) -> (Block, Block) {
     let gs = &p.decoder.gate;
     (stdcells::inv(&gs.n, &gs.p), stdcells::nand2(&gs.n, &gs.p))

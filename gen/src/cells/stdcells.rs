@@ -2,10 +2,11 @@
 //! drawn with `devices::draw_mos`, for the decoder and the switch drivers.
 //!
 //! # Row frame
-//! Every cell is `ROW_H` tall and shares one frame, so cells of any size
-//! abut in a row (side by side, R0 or MY) and rows mirror (MX) to share a
+//! Every cell is `ROW_H` (8.39 um) tall and shares one frame, so cells of
+//! any size abut in a row (side by side) and rows mirror (MX) to share a
 //! rail (`place::mirrored_rows` with overlap 0: the two rails abut; with
-//! overlap `RAIL_H`: they coincide):
+//! overlap `RAIL_H`: they coincide). The unit test `cells_abut_and_rows_mirror`
+//! checks an R0 row of four sizes under an MX row sharing its VDD rail:
 //! - VSS rail, Metal1, y 0 .. `RAIL_H`, full width, with a substrate tie
 //!   (pSD Activ strip under it, `draw_tap`).
 //! - nMOS Activ above it, gate bars facing up; sources reach into the rail.
@@ -20,17 +21,17 @@
 //!
 //! The frame is computed once from the rule table for the largest finger
 //! widths the row takes (`N_FINGER_W_MAX`, `P_FINGER_W_MAX`, floor-plan
-//! choices: 15 um of nMOS is 8 fingers of 2 um, 30 um of pMOS 10 fingers
-//! of 3 um); `ROW_H` is its height (a test checks the two agree). Larger
+//! choices: about 15 um of nMOS is 8 fingers of 2 um, 30 um of pMOS 10
+//! fingers of 3 um); `ROW_H` is its height (a test checks the two agree). Larger
 //! devices fold into more fingers (`MosParams::fingers`): a cell grows in
 //! width only. A finger above the maximum panics with the limit named
 //! (`check_size` says so beforehand).
 //!
 //! # Pins
-//! - `A`, `B` (inputs), `Y` (output): Metal2 rectangles `PIN_W` wide,
-//!   spanning the pin band `Frame::pin` (same y in every cell), centred
-//!   on the 5 nm grid and at least `PIN_EDGE` from the cell's left and
-//!   right edges. The cells draw nothing on Metal3 or above, so a parent
+//! - `A`, `B` (inputs), `Y` (output): Metal2 rectangles `pin_w()` (290 nm)
+//!   wide, spanning the pin band `Frame::pin` (y 3460 .. 3960 nm in every
+//!   cell), centred on the 5 nm grid and at least `pin_edge()` (265 nm)
+//!   from the cell's left and right edges. The cells draw nothing on Metal3 or above, so a parent
 //!   reaches a pin from above: a Via2 stack on the pin's top end and a
 //!   Metal3 wire going up (`route::channel` with pins `Side::Below` at
 //!   y = the band's top, Metal3 verticals and Metal4 tracks over the cells).
@@ -43,8 +44,9 @@
 //! S=NX), `MNB` (D=NX G=B S=VSS) in series, `MPA`, `MPB` (D=Y, S=VDD) in
 //! parallel; every nMOS has the size `n`, every pMOS the size `p`.
 //! Each input is a column: its nMOS below, its pMOS above, left-aligned,
-//! the two gate bars joined by a GatPoly bridge and a Metal1 strap that
-//! carries the input's pin; NAND2 puts column B left of column A. The
+//! the two gate bars joined by a Metal1 strap that carries the input's
+//! pin (and on poly and Metal1 over their common width where they come
+//! closer than the layer's space); NAND2 puts column B left of column A. The
 //! output Y is a Metal2 vertical right of the columns that joins the
 //! drain straps. NAND2's series node NX is a Metal2 band under the nMOS
 //! Activ (between it and the VSS rail) joining MNB's drains and MNA's

@@ -30,7 +30,8 @@ when a part fails or the total exceeds 60 minutes (3600 s, fixed in
       -> gen/ (Rust: aster-gen)  rule and layer tables, devices, cells built with the
                                  placement and routing helpers, one library of cells, views
       -> build/slice4/           <cell>.gds .lef .spice .cdl .json for every cell of the
-                                 library (scpa_unit, scpa_slice4); a GDS holds its sub-cells
+                                 library (scpa_unit, the decoder's INV and NAND2, scpa_dec,
+                                 scpa_slice4); a GDS holds its sub-cells
       -> drc, lvs, pex           python -m aster drc|lvs|pex   (build/slice4/<step>/report.json)
       -> sim                     python -m aster sim           (ngspice benches, results.json)
       -> check                   python -m aster check         (the gate and its UNMET list)
@@ -68,6 +69,67 @@ dumps) reads the cells from the library.
 
 The switch sizes are the measured starting point of the hand-over issue
 (32 um / 80 um a cell), the size the 64-cell PA is meant to use.
+
+## Standard cells and the decoder
+
+- `gen/src/cells/stdcells.rs`: sized INV (ports `A Y VDD VSS`) and NAND2
+  (`A B Y VDD VSS`; nMOS in series, pMOS in parallel) of sg13_lv_nmos and
+  sg13_lv_pmos, drawn with the same device generator as the unit cell.
+  Every nMOS of a gate has one size, every pMOS another (finger W, fingers,
+  L); a cell is named from its kind and sizes
+  (`scpa_inv_n720x1_p1000x1_l130`: 1 finger of 720 nm, 1 of 1000 nm,
+  L 130 nm), so two sizes never share a name. All cells share one row
+  frame, 8.39 um high (`ROW_H`), worked out from the rule table for
+  fingers up to 2 um (nMOS) and 3 um (pMOS); a larger device takes more
+  fingers and only widens the cell. VSS rail (Metal1, 1 um) at the bottom,
+  VDD rail at the top, each with its substrate or NWell tie; NWell and
+  pSD run across the full width at the same height in every cell, so
+  cells abut in a row (R0 or MY) and rows mirror (MX) to share a rail.
+  Each input is a column (its nMOS below, its pMOS above, gate bars
+  joined on poly and Metal1); the output is a Metal2 vertical right of the
+  columns; NAND2's series node is a Metal2 band under the nMOS. The pins A,
+  B, Y are Metal2 rectangles 0.29 um wide in one pin band (y 3.46 to 3.96
+  um in every cell), at least 0.265 um from the cell's sides; a cell draws
+  nothing on Metal3 or above, so a parent lands on a pin from above.
+- `gen/src/cells/decoder.rs`: `scpa_dec` ([design] decoder_name), the
+  thermometer decoder of `gen/src/logic.rs` ([decoder] rows x cols, here
+  2 x 2) plus each cell's local enable EN_k = NAND2(RALLB[r],
+  NAND2(RSEL[r], COL[c])), the last column's COL tied to VSS. Ports
+  `B0 B1 B2 EN0 EN1 EN2 EN3 VDD VSS`; EN_k is high exactly when k < n (n
+  the binary code, saturating at 4). Its 18 gates (8 INV, 10 NAND2, all of
+  the [decoder] gate size) stand in one row, abutted in netlist order, with
+  a tie region at the right end (a Metal2 pad with Via1 on the VSS rail
+  for the tied inputs). `route::channel` wires them over the cells:
+  Metal3 verticals from the Metal2 pins to one Metal4 track a net (6
+  tracks). B and EN pins are Metal3 squares (0.29 um) at the block's top
+  edge: each B above the first gate input it drives, each EN above the
+  output of the NAND2 driving it, EN0 to EN3 left to right. VDD and VSS
+  are the Metal1 rails across the block (VDD is the driver rail: the slice
+  ties it to VDRV). 43.49 x 8.39 um.
+- Tests: `cargo test` (stdcells: every finger width in range fits the
+  frame, ports and names, netlist lines, the Metal spacing of single cells
+  and of abutted and mirrored rows; decoder: EN_k against the code for
+  every code of 2x2 to 8x8 decoders through `logic::eval`, the instances
+  against the gate netlist gate by gate, ports, the Metal spacing and
+  connectivity of the flattened block: each net one piece, no two nets
+  joined); `tests/test_decoder_sim.py` runs the generated decoder netlist
+  alone in ngspice (typical corner, 1.2 V, one run, an operating point per
+  code 0..7) and holds EN_k to at least 90 % of the rail when k < n and at
+  most 10 % otherwise.
+- Sign-off at commit a7ee18f (`make -o .venv/.stamp -o .venv-kpex/.stamp
+  generate`, then `python -m aster drc|lvs|pex --design slice4`; the pex
+  step ran at df701b2, which lets the unplaced decoder stand beside the
+  top cell, on the same generated views):
+
+  | cell | size (um) | kit DRC | LVS (CDL, ngspice) | extraction |
+  | --- | --- | --- | --- | --- |
+  | scpa_inv_n720x1_p1000x1_l130 | 1.82 x 8.39 | 0 | match, match | passed (1 + 1 fingers) |
+  | scpa_nand2_n720x1_p1000x1_l130 | 2.84 x 8.39 | 0 | match, match | passed (2 + 2) |
+  | scpa_dec | 43.49 x 8.39 | 0 | match, match (3 circuits, 18 sub-circuits) | passed (28 + 28) |
+
+  Before that, 6 further sizes of INV and NAND2 (fingers of 300 nm to
+  3 um, 1 to 5 fingers) were generated by a scratch program and ran kit
+  DRC 0 and LVS match against both netlists.
 
 ## Sign-off, as run by `make`
 
@@ -227,8 +289,9 @@ size 0.4 nm off, fail extraction. Each layout fault fails its own step only
   generators (`geom.rs`, `devices.rs`), the cell model (`block.rs`:
   shapes, ports, devices, instances; `library.rs`: the library of unique
   cells and its flattening), placement and routing helpers (`place.rs`,
-  `route.rs`), one module a cell (`cells/unit.rs`, `cells/slice.rs`;
-  `cells/mod.rs` builds the library), and the writers (`gds_out.rs`,
+  `route.rs`), one module a cell (`cells/unit.rs`, `cells/slice.rs`,
+  `cells/stdcells.rs`, `cells/decoder.rs`; `cells/mod.rs` builds the
+  library), and the writers (`gds_out.rs`,
   `lef_out.rs`, `netlist_out.rs`, `manifest.rs`, `dump.rs`). Its tests are
   in `gen/tests/`.
 - `aster/` the Python package: `signoff/` (DRC, Vmim check, LVS, extraction),
