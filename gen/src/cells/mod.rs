@@ -1,9 +1,11 @@
 //! The cells of a design, one module a cell, and the library that holds
 //! them: `unit` (an inverter switching the bottom plate of one cap_cmim),
 //! `gcell` (the gated unit cell: the unit and its switch drivers),
-//! `slice` (the differential slice of unit-cell instances) and `stdcells`
-//! (sized INV and NAND2 in one row frame, added by the cells that use them).
+//! `slice` (the differential slice of unit-cell instances), `stdcells`
+//! (sized INV and NAND2 in one row frame, added by the cells that use them)
+//! and `decoder` (the thermometer decoder built from them).
 
+pub mod decoder;
 pub mod gcell;
 pub mod slice;
 pub mod stdcells;
@@ -35,6 +37,9 @@ pub fn library(p: &ValidParams) -> Result<Library, String> {
     let unit = lib.add(unit_cell(p))?;
     let cell = gated_cell(p, &mut lib, &unit)?;
     lib.add(cell)?;
+    let (inv, nand) = decoder::gate_cells(p);
+    let (inv, nand) = (lib.add(inv)?, lib.add(nand)?);
+    lib.add(decoder::decoder_cell(p, &inv, &nand)?)?;
     lib.add(slice_cell(p, &unit)?)?;
     Ok(lib)
 }

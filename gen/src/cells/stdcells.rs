@@ -2,10 +2,11 @@
 //! drawn with `devices::draw_mos`, for the decoder and the switch drivers.
 //!
 //! # Row frame
-//! Every cell is `ROW_H` tall and shares one frame, so cells of any size
-//! abut in a row (side by side, R0 or MY) and rows mirror (MX) to share a
+//! Every cell is `ROW_H` (8.39 um) tall and shares one frame, so cells of
+//! any size abut in a row (side by side) and rows mirror (MX) to share a
 //! rail (`place::mirrored_rows` with overlap 0: the two rails abut; with
-//! overlap `RAIL_H`: they coincide):
+//! overlap `RAIL_H`: they coincide). The unit test `cells_abut_and_rows_mirror`
+//! checks an R0 row of four sizes under an MX row sharing its VDD rail:
 //! - VSS rail, Metal1, y 0 .. `RAIL_H`, full width, with a substrate tie
 //!   (pSD Activ strip under it, `draw_tap`).
 //! - nMOS Activ above it, gate bars facing up; sources reach into the rail.
@@ -20,17 +21,17 @@
 //!
 //! The frame is computed once from the rule table for the largest finger
 //! widths the row takes (`N_FINGER_W_MAX`, `P_FINGER_W_MAX`, floor-plan
-//! choices: 15 um of nMOS is 8 fingers of 2 um, 30 um of pMOS 10 fingers
-//! of 3 um); `ROW_H` is its height (a test checks the two agree). Larger
+//! choices: about 15 um of nMOS is 8 fingers of 2 um, 30 um of pMOS 10
+//! fingers of 3 um); `ROW_H` is its height (a test checks the two agree). Larger
 //! devices fold into more fingers (`MosParams::fingers`): a cell grows in
 //! width only. A finger above the maximum panics with the limit named
 //! (`check_size` says so beforehand).
 //!
 //! # Pins
-//! - `A`, `B` (inputs), `Y` (output): Metal2 rectangles `PIN_W` wide,
-//!   spanning the pin band `Frame::pin` (same y in every cell), centred
-//!   on the 5 nm grid and at least `PIN_EDGE` from the cell's left and
-//!   right edges. The cells draw nothing on Metal3 or above, so a parent
+//! - `A`, `B` (inputs), `Y` (output): Metal2 rectangles `pin_w()` (290 nm)
+//!   wide, spanning the pin band `Frame::pin` (y 3460 .. 3960 nm in every
+//!   cell), centred on the 5 nm grid and at least `pin_edge()` (265 nm)
+//!   from the cell's left and right edges. The cells draw nothing on Metal3 or above, so a parent
 //!   reaches a pin from above: a Via2 stack on the pin's top end and a
 //!   Metal3 wire going up (`route::channel` with pins `Side::Below` at
 //!   y = the band's top, Metal3 verticals and Metal4 tracks over the cells).
@@ -43,8 +44,9 @@
 //! S=NX), `MNB` (D=NX G=B S=VSS) in series, `MPA`, `MPB` (D=Y, S=VDD) in
 //! parallel; every nMOS has the size `n`, every pMOS the size `p`.
 //! Each input is a column: its nMOS below, its pMOS above, left-aligned,
-//! the two gate bars joined by a GatPoly bridge and a Metal1 strap that
-//! carries the input's pin; NAND2 puts column B left of column A. The
+//! the two gate bars joined by a Metal1 strap that carries the input's
+//! pin (and on poly and Metal1 over their common width where they come
+//! closer than the layer's space); NAND2 puts column B left of column A. The
 //! output Y is a Metal2 vertical right of the columns that joins the
 //! drain straps. NAND2's series node NX is a Metal2 band under the nMOS
 //! Activ (between it and the VSS rail) joining MNB's drains and MNA's
@@ -69,7 +71,7 @@ pub const N_FINGER_W_MAX: i64 = 2000;
 /// Largest pMOS finger width a row takes (floor-plan choice).
 pub const P_FINGER_W_MAX: i64 = 3000;
 /// Height of every standard cell: `frame().row_h` (test `row_h_is_the_frame`).
-pub const ROW_H: i64 = 8160;
+pub const ROW_H: i64 = 8390;
 
 /// INV ports, netlist order.
 pub const INV_PORTS: [&str; 4] = ["A", "Y", "VDD", "VSS"];
@@ -253,6 +255,8 @@ fn compute_frame() -> Frame {
             n_gcont + CNT_E.v + p_abot,
             n_atop + GAT_D.v + p_poly,
             n_atop + CNT_E.v + p_gcont,
+            // the two gate-contact rows of a column stay apart (Cnt.b)
+            n_gcont + CNT_B.v + p_gcont,
             n_gm1 + M1_B.v + p_strips,
             n_strips + M1_B.v + p_gm1,
             pin_c_lo + pw / 2 + p_gm1_near,
@@ -438,15 +442,22 @@ fn column(
     let pm = draw_mos(p_name, MosType::P, p, p_nets, vdd_cy - f.yp1).map(|r| r.mirror_y().translate(0, f.yp1));
     let mut shapes = mos_shapes(&nm);
     shapes.extend(mos_shapes(&pm));
-    // gate bars: the poly bars (top of the nMOS poly, bottom of the pMOS
-    // poly) bridged over the x range both bars cover, and a Metal1 strap
-    // over the first gate from one gate Metal1 to the other
+    // gate bars: the nMOS poly bar (top) and the pMOS poly bar (bottom),
+    // and their gate Metal1, are either apart by the layer's space or
+    // joined over the x range both cover (no notch between them); a
+    // Metal1 strap over the first gate joins the two gate Metal1 bars
     let n_bar = nm.drawing.rects.iter().filter(|(l, _)| *l == Layer::GatPoly).map(|(_, r)| *r).max_by_key(|r| r.y1).unwrap();
     let p_bar = pm.drawing.rects.iter().filter(|(l, _)| *l == Layer::GatPoly).map(|(_, r)| *r).min_by_key(|r| r.y0).unwrap();
-    let bx0 = n_bar.x0.max(p_bar.x0);
-    let bx1 = n_bar.x1.min(p_bar.x1);
-    assert!(bx1 - bx0 >= GAT_A.v, "gate bars of {input} do not overlap in x");
-    shapes.push(shape(Layer::GatPoly, Rect::new(bx0, n_bar.y0, bx1, p_bar.y1), None));
+    for (layer, lo, hi, space, width, net) in [
+        (Layer::GatPoly, n_bar, p_bar, GAT_B.v, GAT_A.v, None),
+        (Layer::Metal1, nm.gate_m1, pm.gate_m1, M1_B.v, M1_A.v, Some(input)),
+    ] {
+        if hi.y0 - lo.y1 < space {
+            let (x0, x1) = (lo.x0.max(hi.x0), lo.x1.min(hi.x1));
+            assert!(x1 - x0 >= width, "gate bars of {input} on {layer:?} do not overlap in x");
+            shapes.push(shape(layer, Rect::new(x0, lo.y0, x1, hi.y1), net));
+        }
+    }
     let g = GRID.v;
     let pw = pin_w();
     // centre of the first gate finger (same in both: left-aligned drawings)
