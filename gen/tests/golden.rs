@@ -63,7 +63,7 @@ fn structural_golden_every_cell() {
     // the design's named cells are among them (the standard cells they
     // place come with them)
     let p = common::valid();
-    for name in [&p.unit_name, &p.cell_name, &p.top_name] {
+    for name in [&p.unit_name, &p.cell_name, &p.decoder_name, &p.top_name] {
         assert!(lib.get(name).is_ok(), "library lacks {name}");
     }
     assert!(errs.is_empty(), "{}", errs.join("\n"));

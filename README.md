@@ -30,7 +30,8 @@ when a part fails or the total exceeds 60 minutes (3600 s, fixed in
       -> gen/ (Rust: aster-gen)  rule and layer tables, devices, cells built with the
                                  placement and routing helpers, one library of cells, views
       -> build/slice4/           <cell>.gds .lef .spice .cdl .json for every cell of the
-                                 library (scpa_unit, scpa_slice4); a GDS holds its sub-cells
+                                 library (scpa_unit, the INV and NAND2 sizes, scpa_cell,
+                                 scpa_dec, scpa_slice4); a GDS holds its sub-cells
       -> drc, lvs, pex           python -m aster drc|lvs|pex   (build/slice4/<step>/report.json)
       -> sim                     python -m aster sim           (ngspice benches, results.json)
       -> check                   python -m aster check         (the gate and its UNMET list)
@@ -68,6 +69,174 @@ dumps) reads the cells from the library.
 
 The switch sizes are the measured starting point of the hand-over issue
 (32 um / 80 um a cell), the size the 64-cell PA is meant to use.
+
+## Standard cells and the decoder
+
+- `gen/src/cells/stdcells.rs`: sized INV (ports `A Y VDD VSS`) and NAND2
+  (`A B Y VDD VSS`; nMOS in series, pMOS in parallel) of sg13_lv_nmos and
+  sg13_lv_pmos, drawn with the same device generator as the unit cell.
+  Every nMOS of a gate has one size, every pMOS another (finger W, fingers,
+  L); a cell is named from its kind and sizes
+  (`scpa_inv_n720x1_p1000x1_l130`: 1 finger of 720 nm, 1 of 1000 nm,
+  L 130 nm), so two sizes never share a name. All cells share one row
+  frame, 8.39 um high (`ROW_H`), worked out from the rule table for
+  fingers up to 2 um (nMOS) and 3 um (pMOS); a larger device takes more
+  fingers and only widens the cell. VSS rail (Metal1, 1 um) at the bottom,
+  VDD rail at the top, each with its substrate or NWell tie; NWell and
+  pSD run across the full width at the same height in every cell, so
+  cells abut in a row (R0 or MY) and rows mirror (MX) to share a rail.
+  Each input is a column (its nMOS below, its pMOS above, gate bars
+  joined on poly and Metal1); the output is a Metal2 vertical right of the
+  columns; NAND2's series node is a Metal2 band under the nMOS. The pins A,
+  B, Y are Metal2 rectangles 0.29 um wide in one pin band (y 3.46 to 3.96
+  um in every cell), at least 0.265 um from the cell's sides; a cell draws
+  nothing on Metal3 or above, so a parent lands on a pin from above.
+- `gen/src/cells/decoder.rs`: `scpa_dec` ([design] decoder_name), the
+  thermometer decoder of `gen/src/logic.rs` ([decoder] rows x cols, here
+  2 x 2) plus each cell's local enable EN_k = NAND2(RALLB[r],
+  NAND2(RSEL[r], COL[c])), the last column's COL tied to VSS. Ports
+  `B0 B1 B2 EN0 EN1 EN2 EN3 VDD VSS`; EN_k is high exactly when k < n (n
+  the binary code, saturating at 4). Its 18 gates (8 INV, 10 NAND2, all of
+  the [decoder] gate size) stand in one row, abutted in netlist order, with
+  a tie region at the right end (a Metal2 pad with Via1 on the VSS rail
+  for the tied inputs). `route::channel` wires them over the cells:
+  Metal3 verticals from the Metal2 pins to one Metal4 track a net (6
+  tracks). B and EN pins are Metal3 squares (0.29 um) at the block's top
+  edge: each B above the first gate input it drives, each EN above the
+  output of the NAND2 driving it, EN0 to EN3 left to right. VDD and VSS
+  are the Metal1 rails across the block (VDD is the driver rail: the slice
+  ties it to VDRV). 43.49 x 8.39 um.
+- Tests: `cargo test` (stdcells: every finger width in range fits the
+  frame, ports and names, netlist lines, the Metal spacing of single cells
+  and of abutted and mirrored rows; decoder: EN_k against the code for
+  every code of 2x2 to 8x8 decoders through `logic::eval`, the instances
+  against the gate netlist gate by gate, ports, the Metal spacing and
+  connectivity of the flattened block: each net one piece, no two nets
+  joined); `tests/test_decoder_sim.py` runs the generated decoder netlist
+  alone in ngspice (typical corner, 1.2 V, one run, an operating point per
+  code 0..7) and holds EN_k to at least 90 % of the rail when k < n and at
+  most 10 % otherwise.
+- Sign-off at commit a7ee18f (`make -o .venv/.stamp -o .venv-kpex/.stamp
+  generate`, then `python -m aster drc|lvs|pex --design slice4`; the pex
+  step ran at df701b2, which lets the unplaced decoder stand beside the
+  top cell, on the same generated views):
+
+  | cell | size (um) | kit DRC | LVS (CDL, ngspice) | extraction |
+  | --- | --- | --- | --- | --- |
+  | scpa_inv_n720x1_p1000x1_l130 | 1.82 x 8.39 | 0 | match, match | passed (1 + 1 fingers) |
+  | scpa_nand2_n720x1_p1000x1_l130 | 2.84 x 8.39 | 0 | match, match | passed (2 + 2) |
+  | scpa_dec | 43.49 x 8.39 | 0 | match, match (3 circuits, 18 sub-circuits) | passed (28 + 28) |
+
+  Before that, 6 further sizes of INV and NAND2 (fingers of 300 nm to
+  3 um, 1 to 5 fingers) were generated by a scratch program and ran kit
+  DRC 0 and LVS match against both netlists.
+
+## Switch drivers and the gated cell
+
+- `gen/src/cells/gcell.rs`: `scpa_cell` ([design] cell_name), ports
+  `EN PHP PHNB GP GN TOP VDD VDRV VSS`. One `scpa_unit` (R0) on a row of
+  six standard cells mirrored (MX): the row's VDD rail is the cell's VDRV
+  rail (bottom edge), its VSS rail meets the unit's. Two paths from VDRV:
+  p: NAND2(A = PHP, B = EN) -> INV -> INV -> GP; n: NAND2(A = PHNB, B = EN)
+  -> INV -> INV -> GN. EN = 0 holds GP = GN = VDRV (pMOS off, nMOS on,
+  bottom plate grounded); EN = 1 gives GP = NOT PHP, GN = NOT PHNB. The
+  phase drives the NAND2 input whose nMOS is next to the output; the
+  static EN the one next to VSS. Both dead times are formed by edges of
+  one direction at both gates (pMOS off / nMOS on: both gates rising; nMOS
+  off / pMOS on: both falling), so equal path delays keep them. Routing
+  over the row with `route::strap` and `route::via`: a Via2 on each
+  Metal2 pin, Metal3 verticals, Metal4 tracks (PHP, PHNB and EN below the
+  pin band; the local nets and the outputs above it); GN goes up on Metal3
+  into the unit's GN pin, GP on Metal4 over the unit to its GP pin. Ports:
+  EN, GP, GN are Metal3 pins on the bottom edge; PHP and PHNB Metal4 lines
+  across the cell, 0.105 um short of each side (a parent joins the cells of
+  one side with a span; two sides keep Mn.b end to end); VDD, VDRV, VSS
+  Metal1 rails across the full width, so cells abut in a row. Size 21.55 x
+  28.40 um (the driver row, 21.55 um, is wider than the unit, whose rails
+  the cell carries on to its edge).
+- Why the 1.2 V input rail: the chosen sizes on the schematic sizing deck
+  (one cell, its share of the slice's output network at full code; a
+  scratch deck, not committed), drivers on VDRV = vin_v against VDRV =
+  1.0 V (the switch rail):
+
+  | corner | VDRV | P_out (mW) | P_s (mW) | DE | P_drv (mW) | GP / GN peak (V) |
+  | --- | --- | --- | --- | --- | --- | --- |
+  | typical | 1.2 | 0.625 | 1.318 | 47.4 % | 1.193 | 1.269 / 1.249 |
+  | typical | 1.0 | 0.507 | 1.287 | 39.4 % | 0.823 | 1.059 / 1.016 |
+  | slow | 1.08 | 0.481 | 1.289 | 37.3 % | 0.900 | 1.135 / 1.091 |
+  | slow | 1.0 | 0.385 | 1.141 | 33.7 % | 0.744 | 1.067 / 0.985 |
+  | fast | 1.32 | 0.646 | 1.207 | 53.5 % | 1.489 | 1.425 / 1.380 |
+  | fast | 1.0 | 0.540 | 1.209 | 44.7 % | 0.888 | 1.066 / 1.043 |
+
+  With these sizes the chain does reach its own rail from 1.0 V (the
+  issue's starting fact said it did not; that chain was not this one);
+  the 1.2 V rail is kept for the switches' stronger on-drive (P_out +23 %,
+  DE +8 points at typical), paid in driver power (+0.37 mW a cell), which
+  DE does not count and the benches print beside it.
+- Sizes (params/slice4.toml [drivers]; finger W x fingers, L 0.13 um;
+  every nMOS of a gate the n size, every pMOS the p size):
+
+  | stage | nMOS | pMOS |
+  | --- | --- | --- |
+  | p_nand | 1.36 um x 3 | 2.04 um x 2 |
+  | p_inv1 | 1.73 um x 3 | 2.59 um x 4 |
+  | p_inv2 | 1.95 um x 6 | 2.58 um x 7 |
+  | n_nand | 1.21 um x 2 | 2.42 um x 1 |
+  | n_inv1 | 1.54 um x 2 | 2.06 um x 3 |
+  | n_inv2 | 1.68 um x 4 | 2.75 um x 4 |
+
+  Chosen by a Nelder-Mead search (scratch scripts, not committed) over the
+  last stages' n and p widths of both paths and the fan-out of the stages
+  before them, each point run at tt, ss and ff (the specification's vin_v
+  and temperatures) on two decks: the schematic, and a layout-like deck (a
+  device a finger with the extraction's diffusion geometry, the extracted
+  wiring capacitance of scpa_cell); least layout-like driver power at
+  typical with both dead times within 7.5 ps of the 45.5 ps input gap and
+  both gates within 4 % of both rails on both decks at every corner. Tried
+  and not kept: a fan-out of about 3.5 (last stages 8/12 um and 3/7 um):
+  at slow GN peaked at 0.59 V of 1.08 V (the chain's delay, about 170 ps at
+  typical, ate the 182 ps phase); the optimum of the schematic deck alone
+  (commit 2c49b21: 1.12 mW a cell at typical, dead times within 5.3 ps on
+  the schematic), whose extracted netlist at slow left GN at 0.87 V and a
+  79 ps dead time.
+- Figures: `python -m aster.bench.drivers --design slice4 --kind
+  schematic|extracted` at commit a7e041c (one gated cell, EN low for 2
+  periods then high, ideal phase lines with 10 ps edges, the cell's share
+  of the output network; dead times between 50 % crossings of VDRV, the
+  least over 2 periods after 4; P_drv the mean VDRV power, P_ph what the
+  phase lines' charge would cost on VDRV, P_s the switch-rail power):
+
+  | netlist | corner | dead times (ps): P off->N on, N off->P on | GP, GN (V) | P_drv + P_ph (mW) | P_s (mW) |
+  | --- | --- | --- | --- | --- | --- |
+  | schematic | typical | 39.2, 38.0 | -0.03..1.27, -0.06..1.25 | 1.193 + 0.075 | 1.318 |
+  | schematic | slow | 39.0, 38.0 | -0.01..1.14, -0.05..1.09 | 0.900 + 0.057 | 1.289 |
+  | schematic | fast | 41.4, 38.3 | -0.04..1.42, -0.08..1.38 | 1.489 + 0.097 | 1.207 |
+  | extracted | typical | 39.6, 40.9 | -0.02..1.25, -0.04..1.23 | 1.552 + 0.132 | 1.412 |
+  | extracted | slow | 48.3, 56.3 | 0.01..1.13, -0.04..1.03 | 1.104 + 0.103 | 1.149 |
+  | extracted | fast | 42.0, 39.8 | -0.04..1.40, -0.05..1.38 | 1.954 + 0.167 | 1.301 |
+
+  Input dead times 45.5 ps; EN low held both gates at VDRV (1.198 V at
+  typical) in every run. For 128 cells the drivers take about 162 mW
+  (schematic) to 216 mW (extracted) at typical, far above P_out. The
+  extracted netlist has one device a finger with the kit's default
+  pre_layout = 1; on the schematic, pre_layout = 0 lowered P_drv from
+  1.060 to 0.706 mW (first sizing, typical), so how the benches set it for
+  extracted netlists moves these figures.
+- Sign-off at commit a7e041c (`make -o .venv/.stamp -o .venv-kpex/.stamp
+  generate`, then `python -m aster drc|lvs|pex --design slice4`): scpa_cell
+  kit DRC 0 (Vmim check 0), LVS match against the CDL and the ngspice
+  netlist (19 device pairs, 47 nets, 40 pins), extraction passed (33 nMOS
+  and 40 pMOS fingers, 1 cap_cmim, 119 parasitic capacitors); its six
+  standard cells the same (DRC 0, both LVS match, extraction passed).
+- Tests: `gen/tests/gcell.rs` (ports, edges and order; each path NAND2 ->
+  INV -> INV reaching the unit's GP/GN, instance by instance, with the
+  parameters' sizes; device and finger counts; the routing's Metal2-4
+  spacing against the flattened standard cells and its landing on the
+  pins; abutment; an oversized finger fails naming the stage), 0.01 s;
+  `tests/test_bench_drivers.py` (pure checks, then three ngspice runs at
+  typical: the schematic, a copy with the two NAND2s' phase lines swapped,
+  which must fail the check, and the extracted netlist of the extraction
+  step, which must be there and fresh), about 10 s.
 
 ## Sign-off, as run by `make`
 
@@ -252,12 +421,14 @@ size 0.4 nm off, fail extraction. Each layout fault fails its own step only
   generators (`geom.rs`, `devices.rs`), the cell model (`block.rs`:
   shapes, ports, devices, instances; `library.rs`: the library of unique
   cells and its flattening), placement and routing helpers (`place.rs`,
-  `route.rs`), one module a cell (`cells/unit.rs`, `cells/slice.rs`;
-  `cells/mod.rs` builds the library), and the writers (`gds_out.rs`,
+  `route.rs`), one module a cell (`cells/unit.rs`, `cells/slice.rs`,
+  `cells/stdcells.rs`, `cells/gcell.rs`, `cells/decoder.rs`; `cells/mod.rs` builds the
+  library), and the writers (`gds_out.rs`,
   `lef_out.rs`, `netlist_out.rs`, `manifest.rs`, `dump.rs`). Its tests are
   in `gen/tests/`.
 - `aster/` the Python package: `signoff/` (DRC, Vmim check, LVS, extraction),
-  `bench/` (output network, decks, coherent DFT, runs), `spec.py`, `gate.py`,
+  `bench/` (output network, decks, coherent DFT, runs; `drivers.py`, the
+  gated-cell bench), `spec.py`, `gate.py`,
   and what they share: `build.py` (manifests, step reports), `spice.py`
   (the SPICE reader), `paths.py`.
 - `spec/` the specification (every row of the hand-over brief), the brief's
