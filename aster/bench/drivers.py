@@ -161,6 +161,11 @@ def pulse(v_off: float, v_on: float, t_on: float, b: CellBench) -> str:
             f"{b.duty * b.period_s / 2.0 - te:.9e} {b.period_s:.9e})")
 
 
+def cell_node(port: str) -> str:
+    """Bench node for a port of the gated cell: its name in lower case, VSS -> 0."""
+    return "0" if port.upper() == "VSS" else port.lower()
+
+
 def instance_line(cell: str, header_ports: list[str]) -> str:
     """`XDUT ... cell`, nodes in the header's order, matched by name."""
     have = [p.upper() for p in header_ports]
@@ -170,7 +175,7 @@ def instance_line(cell: str, header_ports: list[str]) -> str:
     extra = sorted(set(have) - set(CELL_PORTS))
     if missing or extra:
         raise FlowError(f".subckt {cell} ports differ from the contract: missing {missing}, unexpected {extra}")
-    return "XDUT " + " ".join(deck_mod.bench_node(p) for p in header_ports) + f" {cell}"
+    return "XDUT " + " ".join(cell_node(p) for p in header_ports) + f" {cell}"
 
 
 def deck_text(b: CellBench) -> str:
