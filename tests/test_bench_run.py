@@ -35,6 +35,8 @@ import shutil
 from pathlib import Path
 
 import numpy as np
+import subprocess
+
 import pytest
 
 from aster import gate, spec
@@ -365,7 +367,21 @@ def test_worker_count(monkeypatch, env, runs, want):
     else:
         monkeypatch.setenv("ASTER_SIM_JOBS", env)
     got = run_mod.jobs_for(runs)
-    assert got == (min(os.cpu_count(), runs) if want is None else want)
+    # the cores this process may use (taskset, CI on 2 cores), as nproc counts
+    nproc = int(subprocess.run(["nproc"], capture_output=True, text=True, check=True).stdout)
+    assert got == (min(nproc, runs) if want is None else want)
+
+
+def test_worker_count_follows_the_affinity_set(monkeypatch):
+    """On a machine with more cores than this process may use (taskset -c 0,1
+    as in the 2-core CI check), the workers are the allowed cores."""
+    import os
+    monkeypatch.delenv("ASTER_SIM_JOBS", raising=False)
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    assert run_mod.jobs_for(30) == 2
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1, 2, 3, 4, 5, 6, 7})
+    assert run_mod.jobs_for(30) == 8
+    assert run_mod.jobs_for(3) == 3
 
 
 @pytest.mark.parametrize("env", ["0", "-1", "two"])

@@ -347,8 +347,10 @@ def _worker(args: tuple[Bench, str, float]) -> tuple[str, dict | None, str | Non
 
 
 def jobs_for(n_runs: int) -> int:
-    """Workers: min(cpu count, runs); ASTER_SIM_JOBS lowers it on a shared machine."""
-    n = min(os.cpu_count() or 1, n_runs)
+    """Workers: min(cores this process may run on, runs); ASTER_SIM_JOBS
+    lowers it on a shared machine. The cores are the affinity set (what
+    `nproc` and `taskset` see), not every core of the machine."""
+    n = min(len(os.sched_getaffinity(0)) or 1, n_runs)
     env = os.environ.get("ASTER_SIM_JOBS")
     if env:
         try:
