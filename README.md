@@ -2,10 +2,12 @@
 
 A 2.2 GHz differential switched-capacitor PA and the capless LDO that feeds
 its switch rail, as one hand-over IP on IHP SG13G2. This checkout holds the
-spine of the flow: a differential slice of 4 unit cells a side, from typed
-parameters through a Rust generator to the kit's DRC and LVS, parasitic
-extraction, post-layout ngspice benches at three corners, and the
-specification gate with its unmet list.
+flow and the PA's cells: the gated unit cell with its switch drivers, the
+thermometer decoder and their standard cells, assembled into a
+differential slice of 4 gated cells a side, from typed parameters through
+a Rust generator to the kit's DRC and LVS, parasitic extraction,
+post-layout ngspice benches at three corners, and the specification gate
+with its unmet list. The 64-cell array is the next issue's.
 
 ## Two commands
 
@@ -62,10 +64,24 @@ dumps) reads the cells from the library.
   model's area and perimeter terms, which the generator reads from the kit),
   21 x 21 Vmim to the TopMetal1 top plate. Substrate and NWell taps.
   Ports GP GN TOP VDD VSS; the bottom plate is internal.
-- `scpa_slice4`, 160.08 x 20.01 um: 4 unit cells a side (P0..P3, N0..N3)
-  in one row, top plates of a side joined on TopMetal1 (TOP_P, TOP_N),
-  shared VDD and VSS, and each cell's two gates brought out
-  (GP_P0..3, GN_P0..3, GP_N0..3, GN_N0..3).
+- `scpa_cell`: the gated unit cell, `scpa_unit` on a row of six standard
+  cells that drive its switch gates from the driver rail VDRV (section
+  "Switch drivers and the gated cell").
+- `scpa_dec`: the thermometer decoder trimmed to 4 cells a side (2 x 2,
+  code bits B0..B2; section "Standard cells and the decoder").
+- `scpa_slice4`, 162.56 x 39.00 um (`gen/src/cells/slice.rs`): 4 gated
+  cells a side in one row (P0..P3, then N0..N3) over a routing channel and
+  the decoder. EN_k goes from the decoder to cell k of both sides (Metal4
+  tracks, Metal3 verticals, `route::channel`); the top plates of a side are
+  joined on TopMetal1 (TOP_P, TOP_N), the phase lines of a side on Metal4
+  (PHP_P, PHNB_P, PHP_N, PHNB_N); the cells' Metal1 rails VDD (switch
+  rail), VDRV (driver rail) and VSS abut and run across the row; a left
+  margin carries a Metal1 strap from the decoder's supply rail up to VDRV
+  and a Metal2 strap joining the two VSS rails. Ports `TOP_P TOP_N VDD VDRV
+  VSS PHP_P PHNB_P PHP_N PHNB_N B0 B1 B2 GP_P0 GN_P0 GP_N0 GN_N0`; the last
+  four are the switch gates of cell 0 of each side, brought out for the
+  bench to probe. The top manifest's `bench_roles` names the part each
+  port plays.
 
 The switch sizes are the measured starting point of the hand-over issue
 (32 um / 80 um a cell), the size the 64-cell PA is meant to use.
