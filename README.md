@@ -69,7 +69,7 @@ dumps) reads the cells from the library.
   "Switch drivers and the gated cell").
 - `scpa_dec`: the thermometer decoder trimmed to 4 cells a side (2 x 2,
   code bits B0..B2; section "Standard cells and the decoder").
-- `scpa_slice4`, 162.56 x 39.00 um (`gen/src/cells/slice.rs`): 4 gated
+- `scpa_slice4`, 174.88 x 39.00 um (`gen/src/cells/slice.rs`): 4 gated
   cells a side in one row (P0..P3, then N0..N3) over a routing channel and
   the decoder. EN_k goes from the decoder to cell k of both sides (Metal4
   tracks, Metal3 verticals, `route::channel`); the top plates of a side are
