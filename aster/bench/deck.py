@@ -330,6 +330,26 @@ def drive_lines(b: Bench) -> list[str]:
     return lines
 
 
+def control_lines(tstep_s: float, t_stop_s: float, vectors: list[str],
+                  extra: tuple[str, ...] | list[str] = ()) -> list[str]:
+    """The `.control` block of a bench: one ngspice thread, the transient
+    with its largest step pinned to the step, the vectors written to
+    WAVES_FILE with full digits, `extra` commands, the completion mark and
+    `quit` (without it `ngspice -b` runs the analysis twice)."""
+    return [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"tran {tstep_s:.9e} {t_stop_s:.9e} 0 {tstep_s:.9e}",
+        f"wrdata {WAVES_FILE} " + " ".join(vectors),
+        *extra,
+        "echo ASTER_BENCH_DONE",
+        "quit",
+    ]
+
+
 def deck_text(b: Bench) -> str:
     b.validate()
     mdir = models_dir()
@@ -368,16 +388,7 @@ def deck_text(b: Bench) -> str:
         f" code {b.code} = bits {''.join(str(x) for x in reversed(b.bits()))}",
         *drive_lines(b),
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"tran {b.tstep_s:.9e} {b.t_stop_s:.9e} 0 {b.tstep_s:.9e}",
-        f"wrdata {WAVES_FILE} " + " ".join(VECTORS),
-        *b.extra_control,
-        "echo ASTER_BENCH_DONE",
-        "quit",
+        *control_lines(b.tstep_s, b.t_stop_s, VECTORS, b.extra_control),
         ".endc",
         ".end",
         "",

@@ -43,9 +43,7 @@ import argparse
 import json
 import math
 import shutil
-import subprocess
 import sys
-import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -56,7 +54,7 @@ from ..paths import FlowError, build_dir, load_params
 from . import deck as deck_mod
 from .dft import crossings, window_mean
 from .network import OutputNetwork, design as network_design, spice_lines
-from .run import DONE_MARK, check_log, ngspice_env
+from .run import run_deck
 from .waves import read_wrdata
 
 CELL_PORTS = ("EN", "PHP", "PHNB", "GP", "GN", "TOP", "VDD", "VDRV", "VSS")
@@ -71,7 +69,7 @@ SWING_TOL = 0.05      # full swing: within 5 % of VDRV of both rails
 GAP_TOL_S = 15e-12    # functional check: dead times within 15 ps of the input's
 
 DECK_FILE = "cell.cir"
-WAVES_FILE = "waves.txt"
+WAVES_FILE = deck_mod.WAVES_FILE   # what control_lines writes
 VECTORS = ["v(en)", "v(php)", "v(phnb)", "v(gp)", "v(gn)", "v(top)",
            "i(vdrv)", "i(vrail)", "i(vphp)", "i(vphnb)"]
 
@@ -211,15 +209,7 @@ def deck_text(b: CellBench) -> str:
         *spice_lines(net, "c", "top", "u"),
         f"RL u 0 {net.r_load_ohm / 2.0:.9e}",
         "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=12",
-        f"tran {b.tstep_s:.9e} {b.t_stop_s:.9e} 0 {b.tstep_s:.9e}",
-        f"wrdata {WAVES_FILE} " + " ".join(VECTORS),
-        f"echo {DONE_MARK}",
-        "quit",
+        *deck_mod.control_lines(b.tstep_s, b.t_stop_s, VECTORS),
         ".endc",
         ".end",
         "",
@@ -339,24 +329,7 @@ def write(b: CellBench, run_dir: Path) -> Path:
 def simulate(b: CellBench, run_dir: Path, timeout_s: float = 300.0) -> dict:
     """Write, run and measure one bench; FlowError on any failure."""
     run_dir = Path(run_dir)
-    deck = write(b, run_dir)
-    t0 = time.monotonic()
-    try:
-        proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=ngspice_env(),
-                              capture_output=True, text=True, timeout=timeout_s)
-    except FileNotFoundError as exc:
-        raise FlowError("ngspice not found on PATH") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise FlowError(f"{b.name}: ngspice exceeded the {timeout_s:g} s time-out") from exc
-    seconds = time.monotonic() - t0
-    log = proc.stdout + "\n" + proc.stderr
-    (run_dir / "ngspice.log").write_text(log)
-    if proc.returncode != 0:
-        raise FlowError(f"{b.name}: ngspice exit status {proc.returncode} (see {run_dir / 'ngspice.log'})")
-    try:
-        warnings = check_log(log)
-    except FlowError as exc:
-        raise FlowError(f"{b.name}: {exc}") from exc
+    seconds, warnings = run_deck(write(b, run_dir), b.name, timeout_s)
     w = read_wrdata(run_dir / WAVES_FILE, VECTORS)
     res = {"netlist": b.kind, "corner": b.corner_name, "cell": b.cell,
            "vdrv_v": b.vdrv_v, "vdd_v": b.vdd_v, "temp_c": float(b.corner["temp_c"]),

@@ -282,8 +282,15 @@ def run_ngspice(b: Bench, run_dir: Path, timeout_s: float) -> tuple[float, int]:
     """Write the deck and run ngspice in run_dir; (seconds, warning count).
 
     Raises FlowError on a failed run (exit status, time-out, log)."""
-    run_dir = Path(run_dir)
-    deck = deck_mod.write(b, run_dir)
+    return run_deck(deck_mod.write(b, Path(run_dir)), b.name, timeout_s)
+
+
+def run_deck(deck: Path, name: str, timeout_s: float) -> tuple[float, int]:
+    """Run a written deck in its folder with `ngspice -b`; (seconds, warning
+    count). The log goes to ngspice.log beside it. A missing ngspice, a
+    time-out, a non-zero exit status or a log that check_log refuses is a
+    FlowError."""
+    run_dir = deck.parent
     t_begin = time.monotonic()
     try:
         proc = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=ngspice_env(),
@@ -291,16 +298,16 @@ def run_ngspice(b: Bench, run_dir: Path, timeout_s: float) -> tuple[float, int]:
     except FileNotFoundError as exc:
         raise FlowError("ngspice not found on PATH") from exc
     except subprocess.TimeoutExpired as exc:
-        raise FlowError(f"{b.name}: ngspice exceeded the {timeout_s:g} s time-out") from exc
+        raise FlowError(f"{name}: ngspice exceeded the {timeout_s:g} s time-out") from exc
     seconds = time.monotonic() - t_begin
     log = proc.stdout + "\n" + proc.stderr
     (run_dir / "ngspice.log").write_text(log)
     if proc.returncode != 0:
-        raise FlowError(f"{b.name}: ngspice exit status {proc.returncode} (see {run_dir / 'ngspice.log'})")
+        raise FlowError(f"{name}: ngspice exit status {proc.returncode} (see {run_dir / 'ngspice.log'})")
     try:
         warnings = check_log(log)
     except FlowError as exc:
-        raise FlowError(f"{b.name}: {exc}") from exc
+        raise FlowError(f"{name}: {exc}") from exc
     return seconds, warnings
 
 
