@@ -330,6 +330,20 @@ def drive_lines(b: Bench) -> list[str]:
     return lines
 
 
+def corner_lines(corner: dict, netlist: Path) -> list[str]:
+    """The kit's corner libraries (MOS, resistor, capacitor sections of the
+    corner), the DUT netlist, the temperature and `.option warn=1`."""
+    mdir = models_dir()
+    return [
+        f".lib {mdir / 'cornerMOSlv.lib'} {corner['mos']}",
+        f".lib {mdir / 'cornerRES.lib'} {corner['res']}",
+        f".lib {mdir / 'cornerCAP.lib'} {corner['cap']}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {float(corner['temp_c']):g}",
+        ".option warn=1",
+    ]
+
+
 def control_lines(tstep_s: float, t_stop_s: float, vectors: list[str],
                   extra: tuple[str, ...] | list[str] = ()) -> list[str]:
     """The `.control` block of a bench: one ngspice thread, the transient
@@ -352,7 +366,6 @@ def control_lines(tstep_s: float, t_stop_s: float, vectors: list[str],
 
 def deck_text(b: Bench) -> str:
     b.validate()
-    mdir = models_dir()
     try:
         netlist_text = Path(b.netlist).read_text()
     except OSError as exc:
@@ -365,12 +378,7 @@ def deck_text(b: Bench) -> str:
         f"* aster bench: {b.top} {b.kind} netlist, corner {b.corner_name}, code {b.code}",
         "* written by aster.bench.deck; every value computed from params and the specification,",
         "* every DUT port found by its role in the manifest's bench_roles",
-        f".lib {mdir / 'cornerMOSlv.lib'} {c['mos']}",
-        f".lib {mdir / 'cornerRES.lib'} {c['res']}",
-        f".lib {mdir / 'cornerCAP.lib'} {c['cap']}",
-        f".include {Path(b.netlist).resolve()}",
-        f".temp {float(c['temp_c']):g}",
-        ".option warn=1",
+        *corner_lines(c, b.netlist),
         "",
         "* DUT, ports matched by name",
         instance_line(b.top, ports, b.roles),

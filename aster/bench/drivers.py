@@ -178,7 +178,6 @@ def instance_line(cell: str, header_ports: list[str]) -> str:
 
 def deck_text(b: CellBench) -> str:
     b.validate()
-    mdir = deck_mod.models_dir()
     try:
         text = Path(b.netlist).read_text()
     except OSError as exc:
@@ -191,12 +190,7 @@ def deck_text(b: CellBench) -> str:
     return "\n".join([
         f"* aster cell bench: {b.cell} {b.kind} netlist, corner {b.corner_name}",
         "* written by aster.bench.drivers; every value computed from params and the specification",
-        f".lib {mdir / 'cornerMOSlv.lib'} {c['mos']}",
-        f".lib {mdir / 'cornerRES.lib'} {c['res']}",
-        f".lib {mdir / 'cornerCAP.lib'} {c['cap']}",
-        f".include {Path(b.netlist).resolve()}",
-        f".temp {float(c['temp_c']):g}",
-        ".option warn=1",
+        *deck_mod.corner_lines(c, b.netlist),
         "",
         instance_line(b.cell, ports),
         f"VRAIL vdd 0 DC {b.vdd_v:.6g}",
