@@ -60,3 +60,33 @@ pub fn write_views(
     std::fs::write(base.with_extension("json"), json).map_err(|e| format!("{}: {e}", out.display()))?;
     Ok(())
 }
+
+/// The file extensions `write_views` writes, one file a cell each.
+pub const VIEW_EXTENSIONS: [&str; 5] = ["gds", "lef", "spice", "cdl", "json"];
+
+/// Remove from `out` the view files (`VIEW_EXTENSIONS`, top level only) of
+/// cells that are not in the library: views a former parameter set wrote
+/// (a standard cell of another size, say) would otherwise be signed off as
+/// if they were part of the design. Returns the removed files' names,
+/// sorted; other files and folders are left alone.
+pub fn remove_stale_views(lib: &Library, out: &Path) -> Result<Vec<String>, String> {
+    let names: std::collections::BTreeSet<&str> = lib.cells().map(|b| b.name.as_str()).collect();
+    let mut removed = Vec::new();
+    let entries = std::fs::read_dir(out).map_err(|e| format!("{}: {e}", out.display()))?;
+    for entry in entries {
+        let path = entry.map_err(|e| format!("{}: {e}", out.display()))?.path();
+        if !path.is_file() {
+            continue;
+        }
+        let (Some(stem), Some(ext)) = (path.file_stem().and_then(|s| s.to_str()), path.extension().and_then(|s| s.to_str()))
+        else {
+            continue;
+        };
+        if VIEW_EXTENSIONS.contains(&ext) && !names.contains(stem) {
+            std::fs::remove_file(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+            removed.push(path.file_name().unwrap().to_string_lossy().into_owned());
+        }
+    }
+    removed.sort();
+    Ok(removed)
+}

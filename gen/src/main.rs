@@ -45,6 +45,18 @@ fn main() -> ExitCode {
             return ExitCode::from(1);
         }
     };
+    // views of cells no longer in the library go first
+    match aster_gen::remove_stale_views(&lib, &out) {
+        Ok(gone) => {
+            for f in gone {
+                println!("aster-gen: removed {}/{f} (no such cell in the library)", out.display());
+            }
+        }
+        Err(e) => {
+            eprintln!("aster-gen: {e}");
+            return ExitCode::from(1);
+        }
+    }
     // the views of every cell of the library
     for b in lib.cells() {
         if let Err(e) = aster_gen::write_views(&lib, &b.name, &aster_gen::cells::manifest_extra(&p, &b.name), &out) {

@@ -190,3 +190,25 @@ fn missing_child_cell_is_an_error() {
     assert!(to_string(&partial, common::SLICE, Flavor::Cdl).is_err());
     assert!(aster_gen::dump::dump(&partial, common::SLICE).is_err());
 }
+
+/// Views of a cell that is not in the library (left by an earlier parameter
+/// set) are removed; the library's own views, other extensions and folders
+/// stay.
+#[test]
+fn stale_views_are_removed() {
+    let lib = common::lib();
+    let d = common::scratch("stale-views");
+    aster_gen::write_views(&lib, common::UNIT, &extra(), &d).unwrap();
+    for ext in aster_gen::VIEW_EXTENSIONS {
+        std::fs::write(d.join(format!("scpa_inv_old.{ext}")), "old").unwrap();
+    }
+    std::fs::write(d.join("notes.txt"), "keep").unwrap();
+    std::fs::create_dir_all(d.join("drc")).unwrap();
+    let gone = aster_gen::remove_stale_views(&lib, &d).unwrap();
+    assert_eq!(gone, ["scpa_inv_old.cdl", "scpa_inv_old.gds", "scpa_inv_old.json", "scpa_inv_old.lef", "scpa_inv_old.spice"]);
+    for ext in aster_gen::VIEW_EXTENSIONS {
+        assert!(d.join(format!("{}.{ext}", common::UNIT)).is_file());
+    }
+    assert!(d.join("notes.txt").is_file() && d.join("drc").is_dir());
+    assert!(aster_gen::remove_stale_views(&lib, &d.join("nothere")).is_err());
+}
