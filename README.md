@@ -292,8 +292,8 @@ The switch sizes are the measured starting point of the hand-over issue
   and the top cell's netlist under "netlist" (the bench's input). The
   extracted devices are compared with the CDL and with the ngspice
   netlist: klayout-pex keeps every gate finger a device, so fingers are
-  compared (on the slice 64 nMOS, 128 pMOS, 8 cap_cmim; on the unit cell 8,
-  16, 1), with their sizes and total W, exactly (fractions of the SPICE
+  compared (on the slice 292 nMOS, 348 pMOS, 8 cap_cmim; on the unit cell
+  8, 16, 1), with their sizes and total W, exactly (fractions of the SPICE
   numbers' decimal text, no rounding), and the nets touching devices are
   counted. One extraction (the tool's nominal stack) is used at every
   device corner: no RC corners are extracted.
@@ -349,6 +349,46 @@ the same run; P_out at codes 2 and 4 against a hand analysis of the
 lossless SCPA (ratio held between 0.5 and 1); the short bench against a
 long one (skip 20, take 4); the network against a complex-impedance
 calculation.
+
+Figures of the slice of gated cells (not rows of the specification: the
+rows need the 64-cell PA), from `make check` at commit 36fbf90 (branch
+`int`, merged into main): DRC 0 on every cell, LVS match of every cell
+against its CDL and its ngspice netlist, extraction of every cell (the
+slice: 292 nMOS and 348 pMOS fingers, 8 cap_cmim, 1291 parasitic
+capacitors; 170 s), 30 bench runs. P_s is the switch rail (DE = P_out /
+P_s), P_drv the driver rail; gap the least dead time at the switch gates
+of cell 0 over codes 1..4 (input 45.5 ps):
+
+| netlist | corner | code 1 dBm / DE | code 2 | code 3 | code 4 dBm / P_s mW / DE / P_drv mW | gap ps |
+|---|---|---|---|---|---|---|
+| schematic | typical | -5.29 / 10.9 % | 0.61 / 21.5 % | 3.93 / 31.3 % | 6.16 / 10.46 / 39.5 % / 9.54 | 37.7 |
+| schematic | slow | -5.80 / 9.6 % | 0.07 / 19.0 % | 3.38 / 27.7 % | 5.60 / 10.33 / 35.1 % / 7.20 | 37.7 |
+| schematic | fast | -5.76 / 10.6 % | 0.14 / 21.2 % | 3.51 / 31.0 % | 5.78 / 9.67 / 39.1 % / 11.90 | 37.7 |
+| extracted | typical | -5.20 / 10.2 % | 0.72 / 20.2 % | 4.04 / 29.6 % | 6.27 / 11.26 / 37.6 % / 12.42 | 39.8 |
+| extracted | slow | -7.14 / 8.0 % | -1.21 / 16.0 % | 2.21 / 23.8 % | 4.57 / 9.27 / 30.9 % / 8.85 | 45.8 |
+| extracted | fast | -5.65 / 9.9 % | 0.27 / 19.8 % | 3.63 / 29.3 % | 5.90 / 10.40 / 37.4 % / 15.63 | 39.6 |
+
+At code 0 every cell is idle (both gates held at VDRV): P_out below -78
+dBm and P_drv 1.4 to 1.8 uW. The other dead time (nMOS off to pMOS on)
+is the larger one at the extracted slow corner, 56 to 58 ps: the pMOS
+path is slower there and the pMOS on-time shrinks, which is most of why
+that corner loses 1.6 dBm and 6 points of DE against typical.
+
+Against the spine's figures below (code 4, typical, schematic: 5.94 dBm,
+36.4 %), the gated slice gives 6.16 dBm and 39.5 %. Two things changed at
+the switches and were measured: the gates now swing to the driver rail,
+1.2 V at typical (1.08 V slow, 1.32 V fast), not the 1.0 V switch rail,
+so both switches are driven harder and lose less (on one gated cell the
+1.2 V rail against a 1.0 V one gave DE 47.4 % against 39.4 %, section
+"Switch drivers and the gated cell"); and the gates move with the
+drivers' edges (some 40 to 100 ps) instead of the ideal 10 ps ramps, so
+the dead time at the gates is 38 to 46 ps, not 45.5 ps. DE counts the
+switch rail alone, as the specification's DE row does; the drivers take
+about as much again (9.5 mW at typical, code 4), so P_out / (P_s +
+P_drv) is 20.6 % there. The extracted netlist adds the wiring and
+junction capacitance at the bottom plates (P_s +8 %) and at the drivers
+(P_drv +30 %). The extracted netlist keeps the models' default
+pre_layout = 1 (section "Sign-off, as run by make").
 
 Figures of the spine's slice (ungated cells, gates driven by ideal
 sources at the switch rail; not rows of the specification), from `make
