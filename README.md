@@ -372,7 +372,7 @@ At code 0 every cell is idle (both gates held at VDRV): P_out below -78
 dBm and P_drv 1.4 to 1.8 uW. The other dead time (nMOS off to pMOS on)
 is the larger one at the extracted slow corner, 56 to 58 ps: the pMOS
 path is slower there and the pMOS on-time shrinks, which is most of why
-that corner loses 1.6 dBm and 6 points of DE against typical.
+that corner loses 1.7 dBm and 7 points of DE against typical.
 
 Against the spine's figures below (code 4, typical, schematic: 5.94 dBm,
 36.4 %), the gated slice gives 6.16 dBm and 39.5 %. Two things changed at
