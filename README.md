@@ -381,7 +381,7 @@ the switches and were measured: the gates now swing to the driver rail,
 so both switches are driven harder and lose less (on one gated cell the
 1.2 V rail against a 1.0 V one gave DE 47.4 % against 39.4 %, section
 "Switch drivers and the gated cell"); and the gates move with the
-drivers' edges (some 40 to 100 ps) instead of the ideal 10 ps ramps, so
+drivers' edges instead of ideal 10 ps ramps, so
 the dead time at the gates is 38 to 46 ps, not 45.5 ps. DE counts the
 switch rail alone, as the specification's DE row does; the drivers take
 about as much again (9.5 mW at typical, code 4), so P_out / (P_s +
