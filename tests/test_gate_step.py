@@ -520,3 +520,19 @@ def test_results_of_the_spine_sim_step_fail(build):
     with pytest.raises(FlowError, match="p_drv_w = 'absent'"):
         run_step()
     assert report(build)["passed"] is False
+
+
+def test_results_of_the_gated_slice_sim_step_pass(build):
+    # a results file written by the sim step of `make check` on the slice of
+    # gated cells (tests/fixtures/gate/README.md): the gate reads every run
+    # and prints its figures, the driver-rail power and the least gap among them
+    shutil.copy(REPO / "tests" / "fixtures" / "gate" / "results_slice4_gated_sim.json",
+                build / "sim" / "results.json")
+    rc, text = run_step()
+    assert rc == 0, text
+    assert report(build)["passed"] is True
+    # extracted, typical, code 4: P_out 6.274 dBm, P_s 11.264 mW, DE 37.64 %,
+    # P_drv 12.417 mW, least gap 39.76 ps, input gap 45.45 ps (the fixture's own figures)
+    line = next(ln for ln in text.splitlines() if ln.split()[:3] == ["extracted", "typical", "4"])
+    got = [float(v) for v in line.split()[3:]]
+    assert got == pytest.approx([6.274, 11.264, 37.64, 12.417, 39.76, 45.45], abs=2e-3), line
