@@ -450,3 +450,88 @@ pub fn channel(pins: &[ChannelPin], track_layer: Layer, vertical_layer: Layer) -
     let tracks = nets.iter().map(|n| (n.clone(), track[n], yc(track[n]))).collect();
     Ok(Channel { shapes, tracks, wire_width: w, track_count: n_tracks })
 }
+
+/// The cut layer between a metal and the metal above it.
+pub fn cut_above(l: Layer) -> Option<(Layer, Layer)> {
+    match l {
+        Layer::Metal1 => Some((Layer::Via1, Layer::Metal2)),
+        Layer::Metal2 => Some((Layer::Via2, Layer::Metal3)),
+        Layer::Metal3 => Some((Layer::Via3, Layer::Metal4)),
+        Layer::Metal4 => Some((Layer::Via4, Layer::Metal5)),
+        Layer::Metal5 => Some((Layer::TopVia1, Layer::TopMetal1)),
+        _ => None,
+    }
+}
+
+/// Connected groups of drawn metal and cut shapes, as the set of nets each
+/// group's shapes carry ("?" for a shape without a net): metals join where
+/// they touch on one layer, a cut joins the metals below and above it that
+/// hold it whole. A cut not held whole by metal on both of its layers is an
+/// error naming it. A group with two nets is a short; a net in two groups
+/// is open (as far as these shapes go: devices and their diffusion are not
+/// followed). Shapes are swept by x so that large blocks stay cheap.
+pub fn net_groups(shapes: &[Shape]) -> Result<Vec<std::collections::BTreeSet<String>>, String> {
+    use crate::layers::Purpose;
+    let cut_of = |l: Layer| Layer::METALS.iter().find_map(|m| cut_above(*m).filter(|(c, _)| *c == l).map(|(_, up)| (*m, up)));
+    let s: Vec<&Shape> = shapes
+        .iter()
+        .filter(|s| s.purpose == Purpose::Drawing && (Layer::METALS.contains(&s.layer) || cut_of(s.layer).is_some()))
+        .collect();
+    let n = s.len();
+    let mut parent: Vec<usize> = (0..n).collect();
+    fn find(p: &mut [usize], i: usize) -> usize {
+        let mut r = i;
+        while p[r] != r {
+            r = p[r];
+        }
+        p[i] = r;
+        r
+    }
+    let touch = |a: &Rect, b: &Rect| a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1;
+    let mut order: Vec<usize> = (0..n).collect();
+    order.sort_by_key(|&i| s[i].rect.x0);
+    let mut landed: Vec<(bool, bool)> = vec![(false, false); n];
+    for (k, &i) in order.iter().enumerate() {
+        for &j in &order[k + 1..] {
+            if s[j].rect.x0 > s[i].rect.x1 {
+                break;
+            }
+            for (c, m) in [(i, j), (j, i)] {
+                if let Some((lo, hi)) = cut_of(s[c].layer) {
+                    if (s[m].layer == lo || s[m].layer == hi) && s[m].rect.contains(&s[c].rect) {
+                        if s[m].layer == lo {
+                            landed[c].0 = true;
+                        } else {
+                            landed[c].1 = true;
+                        }
+                        let (rc, rm) = (find(&mut parent, c), find(&mut parent, m));
+                        parent[rc] = rm;
+                    }
+                }
+            }
+            if s[i].layer == s[j].layer && Layer::METALS.contains(&s[i].layer) && touch(&s[i].rect, &s[j].rect) {
+                let (ri, rj) = (find(&mut parent, i), find(&mut parent, j));
+                parent[ri] = rj;
+            }
+        }
+    }
+    for (k, sh) in s.iter().enumerate() {
+        if cut_of(sh.layer).is_some() && landed[k] != (true, true) {
+            return Err(format!(
+                "{} cut at ({}, {})..({}, {}) of net {} is not held whole by metal on both of its layers",
+                sh.layer.name(),
+                sh.rect.x0,
+                sh.rect.y0,
+                sh.rect.x1,
+                sh.rect.y1,
+                sh.net.as_deref().unwrap_or("?")
+            ));
+        }
+    }
+    let mut by: BTreeMap<usize, std::collections::BTreeSet<String>> = BTreeMap::new();
+    for (i, sh) in s.iter().enumerate() {
+        let r = find(&mut parent, i);
+        by.entry(r).or_default().insert(sh.net.clone().unwrap_or_else(|| "?".into()));
+    }
+    Ok(by.into_values().collect())
+}

@@ -11,78 +11,9 @@ use aster_gen::layers::Layer;
 use aster_gen::route::{self, ChannelPin, Side};
 use aster_gen::rules::*;
 
-/// The cut layer between a metal and the one above it.
-fn cut_above(l: Layer) -> Option<(Layer, Layer)> {
-    match l {
-        Layer::Metal1 => Some((Layer::Via1, Layer::Metal2)),
-        Layer::Metal2 => Some((Layer::Via2, Layer::Metal3)),
-        Layer::Metal3 => Some((Layer::Via3, Layer::Metal4)),
-        Layer::Metal4 => Some((Layer::Via4, Layer::Metal5)),
-        Layer::Metal5 => Some((Layer::TopVia1, Layer::TopMetal1)),
-        _ => None,
-    }
-}
-
-fn touch(a: &Rect, b: &Rect) -> bool {
-    a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
-}
-
-fn inside(outer: &Rect, inner: &Rect) -> bool {
-    outer.contains(inner)
-}
-
-/// Connected groups of shapes: metals joined where they touch on one
-/// layer, and through a cut lying inside metal on both of its layers.
-/// Returns, for each group, the set of nets its shapes carry.
+/// Connected groups of shapes (`route::net_groups`), each as its nets.
 fn groups(shapes: &[Shape]) -> Vec<Vec<String>> {
-    let n = shapes.len();
-    let mut parent: Vec<usize> = (0..n).collect();
-    fn find(p: &mut [usize], i: usize) -> usize {
-        let mut r = i;
-        while p[r] != r {
-            r = p[r];
-        }
-        p[i] = r;
-        r
-    }
-    let join = |p: &mut [usize], a: usize, b: usize| {
-        let (ra, rb) = (find(p, a), find(p, b));
-        p[ra] = rb;
-    };
-    let metals = Layer::METALS;
-    for i in 0..n {
-        for j in i + 1..n {
-            let (a, b) = (&shapes[i], &shapes[j]);
-            if a.layer == b.layer && metals.contains(&a.layer) && touch(&a.rect, &b.rect) {
-                join(&mut parent, i, j);
-            }
-        }
-    }
-    for (k, c) in shapes.iter().enumerate() {
-        for m in metals {
-            if let Some((cut, up)) = cut_above(m) {
-                if c.layer != cut {
-                    continue;
-                }
-                let lo: Vec<usize> = (0..n).filter(|&i| shapes[i].layer == m && inside(&shapes[i].rect, &c.rect)).collect();
-                let hi: Vec<usize> = (0..n).filter(|&i| shapes[i].layer == up && inside(&shapes[i].rect, &c.rect)).collect();
-                assert!(!lo.is_empty() && !hi.is_empty(), "cut {k} on {:?} is not landed on both metals", c.rect);
-                for &i in lo.iter().chain(&hi) {
-                    join(&mut parent, k, i);
-                }
-            }
-        }
-    }
-    let mut by: BTreeMap<usize, Vec<String>> = BTreeMap::new();
-    for (i, s) in shapes.iter().enumerate() {
-        let r = find(&mut parent, i);
-        let net = s.net.clone().unwrap_or_else(|| "?".into());
-        let v = by.entry(r).or_default();
-        if !v.contains(&net) {
-            v.push(net);
-        }
-    }
-    by.into_values().collect()
+    route::net_groups(shapes).unwrap().into_iter().map(|g| g.into_iter().collect()).collect()
 }
 
 /// The pins' own metal, as the cells under the channel would draw it.

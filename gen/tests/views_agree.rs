@@ -212,3 +212,46 @@ fn stale_views_are_removed() {
     assert!(d.join("notes.txt").is_file() && d.join("drc").is_dir());
     assert!(aster_gen::remove_stale_views(&lib, &d.join("nothere")).is_err());
 }
+
+/// Over the flattened slice (every cell's shapes, nets renamed to the
+/// slice's): no two named nets meet in metal and vias, and each port of
+/// the slice is one piece of metal. The check itself fails on a bar that
+/// bridges two nets and on a removed strap.
+#[test]
+fn slice_metal_joins_no_two_nets_and_each_port_is_one_piece() {
+    use std::collections::BTreeSet;
+    let lib = common::lib();
+    let flat = lib.flat_shapes(common::SLICE).unwrap();
+    let named = |g: &BTreeSet<String>| g.iter().filter(|n| *n != "?").cloned().collect::<Vec<_>>();
+    let check = |shapes: &[aster_gen::block::Shape]| -> Result<(), String> {
+        let groups = aster_gen::route::net_groups(shapes)?;
+        for g in &groups {
+            if named(g).len() > 1 {
+                return Err(format!("nets joined: {:?}", named(g)));
+            }
+        }
+        let slice = lib.get(common::SLICE).unwrap();
+        for p in &slice.ports {
+            let n = groups.iter().filter(|g| g.contains(&p.name)).count();
+            if n != 1 {
+                return Err(format!("port {} in {n} pieces", p.name));
+            }
+        }
+        Ok(())
+    };
+    check(&flat).unwrap();
+    // a Metal2 bar from the VSS strap across to the VDRV strap of the margin
+    let mut bridged = flat.clone();
+    let vss = lib.get(common::SLICE).unwrap().shapes.iter().find(|s| s.layer == Layer::Metal2 && s.net.as_deref() == Some("VSS")).unwrap().rect;
+    bridged.push(aster_gen::block::Shape::net(Layer::Metal2, Rect::new(vss.x0, vss.y1 - 500, vss.x1 + 3000, vss.y1), "x"));
+    let e = check(&bridged).unwrap_err();
+    assert!(e.contains("nets joined"), "{e}");
+    // the span that joins the P side's top plates removed
+    let cut: Vec<_> = flat
+        .iter()
+        .filter(|s| !(s.layer == Layer::TopMetal1 && s.net.as_deref() == Some("TOP_P") && s.rect.w() > 30_000))
+        .cloned()
+        .collect();
+    let e = check(&cut).unwrap_err();
+    assert!(e.contains("port TOP_P in 4 pieces"), "{e}");
+}

@@ -340,66 +340,14 @@ mod tests {
         assert!(t.contains("\nXEN3 RALLB1 NX3 EN3 VDD VSS scpa_nand2_"), "{t}");
     }
 
-    fn cut_between(l: Layer) -> Option<(Layer, Layer)> {
-        match l {
-            Layer::Via1 => Some((Layer::Metal1, Layer::Metal2)),
-            Layer::Via2 => Some((Layer::Metal2, Layer::Metal3)),
-            Layer::Via3 => Some((Layer::Metal3, Layer::Metal4)),
-            Layer::Via4 => Some((Layer::Metal4, Layer::Metal5)),
-            _ => None,
-        }
-    }
-
-    /// Connected groups of the flattened metal and via shapes: the set of
-    /// nets in each (metal shapes touching on one layer, a cut joining the
-    /// metals it overlaps below and above).
+    /// Connected groups of the flattened metal and via shapes, each as the
+    /// set of named nets in it (`route::net_groups`; unnamed shapes left out).
     fn groups(shapes: &[Shape]) -> Vec<BTreeSet<String>> {
-        let s: Vec<&Shape> = shapes
-            .iter()
-            .filter(|s| s.purpose == Purpose::Drawing)
-            .filter(|s| Layer::METALS[..5].contains(&s.layer) || cut_between(s.layer).is_some())
-            .collect();
-        let n = s.len();
-        let mut parent: Vec<usize> = (0..n).collect();
-        fn find(p: &mut [usize], i: usize) -> usize {
-            let mut r = i;
-            while p[r] != r {
-                r = p[r];
-            }
-            p[i] = r;
-            r
-        }
-        let touch = |a: &Rect, b: &Rect| a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1;
-        // sweep by x0 so that the pair test stays cheap
-        let mut order: Vec<usize> = (0..n).collect();
-        order.sort_by_key(|&i| s[i].rect.x0);
-        for (k, &i) in order.iter().enumerate() {
-            for &j in &order[k + 1..] {
-                if s[j].rect.x0 > s[i].rect.x1 {
-                    break;
-                }
-                let (a, b) = (s[i], s[j]);
-                let joined = if a.layer == b.layer {
-                    cut_between(a.layer).is_none() && touch(&a.rect, &b.rect)
-                } else {
-                    let via = |c: &Shape, m: &Shape| cut_between(c.layer).is_some_and(|(lo, hi)| (m.layer == lo || m.layer == hi) && c.rect.overlaps(&m.rect));
-                    via(a, b) || via(b, a)
-                };
-                if joined {
-                    let (ri, rj) = (find(&mut parent, i), find(&mut parent, j));
-                    parent[ri] = rj;
-                }
-            }
-        }
-        let mut by: BTreeMap<usize, BTreeSet<String>> = BTreeMap::new();
-        for (i, sh) in s.iter().enumerate() {
-            let r = find(&mut parent, i);
-            let e = by.entry(r).or_default();
-            if let Some(net) = &sh.net {
-                e.insert(net.clone());
-            }
-        }
-        by.into_values().collect()
+        route::net_groups(shapes)
+            .unwrap()
+            .into_iter()
+            .map(|g| g.into_iter().filter(|n| n != "?").collect())
+            .collect()
     }
 
     /// Over the flattened block: every metal shape carries a net, no two
