@@ -477,7 +477,8 @@ size 0.4 nm off, fail extraction. Each layout fault fails its own step only
   generators (`geom.rs`, `devices.rs`), the cell model (`block.rs`:
   shapes, ports, devices, instances; `library.rs`: the library of unique
   cells and its flattening), placement and routing helpers (`place.rs`,
-  `route.rs`), one module a cell (`cells/unit.rs`, `cells/slice.rs`,
+  `route.rs`), the decoder's gate-level logic (`logic.rs`), one module a
+  cell (`cells/unit.rs`, `cells/slice.rs`,
   `cells/stdcells.rs`, `cells/gcell.rs`, `cells/decoder.rs`; `cells/mod.rs` builds the
   library), and the writers (`gds_out.rs`,
   `lef_out.rs`, `netlist_out.rs`, `manifest.rs`, `dump.rs`). Its tests are
