@@ -7,6 +7,13 @@ what they use from here. Provides
     `cargo build --release --locked -p aster-gen` and the generator;
   - design_copy: a copy of it under tmp_path/build/slice4 with ASTER_BUILD
     pointing there, for steps that write report.json;
+  - subset_copy(*cells): the same with only the named cells' files, so that a
+    step test runs its tools on a few small cells (`make check` runs the
+    steps over every cell of the real design); small_leaf(built) names the
+    smallest cell without sub-cells and without a MIM device (a standard
+    cell of the decoder);
+  - step_on_subset(tmp_path_factory, built, cells, run): a session-scoped
+    step run on such a copy (for fixtures shared by several tests);
   - draw_tiny(path): a small layout drawn here with klayout.db (one nMOS,
     a substrate tie, one MIM capacitor with a 2x2 Vmim array), DRC and LVS
     clean against TINY_CDL / TINY_SPICE;
@@ -14,7 +21,10 @@ what they use from here. Provides
 """
 from __future__ import annotations
 
+import contextlib
 import importlib.util
+import io
+import json
 import shutil
 from pathlib import Path
 
@@ -26,7 +36,7 @@ CASES = TESTS / "cases" / "signoff"
 FIXTURES = TESTS / "fixtures" / "signoff"
 FAULTS = TESTS / "faults"
 
-SLICE_CELLS = ("scpa_unit", "scpa_slice4")
+SLICE_CELLS = ("scpa_unit", "scpa_cell", "scpa_dec", "scpa_slice4")
 UNIT_PORTS = ["GP", "GN", "TOP", "VDD", "VSS"]
 
 TINY_CELL = "TINY"
@@ -109,7 +119,6 @@ def draw_tiny(path: Path, *, vmim_mim_enclosure_nm: int = 1500, vmim_gap_nm: int
 
 def write_tiny_design(folder: Path) -> Path:
     """folder/TINY.{gds,cdl,spice,json}: a one-cell design in the generator's layout."""
-    import json
     folder.mkdir(parents=True, exist_ok=True)
     draw_tiny(folder / "TINY.gds")
     (folder / "TINY.cdl").write_text(TINY_CDL)
@@ -127,8 +136,8 @@ def write_tiny_design(folder: Path) -> Path:
 @pytest.fixture(scope="session")
 def built_slice4(built_design) -> Path:
     """build/slice4 from the coordinator's session fixture (tests/conftest.py),
-    checked to hold every view of both cells. Tests only read it; faults and
-    steps work on copies."""
+    checked to hold every view of the unit, the gated cell, the decoder and
+    the slice. Tests only read it; faults and steps work on copies."""
     for cell in SLICE_CELLS:
         for ext in ("gds", "cdl", "spice", "json"):
             f = built_design / f"{cell}.{ext}"
@@ -136,13 +145,98 @@ def built_slice4(built_design) -> Path:
     return built_design
 
 
+def copy_design(built: Path, root: Path, cells: tuple[str, ...] | None = None) -> Path:
+    """root/build/slice4 holding the generator's files of cells (all if None)."""
+    dst = root / "build" / "slice4"
+    dst.mkdir(parents=True)
+    for f in built.iterdir():   # the generator's files, not other steps' folders
+        if f.is_file() and (cells is None or f.stem in cells):
+            shutil.copy(f, dst / f.name)
+    if cells is not None:
+        got = {f.stem for f in dst.glob("*.json")}
+        assert got == set(cells), f"cells asked {sorted(cells)}, manifests copied {sorted(got)}"
+    return dst
+
+
+def small_leaf(built: Path) -> str:
+    """The smallest cell (by area) that places no sub-cell and holds no MIM device."""
+    best = None
+    for js in sorted(built.glob("*.json")):
+        m = json.loads(js.read_text())
+        if m.get("subcells") or m.get("devices", {}).get("cap_cmim", 0):
+            continue
+        area = m["size_nm"][0] * m["size_nm"][1]
+        if best is None or area < best[0]:
+            best = (area, m["cell"])
+    assert best is not None, f"no leaf cell without a MIM device in {built}"
+    return best[1]
+
+
 @pytest.fixture
 def design_copy(built_slice4, tmp_path, monkeypatch) -> Path:
     """A copy of the built slice4 at tmp_path/build/slice4, with ASTER_BUILD set."""
-    dst = tmp_path / "build" / "slice4"
-    dst.mkdir(parents=True)
-    for f in built_slice4.iterdir():   # the generator's files, not other steps' folders
-        if f.is_file():
-            shutil.copy(f, dst / f.name)
+    dst = copy_design(built_slice4, tmp_path)
     monkeypatch.setenv("ASTER_BUILD", str(tmp_path / "build"))
     return dst
+
+
+@pytest.fixture
+def subset_copy(built_slice4, tmp_path, monkeypatch):
+    """subset_copy(*cells): a copy at tmp_path/build/slice4 of only those cells'
+    files, with ASTER_BUILD set; the steps then judge those cells alone."""
+    def make(*cells: str) -> Path:
+        dst = copy_design(built_slice4, tmp_path, tuple(cells))
+        monkeypatch.setenv("ASTER_BUILD", str(tmp_path / "build"))
+        return dst
+    return make
+
+
+def step_on_subset(tmp_path_factory, built: Path, cells: tuple[str, ...], run, name: str):
+    """run(folder) -> value, with ASTER_BUILD pointing at a fresh copy of cells
+    (a session-scoped step run that several tests read). Returns (folder, value)."""
+    root = tmp_path_factory.mktemp(name)
+    dst = copy_design(built, root, cells)
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setenv("ASTER_BUILD", str(root / "build"))
+        return dst, run(dst)
+
+
+# Session-wide results of step runs that several tests (in several modules)
+# read: the test modules import this module once, so the cache is shared.
+_SESSION: dict[str, tuple[Path, object]] = {}
+
+
+def shared_step(key: str, tmp_path_factory, built: Path, cells: tuple[str, ...], run):
+    """step_on_subset once a session under key; later calls return the first result."""
+    if key not in _SESSION:
+        _SESSION[key] = step_on_subset(tmp_path_factory, built, cells, run, key)
+    return _SESSION[key]
+
+
+def drc_clean_subset(tmp_path_factory, built: Path) -> tuple[Path, dict, str, int, str]:
+    """drc.step on an untouched copy of scpa_unit and small_leaf(built), once a
+    session: (folder, report.json, leaf cell, exit code, printed output). Also
+    the unit's DRC baseline of the fault tests (one DRC run of the unit, not
+    one a test). Readers must not change the report."""
+    from aster.signoff import drc
+
+    leaf = small_leaf(built)
+
+    def run(folder: Path):
+        buf = io.StringIO()
+        with contextlib.redirect_stdout(buf):
+            rc = drc.step("slice4")
+        return json.loads((folder / "drc" / "report.json").read_text()), rc, buf.getvalue()
+
+    folder, (rep, rc, out) = shared_step("drc_clean", tmp_path_factory, built,
+                                         ("scpa_unit", leaf), run)
+    return folder, rep, leaf, rc, out
+
+
+def kit_by_rule(step_report: dict, cell: str) -> dict[str, int]:
+    """The kit deck's count per rule (every category, zeros too) of cell in a
+    DRC step report, read back from its merged kit report."""
+    from aster.signoff.drc import count_lyrdb
+    kit = [p for p in step_report["cells"][cell]["reports"] if p.endswith("_full.lyrdb")]
+    assert len(kit) == 1, step_report["cells"][cell]["reports"]
+    return count_lyrdb(Path(kit[0])).by_rule

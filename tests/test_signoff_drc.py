@@ -1,21 +1,25 @@
 """Kit DRC wrapper: report parsing, run-folder checks, planted spacing faults, the step."""
 from __future__ import annotations
 
+import contextlib
+import io
 import json
 import shutil
 import xml.etree.ElementTree as ET
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
 from aster.paths import FlowError
-from aster.signoff import ToolRun, drc
+from aster.signoff import HEAVY_SLOTS, ToolRun, drc
 from aster.signoff.drc import (ANTENNA_SENTINELS, EXTRA_SENTINELS, MAIN_SENTINELS, count_lyrdb, parse_drc_run,
                                run_drc)
 from aster.signoff.lvs import run_lvs
 
-from conftest_signoff import (CASES, FIXTURES, SLICE_CELLS, TINY_CELL, UNIT_PORTS,  # noqa: F401
-                              built_slice4, design_copy, draw_tiny, load_fault)
+from conftest_signoff import (CASES, FIXTURES, TINY_CELL, UNIT_PORTS,  # noqa: F401
+                              built_slice4, design_copy, draw_tiny, drc_clean_subset, kit_by_rule,
+                              load_fault, small_leaf, step_on_subset, subset_copy)
 
 M1_B_NM = 180  # "SG13G2 Layout Rules, Rev. 0.4", 5.16 M1.b min. Metal1 space
 
@@ -179,76 +183,105 @@ def test_missing_gds_is_error(tmp_path):
 def test_tiny_layout_and_metal1_spacing_pair(tmp_path):
     """Drawn layout clean; a Metal1 rectangle 5 nm under M1.b fails, at M1.b passes."""
     gds = draw_tiny(tmp_path / "tiny.gds")
-    base = run_drc(gds, TINY_CELL, tmp_path / "base")
-    assert base.errors == 0, base.by_rule
-    assert base.rules_checked == 893
     fault = load_fault("drc_metal1_spacing")
+    cases = {"base": (gds, {})}
     for gap, expect in ((M1_B_NM - 5, {"M1.b": 1}), (M1_B_NM, {})):
         dst = tmp_path / f"tiny_m1_{gap}.gds"
         fault.apply(gds, dst, TINY_CELL, gap)
-        rep = run_drc(dst, TINY_CELL, tmp_path / f"run_{gap}")
-        assert {r: n for r, n in rep.by_rule.items() if n} == expect, gap
+        cases[gap] = (dst, expect)
+    # the three runs side by side (they take heavy-job slots, HEAVY_SLOTS at once)
+    with ThreadPoolExecutor(max_workers=HEAVY_SLOTS) as pool:
+        futures = {k: pool.submit(run_drc, g, TINY_CELL, tmp_path / f"run_{k}")
+                   for k, (g, _) in cases.items()}
+        reps = {k: f.result() for k, f in futures.items()}
+    assert reps["base"].rules_checked == 893
+    for k, (_, expect) in cases.items():
+        assert {r: n for r, n in reps[k].by_rule.items() if n} == expect, k
 
 
 # ---------------------------------------------- the generator's layout
+#
+# The step runs here on a copy holding two cells only: scpa_unit (the switch
+# and its MIM capacitor) and the smallest standard cell (no MIM device), so
+# that each planted fault costs one DRC run of a small cell; `make check`
+# runs the step over every cell of the design.
 
 @pytest.fixture(scope="session")
-def unit_base(built_slice4, tmp_path_factory):
-    d = tmp_path_factory.mktemp("unit_base")
-    return run_drc(built_slice4 / "scpa_unit.gds", "scpa_unit", d / "drc")
+def clean_step(built_slice4, tmp_path_factory):
+    """(folder, report, leaf cell, exit code, output) of drc.step on untouched
+    copies of the two cells (shared with the LVS tests' DRC baseline)."""
+    return drc_clean_subset(tmp_path_factory, built_slice4)
 
 
-def test_generator_unit_cell_is_drc_clean(unit_base):
-    assert unit_base.errors == 0, {r: n for r, n in unit_base.by_rule.items() if n}
-
-
-def test_metal1_spacing_fault_fails_drc_only(built_slice4, unit_base, tmp_path):
-    """5 nm under M1.b adds exactly one M1.b; at M1.b nothing changes; LVS still matches."""
+@pytest.fixture(scope="session")
+def fault_step(built_slice4, tmp_path_factory):
+    """drc.step on copies of the two cells with a Metal1 rectangle planted in
+    each: 5 nm under M1.b in scpa_unit, at exactly M1.b in the standard cell.
+    (folder, report, leaf cell, printed output); one DRC run a cell."""
+    leaf = small_leaf(built_slice4)
     fault = load_fault("drc_metal1_spacing")
-    gds = built_slice4 / "scpa_unit.gds"
-    base = {r: n for r, n in unit_base.by_rule.items() if n}
-    under = tmp_path / "unit_m1_under.gds"
-    fault.apply(gds, under, "scpa_unit", M1_B_NM - 5)
-    rep = run_drc(under, "scpa_unit", tmp_path / "drc_under")
-    got = {r: n for r, n in rep.by_rule.items() if n}
+
+    def run(folder: Path):
+        fault.apply(folder / "scpa_unit.gds", folder / "scpa_unit.gds", "scpa_unit", M1_B_NM - 5)
+        fault.apply(folder / f"{leaf}.gds", folder / f"{leaf}.gds", leaf, M1_B_NM)
+        buf = io.StringIO()
+        with contextlib.redirect_stdout(buf):
+            rc = drc.step("slice4")
+        rep = json.loads((folder / "drc" / "report.json").read_text())
+        return rc, rep, buf.getvalue()
+
+    folder, (rc, rep, out) = step_on_subset(tmp_path_factory, built_slice4, ("scpa_unit", leaf),
+                                            run, "drc_fault")
+    return folder, rc, rep, leaf, out
+
+
+def test_generator_unit_cell_is_drc_clean(clean_step):
+    rep = clean_step[1]
+    unit = rep["cells"]["scpa_unit"]
+    assert unit["errors"] == 0 and unit["kit_rules_checked"] == 893, unit["by_rule"]
+
+
+def test_metal1_spacing_fault_fails_drc_only(built_slice4, clean_step, fault_step, tmp_path):
+    """5 nm under M1.b adds exactly one M1.b to the unit cell; at M1.b (in the
+    standard cell) nothing changes; the unit with the fault still passes LVS."""
+    base_rep = clean_step[1]
+    folder, _, rep, leaf, _ = fault_step
+    base = {r: n for r, n in kit_by_rule(base_rep, "scpa_unit").items() if n}
+    got = {r: n for r, n in kit_by_rule(rep, "scpa_unit").items() if n}
     assert got == {**base, "M1.b": base.get("M1.b", 0) + 1}
-    assert not rep.passed
-    at = tmp_path / "unit_m1_at.gds"
-    fault.apply(gds, at, "scpa_unit", M1_B_NM)
-    rep_at = run_drc(at, "scpa_unit", tmp_path / "drc_at")
-    assert {r: n for r, n in rep_at.by_rule.items() if n} == base
+    assert rep["cells"]["scpa_unit"]["by_rule"] == got       # the Vmim check adds nothing
+    leaf_base = {r: n for r, n in kit_by_rule(base_rep, leaf).items() if n}
+    assert {r: n for r, n in kit_by_rule(rep, leaf).items() if n} == leaf_base == {}
     # only its own step: the spacing copy still passes LVS
-    lvs = run_lvs(under, built_slice4 / "scpa_unit.cdl", "scpa_unit", tmp_path / "lvs",
-                  ports=UNIT_PORTS, spice=built_slice4 / "scpa_unit.spice")
+    lvs = run_lvs(folder / "scpa_unit.gds", built_slice4 / "scpa_unit.cdl", "scpa_unit",
+                  tmp_path / "lvs", ports=UNIT_PORTS, spice=built_slice4 / "scpa_unit.spice")
     assert lvs.passed, lvs.problems
 
 
-def test_step_writes_report(design_copy, capsys):
-    rc = drc.step("slice4")
-    out = capsys.readouterr().out
-    rep = json.loads((design_copy / "drc" / "report.json").read_text())
+def test_step_writes_report(clean_step):
+    folder, rep, leaf, rc, out = clean_step
     assert rep["step"] == "drc"
-    # every cell of the build folder (the slice's and the library cells beside it)
-    assert set(rep["cells"]) == {p.stem for p in design_copy.glob("*.json")} >= set(SLICE_CELLS)
+    # every cell of the build folder (here the unit and one standard cell)
+    assert set(rep["cells"]) == {p.stem for p in folder.glob("*.json")} == {"scpa_unit", leaf}
     total = sum(c["errors"] for c in rep["cells"].values())
     assert rep["passed"] == (total == 0) and rc == (0 if total == 0 else 1)
     for cell, c in rep["cells"].items():
         assert c["errors"] == sum(c["by_rule"].values())
         assert c["kit_rules_checked"] == 893 and c["vmim_rules_checked"] == 8
         assert f"drc: {cell}: {c['errors']} errors" in out
+    # the standard cell holds no MIM device: its Vmim check expects no Vmim
+    assert rep["cells"][leaf]["notes"][0] == "no MIM device in this cell: 0 Vmim expected"
     assert rep["passed"], {c: v["by_rule"] for c, v in rep["cells"].items()}
+    assert sorted(rep["products"]) == sorted(f"{c}.gds" for c in rep["cells"])
 
 
-def test_step_one_cell_failing_fails_the_step(design_copy, capsys):
-    """Unit cell with a spacing fault, slice untouched: the step fails on that cell alone."""
-    fault = load_fault("drc_metal1_spacing")
-    gds = design_copy / "scpa_unit.gds"
-    fault.apply(gds, gds, "scpa_unit", M1_B_NM - 5)
-    rc = drc.step("slice4")
-    rep = json.loads((design_copy / "drc" / "report.json").read_text())
+def test_step_one_cell_failing_fails_the_step(fault_step):
+    """Unit cell with a spacing fault, the other cell clean: the step fails on that cell alone."""
+    _, rc, rep, leaf, out = fault_step
     assert rc == 1 and rep["passed"] is False
     assert rep["cells"]["scpa_unit"]["by_rule"].get("M1.b") == 1
-    assert rep["cells"]["scpa_slice4"]["errors"] == 0
+    assert rep["cells"][leaf]["errors"] == 0
+    assert "drc: FAILED: 1 errors in 2 cells" in out
 
 
 def test_step_missing_gds_is_error(design_copy):

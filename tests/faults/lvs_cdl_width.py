@@ -4,10 +4,11 @@
 # must report a mismatch; with 1 +/- 0.5e-6 it must still match.
 """Scale the W of one device of a CDL copy.
 
-    python tests/faults/lvs_cdl_width.py SRC.cdl DST.cdl DEVICE FACTOR
+    python tests/faults/lvs_cdl_width.py SRC.cdl DST.cdl DEVICE FACTOR [SUBCKT]
 
 DEVICE is the instance name (first token of the line, e.g. MN). The new
-value is written in micrometres with 12 significant digits.
+value is written in micrometres with 12 significant digits. With SUBCKT
+only the lines inside that .subckt are searched.
 """
 from __future__ import annotations
 
@@ -19,11 +20,32 @@ _W = re.compile(r"(?i)(\bw=)([0-9.eE+-]+)(u?)")
 _SCALE = {"": 1e6, "u": 1.0}
 
 
-def apply(src: Path, dst: Path, device: str, factor: float) -> tuple[str, str]:
+def _scope(lines: list[str], subckt: str | None) -> list[int]:
+    """Indices of the lines to search: all, or those inside .subckt SUBCKT .. .ends."""
+    if subckt is None:
+        return list(range(len(lines)))
+    out, inside, found = [], False, 0
+    for i, l in enumerate(lines):
+        tok = l.split()
+        head = tok[0].lower() if tok else ""
+        if head == ".subckt" and len(tok) > 1 and tok[1] == subckt:
+            inside, found = True, found + 1
+        elif head == ".ends":
+            inside = False
+        elif inside:
+            out.append(i)
+    if found != 1:
+        raise ValueError(f"{found} .subckt lines for {subckt}")
+    return out
+
+
+def apply(src: Path, dst: Path, device: str, factor: float,
+          subckt: str | None = None) -> tuple[str, str]:
     lines = Path(src).read_text().splitlines(keepends=True)
-    hits = [i for i, l in enumerate(lines) if l.split() and l.split()[0] == device]
+    hits = [i for i in _scope(lines, subckt) if lines[i].split() and lines[i].split()[0] == device]
     if len(hits) != 1:
-        raise ValueError(f"{src}: {len(hits)} lines for device {device}")
+        where = f" in .subckt {subckt}" if subckt else ""
+        raise ValueError(f"{src}: {len(hits)} lines for device {device}{where}")
     i = hits[0]
     m = _W.search(lines[i])
     if not m:
@@ -37,4 +59,4 @@ def apply(src: Path, dst: Path, device: str, factor: float) -> tuple[str, str]:
 
 
 if __name__ == "__main__":
-    print(apply(Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3], float(sys.argv[4])))
+    print(apply(Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3], float(sys.argv[4]), *sys.argv[5:6]))

@@ -5,10 +5,12 @@
 # the same total W. LVS and the extraction check must fail on it.
 """Set ng= of one device line of a netlist copy.
 
-    python tests/faults/lvs_fingers.py SRC DST DEVICE NG
+    python tests/faults/lvs_fingers.py SRC DST DEVICE NG [SUBCKT]
 
 DEVICE is the instance name (first token of the line, e.g. MN in the CDL,
-XMN in the ngspice netlist). The line must already carry ng=.
+XMN in the ngspice netlist). The line must already carry ng=. With SUBCKT
+only the lines inside that .subckt are searched (a name such as MN may
+recur in several .subckt blocks of a hierarchical netlist).
 """
 from __future__ import annotations
 
@@ -19,11 +21,32 @@ from pathlib import Path
 _NG = re.compile(r"(?i)(\bng=)(\S+)")
 
 
-def apply(src: Path, dst: Path, device: str, ng: int) -> tuple[str, str]:
+def _scope(lines: list[str], subckt: str | None) -> list[int]:
+    """Indices of the lines to search: all, or those inside .subckt SUBCKT .. .ends."""
+    if subckt is None:
+        return list(range(len(lines)))
+    out, inside, found = [], False, 0
+    for i, l in enumerate(lines):
+        tok = l.split()
+        head = tok[0].lower() if tok else ""
+        if head == ".subckt" and len(tok) > 1 and tok[1] == subckt:
+            inside, found = True, found + 1
+        elif head == ".ends":
+            inside = False
+        elif inside:
+            out.append(i)
+    if found != 1:
+        raise ValueError(f"{found} .subckt lines for {subckt}")
+    return out
+
+
+def apply(src: Path, dst: Path, device: str, ng: int,
+          subckt: str | None = None) -> tuple[str, str]:
     lines = Path(src).read_text().splitlines(keepends=True)
-    hits = [i for i, l in enumerate(lines) if l.split() and l.split()[0] == device]
+    hits = [i for i in _scope(lines, subckt) if lines[i].split() and lines[i].split()[0] == device]
     if len(hits) != 1:
-        raise ValueError(f"{src}: {len(hits)} lines for device {device}")
+        where = f" in .subckt {subckt}" if subckt else ""
+        raise ValueError(f"{src}: {len(hits)} lines for device {device}{where}")
     i = hits[0]
     m = _NG.search(lines[i])
     if not m:
@@ -37,4 +60,4 @@ def apply(src: Path, dst: Path, device: str, ng: int) -> tuple[str, str]:
 
 
 if __name__ == "__main__":
-    print(apply(Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3], int(sys.argv[4])))
+    print(apply(Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3], int(sys.argv[4]), *sys.argv[5:6]))
