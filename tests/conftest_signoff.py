@@ -240,3 +240,15 @@ def kit_by_rule(step_report: dict, cell: str) -> dict[str, int]:
     kit = [p for p in step_report["cells"][cell]["reports"] if p.endswith("_full.lyrdb")]
     assert len(kit) == 1, step_report["cells"][cell]["reports"]
     return count_lyrdb(Path(kit[0])).by_rule
+
+
+def side_by_side(jobs: dict):
+    """{key: result of job()} with the jobs run in HEAVY_SLOTS threads: independent
+    tool runs of one test (or of one fixture that several parametrized tests
+    read) take the two heavy-job slots together instead of one after another."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from aster.signoff import HEAVY_SLOTS
+    with ThreadPoolExecutor(max_workers=HEAVY_SLOTS) as pool:
+        futures = {k: pool.submit(job) for k, job in jobs.items()}
+        return {k: f.result() for k, f in futures.items()}

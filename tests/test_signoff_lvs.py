@@ -1,8 +1,11 @@
 """Kit LVS wrapper: .lvsdb reading, port-order checks, tolerance, planted faults, the step."""
 from __future__ import annotations
 
+import contextlib
+import io
 import json
 import shutil
+from functools import partial
 from pathlib import Path
 
 import klayout.db as kdb
@@ -16,7 +19,9 @@ from aster.signoff.lvs import (KIT_DEVICES, deck_verdict, find_lvsdb, judge_lvsd
 from aster.signoff import ToolRun
 
 from conftest_signoff import (CASES, FIXTURES, TINY_CDL, TINY_CELL, TINY_PORTS, TINY_SPICE,  # noqa: F401
-                              UNIT_PORTS, built_slice4, design_copy, draw_tiny, load_fault)
+                              UNIT_PORTS, built_slice4, design_copy, draw_tiny, drc_clean_subset,
+                              kit_by_rule, load_fault, side_by_side, step_on_subset,
+                              subset_copy)
 
 TINYN_PORTS = ["D", "G", "S", "B"]
 TINYN_CDL = CASES / "tinyn.cdl"
@@ -202,14 +207,30 @@ def test_tiny_matches(tiny, tmp_path):
     assert rep.counts["devices"] == 2
 
 
-@pytest.mark.parametrize("factor,passes", [
+TINY_W_CASES = [
     (1 + 1.1e-6, False), (1 - 1.1e-6, False),   # just past KLayout's relative 1e-6
     (1 + 0.9e-6, True), (1 - 0.9e-6, True),     # just inside it
-])
-def test_tiny_w_tolerance_is_relative_1e6(tiny, tmp_path, factor, passes):
-    cdl = tmp_path / "w.cdl"
-    load_fault("lvs_cdl_width").apply(tiny / "TINY.cdl", cdl, "MN1", factor)
-    rep = _tiny_lvs(tiny, cdl, tmp_path / "run")
+]
+
+
+@pytest.fixture(scope="module")
+def tiny_w_runs(tmp_path_factory) -> dict:
+    """{factor: LVS of TINY against its CDL with MN1's W scaled by factor}, run side by side."""
+    d = tmp_path_factory.mktemp("tiny_w")
+    draw_tiny(d / "TINY.gds")
+    (d / "TINY.spice").write_text(TINY_SPICE)
+    (d / "TINY.cdl").write_text(TINY_CDL)
+    jobs = {}
+    for i, (factor, _) in enumerate(TINY_W_CASES):
+        cdl = d / f"w{i}.cdl"
+        load_fault("lvs_cdl_width").apply(d / "TINY.cdl", cdl, "MN1", factor)
+        jobs[factor] = partial(_tiny_lvs, d, cdl, d / f"run{i}")
+    return side_by_side(jobs)
+
+
+@pytest.mark.parametrize("factor,passes", TINY_W_CASES)
+def test_tiny_w_tolerance_is_relative_1e6(tiny_w_runs, factor, passes):
+    rep = tiny_w_runs[factor]
     assert rep.passed == passes, rep.problems[:3]
     assert rep.deck_match == passes
 
@@ -232,6 +253,28 @@ def test_tiny_top_port_swap_fails_on_order_only(tiny, tmp_path):
 
 
 # ------------------------------------------------ the generator's layout
+#
+# The step runs here on copies holding a few cells (the unit, the gated cell
+# that places it, the slice whose ngspice netlist the slice figures come
+# from); `make check` runs the step over every cell of the design.
+
+LVS_CELLS = ("scpa_unit", "scpa_cell", "scpa_slice4")
+
+
+def _run_step(folder: Path):
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        rc = lvs.step("slice4")
+    return rc, json.loads((folder / "lvs" / "report.json").read_text()), buf.getvalue()
+
+
+@pytest.fixture(scope="session")
+def clean_step(built_slice4, tmp_path_factory):
+    """lvs.step on untouched copies of LVS_CELLS: (folder, exit code, report, output)."""
+    folder, (rc, rep, out) = step_on_subset(tmp_path_factory, built_slice4, LVS_CELLS,
+                                            _run_step, "lvs_clean")
+    return folder, rc, rep, out
+
 
 def _unit_lvs(built: Path, run: Path, *, gds: Path | None = None, cdl: Path | None = None,
               spice: Path | None = None):
@@ -248,24 +291,44 @@ def _slice_lvs(built: Path, run: Path, *, cdl: Path | None = None, spice: Path |
                    ports=_slice_ports(built), spice=spice or built / "scpa_slice4.spice")
 
 
-def test_generator_cells_match(built_slice4, tmp_path):
-    u = _unit_lvs(built_slice4, tmp_path / "u")
-    s = _slice_lvs(built_slice4, tmp_path / "s")
-    assert u.passed, u.problems
-    assert s.passed, s.problems
-    assert s.circuits == {"scpa_slice4": "Match", "scpa_unit": "Match"}
+def test_generator_cells_match(built_slice4, clean_step):
+    """The unit, the gated cell and the slice match both netlists; the slice's
+    run pairs every cell the generator wrote (all of them sit under it)."""
+    _, _, rep, _ = clean_step
+    every = {p.stem for p in built_slice4.glob("*.json")}
+    for cell in LVS_CELLS:
+        for kind in ("cdl", "ngspice"):
+            c = rep["cells"][cell][kind]
+            assert c["passed"], (cell, kind, c["problems"])
+    for kind in ("cdl", "ngspice"):
+        assert rep["cells"]["scpa_slice4"][kind]["circuits"] == dict.fromkeys(sorted(every), "Match")
+    assert set(rep["cells"]["scpa_cell"]["cdl"]["circuits"]) == (
+        {"scpa_cell"} | set(json.loads((built_slice4 / "scpa_cell.json").read_text())["subcells"]))
 
 
-@pytest.mark.parametrize("factor,passes", [(1 + 2e-6, False), (1 - 2e-6, False),
-                                           (1 + 0.5e-6, True), (1 - 0.5e-6, True)])
-def test_unit_w_tolerance(built_slice4, tmp_path, factor, passes):
-    cdl = tmp_path / "w.cdl"
-    load_fault("lvs_cdl_width").apply(built_slice4 / "scpa_unit.cdl", cdl, "MN", factor)
-    rep = _unit_lvs(built_slice4, tmp_path / "run", cdl=cdl)
+UNIT_W_CASES = [(1 + 2e-6, False), (1 - 2e-6, False), (1 + 0.5e-6, True), (1 - 0.5e-6, True)]
+
+
+@pytest.fixture(scope="module")
+def unit_w_runs(built_slice4, tmp_path_factory) -> dict:
+    """{factor: LVS of scpa_unit with MN's W scaled by factor in its CDL}, run side by side."""
+    d = tmp_path_factory.mktemp("unit_w")
+    jobs = {}
+    for i, (factor, _) in enumerate(UNIT_W_CASES):
+        cdl = d / f"w{i}.cdl"
+        load_fault("lvs_cdl_width").apply(built_slice4 / "scpa_unit.cdl", cdl, "MN", factor)
+        jobs[factor] = partial(_unit_lvs, built_slice4, d / f"run{i}", cdl=cdl)
+    return side_by_side(jobs)
+
+
+@pytest.mark.parametrize("factor,passes", UNIT_W_CASES)
+def test_unit_w_tolerance(unit_w_runs, factor, passes):
+    rep = unit_w_runs[factor]
     assert rep.passed == passes, rep.problems[:3]
 
 
 def test_subcell_port_swap_fails(built_slice4, tmp_path):
+    """GP and GN swapped on the scpa_unit .subckt line of the slice CDL (two levels down)."""
     cdl = tmp_path / "sub.cdl"
     load_fault("swap_subckt_ports").apply(built_slice4 / "scpa_slice4.cdl", cdl, "scpa_unit", "GP", "GN")
     rep = _slice_lvs(built_slice4, tmp_path / "run", cdl=cdl)
@@ -282,24 +345,24 @@ def test_top_port_swap_fails(built_slice4, tmp_path, which):
     assert any("manifest order" in p for p in rep.problems)
 
 
-def test_short_fails_lvs_only(built_slice4, tmp_path):
+def test_short_fails_lvs_only(built_slice4, tmp_path, tmp_path_factory):
     gds = tmp_path / "short.gds"
     metal, a, b, box = load_fault("lvs_short").apply(built_slice4 / "scpa_unit.gds", gds, "scpa_unit")
-    rep = _unit_lvs(built_slice4, tmp_path / "lvs", gds=gds)
+    # the original's DRC counts: the DRC tests' step run on an untouched copy
+    base_rep = drc_clean_subset(tmp_path_factory, built_slice4)[1]
+    runs = side_by_side({"lvs": partial(_unit_lvs, built_slice4, tmp_path / "lvs", gds=gds),
+                         "drc": partial(run_drc, gds, "scpa_unit", tmp_path / "drc_short")})
+    rep, short = runs["lvs"], runs["drc"]
     assert not rep.passed and not rep.deck_match
     # only its own step: the short copy is as DRC clean as the original
-    base = run_drc(built_slice4 / "scpa_unit.gds", "scpa_unit", tmp_path / "drc_base")
-    short = run_drc(gds, "scpa_unit", tmp_path / "drc_short")
-    assert short.by_rule == base.by_rule
+    assert short.by_rule == kit_by_rule(base_rep, "scpa_unit")
     assert short.errors == 0
 
 
-def test_step_writes_report(design_copy, capsys):
-    rc = lvs.step("slice4")
-    rep = json.loads((design_copy / "lvs" / "report.json").read_text())
-    out = capsys.readouterr().out
-    cells = {p.stem for p in design_copy.glob("*.json")}
-    assert rep["step"] == "lvs" and set(rep["cells"]) == cells >= {"scpa_unit", "scpa_slice4"}
+def test_step_writes_report(clean_step):
+    folder, rc, rep, out = clean_step
+    cells = {p.stem for p in folder.glob("*.json")}
+    assert rep["step"] == "lvs" and set(rep["cells"]) == cells == set(LVS_CELLS)
     assert rc == 0 and rep["passed"] is True, rep["cells"]
     for cell, c in rep["cells"].items():
         assert c["passed"] is True
@@ -307,13 +370,14 @@ def test_step_writes_report(design_copy, capsys):
             assert c[kind]["passed"] is True and c[kind]["problems"] == []
             assert c[kind]["seconds"] > 0
         assert f"lvs: {cell}: CDL match, ngspice match" in out
+    assert sorted(rep["products"]) == sorted(f"{c}.{e}" for c in cells for e in ("gds", "cdl", "spice"))
 
 
-def test_step_one_cell_failing_fails_the_step(design_copy):
-    cdl = design_copy / "scpa_unit.cdl"
+def test_step_one_cell_failing_fails_the_step(subset_copy):
+    folder = subset_copy("scpa_unit", "scpa_slice4")
+    cdl = folder / "scpa_unit.cdl"
     load_fault("lvs_cdl_width").apply(cdl, cdl, "MN", 1 + 2e-6)
-    rc = lvs.step("slice4")
-    rep = json.loads((design_copy / "lvs" / "report.json").read_text())
+    rc, rep, _ = _run_step(folder)
     assert rc == 1 and rep["passed"] is False
     assert rep["cells"]["scpa_unit"]["passed"] is False
     assert rep["cells"]["scpa_unit"]["cdl"]["passed"] is False
@@ -321,10 +385,18 @@ def test_step_one_cell_failing_fails_the_step(design_copy):
     assert rep["cells"]["scpa_slice4"]["passed"] is True
 
 
-def test_step_spice_top_line_swap_fails(design_copy):
-    sp = design_copy / "scpa_slice4.spice"
+def test_step_spice_top_line_swap_fails(subset_copy):
+    folder = subset_copy("scpa_slice4")
+    sp = folder / "scpa_slice4.spice"
     load_fault("swap_subckt_ports").apply(sp, sp, "scpa_slice4", "VDD", "VSS")
-    assert lvs.step("slice4") == 1
+    rc, rep, _ = _run_step(folder)
+    assert rc == 1
+    top = rep["cells"]["scpa_slice4"]
+    # the ngspice netlist's top line is checked in both runs (the CDL run
+    # reads it for the port order too); the CDL itself is untouched
+    assert top["passed"] is False
+    for kind in ("cdl", "ngspice"):
+        assert any("manifest order" in p for p in top[kind]["problems"]), top[kind]["problems"]
 
 
 def test_step_missing_cdl_is_error(design_copy):
@@ -403,20 +475,23 @@ def test_tiny_ngspice_netlist_matches(tiny, tmp_path):
     assert rep.kind == "ngspice" and rep.counts["devices"] == 2
 
 
-def test_step_ngspice_unit_gate_swap_fails(design_copy, capsys):
-    """GP and GN swapped on the scpa_unit .subckt line of the slice's ngspice netlist:
-    the CDL still matches, the ngspice netlist does not, and the step fails."""
-    sp = design_copy / "scpa_slice4.spice"
-    load_fault("swap_subckt_ports").apply(sp, sp, "scpa_unit", "GP", "GN")
-    rc = lvs.step("slice4")
-    out = capsys.readouterr().out
-    rep = json.loads((design_copy / "lvs" / "report.json").read_text())
+def test_step_ngspice_unit_gate_swap_fails(subset_copy):
+    """GP and GN swapped on the scpa_unit .subckt line of the ngspice netlists the
+    figures come from (the slice's, and the gated cell's of the driver bench):
+    their CDLs still match, their ngspice netlists do not, and the step fails;
+    the unit's own netlists are untouched and match."""
+    folder = subset_copy(*LVS_CELLS)
+    for parent in ("scpa_cell", "scpa_slice4"):
+        sp = folder / f"{parent}.spice"
+        load_fault("swap_subckt_ports").apply(sp, sp, "scpa_unit", "GP", "GN")
+    rc, rep, out = _run_step(folder)
     assert rc == 1 and rep["passed"] is False
-    top = rep["cells"]["scpa_slice4"]
-    assert top["cdl"]["passed"] is True and top["ngspice"]["passed"] is False
-    assert top["passed"] is False
+    for parent in ("scpa_cell", "scpa_slice4"):
+        c = rep["cells"][parent]
+        assert c["cdl"]["passed"] is True and c["ngspice"]["passed"] is False
+        assert c["passed"] is False
+        assert f"lvs: {parent}: CDL match, ngspice MISMATCH" in out
     assert rep["cells"]["scpa_unit"]["passed"] is True
-    assert "lvs: scpa_slice4: CDL match, ngspice MISMATCH" in out
 
 
 def test_step_unconvertible_ngspice_netlist_is_error(design_copy):
@@ -446,50 +521,68 @@ def test_fingers_of_the_fixture(tmp_path):
         judge_lvsdb(path, "TINYN", TINYN_PORTS, half)
 
 
-@pytest.mark.parametrize("kind,device", [("cdl", "MN"), ("ngspice", "XMN")])
-@pytest.mark.parametrize("ng", [4, 16])
-def test_unit_finger_count_fault_fails(built_slice4, tmp_path, kind, device, ng):
+FINGER_KINDS = [("cdl", "MN"), ("ngspice", "XMN")]
+FINGER_NG = [4, 16]
+
+
+@pytest.fixture(scope="module")
+def unit_finger_runs(built_slice4, tmp_path_factory) -> dict:
+    """{(kind, ng): LVS of scpa_unit against a netlist whose nMOS has ng fingers
+    at the same total W}, run side by side."""
+    d = tmp_path_factory.mktemp("unit_fingers")
+    jobs = {}
+    for kind, device in FINGER_KINDS:
+        for ng in FINGER_NG:
+            src = built_slice4 / f"scpa_unit.{'cdl' if kind == 'cdl' else 'spice'}"
+            bad = d / f"{kind}{ng}_{src.name}"
+            load_fault("lvs_fingers").apply(src, bad, device, ng)
+            netlist = bad
+            if kind == "ngspice":
+                netlist = d / f"unit{ng}.ngspice.cdl"
+                netlist.write_text(kit_lvs_netlist(bad.read_text()))
+            jobs[(kind, ng)] = partial(run_lvs, built_slice4 / "scpa_unit.gds", netlist, "scpa_unit",
+                                       d / f"run_{kind}{ng}", ports=UNIT_PORTS, kind=kind)
+    return side_by_side(jobs)
+
+
+@pytest.mark.parametrize("kind,device", FINGER_KINDS)
+@pytest.mark.parametrize("ng", FINGER_NG)
+def test_unit_finger_count_fault_fails(unit_finger_runs, kind, device, ng):
     """ng=8 of the nMOS changed at the same total W: the kit deck still matches
     (it keeps no finger count of the schematic); the finger check fails."""
-    src = built_slice4 / f"scpa_unit.{'cdl' if kind == 'cdl' else 'spice'}"
-    bad = tmp_path / src.name
-    load_fault("lvs_fingers").apply(src, bad, device, ng)
-    netlist = bad
-    if kind == "ngspice":
-        netlist = tmp_path / "unit.ngspice.cdl"
-        netlist.write_text(kit_lvs_netlist(bad.read_text()))
-    rep = run_lvs(built_slice4 / "scpa_unit.gds", netlist, "scpa_unit", tmp_path / "run",
-                  ports=UNIT_PORTS, kind=kind)
+    rep = unit_finger_runs[(kind, ng)]
     assert rep.deck_match and not rep.passed
     assert rep.problems == (f"scpa_unit: device {device} (sg13_lv_nmos): 8 gate fingers in the "
                             f"layout, ng={ng} in the {'CDL' if kind == 'cdl' else 'ngspice netlist'}",)
 
 
-def test_unit_fingers_match_both_netlists(built_slice4, tmp_path):
-    conv = tmp_path / "unit.ngspice.cdl"
-    conv.write_text(kit_lvs_netlist((built_slice4 / "scpa_unit.spice").read_text()))
-    for kind, netlist in (("cdl", built_slice4 / "scpa_unit.cdl"), ("ngspice", conv)):
-        rep = run_lvs(built_slice4 / "scpa_unit.gds", netlist, "scpa_unit", tmp_path / kind,
-                      ports=UNIT_PORTS, kind=kind)
-        assert rep.passed, rep.problems
+def test_unit_fingers_match_both_netlists(clean_step):
+    """The clean step's runs of the unit: fingers of the layout against each netlist."""
+    _, _, rep, _ = clean_step
+    for kind in ("cdl", "ngspice"):
+        c = rep["cells"]["scpa_unit"][kind]
+        assert c["passed"], c["problems"]
         x = "" if kind == "cdl" else "X"
-        assert rep.fingers == {f"scpa_unit/{x}MN": [8, 8], f"scpa_unit/{x}MP": [16, 16]}
+        assert c["fingers"] == {f"scpa_unit/{x}MN": [8, 8], f"scpa_unit/{x}MP": [16, 16]}
 
 
 # ---------------------------------------------------------------- an open
 
-def test_open_fails_lvs_and_keeps_drc(built_slice4, tmp_path):
+def test_open_fails_lvs_and_keeps_drc(built_slice4, tmp_path, tmp_path_factory):
     """One via array deleted so one net is opened: LVS fails, DRC counts stay the original's."""
     from aster.signoff.vmim import run_vmim
     gds = tmp_path / "open.gds"
     via, n, box = load_fault("lvs_open").apply(built_slice4 / "scpa_unit.gds", gds, "scpa_unit")
     assert n > 0
-    rep = _unit_lvs(built_slice4, tmp_path / "lvs", gds=gds)
+    # the original's DRC counts: the DRC tests' step run on an untouched copy
+    base_rep = drc_clean_subset(tmp_path_factory, built_slice4)[1]
+    runs = side_by_side({"lvs": partial(_unit_lvs, built_slice4, tmp_path / "lvs", gds=gds),
+                         "drc": partial(run_drc, gds, "scpa_unit", tmp_path / "drc_open")})
+    rep, opened = runs["lvs"], runs["drc"]
     assert not rep.passed and not rep.deck_match
-    base = run_drc(built_slice4 / "scpa_unit.gds", "scpa_unit", tmp_path / "drc_base")
-    opened = run_drc(gds, "scpa_unit", tmp_path / "drc_open")
-    assert opened.by_rule == base.by_rule
-    assert opened.errors == 0 and opened.rules_checked == base.rules_checked
+    assert opened.by_rule == kit_by_rule(base_rep, "scpa_unit")
+    assert opened.errors == 0
+    assert opened.rules_checked == base_rep["cells"]["scpa_unit"]["kit_rules_checked"]
     vm_base = run_vmim(built_slice4 / "scpa_unit.gds", "scpa_unit", tmp_path / "vm_base", cap_cmim=1)
     vm_open = run_vmim(gds, "scpa_unit", tmp_path / "vm_open", cap_cmim=1)
     assert vm_open.by_rule == vm_base.by_rule and vm_open.errors == 0
@@ -498,16 +591,19 @@ def test_open_fails_lvs_and_keeps_drc(built_slice4, tmp_path):
 # ------------------------------------------------ a sub-cell that mismatches
 
 def test_subcell_w_fault_names_cell_device_and_parameter(built_slice4, tmp_path):
-    """The unit cell's nMOS W scaled by 1 + 2e-6 inside the slice CDL: the problems
-    name the cell, the device and W, and the top is said to be not compared
-    (no complaint about empty top pin lists)."""
+    """The unit cell's nMOS W scaled by 1 + 2e-6 inside the slice CDL (the unit
+    sits in the gated cell, the gated cell in the slice): the problems name the
+    cell, the device and W, and the top is said to be not compared (no
+    complaint about empty top pin lists)."""
     cdl = tmp_path / "w.cdl"
-    load_fault("lvs_cdl_width").apply(built_slice4 / "scpa_slice4.cdl", cdl, "MN", 1 + 2e-6)
+    load_fault("lvs_cdl_width").apply(built_slice4 / "scpa_slice4.cdl", cdl, "MN", 1 + 2e-6, "scpa_unit")
     rep = _slice_lvs(built_slice4, tmp_path / "run", cdl=cdl)
     assert not rep.passed and not rep.deck_match
     assert rep.problems[0] == ("scpa_unit: device MN (sg13_lv_nmos): W 32 um in the layout, "
                                "32.000064 um in the CDL")
-    assert ("top cell scpa_slice4 not compared: its sub-cell scpa_unit did not match"
+    assert rep.circuits["scpa_unit"] == "NoMatch"
+    assert rep.circuits["scpa_cell"] == rep.circuits["scpa_slice4"] == "Skipped"
+    assert ("top cell scpa_slice4 not compared: its sub-cells scpa_cell, scpa_unit did not match"
             in rep.problems)
     assert not any("top pins of the" in p for p in rep.problems), rep.problems
     assert not any(p.startswith("unmatched device") for p in rep.problems), rep.problems
@@ -515,7 +611,7 @@ def test_subcell_w_fault_names_cell_device_and_parameter(built_slice4, tmp_path)
 
 def test_subcell_w_fault_in_the_ngspice_netlist_names_the_x_device(built_slice4, tmp_path):
     sp = tmp_path / "w.spice"
-    load_fault("lvs_cdl_width").apply(built_slice4 / "scpa_slice4.spice", sp, "XMN", 1 - 2e-6)
+    load_fault("lvs_cdl_width").apply(built_slice4 / "scpa_slice4.spice", sp, "XMN", 1 - 2e-6, "scpa_unit")
     conv = tmp_path / "w.ngspice.cdl"
     conv.write_text(kit_lvs_netlist(sp.read_text()))
     rep = run_lvs(built_slice4 / "scpa_slice4.gds", conv, "scpa_slice4", tmp_path / "run",
