@@ -1,6 +1,7 @@
 """What the sign-off steps share (aster/signoff/__init__.py): the design's top cell."""
 from __future__ import annotations
 
+import json
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,8 @@ import pytest
 from aster import paths
 from aster.paths import FlowError
 from aster.signoff import top_cell
+
+from conftest_signoff import built_slice4  # noqa: F401
 
 MANIFESTS = {"unit": {"cell": "unit", "subcells": []},
              "top": {"cell": "top", "subcells": ["unit"]}}
@@ -72,3 +75,19 @@ def test_top_cell_among_other_unplaced_cells(tmp_path, monkeypatch):
     (tmp_path / "params" / "d.toml").write_text('[design]\nname = "nothere"\n')
     with pytest.raises(FlowError, match="cannot tell the top cell: params name 'nothere'"):
         top_cell("d", man)
+
+
+def test_top_cell_of_the_built_design(built_slice4):
+    """On the generator's manifests of slice4 (every cell of the design) the
+    top is the slice, as params/slice4.toml names it; a copy without the slice
+    has no top (the pex step tests on such copies stand in for this function)."""
+    manifests = design_manifests_of(built_slice4)
+    assert top_cell("slice4", manifests) == "scpa_slice4"
+    assert len(manifests) > 2
+    part = {c: m for c, m in manifests.items() if c in ("scpa_unit", "scpa_cell")}
+    with pytest.raises(FlowError, match="cannot tell the top cell: params name 'scpa_slice4'"):
+        top_cell("slice4", part)
+
+
+def design_manifests_of(folder: Path) -> dict[str, dict]:
+    return {p.stem: json.loads(p.read_text()) for p in sorted(folder.glob("*.json"))}

@@ -1,6 +1,8 @@
 """Extraction: SPICE reader, device-count rule, planted faults, kpex run and the step."""
 from __future__ import annotations
 
+import contextlib
+import io
 import json
 import re
 import shutil
@@ -16,7 +18,7 @@ from aster.spice import (DeviceTally, flat_device_nets, flat_tally, parasitic_on
                                  parse_netlist, read_netlist, spice_number)
 
 from conftest_signoff import (CASES, FIXTURES, TINY_CELL, TINY_PORTS, built_slice4,  # noqa: F401
-                              design_copy, load_fault, write_tiny_design)
+                              design_copy, load_fault, step_on_subset, subset_copy, write_tiny_design)
 
 
 # ------------------------------------------------------------ SPICE reader
@@ -215,67 +217,129 @@ def test_load_test_fails_on_unknown_model(tmp_path):
 
 
 # ------------------------------------------------ the generator's layout
+#
+# The step runs here on copies holding two cells: scpa_unit and the gated
+# cell scpa_cell that places it with its six driver standard cells (the
+# slice's extraction alone takes minutes; `make check` extracts every cell of
+# the design). The step names the design's top cell from params/slice4.toml
+# ([design] name, the slice), which a copy without the slice does not hold:
+# these tests hand the step the copy's top through a stand-in for
+# aster.signoff.top_cell; top_cell itself is tested in test_signoff_common.py
+# (also on the built design), and test_step_without_the_named_top_is_error
+# shows that the step refuses such a copy without the stand-in.
+
+PEX_CELLS = ("scpa_unit", "scpa_cell")
+PEX_TOP = "scpa_cell"
+
+
+class _TopStandIn:
+    """Stands in for aster.signoff.top_cell in pex: answers PEX_TOP, notes the calls."""
+    def __init__(self):
+        self.calls: list[tuple[str, list[str]]] = []
+
+    def __call__(self, design: str, manifests: dict) -> str:
+        self.calls.append((design, sorted(manifests)))
+        assert PEX_TOP in manifests
+        return PEX_TOP
+
+
+def _pex_step(folder: Path):
+    stand_in = _TopStandIn()
+    buf = io.StringIO()
+    with pytest.MonkeyPatch.context() as mp, contextlib.redirect_stdout(buf):
+        mp.setattr(pex, "top_cell", stand_in)
+        rc = pex.step("slice4")
+    rep = json.loads((folder / "pex" / "report.json").read_text())
+    return rc, rep, buf.getvalue(), stand_in.calls
+
 
 @pytest.fixture(scope="session")
-def slice_pex(built_slice4, tmp_path_factory):
-    d = tmp_path_factory.mktemp("pex")
-    run = run_pex(built_slice4 / "scpa_slice4.gds", built_slice4 / "scpa_slice4.cdl",
-                  "scpa_slice4", d / "run")
-    return run
+def clean_step(built_slice4, tmp_path_factory):
+    """pex.step on untouched copies of PEX_CELLS: (folder, rc, report, output, top_cell calls).
+    Its extraction of scpa_cell is also the one the extraction-check tests read."""
+    folder, res = step_on_subset(tmp_path_factory, built_slice4, PEX_CELLS, _pex_step, "pex_clean")
+    return (folder, *res)
 
 
-def _man(built: Path) -> dict:
-    return json.loads((built / "scpa_slice4.json").read_text())
+@pytest.fixture(scope="session")
+def cell_netlist(clean_step) -> Path:
+    """The extracted netlist of the gated cell scpa_cell (from the clean step run)."""
+    return Path(clean_step[2]["cells"][PEX_TOP]["netlist"])
 
 
-def _ports(built: Path) -> list[str]:
-    return [p["name"] for p in _man(built)["ports"]]
+def _man(built: Path, cell: str = PEX_TOP) -> dict:
+    return json.loads((built / f"{cell}.json").read_text())
 
 
-def _schematics(built: Path, cell: str = "scpa_slice4") -> dict[str, Path]:
+def _ports(built: Path, cell: str = PEX_TOP) -> list[str]:
+    return [p["name"] for p in _man(built, cell)["ports"]]
+
+
+def _schematics(built: Path, cell: str = PEX_TOP) -> dict[str, Path]:
     return {"cdl": built / f"{cell}.cdl", "ngspice": built / f"{cell}.spice"}
 
 
-def test_slice_extraction_matches_schematic(built_slice4, slice_pex):
+def _expected_fingers(built: Path) -> dict[str, int]:
+    """MOS fingers under scpa_cell from the manifests of the cells it places:
+    each of its sub-cells is placed once (checked on its CDL) and draws
+    devices[model] devices of fingers[model] fingers each."""
+    subs = read_netlist(built / f"{PEX_TOP}.cdl")
+    placed = Counter(e.model for e in subs[PEX_TOP].elements)
+    sub_cells = _man(built)["subcells"]
+    assert placed == Counter(sub_cells), placed
+    total: Counter = Counter()
+    for sub in sub_cells:
+        m = _man(built, sub)
+        for model, k in m["fingers"].items():
+            total[model] += m["devices"][model] * k
+    return dict(total)
+
+
+def test_gated_cell_extraction_matches_schematic(built_slice4, cell_netlist):
     man = _man(built_slice4)
-    chk = check_extracted(slice_pex.netlist, "scpa_slice4", _schematics(built_slice4),
+    chk = check_extracted(cell_netlist, PEX_TOP, _schematics(built_slice4),
                           _ports(built_slice4), man["devices"])
     assert chk.problems == []
-    unit = json.loads((built_slice4 / "scpa_unit.json").read_text())
-    n_cells = 2 * man["cells_per_side"]
+    fingers = _expected_fingers(built_slice4)
+    assert fingers["sg13_lv_nmos"] > 8 and fingers["sg13_lv_pmos"] > 16  # more than the unit's
     for kind in ("cdl", "ngspice"):
-        for model, k in unit["fingers"].items():
-            assert chk.devices[kind][model]["extracted"] == n_cells * k
-        assert chk.devices[kind]["cap_cmim"]["extracted"] == n_cells
+        for model, k in fingers.items():
+            assert chk.devices[kind][model]["extracted"] == k
+        assert chk.devices[kind]["cap_cmim"]["extracted"] == 1
     assert sorted(chk.ports) == sorted(_ports(built_slice4))
-    assert chk.nets == dict.fromkeys(("extracted", "cdl", "ngspice"), len(_ports(built_slice4)) + n_cells)
+    # nets touching devices: the ports, the unit's bottom plate, the two nets
+    # between the three stages of each driver path, and one inside each NAND2
+    assert chk.nets == dict.fromkeys(("extracted", "cdl", "ngspice"), len(_ports(built_slice4)) + 7)
 
 
 @pytest.mark.parametrize("model", ["sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"])
-def test_device_count_fault_fails(built_slice4, slice_pex, tmp_path, model):
+def test_device_count_fault_fails(built_slice4, cell_netlist, tmp_path, model):
     bad = tmp_path / "bad.spice"
-    load_fault("pex_drop_device").apply(slice_pex.netlist, bad, model)
-    chk = check_extracted(bad, "scpa_slice4", _schematics(built_slice4), _ports(built_slice4))
+    load_fault("pex_drop_device").apply(cell_netlist, bad, model)
+    chk = check_extracted(bad, PEX_TOP, _schematics(built_slice4), _ports(built_slice4))
     for label in ("CDL", "ngspice netlist"):
         assert any(p.startswith(f"{label}: {model}:") for p in chk.problems), chk.problems
 
 
-def test_extra_device_fails(built_slice4, slice_pex, tmp_path):
-    text = slice_pex.netlist.read_text()
+def test_extra_device_fails(built_slice4, cell_netlist, tmp_path):
+    text = cell_netlist.read_text()
     extra = "X$999 VDD VSS VSS VSS sg13_lv_nmos w=4e-06 l=1.3e-07\n"
     bad = tmp_path / "extra.spice"
-    bad.write_text(text.replace(".ENDS scpa_slice4", extra + ".ENDS scpa_slice4"))
-    chk = check_extracted(bad, "scpa_slice4", _schematics(built_slice4), _ports(built_slice4))
-    assert any("65 extracted devices" in p for p in chk.problems)
+    bad.write_text(text.replace(f".ENDS {PEX_TOP}", extra + f".ENDS {PEX_TOP}"))
+    assert bad.read_text() != text
+    chk = check_extracted(bad, PEX_TOP, _schematics(built_slice4), _ports(built_slice4))
+    n = _expected_fingers(built_slice4)["sg13_lv_nmos"]
+    assert any(f"sg13_lv_nmos: {n + 1} extracted devices" in p for p in chk.problems), chk.problems
 
 
-def _check_step_report(design_copy: Path, rep: dict, out: str) -> None:
+def _check_step_report(design_copy: Path, rep: dict, out: str, calls: list) -> None:
     """What every extraction report holds: each cell, its netlist, its time, the products."""
     cells = tuple(sorted(p.stem for p in design_copy.glob("*.json")))
-    assert {"scpa_unit", "scpa_slice4"} <= set(cells)
-    assert rep["step"] == "pex" and rep["cell"] == "scpa_slice4"
+    assert set(cells) == set(PEX_CELLS)
+    assert calls == [("slice4", sorted(PEX_CELLS))]     # the step asked top_cell, once
+    assert rep["step"] == "pex" and rep["cell"] == PEX_TOP
     assert set(rep["cells"]) == set(cells)
-    assert rep["netlist"] == rep["cells"]["scpa_slice4"]["netlist"]
+    assert rep["netlist"] == rep["cells"][PEX_TOP]["netlist"]
     products = set(rep["products"])
     for cell in cells:
         c = rep["cells"][cell]
@@ -291,13 +355,11 @@ def _check_step_report(design_copy: Path, rep: dict, out: str) -> None:
     assert len(products) == 4 * len(cells)
 
 
-def test_step_writes_report(design_copy, capsys):
-    rc = pex.step("slice4")
-    rep = json.loads((design_copy / "pex" / "report.json").read_text())
-    out = capsys.readouterr().out
+def test_step_writes_report(clean_step):
+    folder, rc, rep, out, calls = clean_step
     assert rc == 0 and rep["passed"] is True, rep["problems"]
-    _check_step_report(design_copy, rep, out)
-    assert sorted(rep["cells"]["scpa_slice4"]["ports"]) == sorted(_ports(design_copy))
+    _check_step_report(folder, rep, out, calls)
+    assert sorted(rep["cells"][PEX_TOP]["ports"]) == sorted(_ports(folder))
     for c in rep["cells"].values():
         assert c["passed"] and c["problems"] == [] and c["load_test"]["passed"]
         assert c["pre_layout"]["set_in_netlist"] is False
@@ -307,21 +369,29 @@ def test_step_writes_report(design_copy, capsys):
     assert "pex: PASSED" in out
 
 
-def test_step_extracts_and_checks_every_cell(design_copy, capsys):
-    """A finger fault in the unit cell's own ngspice netlist (not the slice's):
-    only the unit cell's extraction check can see it, and it fails the step."""
-    sp = design_copy / "scpa_unit.spice"
+def test_step_extracts_and_checks_every_cell(subset_copy):
+    """A finger fault in the unit cell's own ngspice netlist (not the gated
+    cell's, which holds its own copy of the unit's .subckt): only the unit
+    cell's extraction check can see it, and it fails the step."""
+    folder = subset_copy(*PEX_CELLS)
+    sp = folder / "scpa_unit.spice"
     load_fault("lvs_fingers").apply(sp, sp, "XMN", 4)
-    rc = pex.step("slice4")
-    rep = json.loads((design_copy / "pex" / "report.json").read_text())
-    out = capsys.readouterr().out
+    rc, rep, out, calls = _pex_step(folder)
     assert rc == 1 and rep["passed"] is False
-    _check_step_report(design_copy, rep, out)
-    assert rep["cells"]["scpa_slice4"]["passed"] is True
+    _check_step_report(folder, rep, out, calls)
+    assert rep["cells"][PEX_TOP]["passed"] is True
     unit = rep["cells"]["scpa_unit"]
     assert unit["passed"] is False
     assert unit["problems"] and all(p.startswith("ngspice netlist: sg13_lv_nmos:") for p in unit["problems"])
     assert "pex: FAILED" in out
+
+
+def test_step_without_the_named_top_is_error(subset_copy):
+    """Without the stand-in, the step refuses a copy that lacks the top cell
+    params/slice4.toml names (before any tool runs)."""
+    subset_copy(*PEX_CELLS)
+    with pytest.raises(FlowError, match="cannot tell the top cell: params name 'scpa_slice4'"):
+        pex.step("slice4")
 
 
 def test_step_missing_gds_is_error(design_copy):
@@ -333,15 +403,17 @@ def test_step_missing_gds_is_error(design_copy):
 # --------------------------------------- both schematics, exact sizes, fingers
 
 @pytest.mark.parametrize("kind,device,label", [("cdl", "MN", "CDL"), ("spice", "XMN", "ngspice netlist")])
-def test_finger_count_fault_fails_extraction(built_slice4, slice_pex, tmp_path, kind, device, label):
-    """ng=8 -> ng=4 at the same total W in one schematic netlist: fails against that one."""
+def test_finger_count_fault_fails_extraction(built_slice4, cell_netlist, tmp_path, kind, device, label):
+    """ng=8 -> ng=4 at the same total W of the unit's nMOS in one schematic
+    netlist of the gated cell: fails against that one."""
     good = _schematics(built_slice4)
-    bad = tmp_path / f"scpa_slice4.{kind}"
-    load_fault("lvs_fingers").apply(built_slice4 / f"scpa_slice4.{kind}", bad, device, 4)
+    bad = tmp_path / f"{PEX_TOP}.{kind}"
+    load_fault("lvs_fingers").apply(built_slice4 / f"{PEX_TOP}.{kind}", bad, device, 4, "scpa_unit")
     schematics = dict(good, **{"cdl" if kind == "cdl" else "ngspice": bad})
-    chk = check_extracted(slice_pex.netlist, "scpa_slice4", schematics, _ports(built_slice4))
+    chk = check_extracted(cell_netlist, PEX_TOP, schematics, _ports(built_slice4))
     assert chk.problems and all(p.startswith(f"{label}: sg13_lv_nmos:") for p in chk.problems), chk.problems
-    assert any("64 extracted devices, schematic has 32 fingers" in p for p in chk.problems)
+    n = _expected_fingers(built_slice4)["sg13_lv_nmos"]
+    assert any(f"{n} extracted devices, schematic has {n - 4} fingers" in p for p in chk.problems)
 
 
 @pytest.mark.parametrize("w,fails", [("4.0004e-06", True), ("3.9999999e-06", True),
