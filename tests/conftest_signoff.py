@@ -10,10 +10,15 @@ what they use from here. Provides
   - subset_copy(*cells): the same with only the named cells' files, so that a
     step test runs its tools on a few small cells (`make check` runs the
     steps over every cell of the real design); small_leaf(built) names the
-    smallest cell without sub-cells and without a MIM device (a standard
-    cell of the decoder);
-  - step_on_subset(tmp_path_factory, built, cells, run): a session-scoped
-    step run on such a copy (for fixtures shared by several tests);
+    smallest cell without sub-cells and without a MIM device (with the
+    slice4 sizes a decoder inverter);
+  - step_on_subset(tmp_path_factory, built, cells, run, name): a step run
+    on such a copy for a session fixture that several tests read;
+    shared_step / drc_clean_subset: the same once a session across modules
+    (the DRC step on untouched copies of scpa_unit and the smallest standard
+    cell, also the unit's DRC baseline of the LVS fault tests); kit_by_rule
+    reads a cell's kit counts back from a DRC step report;
+  - side_by_side(jobs): independent tool runs in the two heavy-job slots;
   - draw_tiny(path): a small layout drawn here with klayout.db (one nMOS,
     a substrate tie, one MIM capacitor with a 2x2 Vmim array), DRC and LVS
     clean against TINY_CDL / TINY_SPICE;

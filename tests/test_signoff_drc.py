@@ -19,7 +19,7 @@ from aster.signoff.lvs import run_lvs
 
 from conftest_signoff import (CASES, FIXTURES, TINY_CELL, UNIT_PORTS,  # noqa: F401
                               built_slice4, design_copy, draw_tiny, drc_clean_subset, kit_by_rule,
-                              load_fault, small_leaf, step_on_subset, subset_copy)
+                              load_fault, small_leaf, step_on_subset)
 
 M1_B_NM = 180  # "SG13G2 Layout Rules, Rev. 0.4", 5.16 M1.b min. Metal1 space
 

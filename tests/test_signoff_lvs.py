@@ -293,9 +293,10 @@ def _slice_lvs(built: Path, run: Path, *, cdl: Path | None = None, spice: Path |
 
 def test_generator_cells_match(built_slice4, clean_step):
     """The unit, the gated cell and the slice match both netlists; the slice's
-    run pairs every cell the generator wrote (all of them sit under it)."""
+    runs pair the slice and every cell its manifest places under it."""
     _, _, rep, _ = clean_step
-    every = {p.stem for p in built_slice4.glob("*.json")}
+    every = {"scpa_slice4", *json.loads((built_slice4 / "scpa_slice4.json").read_text())["subcells"]}
+    assert {"scpa_unit", "scpa_cell", "scpa_dec"} < every
     for cell in LVS_CELLS:
         for kind in ("cdl", "ngspice"):
             c = rep["cells"][cell][kind]

@@ -5,7 +5,6 @@ import contextlib
 import io
 import json
 import re
-import shutil
 from collections import Counter
 from pathlib import Path
 
