@@ -328,34 +328,75 @@ def test_unit_w_tolerance(unit_w_runs, factor, passes):
     assert rep.passed == passes, rep.problems[:3]
 
 
-def test_subcell_port_swap_fails(built_slice4, tmp_path):
+@pytest.fixture(scope="module")
+def slice_netlist_faults(built_slice4, tmp_path_factory) -> dict:
+    """LVS of the slice's layout against copies of its netlists, each with one
+    planted fault, run side by side; the tests below each read their own:
+      sub_swap   GP and GN swapped on the scpa_unit .subckt line of the CDL
+      top_cdl    TOP_P and TOP_N swapped on the slice's .subckt line of the CDL
+      top_spice  the same on the ngspice netlist's line
+      w_cdl      the unit's nMOS W scaled by 1 + 2e-6 in the CDL
+      w_ngspice  the unit's nMOS W scaled by 1 - 2e-6 in the ngspice netlist
+                 (converted for the kit deck, kind ngspice)."""
+    d = tmp_path_factory.mktemp("slice_faults")
+    cdl, sp = built_slice4 / "scpa_slice4.cdl", built_slice4 / "scpa_slice4.spice"
+    swap, width = load_fault("swap_subckt_ports"), load_fault("lvs_cdl_width")
+    swap.apply(cdl, d / "sub_swap.cdl", "scpa_unit", "GP", "GN")
+    swap.apply(cdl, d / "top.cdl", "scpa_slice4", "TOP_P", "TOP_N")
+    swap.apply(sp, d / "top.spice", "scpa_slice4", "TOP_P", "TOP_N")
+    width.apply(cdl, d / "w.cdl", "MN", 1 + 2e-6, "scpa_unit")
+    width.apply(sp, d / "w.spice", "XMN", 1 - 2e-6, "scpa_unit")
+    conv = d / "w.ngspice.cdl"
+    conv.write_text(kit_lvs_netlist((d / "w.spice").read_text()))
+    return side_by_side({
+        "sub_swap": partial(_slice_lvs, built_slice4, d / "run_sub_swap", cdl=d / "sub_swap.cdl"),
+        "top_cdl": partial(_slice_lvs, built_slice4, d / "run_top_cdl", cdl=d / "top.cdl"),
+        "top_spice": partial(_slice_lvs, built_slice4, d / "run_top_spice", spice=d / "top.spice"),
+        "w_cdl": partial(_slice_lvs, built_slice4, d / "run_w_cdl", cdl=d / "w.cdl"),
+        "w_ngspice": partial(run_lvs, built_slice4 / "scpa_slice4.gds", conv, "scpa_slice4",
+                             d / "run_w_ngspice", ports=_slice_ports(built_slice4), kind="ngspice"),
+    })
+
+
+def test_subcell_port_swap_fails(slice_netlist_faults):
     """GP and GN swapped on the scpa_unit .subckt line of the slice CDL (two levels down)."""
-    cdl = tmp_path / "sub.cdl"
-    load_fault("swap_subckt_ports").apply(built_slice4 / "scpa_slice4.cdl", cdl, "scpa_unit", "GP", "GN")
-    rep = _slice_lvs(built_slice4, tmp_path / "run", cdl=cdl)
+    rep = slice_netlist_faults["sub_swap"]
     assert not rep.passed and not rep.deck_match
 
 
 @pytest.mark.parametrize("which", ["cdl", "spice"])
-def test_top_port_swap_fails(built_slice4, tmp_path, which):
-    src = built_slice4 / f"scpa_slice4.{which}"
-    dst = tmp_path / f"top.{which}"
-    load_fault("swap_subckt_ports").apply(src, dst, "scpa_slice4", "TOP_P", "TOP_N")
-    rep = _slice_lvs(built_slice4, tmp_path / "run", **{which: dst})
+def test_top_port_swap_fails(slice_netlist_faults, which):
+    rep = slice_netlist_faults[f"top_{which}"]
     assert not rep.passed
     assert any("manifest order" in p for p in rep.problems)
 
 
-def test_short_fails_lvs_only(built_slice4, tmp_path, tmp_path_factory):
-    gds = tmp_path / "short.gds"
-    metal, a, b, box = load_fault("lvs_short").apply(built_slice4 / "scpa_unit.gds", gds, "scpa_unit")
-    # the original's DRC counts: the DRC tests' step run on an untouched copy
-    base_rep = drc_clean_subset(tmp_path_factory, built_slice4)[1]
-    runs = side_by_side({"lvs": partial(_unit_lvs, built_slice4, tmp_path / "lvs", gds=gds),
-                         "drc": partial(run_drc, gds, "scpa_unit", tmp_path / "drc_short")})
-    rep, short = runs["lvs"], runs["drc"]
+@pytest.fixture(scope="module")
+def unit_layout_faults(built_slice4, tmp_path_factory) -> dict:
+    """A short and an open planted in copies of the unit's layout, each copy's
+    LVS and DRC run side by side: {"short"|"open": {"gds", "lvs", "drc", "fault"}}."""
+    d = tmp_path_factory.mktemp("unit_layout_faults")
+    src = built_slice4 / "scpa_unit.gds"
+    planted = {"short": load_fault("lvs_short").apply(src, d / "short.gds", "scpa_unit"),
+               "open": load_fault("lvs_open").apply(src, d / "open.gds", "scpa_unit")}
+    jobs = {}
+    for name in planted:
+        gds = d / f"{name}.gds"
+        jobs[(name, "lvs")] = partial(_unit_lvs, built_slice4, d / f"lvs_{name}", gds=gds)
+        jobs[(name, "drc")] = partial(run_drc, gds, "scpa_unit", d / f"drc_{name}")
+    runs = side_by_side(jobs)
+    return {name: {"gds": d / f"{name}.gds", "fault": planted[name],
+                   "lvs": runs[(name, "lvs")], "drc": runs[(name, "drc")]} for name in planted}
+
+
+def test_short_fails_lvs_only(built_slice4, unit_layout_faults, tmp_path_factory):
+    metal, a, b, box = unit_layout_faults["short"]["fault"]
+    assert a != b
+    rep, short = unit_layout_faults["short"]["lvs"], unit_layout_faults["short"]["drc"]
     assert not rep.passed and not rep.deck_match
-    # only its own step: the short copy is as DRC clean as the original
+    # only its own step: the short copy is as DRC clean as the original (the
+    # original's counts from the DRC tests' step run on an untouched copy)
+    base_rep = drc_clean_subset(tmp_path_factory, built_slice4)[1]
     assert short.by_rule == kit_by_rule(base_rep, "scpa_unit")
     assert short.errors == 0
 
@@ -569,18 +610,16 @@ def test_unit_fingers_match_both_netlists(clean_step):
 
 # ---------------------------------------------------------------- an open
 
-def test_open_fails_lvs_and_keeps_drc(built_slice4, tmp_path, tmp_path_factory):
+def test_open_fails_lvs_and_keeps_drc(built_slice4, unit_layout_faults, tmp_path, tmp_path_factory):
     """One via array deleted so one net is opened: LVS fails, DRC counts stay the original's."""
     from aster.signoff.vmim import run_vmim
-    gds = tmp_path / "open.gds"
-    via, n, box = load_fault("lvs_open").apply(built_slice4 / "scpa_unit.gds", gds, "scpa_unit")
+    via, n, box = unit_layout_faults["open"]["fault"]
     assert n > 0
+    gds = unit_layout_faults["open"]["gds"]
+    rep, opened = unit_layout_faults["open"]["lvs"], unit_layout_faults["open"]["drc"]
+    assert not rep.passed and not rep.deck_match
     # the original's DRC counts: the DRC tests' step run on an untouched copy
     base_rep = drc_clean_subset(tmp_path_factory, built_slice4)[1]
-    runs = side_by_side({"lvs": partial(_unit_lvs, built_slice4, tmp_path / "lvs", gds=gds),
-                         "drc": partial(run_drc, gds, "scpa_unit", tmp_path / "drc_open")})
-    rep, opened = runs["lvs"], runs["drc"]
-    assert not rep.passed and not rep.deck_match
     assert opened.by_rule == kit_by_rule(base_rep, "scpa_unit")
     assert opened.errors == 0
     assert opened.rules_checked == base_rep["cells"]["scpa_unit"]["kit_rules_checked"]
@@ -591,14 +630,12 @@ def test_open_fails_lvs_and_keeps_drc(built_slice4, tmp_path, tmp_path_factory):
 
 # ------------------------------------------------ a sub-cell that mismatches
 
-def test_subcell_w_fault_names_cell_device_and_parameter(built_slice4, tmp_path):
+def test_subcell_w_fault_names_cell_device_and_parameter(slice_netlist_faults):
     """The unit cell's nMOS W scaled by 1 + 2e-6 inside the slice CDL (the unit
     sits in the gated cell, the gated cell in the slice): the problems name the
     cell, the device and W, and the top is said to be not compared (no
     complaint about empty top pin lists)."""
-    cdl = tmp_path / "w.cdl"
-    load_fault("lvs_cdl_width").apply(built_slice4 / "scpa_slice4.cdl", cdl, "MN", 1 + 2e-6, "scpa_unit")
-    rep = _slice_lvs(built_slice4, tmp_path / "run", cdl=cdl)
+    rep = slice_netlist_faults["w_cdl"]
     assert not rep.passed and not rep.deck_match
     assert rep.problems[0] == ("scpa_unit: device MN (sg13_lv_nmos): W 32 um in the layout, "
                                "32.000064 um in the CDL")
@@ -610,13 +647,8 @@ def test_subcell_w_fault_names_cell_device_and_parameter(built_slice4, tmp_path)
     assert not any(p.startswith("unmatched device") for p in rep.problems), rep.problems
 
 
-def test_subcell_w_fault_in_the_ngspice_netlist_names_the_x_device(built_slice4, tmp_path):
-    sp = tmp_path / "w.spice"
-    load_fault("lvs_cdl_width").apply(built_slice4 / "scpa_slice4.spice", sp, "XMN", 1 - 2e-6, "scpa_unit")
-    conv = tmp_path / "w.ngspice.cdl"
-    conv.write_text(kit_lvs_netlist(sp.read_text()))
-    rep = run_lvs(built_slice4 / "scpa_slice4.gds", conv, "scpa_slice4", tmp_path / "run",
-                  ports=_slice_ports(built_slice4), kind="ngspice")
+def test_subcell_w_fault_in_the_ngspice_netlist_names_the_x_device(slice_netlist_faults):
+    rep = slice_netlist_faults["w_ngspice"]
     assert rep.problems[0] == ("scpa_unit: device XMN (sg13_lv_nmos): W 32 um in the layout, "
                                "31.999936 um in the ngspice netlist")
 
