@@ -280,8 +280,9 @@ def _schematics(built: Path, cell: str = PEX_TOP) -> dict[str, Path]:
 
 def _expected_fingers(built: Path) -> dict[str, int]:
     """MOS fingers under scpa_cell from the manifests of the cells it places:
-    each of its sub-cells is placed once (checked on its CDL) and draws
-    devices[model] devices of fingers[model] fingers each."""
+    each of its sub-cells is placed once (checked on its CDL) and holds
+    fingers[model] gate fingers of each model (the manifest's flattened
+    finger count)."""
     subs = read_netlist(built / f"{PEX_TOP}.cdl")
     placed = Counter(e.model for e in subs[PEX_TOP].elements)
     sub_cells = _man(built)["subcells"]
@@ -290,7 +291,7 @@ def _expected_fingers(built: Path) -> dict[str, int]:
     for sub in sub_cells:
         m = _man(built, sub)
         for model, k in m["fingers"].items():
-            total[model] += m["devices"][model] * k
+            total[model] += k
     return dict(total)
 
 

@@ -1,4 +1,4 @@
-//! Manifest JSON: ports, sub-cells, flattened device counts, fingers, size,
+//! Manifest JSON: ports, sub-cells, flattened device and finger counts, size,
 //! and the design facts the caller adds (cap side, cells a side). Cells and
 //! their sub-cells are read from the `Library`.
 
@@ -26,15 +26,17 @@ pub fn manifest(lib: &Library, cell: &str, extra: &[(String, Value)]) -> Result<
     for m in Model::ALL {
         devices.insert(m.name().to_string(), json!(lib.flat_device_count(cell, m)?));
     }
-    // fingers of each MOS model in the cells that draw them
-    let mut fingers = Map::new();
-    for c in &under {
-        for d in &c.devices {
+    // gate fingers of each MOS model, every placed device counted (as the
+    // extraction sees them: one device a finger)
+    let mut count: std::collections::BTreeMap<&'static str, i64> = Default::default();
+    lib.walk(cell, &mut |blk, _, _| {
+        for d in &blk.devices {
             if d.model != Model::CapCmim {
-                fingers.insert(d.model.name().to_string(), json!(d.fingers()));
+                *count.entry(d.model.name()).or_insert(0) += d.fingers();
             }
         }
-    }
+    })?;
+    let fingers: Map<String, Value> = count.into_iter().map(|(k, v)| (k.to_string(), json!(v))).collect();
     let mut m = Map::new();
     m.insert("cell".into(), json!(b.name));
     m.insert("ports".into(), Value::Array(ports));
