@@ -641,8 +641,8 @@ def test_subcell_w_fault_names_cell_device_and_parameter(slice_netlist_faults):
                                "32.000064 um in the CDL")
     assert rep.circuits["scpa_unit"] == "NoMatch"
     assert rep.circuits["scpa_cell"] == rep.circuits["scpa_slice4"] == "Skipped"
-    assert ("top cell scpa_slice4 not compared: its sub-cells scpa_cell, scpa_unit did not match"
-            in rep.problems)
+    assert ("top cell scpa_slice4 not compared: its sub-cell scpa_unit did not match "
+            "(not compared either: scpa_cell)" in rep.problems), rep.problems
     assert not any("top pins of the" in p for p in rep.problems), rep.problems
     assert not any(p.startswith("unmatched device") for p in rep.problems), rep.problems
 

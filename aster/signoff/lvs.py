@@ -329,9 +329,14 @@ def _judge(path: Path, cell: str, ports: list[str] | None, netlist: Path, netlis
     elif _status(top_pair) == "Skipped":
         # KLayout compares a circuit only once its sub-circuits matched: the
         # top's pins were not compared, so their (empty) lists say nothing.
-        bad = [n for n, st in circuits.items() if n.upper() != cell.upper() and st not in _OK]
-        problems.append(f"top cell {cell} not compared: its sub-cell{'s' if len(bad) != 1 else ''} "
-                        f"{', '.join(bad) or '(none named)'} did not match")
+        others = [(n, st) for n, st in circuits.items() if n.upper() != cell.upper() and st not in _OK]
+        bad = [n for n, st in others if st != "Skipped"]
+        skipped = [n for n, st in others if st == "Skipped"]
+        msg = (f"top cell {cell} not compared: its sub-cell{'s' if len(bad) != 1 else ''} "
+               f"{', '.join(bad) or '(none named)'} did not match")
+        if skipped:
+            msg += f" (not compared either: {', '.join(skipped)})"
+        problems.append(msg)
     else:
         a, b = top_pair.first(), top_pair.second()
         if a is not None and b is not None:
