@@ -18,36 +18,16 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import _netlist as N  # noqa: E402
+
 _NG = re.compile(r"(?i)(\bng=)(\S+)")
-
-
-def _scope(lines: list[str], subckt: str | None) -> list[int]:
-    """Indices of the lines to search: all, or those inside .subckt SUBCKT .. .ends."""
-    if subckt is None:
-        return list(range(len(lines)))
-    out, inside, found = [], False, 0
-    for i, l in enumerate(lines):
-        tok = l.split()
-        head = tok[0].lower() if tok else ""
-        if head == ".subckt" and len(tok) > 1 and tok[1] == subckt:
-            inside, found = True, found + 1
-        elif head == ".ends":
-            inside = False
-        elif inside:
-            out.append(i)
-    if found != 1:
-        raise ValueError(f"{found} .subckt lines for {subckt}")
-    return out
 
 
 def apply(src: Path, dst: Path, device: str, ng: int,
           subckt: str | None = None) -> tuple[str, str]:
     lines = Path(src).read_text().splitlines(keepends=True)
-    hits = [i for i in _scope(lines, subckt) if lines[i].split() and lines[i].split()[0] == device]
-    if len(hits) != 1:
-        where = f" in .subckt {subckt}" if subckt else ""
-        raise ValueError(f"{src}: {len(hits)} lines for device {device}{where}")
-    i = hits[0]
+    i = N.device_line(src, lines, device, subckt)
     m = _NG.search(lines[i])
     if not m:
         raise ValueError(f"{src}: no ng= on {lines[i]!r}")
