@@ -84,32 +84,6 @@ def test_enable_edge_lies_in_a_dead_time():
     assert b.t_start_s >= b.t_en_s + t
 
 
-def _ramp_wave(t, edges, v0):
-    """Piecewise-linear wave: start at v0, each (t_mid, v_to) a 10 ps ramp."""
-    y = np.full_like(t, v0)
-    v = v0
-    for tm, to in edges:
-        seg = (t >= tm - 5e-12)
-        y[seg] = np.interp(t[seg], [tm - 5e-12, tm + 5e-12], [v, to])
-        v = to
-    return y
-
-
-def test_gate_gaps_on_written_waves():
-    t = np.arange(0, 1e-9, 1e-13)
-    # pMOS gate: off (high) at 100 ps, on (low) at 400 ps; nMOS gate: on at 140 ps, off at 370 ps
-    gp = _ramp_wave(t, [(100e-12, 1.2), (400e-12, 0.0)], 0.0)
-    gn = _ramp_wave(t, [(140e-12, 1.2), (370e-12, 0.0)], 0.0)
-    a, b = drv.gate_gaps(t, gp, gn, 0.6, 0.0, 1e-9)
-    assert math.isclose(a, 40e-12, abs_tol=1e-14) and math.isclose(b, 30e-12, abs_tol=1e-14)
-    # the nMOS on before the pMOS is off: minus the overlap
-    gn2 = _ramp_wave(t, [(80e-12, 1.2), (370e-12, 0.0)], 0.0)
-    a2, _ = drv.gate_gaps(t, gp, gn2, 0.6, 0.0, 1e-9)
-    assert math.isclose(a2, -20e-12, abs_tol=1e-14)
-    with pytest.raises(FlowError, match="no turn-off"):
-        drv.gate_gaps(t, np.zeros_like(t), gn, 0.6, 0.0, 1e-9)
-
-
 def _good():
     v = 1.2
     return {"vdrv_v": v, "idle_gp_min_v": v, "idle_gn_min_v": v, "gp_min_v": 0.0, "gp_max_v": v,

@@ -52,7 +52,7 @@ import numpy as np
 from .. import spec as spec_mod
 from ..paths import FlowError, build_dir, load_params
 from . import deck as deck_mod
-from .dft import crossings, window_mean
+from .dft import crossings, dead_times, window_mean
 from .network import OutputNetwork, design as network_design, spice_lines
 from .run import run_deck
 from .waves import read_wrdata
@@ -210,36 +210,6 @@ def deck_text(b: CellBench) -> str:
     ])
 
 
-def gate_gaps(t, gp, gn, level: float, t_start: float, t_stop: float) -> tuple[float, float]:
-    """(p_off_n_on, n_off_p_on): least dead time after each turn-off in the window.
-
-    The pMOS is on while gp < level, the nMOS while gn > level. After a
-    pMOS turn-off (gp rising) the gap is the time to the next nMOS turn-on
-    (gn rising); if the nMOS is already on then, minus the time both have
-    conducted. Likewise after an nMOS turn-off. A window without a
-    turn-off or without the next turn-on raises."""
-    out = []
-    for off, on, other_on in (
-        (crossings(t, gp, level, True, t_start, t_stop), crossings(t, gn, level, True, t_start, t_stop + 1.0),
-         lambda x: np.interp(x, t, gn) > level),
-        (crossings(t, gn, level, False, t_start, t_stop), crossings(t, gp, level, False, t_start, t_stop + 1.0),
-         lambda x: np.interp(x, t, gp) < level),
-    ):
-        gaps = []
-        for a in off:
-            if other_on(a):
-                before = on[on < a]
-                gaps.append(-(a - (before[-1] if before.size else t_start)))
-                continue
-            after = on[on >= a]
-            if after.size:
-                gaps.append(after[0] - a)
-        if not gaps:
-            raise FlowError("no turn-off followed by a turn-on in the window: no dead time to measure")
-        out.append(float(min(gaps)))
-    return out[0], out[1]
-
-
 def edge_time(t, y, lo: float, hi: float, rising: bool, t_start: float, t_stop: float) -> float:
     """Mean lo-to-hi (rising) or hi-to-lo (falling) time of y in the window."""
     a = crossings(t, y, lo if rising else hi, rising, t_start, t_stop)
@@ -265,8 +235,8 @@ def measure(w: dict, b: CellBench) -> dict:
     if not idle.any() or not win.any():
         raise FlowError("run too short for the idle or the measuring window")
     gp, gn = w["v(gp)"], w["v(gn)"]
-    g_pn, g_np = gate_gaps(t, gp, gn, v / 2, a, z)
-    i_pn, i_np = gate_gaps(t, v - w["v(php)"], v - w["v(phnb)"], v / 2, a, z)
+    g_np, g_pn = dead_times(t, gp, gn, v / 2, a, z)
+    i_np, i_pn = dead_times(t, v - w["v(php)"], v - w["v(phnb)"], v / 2, a, z)
     span = z - a
     q_ph = charge_out(t, w["i(vphp)"], a, z) + charge_out(t, w["i(vphnb)"], a, z)
     return {
