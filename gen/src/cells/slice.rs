@@ -126,12 +126,6 @@ pub fn margin() -> Result<i64, String> {
     Ok(snap_up(2 * (strap_w() + strap_space()?), 2 * GRID.v))
 }
 
-/// The lowest Metal4 shape the gated cell draws itself (its PHP/PHNB lines
-/// and tracks over the driver row), so that the channel below keeps Mn.b.
-fn cell_m4_floor(cell: &Block) -> i64 {
-    cell.rects_on(Layer::Metal4).iter().map(|r| r.y0).min().unwrap_or(cell.size.1)
-}
-
 /// Build the slice from the library's gated cell and decoder.
 pub fn slice_cell(p: &ValidParams, cell: &Arc<Block>, dec: &Arc<Block>) -> Result<Block, String> {
     let n = p.cells_per_side as usize;
@@ -191,8 +185,9 @@ pub fn slice_cell(p: &ValidParams, cell: &Arc<Block>, dec: &Arc<Block>) -> Resul
     let ch = route::channel(&pins, Layer::Metal4, Layer::Metal3)?;
     let top_track = ch.tracks.iter().map(|t| t.2).max().ok_or("channel with no tracks")?;
     let m4 = route::metal_rules(Layer::Metal4)?;
-    let clear = top_track + ch.wire_width / 2 + m4.space.v;
-    let row_y = snap_up((clear - cell_m4_floor(cell).min(0)).max(clear).max(dec_box.y1), 2 * g);
+    // the row's bottom edge (its EN pins, and every Metal4 shape of the
+    // cells, which lie inside their outline) keeps Mn.b above the top track
+    let row_y = snap_up((top_track + ch.wire_width / 2 + m4.space.v).max(dec_box.y1), 2 * g);
     let sides = row_at(row_y)?;
     let pins: Vec<ChannelPin> = below.iter().cloned().chain(above(&sides)?).collect();
     let ch = route::channel(&pins, Layer::Metal4, Layer::Metal3)?;
