@@ -55,26 +55,23 @@ def test_top_cell_ambiguous_manifests(tmp_path, monkeypatch):
         top_cell("d", {"a": {"cell": "a"}, "b": {"cell": "b"}})
 
 
-def test_top_cell_beside_an_unplaced_library_cell(tmp_path, monkeypatch):
-    """A cell no one places yet (signed off on its own) does not hide the
-    named top; a named cell that another cell places is still an error."""
+def test_top_cell_beside_a_cell_nothing_places(tmp_path, monkeypatch):
+    """A manifest of a cell that no cell places (a view a former parameter
+    set left) is not part of the design: an error naming it, though the
+    named top is there; a named cell that another cell places is an error."""
     _params(tmp_path, monkeypatch, '[design]\nname = "top"\n')
     both = dict(MANIFESTS, dec={"cell": "dec", "subcells": ["inv"]}, inv={"cell": "inv"})
-    assert top_cell("d", both) == "top"
-    _params2 = '[design]\nname = "unit"\n'
-    (tmp_path / "params" / "d.toml").write_text(_params2)
+    with pytest.raises(FlowError, match="cell dec placed by no cell under the top 'top'"):
+        top_cell("d", both)
+    three = dict(both, old={"cell": "old", "subcells": []})
+    with pytest.raises(FlowError, match="cells dec, old placed by no cell"):
+        top_cell("d", three)
+    (tmp_path / "params" / "d.toml").write_text('[design]\nname = "unit"\n')
     with pytest.raises(FlowError, match="place it under another cell"):
         top_cell("d", both)
-
-
-def test_top_cell_among_other_unplaced_cells(tmp_path, monkeypatch):
-    """A library cell that no cell places (signed off on its own) beside the top."""
-    _params(tmp_path, monkeypatch, '[design]\nname = "top"\n')
-    man = dict(MANIFESTS, cell={"cell": "cell", "subcells": ["unit"]})
-    assert top_cell("d", man) == "top"
     (tmp_path / "params" / "d.toml").write_text('[design]\nname = "nothere"\n')
     with pytest.raises(FlowError, match="cannot tell the top cell: params name 'nothere'"):
-        top_cell("d", man)
+        top_cell("d", both)
 
 
 def test_top_cell_of_the_built_design(built_slice4):

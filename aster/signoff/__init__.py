@@ -120,11 +120,11 @@ def run_tool(cmd: list[str], run_dir: Path, log_name: str, *, timeout: float,
 
 def top_cell(design: str, manifests: dict[str, dict]) -> str:
     """The design's top cell: the cell params/<design>.toml names in
-    [design] name. It must have a manifest and be one that no other cell
-    lists as a sub-cell; other cells that no cell places may exist (the
-    library holds cells signed off on their own before a top places them).
-    A missing or unreadable parameter file, or one without that string, is
-    a FlowError (the cross-check is never skipped)."""
+    [design] name. It must have a manifest, no other cell may list it as a
+    sub-cell, and it must be the only such cell: a manifest of a cell that
+    nothing places (views a former parameter set left, say) is not part of
+    the design and is a FlowError, as is a missing or unreadable parameter
+    file or one without that string (the cross-check is never skipped)."""
     try:
         params = load_params(design)
     except tomllib.TOMLDecodeError as exc:
@@ -145,6 +145,10 @@ def top_cell(design: str, manifests: dict[str, dict]) -> str:
     if named not in tops:
         raise FlowError(f"design {design}: params name the top cell {named!r}, "
                         f"but the manifests place it under another cell (unplaced cells {tops})")
+    stray = sorted(c for c in tops if c != named)
+    if stray:
+        raise FlowError(f"design {design}: cell{'s' if len(stray) > 1 else ''} {', '.join(stray)} "
+                        f"placed by no cell under the top {named!r}: not part of the design")
     return named
 
 
