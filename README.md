@@ -134,8 +134,9 @@ The switch sizes are the measured starting point of the hand-over issue
   most 10 % otherwise.
 - Sign-off at commit a7ee18f (`make -o .venv/.stamp -o .venv-kpex/.stamp
   generate`, then `python -m aster drc|lvs|pex --design slice4`; the pex
-  step ran at df701b2, which lets the unplaced decoder stand beside the
-  top cell, on the same generated views):
+  step ran at df701b2, which let the decoder stand unplaced beside the
+  top cell before the slice placed it, on the same generated views; the
+  top-cell rule is strict again: a cell that nothing places is an error):
 
   | cell | size (um) | kit DRC | LVS (CDL, ngspice) | extraction |
   | --- | --- | --- | --- | --- |
