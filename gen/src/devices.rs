@@ -78,6 +78,7 @@ fn via_level(lower: Layer) -> ViaLevel {
         Layer::Metal3 => ViaLevel { cut: Layer::Via3, a: &VN_A, b: &VN_B, b1: &VN_B1, enc_lo: &VN_C1, enc_hi: &MN_C1 },
         Layer::Metal4 => ViaLevel { cut: Layer::Via4, a: &VN_A, b: &VN_B, b1: &VN_B1, enc_lo: &VN_C1, enc_hi: &MN_C1 },
         Layer::Metal5 => ViaLevel { cut: Layer::TopVia1, a: &TV1_A, b: &TV1_B, b1: &TV1_B, enc_lo: &TV1_C, enc_hi: &TV1_D },
+        Layer::TopMetal1 => ViaLevel { cut: Layer::TopVia2, a: &TV2_A, b: &TV2_B, b1: &TV2_B, enc_lo: &TV2_C, enc_hi: &TV2_D },
         other => panic!("no via level above {other:?}"),
     }
 }
@@ -89,6 +90,7 @@ fn metal_above(l: Layer) -> Layer {
         Layer::Metal3 => Layer::Metal4,
         Layer::Metal4 => Layer::Metal5,
         Layer::Metal5 => Layer::TopMetal1,
+        Layer::TopMetal1 => Layer::TopMetal2,
         other => panic!("no metal above {other:?}"),
     }
 }

@@ -25,6 +25,8 @@ pub enum Layer {
     Vmim,
     TopVia1,
     TopMetal1,
+    TopVia2,
+    TopMetal2,
 }
 
 /// What a shape on a layer is for.
@@ -84,6 +86,8 @@ pub const LAYERS: &[LayerDef] = &[
     row(Layer::Vmim, "Vmim", 129, 0, None, None, None),
     row(Layer::TopVia1, "TopVia1", 125, 0, None, None, None),
     row(Layer::TopMetal1, "TopMetal1", 126, 0, Some(2), Some(25), Some("TopMetal1")),
+    row(Layer::TopVia2, "TopVia2", 133, 0, None, None, None),
+    row(Layer::TopMetal2, "TopMetal2", 134, 0, Some(2), Some(25), Some("TopMetal2")),
 ];
 
 impl Layer {
@@ -110,14 +114,15 @@ impl Layer {
     pub fn name(self) -> &'static str {
         self.def().name
     }
-    /// The metal routing layers from Metal1 to TopMetal1, bottom up.
-    pub const METALS: [Layer; 6] = [
+    /// The metal routing layers from Metal1 to TopMetal2, bottom up.
+    pub const METALS: [Layer; 7] = [
         Layer::Metal1,
         Layer::Metal2,
         Layer::Metal3,
         Layer::Metal4,
         Layer::Metal5,
         Layer::TopMetal1,
+        Layer::TopMetal2,
     ];
 }
 

@@ -71,6 +71,13 @@ pub fn metal_rules(layer: Layer) -> Result<MetalRules, String> {
             area: Some(&MN_D),
         },
         Layer::TopMetal1 => MetalRules { layer, width: &TM1_A, space: &TM1_B, wide: Vec::new(), area: None },
+        Layer::TopMetal2 => MetalRules {
+            layer,
+            width: &TM2_A,
+            space: &TM2_B,
+            wide: vec![WideRule { width_over: &TM2_BR_W, run_over: &TM2_BR_CR, space: &TM2_BR }],
+            area: None,
+        },
         other => return Err(format!("{} is not a routing metal", other.name())),
     })
 }
@@ -459,6 +466,7 @@ pub fn cut_above(l: Layer) -> Option<(Layer, Layer)> {
         Layer::Metal3 => Some((Layer::Via3, Layer::Metal4)),
         Layer::Metal4 => Some((Layer::Via4, Layer::Metal5)),
         Layer::Metal5 => Some((Layer::TopVia1, Layer::TopMetal1)),
+        Layer::TopMetal1 => Some((Layer::TopVia2, Layer::TopMetal2)),
         _ => None,
     }
 }
