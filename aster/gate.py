@@ -12,6 +12,12 @@ Holds each measured figure against the rows of spec/specification.toml
       fails) and must cover what the step has to judge (required_products:
       every cell of the build folder's manifests); a report that does not
       is printed NOT CURRENT and fails the gate;
+      the current-density check (aster.signoff.em, report em/report.json)
+      is such a step for a design whose top manifest lists
+      "current_paths" (required products: that manifest and
+      sim/results.json; the report must say "applicable": true); for a
+      design without them (the slice: its rails are its ports) the gate
+      prints "current density: not run: <why>" and requires no report;
   (b) the slice figures read from build/<design>/sim/results.json
       (P_out, P_s, DE, the driver-rail power P_drv, the least gap at the
       switch gates and the input gap per netlist kind, corner and code),
@@ -71,8 +77,10 @@ from pathlib import Path
 from typing import Iterable, TextIO
 
 from . import spec as specmod
-from .build import design_manifests, product_key, products, verify_products, write_step_report
+from .build import (design_manifests, load_manifest, product_key, products, verify_products,
+                    write_step_report)
 from .paths import FlowError, build_dir, params_file
+from .signoff.em import STEP as EM_STEP, not_applicable_reason
 
 PASS = "pass"
 FAIL = "fail"
@@ -264,6 +272,9 @@ def required_products(design: str, *, top: str, pex_netlist: str | None,
       sim  the parameter file, the top cell's .spice and .json (the
            manifest naming the ports' bench roles) and, when the results
            hold extracted runs, the extracted netlist
+      em   the top cell's .json (its "current_paths") and sim/results.json
+           (the bench currents); required only of a design whose top
+           manifest lists current paths (see em_applicable)
 
     A pex_netlist of None (no readable pex report naming one) leaves it out
     of pex and sim; the caller reports that on its own."""
@@ -273,7 +284,9 @@ def required_products(design: str, *, top: str, pex_netlist: str | None,
     views = [product_key(design, bdir / f"{c}.{ext}") for c in cells for ext in ("gds", "cdl", "spice")]
     need = {"drc": gds, "lvs": views, "pex": list(views),
             "sim": [product_key(design, params_file(design)), product_key(design, bdir / f"{top}.spice"),
-                    product_key(design, bdir / f"{top}.json")]}
+                    product_key(design, bdir / f"{top}.json")],
+            EM_STEP: [product_key(design, bdir / f"{top}.json"),
+                      product_key(design, bdir / "sim" / "results.json")]}
     if pex_netlist is not None:
         net = Path(pex_netlist)
         if not net.is_absolute():
@@ -283,6 +296,13 @@ def required_products(design: str, *, top: str, pex_netlist: str | None,
         if extracted_runs:
             need["sim"].append(key)
     return need
+
+
+def em_applicable(build: Path, top: str) -> bool:
+    """Whether the current-density check (aster.signoff.em) must have run:
+    the top manifest build/<top>.json lists "current_paths". FlowError when
+    that manifest is missing or garbled."""
+    return "current_paths" in load_manifest(Path(build) / f"{top}.json")
 
 
 def report_problems(design: str, step: str, report: dict, required: list[str]) -> list[str]:
@@ -606,6 +626,15 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
     say(f"check: design {design} ({build})")
     say("SIGN-OFF STEPS (reports <step>/report.json, each held against the design's files now)")
     signoff = signoff_summary(build)
+    # the current-density check is a step of a design with a supply grid
+    em_needed: bool | None = None
+    if top is not None:
+        try:
+            em_needed = em_applicable(build, top)
+        except FlowError as exc:
+            errors.append(f"cannot tell whether the current-density check must run: {exc}")
+    if em_needed:
+        signoff += signoff_summary(build, (EM_STEP,))
     reports = {s["step"]: load_step_report(Path(s["path"]), s["step"])
                for s in signoff if s["state"] in ("passed", "FAILED")}
     # what each report must have judged in the design as it is now
@@ -628,6 +657,9 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
             if s["step"] == "sim" and extracted_runs and pex_net is None:
                 s["problems"].append("sim report: the extracted netlist it must have judged is "
                                      "unknown (no pex report naming one)")
+            if s["step"] == EM_STEP and rep.get("applicable") is not True:
+                s["problems"].append("em report judged no current paths (\"applicable\" is not "
+                                     "true), but the top manifest lists them")
             if s["problems"] and s["state"] == "passed":
                 s["state"] = "NOT CURRENT"
         say(f"  {s['step']:4s} {s['state']}" + (f": {s['summary']}" if s["summary"] else ""))
@@ -638,6 +670,8 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
         elif s["state"] == "FAILED" or s["state"] == "MISSING":
             failures.append(f"{s['step']} report {s['state'].lower()}")
         failures.extend(s["problems"])
+    if em_needed is False:
+        say(f"  {EM_STEP:4s} current density: not run: {not_applicable_reason(design)}")
 
     # (b) slice figures of this design
     runs_missing: list[str] = []
@@ -767,6 +801,8 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
         "failures": failures,
         "errors": errors,
         "signoff": signoff,
+        "current_density": {"applicable": em_needed,
+                            "reason": None if em_needed is not False else not_applicable_reason(design)},
         "runs_missing": runs_missing,
         "runs_unplanned": runs_unplanned,
         "rows": entries,
@@ -798,7 +834,8 @@ def step(design: str, *, spec_path: Path = specmod.SPEC_FILE,
     # what the gate read: the specification files, the parameter file and
     # every step report and results file present
     read = [Path(spec_path), Path(items_path), Path(met_path)] + ([pfile] if pfile else []) + [
-        f for f in [build / s / "report.json" for s in SIGNOFF_STEPS] + [build / "sim" / "results.json"]
+        f for f in [build / s / "report.json" for s in SIGNOFF_STEPS + (EM_STEP,)]
+        + [build / "sim" / "results.json"]
         if f.is_file()]
     judged = products(design, [f for f in read if Path(f).is_file()])
     try:
