@@ -36,9 +36,10 @@ when a part fails or the total exceeds 60 minutes (3600 s, fixed in
                                  scpa_dec, scpa_slice4); a GDS holds its sub-cells
       -> drc, lvs, pex           python -m aster drc|lvs|pex   (build/slice4/<step>/report.json)
       -> sim                     python -m aster sim           (ngspice benches, results.json)
+      -> em                      python -m aster em            (current density of the supply grid)
       -> check                   python -m aster check         (the gate and its UNMET list)
 
-`make generate|drc|lvs|pex|sim|check` runs one step; `DESIGN=name` picks
+`make generate|drc|lvs|pex|sim|em|check` runs one step; `DESIGN=name` picks
 `params/name.toml`. `make golden` rewrites the generator's goldens
 (tests/cases/golden: `<cell>.txt`, the structural dump, and
 `<cell>.flat.txt`, the geometry flattened through the library); nothing
@@ -307,6 +308,25 @@ The switch sizes are the measured starting point of the hand-over issue
   5.94 dBm, 11.06 mW, 35.5 %; the flow's `pre_layout=1` gives 6.00 dBm,
   11.53 mW, 34.5 %.
 
+- Current density (`aster/signoff/em.py`, `python -m aster em`): every
+  supply and output strap and via array the top manifest lists under
+  "current_paths" (written by the generator for a design with a supply
+  grid) is held against "SG13G2 Process Specification", Rev. 1.2,
+  section 2.15 (Maximum Current Densities): Metal1 0.36 mA for widths of
+  0.16 to 0.36 um and 1 mA/um above, Metal2..Metal5 0.6 mA for 0.2 to
+  0.3 um and 2 mA/um above, TopMetal1 15 and TopMetal2 16 mA/um, 0.3 mA a
+  contact, 0.4 mA a Via1..Via4, 1.4 mA a TopVia1, 10 mA a TopVia2. An
+  element's current is its share of the cells times the per-cell current
+  of its net from the bench (results.json), the greatest over every run.
+  The table's limits are for 11 years at 105 C from electromigration
+  measurements; supply nets are judged on the average current, the output
+  nets (AC) on the RMS; the peak is computed and printed but not judged
+  (the table gives no peak limit). A width below the table or in a gap of
+  it, an unknown layer, a via count below 1, a number that is not finite,
+  a missing key or bench current is an error, never a pass. The slice has
+  no supply grid (its rails are its ports): its report says "not
+  applicable" and the gate prints why.
+
 ## The slice bench
 
 The bench finds every port of the DUT by its role, read from the top
@@ -419,7 +439,12 @@ cut then. A row listed in met_rows.toml that is missed fails CI.
 
 What else fails the gate (each with a test in tests/test_gate_*.py):
 
-- A sign-off report (drc, lvs, pex, sim) missing, failed or garbled.
+- A sign-off report (drc, lvs, pex, sim) missing, failed or garbled;
+  for a design whose top manifest lists "current_paths", the same for the
+  current-density report (em), which must have judged that manifest and
+  sim/results.json as they are now. For a design without them the gate
+  prints "current density: not run: <design> has no supply grid in its
+  manifest (its rails are its ports)".
 - A report that does not speak for the design as it is now (printed NOT
   CURRENT): a product changed or removed since the step judged it
   ("older than its products", by `aster.build.verify_products`), a report
@@ -484,7 +509,8 @@ size 0.4 nm off, fail extraction. Each layout fault fails its own step only
   library), and the writers (`gds_out.rs`,
   `lef_out.rs`, `netlist_out.rs`, `manifest.rs`, `dump.rs`). Its tests are
   in `gen/tests/`.
-- `aster/` the Python package: `signoff/` (DRC, Vmim check, LVS, extraction),
+- `aster/` the Python package: `signoff/` (DRC, Vmim check, LVS, extraction,
+  current density),
   `bench/` (output network, decks, coherent DFT, runs; `drivers.py`, the
   gated-cell bench), `spec.py`, `gate.py`,
   and what they share: `build.py` (manifests, step reports), `spice.py`
