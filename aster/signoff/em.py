@@ -51,8 +51,10 @@ Limits (RULES, the rows of section 2.15): Metal1 0.36 mA for a width of
 Cont 0.3 mA, Via1..Via4 0.4 mA, TopVia1 1.4 mA, TopVia2 10 mA per cut. An
 element passes when its current is at most its limit (ratio <= 1).
 
-Never a pass (FlowError: the step fails, exit 2, and a failed report is
-written when the manifest can be hashed): current_paths present but
+Never a pass (FlowError: the step fails with exit 2; a report with
+"passed": false and the "error" is written for each of these, while a
+build folder whose manifests or top cell cannot be read leaves no report,
+which the gate reads as missing): current_paths present but
 lacking a key; an element lacking a key, on a net "nets" does not list,
 with an unknown layer or one of the other kind (a via layer for a strap),
 a strap narrower than the table's smallest width of its layer or in a gap
