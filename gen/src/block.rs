@@ -280,6 +280,9 @@ pub struct Block {
     pub instances: Vec<Instance>,
     /// Parameters that made this cell, for the structural dump (key, value).
     pub params: Vec<(String, String)>,
+    /// Facts about the drawn cell that its manifest carries (key, value),
+    /// e.g. the array's current paths.
+    pub facts: Vec<(String, serde_json::Value)>,
 }
 
 impl Block {
@@ -293,6 +296,7 @@ impl Block {
             devices: Vec::new(),
             instances: Vec::new(),
             params: Vec::new(),
+            facts: Vec::new(),
         }
     }
     pub fn draw(&mut self, layer: Layer, rect: Rect) {

@@ -44,7 +44,7 @@ pub fn manifest(lib: &Library, cell: &str, extra: &[(String, Value)]) -> Result<
     m.insert("devices".into(), Value::Object(devices));
     m.insert("fingers".into(), Value::Object(fingers));
     m.insert("size_nm".into(), json!([b.size.0, b.size.1]));
-    for (k, v) in extra {
+    for (k, v) in extra.iter().chain(&b.facts) {
         if m.insert(k.clone(), v.clone()).is_some() {
             return Err(format!("manifest of {cell}: design fact {k} repeats a manifest key"));
         }

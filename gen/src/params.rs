@@ -22,6 +22,8 @@ pub struct ParamsFile {
     pub drivers: DriversSection,
     pub decoder: DecoderSection,
     #[serde(default)]
+    pub grid: Option<GridSection>,
+    #[serde(default)]
     pub bench: toml::Table,
 }
 
@@ -53,6 +55,26 @@ pub struct UnitSection {
 #[serde(deny_unknown_fields)]
 pub struct ArraySection {
     pub cells_per_side: i64,
+    /// Rows of cells a side of the array laid out whole (`cells::array`);
+    /// absent: the slice (one row of both sides, `cells::slice`).
+    #[serde(default)]
+    pub rows: Option<i64>,
+}
+
+/// Supply grid of the array (`cells::array`): widths of its straps.
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct GridSection {
+    /// TopMetal2 bus of each rail along each row.
+    pub bus_w_nm: i64,
+    /// TopMetal1 spine of each rail at each end of the rows.
+    pub spine_w_nm: i64,
+    /// TopMetal2 strap of each rail along the bottom edge (the rail's pin).
+    pub strap_w_nm: i64,
+    /// TopMetal1 bar of each output joining the rows' top plates.
+    pub top_bar_w_nm: i64,
+    /// TopMetal1 strap of each output along the top edge (its pin).
+    pub top_strap_w_nm: i64,
 }
 
 /// One logic gate's transistor sizes: every nMOS of the gate has the
@@ -135,6 +157,22 @@ pub struct ValidParams {
     pub decoder_name: String,
     pub drivers: DriverParams,
     pub decoder: DecoderParams,
+    /// The array laid out whole (rows a side and its supply grid); None: the slice.
+    pub array: Option<ArrayParams>,
+}
+
+/// Checked arrangement of the array laid out whole.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct ArrayParams {
+    /// Rows of cells a side.
+    pub rows: usize,
+    /// Cells a row a side (cells_per_side / rows).
+    pub cols: usize,
+    pub bus_w: i64,
+    pub spine_w: i64,
+    pub strap_w: i64,
+    pub top_bar_w: i64,
+    pub top_strap_w: i64,
 }
 
 /// One gate's checked sizes: every nMOS of the gate, every pMOS.
@@ -324,6 +362,14 @@ impl ValidParams {
             cols: dec.cols as usize,
             gate: check_gate("decoder.gate", &dec.gate)?,
         };
+        let array = match (f.array.rows, &f.grid) {
+            (None, None) => None,
+            (None, Some(_)) => {
+                return Err(ParamError("[grid] is given but array.rows is not: a slice has no supply grid".into()))
+            }
+            (Some(_), None) => return Err(ParamError("array.rows is given but [grid] is not".into())),
+            (Some(rows), Some(g)) => Some(check_array(n, rows, g)?),
+        };
         let s_um = side as f64 / 1e3;
         Ok(ValidParams {
             top_name: f.design.name.clone(),
@@ -339,8 +385,51 @@ impl ValidParams {
             decoder_name: f.design.decoder_name.clone(),
             drivers,
             decoder,
+            array,
         })
     }
+}
+
+/// The array's rows and grid widths: rows divide the cells of a side into
+/// an even number of cells a row (the phase lines are fed between the two
+/// middle cells); every width at least its metal's minimum and on twice
+/// the grid; TopMetal2 buses and straps no wider than TM2.bR's width, so
+/// that the plain TM2.b space holds between them.
+fn check_array(n: i64, rows: i64, g: &GridSection) -> Result<ArrayParams, ParamError> {
+    if rows < 1 || n % rows != 0 || (n / rows) < 2 || (n / rows) % 2 != 0 {
+        return Err(ParamError(format!(
+            "array.rows = {rows}: must divide array.cells_per_side = {n} into an even number (>= 2) of cells a row"
+        )));
+    }
+    let two_g = 2 * rules::GRID.v;
+    for (name, w, min, max) in [
+        ("grid.bus_w_nm", g.bus_w_nm, &rules::TM2_A, Some(&rules::TM2_BR_W)),
+        ("grid.strap_w_nm", g.strap_w_nm, &rules::TM2_A, None),
+        ("grid.spine_w_nm", g.spine_w_nm, &rules::TM1_A, Some(&rules::SLT_C)),
+        ("grid.top_bar_w_nm", g.top_bar_w_nm, &rules::TM1_A, Some(&rules::SLT_C)),
+        ("grid.top_strap_w_nm", g.top_strap_w_nm, &rules::TM1_A, Some(&rules::SLT_C)),
+    ] {
+        if w < min.v {
+            return Err(ParamError(format!("{name} = {w} nm is under {}", min.cite())));
+        }
+        if let Some(mx) = max {
+            if w > mx.v {
+                return Err(ParamError(format!("{name} = {w} nm is over {}", mx.cite())));
+            }
+        }
+        if w % two_g != 0 {
+            return Err(ParamError(format!("{name} = {w} nm is not a multiple of twice the grid ({})", rules::GRID.cite())));
+        }
+    }
+    Ok(ArrayParams {
+        rows: rows as usize,
+        cols: (n / rows) as usize,
+        bus_w: g.bus_w_nm,
+        spine_w: g.spine_w_nm,
+        strap_w: g.strap_w_nm,
+        top_bar_w: g.top_bar_w_nm,
+        top_strap_w: g.top_strap_w_nm,
+    })
 }
 
 /// Parse a parameter file's text (unknown keys are errors).

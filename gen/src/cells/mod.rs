@@ -5,6 +5,7 @@
 //! one row frame, added by the cells that use them) and `decoder` (the
 //! thermometer decoder built from them).
 
+pub mod array;
 pub mod decoder;
 pub mod gcell;
 pub mod slice;
@@ -40,18 +41,28 @@ pub fn library(p: &ValidParams) -> Result<Library, String> {
     let (inv, nand) = decoder::gate_cells(p);
     let (inv, nand) = (lib.add(inv)?, lib.add(nand)?);
     let dec = lib.add(decoder::decoder_cell(p, &inv, &nand)?)?;
-    lib.add(slice_cell(p, &cell, &dec)?)?;
+    if p.array.is_some() {
+        let top = array::array_cell(p, &lib, &cell, &dec)?;
+        lib.add(top)?;
+    } else {
+        lib.add(slice_cell(p, &cell, &dec)?)?;
+    }
     Ok(lib)
 }
 
 /// Design facts a cell's manifest carries besides what the cell holds:
 /// the cap side of the design, and for the top cell its cells a side and
-/// the parts its ports play in the benches (`slice::bench_roles`).
+/// the parts its ports play in the benches (`slice::bench_roles`,
+/// `array::bench_roles`).
 pub fn manifest_extra(p: &ValidParams, cell: &str) -> Vec<(String, Value)> {
     let mut v = vec![("cap_side_nm".to_string(), json!(p.cap_side_nm))];
     if cell == p.top_name {
         v.push(("cells_per_side".to_string(), json!(p.cells_per_side)));
-        v.push(("bench_roles".to_string(), slice::bench_roles(p.cells_per_side as usize)));
+        let roles = match &p.array {
+            Some(a) => array::bench_roles(p.cells_per_side as usize, a),
+            None => slice::bench_roles(p.cells_per_side as usize),
+        };
+        v.push(("bench_roles".to_string(), roles));
     }
     v
 }
