@@ -206,8 +206,6 @@ struct Gutter {
     g: i64,
     /// Width of the middle gutter (phase trunks and a stack).
     g_mid: i64,
-    /// Stack region x0 relative to the left cell's origin.
-    sx0: i64,
     /// Stack region x1 relative to the right cell's origin (negative).
     sx1_r: i64,
     /// Trunk width and the x0 of the PHP and PHNB trunks relative to the
@@ -237,11 +235,11 @@ fn gutter_geometry(cell: &Block, k: &CellKeepout) -> Result<Gutter, String> {
     // middle gutter: PHP and PHNB trunks on Metal5 right of the left cell's
     // bottom plate, then the stack
     let trunk_w = snap_up(1000.max(mn.width.v), g2);
-    let t0 = snap_up(k.m5_x1 + 2 * wide_space, g2);
+    let t0 = snap_up(k.m5_x1 + MN_F.v + 2 * GRID.v, g2); // the bottom plate is wider than Mn.f's width
     let t1 = t0 + trunk_w + 2 * wide_space;
     let stack_x0_mid = t1 + trunk_w + 2 * wide_space;
     let g_mid = snap_up((stack_x0_mid.max(sx0)) + sw - w - sx1_r, g2);
-    Ok(Gutter { g, g_mid, sx0, sx1_r, trunk_w, trunk_x0: [t0, t1] })
+    Ok(Gutter { g, g_mid, sx1_r, trunk_w, trunk_x0: [t0, t1] })
 }
 
 /// Row-relative y range of the stack of a rail (VDRV above the phase lines).
@@ -339,22 +337,10 @@ pub fn array_cell(p: &ValidParams, lib: &Library, cell: &Arc<Block>, dec: &Arc<B
         (xs, gutters, x)
     };
     let (xs_p, gut_p, x_end_p) = half(x_row0);
-    // EN gutter: one Metal3 line a net of rows 1.., at the Metal3 pitch of
-    // a 200 nm line with 300 nm space, kept from the stacks and the cells
-    let en_pitch = snap_up(m3.width.v + 300, g2);
-    let n_lines = (rows - 1) * cols;
-    let en_x0 = x_end_p + MN_E.v; // left edge of the EN gutter
-    let en_line_x = |i: usize| en_x0 + en_pitch / 2 + en_pitch * i as i64;
-    let en_x1 = snap_up(en_x0 + en_pitch * n_lines.max(1) as i64 + MN_E.v, g2);
-    let (xs_n, gut_n, x_end_n) = half(en_x1);
-    let right_spine_x0 = |i: usize| snap_up(x_end_n + TM1_B.v, g2) + (2 - i) as i64 * spine_pitch;
-    let width = right_spine_x0(0) + a.spine_w;
-    let xs = [xs_p, xs_n];
-    let guts = [gut_p, gut_n];
-
     // ---------------------------------------------------------- decoder
+    // centred on the start of the EN gutter (the middle of the rows)
     let dec_w = dec.size.0;
-    let x_dec = snap_down((width - dec_w) / 2, g2).max(0);
+    let x_dec = snap_down(x_end_p - dec_w / 2, g2).max(0);
     let mut dec_conns: Conns = decoder::port_names(p.decoder.rows, p.decoder.cols)
         .into_iter()
         .map(|port| {
@@ -363,8 +349,39 @@ pub fn array_cell(p: &ValidParams, lib: &Library, cell: &Arc<Block>, dec: &Arc<B
         })
         .collect();
     dec_conns.sort();
-    // the decoder sits above the bottom straps' TopMetal2 (it has none) at y 0
+    // the decoder sits at y 0, under the bottom straps' TopMetal2 (it has none)
     let xdec = Instance::new("XDEC", dec, dec_conns).at(x_dec, 0);
+    // EN gutter: one Metal3 line a net of rows 1.., 200 nm wide at a
+    // 500 nm pitch, kept from the stacks and the cells; a line keeps a
+    // wire and a space (plus the via landing) from every decoder EN pin of
+    // another net, so that channel 0's verticals from below and above
+    // never meet
+    let en_pitch = snap_up(m3.width.v + 300, g2);
+    let n_lines = (rows - 1) * cols;
+    let en_x0 = x_end_p + MN_E.v; // left edge of the EN gutter
+    let mut dec_pin_x: Vec<(i64, String)> = Vec::new();
+    for k in 0..n {
+        let en = decoder::en_name(k);
+        dec_pin_x.push((xdec.pin(&en)?.1.cx(), en));
+    }
+    let keep_x = 2 * m3.width.v + m3.space.v + 2 * VN_C1.v;
+    let mut en_xs: Vec<i64> = Vec::new();
+    let mut x = en_x0 + en_pitch / 2;
+    for i in 0..n_lines {
+        let net = decoder::en_name(cols + i);
+        while dec_pin_x.iter().any(|(px, pn)| *pn != net && (px - x).abs() < keep_x) {
+            x += g2;
+        }
+        en_xs.push(x);
+        x += en_pitch;
+    }
+    let en_line_x = |i: usize| en_xs[i];
+    let en_x1 = snap_up(x - en_pitch / 2 + MN_E.v, g2);
+    let (xs_n, gut_n, x_end_n) = half(en_x1);
+    let right_spine_x0 = |i: usize| snap_up(x_end_n + TM1_B.v, g2) + (2 - i) as i64 * spine_pitch;
+    let width = right_spine_x0(0) + a.spine_w;
+    let xs = [xs_p, xs_n];
+    let guts = [gut_p, gut_n];
     let dec_box = xdec.bbox();
 
     // ---------------------------------------------------------- rows and channels
@@ -555,8 +572,9 @@ pub fn array_cell(p: &ValidParams, lib: &Library, cell: &Arc<Block>, dec: &Arc<B
     for (port, net) in [("VDD", "VDRV"), ("VSS", "VSS")] {
         let (_, rr) = xdec.pin(port)?;
         let sx = spine_x(net, false);
-        let pad_h = snap_up(via_side(Layer::Metal1, Layer::TopMetal1), g2).max(rr.h());
-        let pad = Rect::new(sx, rr.cy() - pad_h / 2, sx + a.spine_w, rr.cy() - pad_h / 2 + pad_h);
+        let pad_h = snap_up(via_side(Layer::Metal1, Layer::TopMetal1), g2).max(rr.h()).max(TM1_A.v);
+        // inside the block: from the rail's bottom edge up
+        let pad = Rect::new(sx, rr.y0, sx + a.spine_w, rr.y0 + pad_h);
         b.draw_net(Layer::Metal1, Rect::new(sx, rr.y0, rr.x0, rr.y1), net);
         b.add_shapes(route::via(Layer::Metal1, Layer::TopMetal1, pad, net)?);
     }
