@@ -600,12 +600,14 @@ def test_every_problem_is_named_at_once(em_build, capsys):
 # ================================================================ the gate
 
 def _with_currents(results: dict) -> dict:
-    """The gate's made-up slice results with made-up bench currents in every run."""
+    """The gate's made-up slice results with made-up bench currents in every
+    run: the code-64 currents of the cases scaled by code / 64, so that each
+    enabled cell draws what it draws at code 64."""
     base = base_results()["runs"][0]
     for r in results["runs"]:
-        k = r["code"] / 4
+        k = r["code"] / 64
         r.update(i_sw_avg_a=k * base["i_sw_avg_a"], i_sw_peak_a=k * base["i_sw_peak_a"],
-                 i_drv_avg_a=base["i_drv_avg_a"], i_drv_peak_a=base["i_drv_peak_a"],
+                 i_drv_avg_a=k * base["i_drv_avg_a"], i_drv_peak_a=k * base["i_drv_peak_a"],
                  i_top_rms_a={s: k * v for s, v in base["i_top_rms_a"].items()},
                  i_top_peak_a={s: k * v for s, v in base["i_top_peak_a"].items()})
     return results
@@ -706,3 +708,41 @@ def test_an_em_report_judging_no_current_paths_fails_a_design_with_them(grid_bui
     rc, text, _ = run_gate()
     assert rc == 1
     assert "em report judged no current paths" in text.split("check: FAILED", 1)[1]
+
+
+# ================================================================ enabled cells
+
+_RUN = {"code": 4, "i_sw_avg_a": 0.08, "i_sw_peak_a": 0.4, "i_drv_avg_a": 0.02, "i_drv_peak_a": 0.1,
+        "i_top_rms_a": {"P": 0.06, "N": 0.05}, "i_top_peak_a": {"P": 0.1, "N": 0.09}}
+
+
+@pytest.mark.parametrize("code, supply, output", [(0, 0, 0), (1, 2, 1), (4, 8, 4), (64, 128, 64)])
+def test_enabled_cells_follow_the_code(code, supply, output):
+    run = dict(_RUN, code=code)
+    assert em.active_cells(em.Net("VDD", ("switch_rail",)), run, "r") == supply
+    assert em.active_cells(em.Net("TOP_P", ("output_P",)), run, "r") == output
+
+
+@pytest.mark.parametrize("code", [-1, 2.5, True, "4", None])
+def test_a_run_without_a_whole_code_cannot_be_judged(code):
+    with pytest.raises(FlowError, match="code"):
+        em.active_cells(em.Net("VDD", ("switch_rail",)), dict(_RUN, code=code), "r")
+
+
+def test_per_cell_current_is_over_the_enabled_cells():
+    paths = None  # net_current does not read the totals any more
+    vss = em.Net("VSS", ("switch_rail", "driver_rail"))
+    j, p, ja, pa = em.net_current(vss, paths, _RUN, "r")
+    assert (ja, pa) == pytest.approx((0.10, 0.5))
+    assert (j, p) == pytest.approx((0.10 / 8, 0.5 / 8))          # 2 x 4 cells on the rails
+    top = em.Net("TOP_N", ("output_N",))
+    j, p, ja, pa = em.net_current(top, paths, _RUN, "r")
+    assert (j, ja) == pytest.approx((0.05 / 4, 0.05))              # 4 cells of the side, side N
+    # code 0: no cell enabled, an element carries the whole net
+    assert em.net_current(vss, paths, dict(_RUN, code=0), "r")[:2] == pytest.approx((0.10, 0.5))
+
+
+@pytest.mark.parametrize("cells, expect", [(1.0, 0.0125), (4.0, 0.05), (8.0, 0.10), (16.0, 0.10)])
+def test_element_current_is_capped_by_the_whole_net(cells, expect):
+    # 8 enabled cells draw 0.10 A: an element serving more than 8 still carries 0.10 A
+    assert em.element_current(cells, 0.10 / 8, 0.10) == pytest.approx(expect)

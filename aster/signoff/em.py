@@ -22,14 +22,18 @@ elements that carry the cells' supply and output currents:
         {"id": ..., "net": "VDD", "kind": "vias", "layer": "Via1",
          "count": 4, "cells": 1.0}, ...]}
 
-The current of an element is its "cells" times the per-cell current of its
-net. A supply net (one listing switch_rail and/or driver_rail) carries per
-cell the sum of its rails' bench currents over "cells" (switch_rail:
-i_sw_avg_a and i_sw_peak_a of a run; driver_rail: i_drv_avg_a and
-i_drv_peak_a); an output net (output_P or output_N, exactly one) carries per
-cell that side's i_top_rms_a / i_top_peak_a over "side_cells". Each element
+The current of an element in one run is its "cells" times the per-cell
+current of its net, at most the whole net's current in that run (an upper
+bound: it takes every cell the element serves as enabled). Per cell is over
+the cells the run's code n enables: 2 n on a supply net (both sides), n on
+an output net (its side); at code 0 an element carries the whole net. A
+supply net (one listing switch_rail and/or driver_rail) carries the sum of
+its rails' bench currents (switch_rail: i_sw_avg_a and i_sw_peak_a of a
+run; driver_rail: i_drv_avg_a and i_drv_peak_a); an output net (output_P or
+output_N, exactly one) that side's i_top_rms_a / i_top_peak_a. Each element
 takes the greatest current over every run of results.json (schematic and
-extracted, every corner and code).
+extracted, every corner and code). "cells" and "side_cells" at the top of
+current_paths are the totals an element's "cells" may not exceed.
 
 What is judged. Section 2.15 gives its limits for 11 years of operation at
 105 C, from electromigration measurements (its measurement condition A.v);
@@ -441,18 +445,41 @@ def _field(run: dict, key: str, side: str | None, label: str, *, signed: bool) -
     return float(v)
 
 
-def net_current(net: Net, paths: CurrentPaths, run: dict, label: str) -> tuple[float, float]:
-    """(judged, peak) current per cell of a net in one run, in A: a supply
-    net |sum of its rails' averages| / cells and the sum of their peaks /
-    cells; an output net its side's RMS / side_cells and peak / side_cells."""
+def active_cells(net: Net, run: dict, label: str) -> int:
+    """Cells that draw the net's current in a run: the cells the run's code
+    n enables, 2 n on the rails (both sides), n on an output (its side)."""
+    n = run.get("code", "absent")
+    if isinstance(n, bool) or not isinstance(n, int) or n < 0:
+        raise FlowError(f"results: run {label}: code = {n!r}, not a whole number >= 0")
+    return n if net.kind == "output" else 2 * n
+
+
+def net_current(net: Net, paths: CurrentPaths, run: dict, label: str) -> tuple[float, float, float, float]:
+    """(judged, peak) current per enabled cell of a net in one run, then
+    (judged, peak) of the whole net, in A. A supply net: the |sum of its
+    rails' averages| and the sum of their peaks; an output net: its side's
+    RMS and peak. Per cell: over the cells the run's code enables (2 n on
+    the rails, n on an output); at code 0 (no cell enabled) per cell is the
+    whole, so that an element carries the whole net's current."""
     if net.kind == "output":
         side = OUTPUTS[net.sources[0]]
-        rms = _field(run, OUT_RMS, side, label, signed=False)
-        peak = _field(run, OUT_PEAK, side, label, signed=False)
-        return rms / paths.side_cells, peak / paths.side_cells
-    avg = sum(_field(run, RAILS[s][0], None, label, signed=True) for s in net.sources)
-    peak = sum(_field(run, RAILS[s][1], None, label, signed=False) for s in net.sources)
-    return abs(avg) / paths.cells, peak / paths.cells
+        whole = (_field(run, OUT_RMS, side, label, signed=False),
+                 _field(run, OUT_PEAK, side, label, signed=False))
+    else:
+        avg = sum(_field(run, RAILS[s][0], None, label, signed=True) for s in net.sources)
+        peak = sum(_field(run, RAILS[s][1], None, label, signed=False) for s in net.sources)
+        whole = (abs(avg), peak)
+    k = active_cells(net, run, label)
+    if k == 0:
+        return whole[0], whole[1], whole[0], whole[1]
+    return whole[0] / k, whole[1] / k, whole[0], whole[1]
+
+
+def element_current(cells: float, per_cell: float, whole: float) -> float:
+    """An element's current: its cells times the per-cell current, at most
+    the whole net's (an upper bound: every cell it serves is taken as
+    enabled)."""
+    return min(cells * per_cell, whole)
 
 
 def greatest(values: Iterable[tuple[str, float]]) -> tuple[str, float]:
@@ -514,17 +541,17 @@ def judge_paths(paths: CurrentPaths, runs: list[dict],
             limits[el.id] = element_rule(el, rules)
         except FlowError as exc:
             problems.append(str(exc))
-    per_net: dict[str, list[tuple[str, float, float]]] = {}
+    per_net: dict[str, list[tuple[str, float, float, float, float]]] = {}
     for net in paths.nets.values():
         per_net[net.name] = []
         for i, run in enumerate(runs):
             label = run_label(run, i)
             try:
-                judged, peak = net_current(net, paths, run, label)
+                judged, peak, judged_all, peak_all = net_current(net, paths, run, label)
             except FlowError as exc:
                 problems.append(f"net {net.name}: {exc}")
                 continue
-            per_net[net.name].append((label, judged, peak))
+            per_net[net.name].append((label, judged, peak, judged_all, peak_all))
     if problems:
         raise FlowError("; ".join(dict.fromkeys(problems)))
     out = []
@@ -532,8 +559,8 @@ def judge_paths(paths: CurrentPaths, runs: list[dict],
         rule, limit = limits[el.id]
         net = paths.nets[el.net]
         rows = per_net[el.net]
-        run, cur = greatest((label, el.cells * j) for label, j, _ in rows)
-        peak_run, peak = greatest((label, el.cells * p) for label, _, p in rows)
+        run, cur = greatest((label, element_current(el.cells, j, ja)) for label, j, _, ja, _ in rows)
+        peak_run, peak = greatest((label, element_current(el.cells, p, pa)) for label, _, p, _, pa in rows)
         ratio = cur / limit
         out.append(ElementResult(el.id, el.net, el.layer, el.kind, el.width_nm, el.count, el.cells,
                                  rule.name, BASIS[net.kind], cur, run, limit, ratio, ratio <= 1.0,
