@@ -563,9 +563,10 @@ pub fn array_cell(p: &ValidParams, lib: &Library, cell: &Arc<Block>, dec: &Arc<B
         let (_, rail) = cell_rails.iter().find(|(n, _)| n == net).unwrap();
         let (_, sy1b) = stack_y(net, *rail, &keep);
         let top = row_y[rows - 1] + (stack_y(net, *rail, &keep).0 + sy1b) / 2 + a.bus_w / 2;
+        // (from the bottom edge: the decoder's rails land on them there)
         for right in [false, true] {
             let sx = spine_x(net, right);
-            b.draw_net(Layer::TopMetal1, Rect::new(sx, *sy0, sx + a.spine_w, top), net);
+            b.draw_net(Layer::TopMetal1, Rect::new(sx, 0, sx + a.spine_w, top), net);
         }
     }
     // the decoder's rails to their spines (Metal1, then a stack to TopMetal1)
