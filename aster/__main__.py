@@ -11,7 +11,9 @@ from __future__ import annotations
 import argparse
 import importlib
 import sys
+import time
 
+from . import build as build_mod
 from .paths import FlowError, build_dir
 
 STEPS = {
@@ -31,6 +33,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--design", default="slice4")
     args = ap.parse_args(argv)
     module = importlib.import_module(STEPS[args.step])
+    build_mod.STEP_STARTED = time.monotonic()
     # A report left from an earlier run must never stand for this one.
     stale = build_dir(args.design) / args.step / "report.json"
     stale.unlink(missing_ok=True)
@@ -42,6 +45,7 @@ def main(argv: list[str] | None = None) -> int:
     if not isinstance(rc, int):
         print(f"{args.step}: FAILED (step returned {rc!r}, not an exit code)", file=sys.stderr)
         return 2
+    print(f"{args.step}: wall time {time.monotonic() - build_mod.STEP_STARTED:.1f} s")
     return rc
 
 

@@ -11,6 +11,7 @@ from __future__ import annotations
 
 import hashlib
 import json
+import time
 from pathlib import Path
 from typing import Iterable
 
@@ -125,6 +126,11 @@ def verify_products(design: str, report: dict) -> list[str]:
     return problems
 
 
+# Start of the running step (time.monotonic()), set by `python -m aster`;
+# write_step_report records the step's wall time from it.
+STEP_STARTED: float | None = None
+
+
 def write_step_report(design: str, step: str, passed: bool, body: dict,
                       judged: dict[str, str]) -> Path:
     """Write build/<design>/<step>/report.json: {"step", "passed", "products", **body}.
@@ -136,6 +142,8 @@ def write_step_report(design: str, step: str, passed: bool, body: dict,
     out_dir = build_dir(design) / step
     out_dir.mkdir(parents=True, exist_ok=True)
     report = {"step": step, "passed": bool(passed), "products": dict(judged)}
+    if STEP_STARTED is not None:
+        report["wall_seconds"] = round(time.monotonic() - STEP_STARTED, 1)
     report.update(body)
     path = out_dir / "report.json"
     tmp = path.with_suffix(".json.tmp")

@@ -254,8 +254,10 @@ def signoff_summary(build: Path, steps: Iterable[str] = SIGNOFF_STEPS) -> list[d
             out.append({"step": s, "state": "MISSING", "path": str(p), "summary": "no report"})
             continue
         summary = rep.get("summary")
+        wall = rep.get("wall_seconds")
         out.append({"step": s, "state": "passed" if rep["passed"] else "FAILED", "path": str(p),
-                    "summary": summary if isinstance(summary, str) else ""})
+                    "summary": summary if isinstance(summary, str) else "",
+                    "wall_seconds": wall if isinstance(wall, (int, float)) and not isinstance(wall, bool) else None})
     return out
 
 
@@ -662,7 +664,8 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
                                      "true), but the top manifest lists them")
             if s["problems"] and s["state"] == "passed":
                 s["state"] = "NOT CURRENT"
-        say(f"  {s['step']:4s} {s['state']}" + (f": {s['summary']}" if s["summary"] else ""))
+        wall = f" [{s['wall_seconds']:.0f} s]" if s.get("wall_seconds") is not None else ""
+        say(f"  {s['step']:4s} {s['state']}{wall}" + (f": {s['summary']}" if s["summary"] else ""))
         for prob in s["problems"]:
             say(f"       {prob}")
         if s["state"] == "GARBLED":

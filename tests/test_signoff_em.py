@@ -746,3 +746,19 @@ def test_per_cell_current_is_over_the_enabled_cells():
 def test_element_current_is_capped_by_the_whole_net(cells, expect):
     # 8 enabled cells draw 0.10 A: an element serving more than 8 still carries 0.10 A
     assert em.element_current(cells, 0.10 / 8, 0.10) == pytest.approx(expect)
+
+
+# ================================================================ wall time of a step
+
+def test_a_step_records_its_wall_time(em_build, capsys):
+    """`python -m aster STEP` writes the step's wall time into its report and
+    prints it; a report written without the command line has none."""
+    rc, text, rep = run_em(capsys)
+    assert rc == 0
+    assert isinstance(rep["wall_seconds"], float) and 0 <= rep["wall_seconds"] < 60
+    assert re.search(r"^em: wall time \d+\.\d s$", text, re.M), text
+    from aster import build as build_mod
+    build_mod.STEP_STARTED = None
+    assert em.step(DESIGN) == 0
+    rep = json.loads((em_build / "em" / "report.json").read_text())
+    assert "wall_seconds" not in rep
