@@ -316,7 +316,8 @@ def test_one_failing_element_among_passing_ones_fails_the_step(em_build, capsys,
     assert [e["id"] for e in rep["elements"] if not e["passed"]] == [eid]
     assert rep["worst"]["id"] == eid
     assert [line.split()[2] for line in fail_lines(text)] == [eid]
-    assert f"worst {eid} " in text.splitlines()[-1]
+    verdict = [line for line in text.splitlines() if not line.startswith("em: wall time")][-1]
+    assert f"worst {eid} " in verdict
 
 
 # ------------------------------------------------------------ the worst element
