@@ -33,19 +33,21 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--design", default="slice4")
     args = ap.parse_args(argv)
     module = importlib.import_module(STEPS[args.step])
-    build_mod.STEP_STARTED = time.monotonic()
     # A report left from an earlier run must never stand for this one.
     stale = build_dir(args.design) / args.step / "report.json"
     stale.unlink(missing_ok=True)
+    build_mod.STEP_STARTED = started = time.monotonic()
     try:
         rc = module.step(args.design)
     except FlowError as exc:
         print(f"{args.step}: FAILED (could not run or decide): {exc}", file=sys.stderr)
         return 2
+    finally:
+        build_mod.STEP_STARTED = None
     if not isinstance(rc, int):
         print(f"{args.step}: FAILED (step returned {rc!r}, not an exit code)", file=sys.stderr)
         return 2
-    print(f"{args.step}: wall time {time.monotonic() - build_mod.STEP_STARTED:.1f} s")
+    print(f"{args.step}: wall time {time.monotonic() - started:.1f} s")
     return rc
 
 

@@ -654,7 +654,7 @@ def test_the_gate_prints_not_run_for_a_design_without_current_paths(design_copy)
 def test_the_gate_passes_a_current_em_report(grid_build):
     rc, text, rep = run_gate()
     assert rc == 0, text[-2000:]
-    assert re.search(r"^\s+em\s+passed: 0 of 14 elements over their limit; worst topn_m5", text, re.M)
+    assert re.search(r"^\s+em\s+passed( \[\d+ s\])?: 0 of 14 elements over their limit; worst topn_m5", text, re.M)
     assert "not run" not in text.split("SLICE FIGURES", 1)[0]
     assert _em_entry(rep)["state"] == "passed" and rep["current_density"]["applicable"] is True
     assert any(k.endswith("em/report.json") for k in rep["products"])
@@ -697,7 +697,7 @@ def test_a_failed_em_report_fails_the_gate(grid_build):
     assert em.step(DESIGN) == 1
     rc, text, rep = run_gate()
     assert rc == 1
-    assert re.search(r"^\s+em\s+FAILED: 1 of 14 elements over their limit; worst vdd_via1", text, re.M)
+    assert re.search(r"^\s+em\s+FAILED( \[\d+ s\])?: 1 of 14 elements over their limit; worst vdd_via1", text, re.M)
     assert "em report failed" in text.split("check: FAILED", 1)[1]
 
 
