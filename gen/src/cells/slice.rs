@@ -68,6 +68,9 @@ pub fn ports(n: usize) -> Vec<String> {
 }
 
 /// The ports' parts for the benches (the top manifest's `bench_roles`).
+/// `probes` holds a list of named probes a side (the contract's shape,
+/// shared with the 64-cell array's near and far probes); the slice
+/// probes one cell a side, its cell 0, named "cell0".
 pub fn bench_roles(n: usize) -> Value {
     let mut phases = serde_json::Map::new();
     let mut probes = serde_json::Map::new();
@@ -77,7 +80,7 @@ pub fn bench_roles(n: usize) -> Value {
         let (gp, gn) = probe_ports(side);
         outputs.insert(side.into(), json!(format!("TOP_{side}")));
         phases.insert(side.into(), json!({"php": php, "phnb": phnb}));
-        probes.insert(side.into(), json!({"gp": gp, "gn": gn}));
+        probes.insert(side.into(), json!([{"name": "cell0", "gp": gp, "gn": gn}]));
     }
     json!({
         "outputs": outputs,
