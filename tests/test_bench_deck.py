@@ -49,13 +49,16 @@ def test_roles_of_the_contract():
     assert len(nodes) == 16
     assert nodes["VSS"] == "0"
     assert [nodes[b] for b in ("B0", "B1", "B2")] == ["bit0", "bit1", "bit2"]
-    assert nodes["GP_P0"] == "gp_p" and nodes["GN_N0"] == "gn_n"
+    assert nodes["GP_P0"] == "gp_p_cell0" and nodes["GN_N0"] == "gn_n_cell0"
     assert nodes["PHP_N"] == "php_n" and nodes["PHNB_P"] == "phnb_p"
     assert nodes["VDD"] == "vsw" and nodes["VDRV"] == "vdrv"
+    assert nodes["TOP_P"] == "top_p" and nodes["TOP_N"] == "top_n"
+    assert ROLES.probes == ((deck_mod.Probe("cell0", "GP_P0", "GN_P0"),),
+                            (deck_mod.Probe("cell0", "GP_N0", "GN_N0"),))
 
 
-def _garble(path, value):
-    d = copy.deepcopy(ROLES_DOC)
+def _garble(path, value, doc=None):
+    d = copy.deepcopy(ROLES_DOC if doc is None else doc)
     *keys, last = path
     tgt = d
     for k in keys:
@@ -67,6 +70,12 @@ def _garble(path, value):
     return d
 
 
+def _add_probe(side, probe):
+    d = copy.deepcopy(ROLES_DOC)
+    d["probes"][side].append(probe)
+    return d
+
+
 @pytest.mark.parametrize("doc,msg", [
     (None, "no \"bench_roles\""),
     ("TOP_P TOP_N", "not a map"),
@@ -74,7 +83,27 @@ def _garble(path, value):
     (_garble(["probes"], KeyError), "keys"),
     (_garble(["phases", "N"], KeyError), "phases has keys"),
     (_garble(["phases", "P", "phnb"], KeyError), "phases.P has keys"),
-    (_garble(["probes", "P", "gq"], "GQ"), "probes.P has keys"),
+    (_garble(["probes", "P", 0, "gq"], "GQ"), "probes.P\\[0\\] has keys"),
+    # the probes of a side: a non-empty list of {name, gp, gn}, names unique
+    (_garble(["probes", "P"], []), "probes.P is \\[\\], not a non-empty list"),
+    (_garble(["probes", "N"], {"gp": "GP_N0", "gn": "GN_N0"}), "probes.N is .* not a non-empty list"),
+    (_garble(["probes", "P"], "GP_P0"), "probes.P is 'GP_P0', not a non-empty list"),
+    (_garble(["probes", "P", 0], "GP_P0"), "probes.P\\[0\\] is 'GP_P0', not a map"),
+    (_garble(["probes", "P", 0, "gp"], KeyError), "probes.P\\[0\\] has keys \\['gn', 'name'\\]"),
+    (_garble(["probes", "N", 0, "name"], KeyError), "probes.N\\[0\\] has keys \\['gn', 'gp'\\]"),
+    (_garble(["probes", "N", 0, "gp"], None), "probes.N\\[0\\].gp is None"),
+    (_garble(["probes", "N", 0, "gn"], "GN N0"), "probes.N\\[0\\].gn"),
+    (_add_probe("N", {"name": "cell0", "gp": "GP_N1", "gn": "GN_N1"}),
+     "probes.N names probe\\(s\\) \\['cell0'\\] more than once"),
+    (_add_probe("P", {"name": "CELL0", "gp": "GP_P1", "gn": "GN_P1"}),   # ngspice folds case
+     "probes.P names probe\\(s\\) \\['CELL0', 'cell0'\\] more than once"),
+    (_garble(["probes", "P", 0, "name"], ""), "name is '', not a probe name"),
+    (_garble(["probes", "P", 0, "name"], "near far"), "not a probe name"),
+    (_garble(["probes", "P", 0, "name"], "P.near"), "not a probe name"),
+    (_garble(["probes", "P", 0, "name"], "0near"), "not a probe name"),
+    (_garble(["probes", "P", 0, "name"], 3), "not a probe name"),
+    # one port in two probes (of one side or of both)
+    (_add_probe("P", {"name": "far", "gp": "GP_P0", "gn": "GN_P3"}), "more than one role"),
     (_garble(["outputs", "X"], "TOP_X"), "outputs has keys"),
     (_garble(["extra"], "X"), "keys"),
     (_garble(["code_bits"], []), "code_bits"),
@@ -83,7 +112,7 @@ def _garble(path, value):
     (_garble(["driver_rail"], ""), "driver_rail"),
     (_garble(["driver_rail"], None), "driver_rail"),
     (_garble(["switch_rail"], "VDD X"), "switch_rail"),
-    (_garble(["probes", "N", "gn"], "GN_P0"), "more than one role"),
+    (_garble(["probes", "N", 0, "gn"], "GN_P0"), "more than one role"),
     (_garble(["driver_rail"], "vdd"), "more than one role"),
 ])
 def test_missing_or_garbled_roles_raise(doc, msg):
@@ -126,8 +155,8 @@ def test_renamed_ports_give_the_same_deck(tmp_path):
     doc = json.loads(json.dumps(ROLES_DOC))
 
     def walk(x):
-        if isinstance(x, dict):
-            return {k: walk(v) for k, v in x.items()}
+        if isinstance(x, dict):       # a probe's name is not a port
+            return {k: v if k == "name" else walk(v) for k, v in x.items()}
         if isinstance(x, list):
             return [walk(v) for v in x]
         return rename[x]
@@ -153,7 +182,7 @@ def test_bad_headers_raise(case, msg):
 
 
 def test_a_role_port_the_netlist_lacks_raises():
-    doc = _garble(["probes", "P", "gp"], "GP_P1")      # cell 1's gate: not a port of the slice
+    doc = _garble(["probes", "P", 0, "gp"], "GP_P1")   # cell 1's gate: not a port of the slice
     with pytest.raises(FlowError, match="missing \\['GP_P1'\\], without a role \\['GP_P0'\\]"):
         deck_mod.deck_text(_bench(netlist=CASES / "slice_gated.spice",
                                   roles=deck_mod.parse_roles(doc)))
@@ -277,7 +306,7 @@ def test_transient_and_options():
     assert float(tstep) == pytest.approx(PARAMS["bench"]["tstep_ps"] * 1e-12)
     assert float(tmax) == pytest.approx(float(tstep))
     wr = next(ln for ln in ctl if ln.startswith("wrdata "))
-    assert wr.split()[1:] == [deck_mod.WAVES_FILE] + deck_mod.VECTORS
+    assert wr.split()[1:] == [deck_mod.WAVES_FILE] + deck_mod.vectors(b.roles)
     assert b.t_start_s == pytest.approx(PARAMS["bench"]["skip_periods"] * T)
     # every node written is a node of the deck
     nodes = set()
@@ -285,11 +314,11 @@ def test_transient_and_options():
         toks = ln.split()
         if toks and toks[0][0] in "XVRLC":
             nodes.update(t.lower() for t in toks[1:] if "(" not in t and "=" not in t)
-    for v in deck_mod.VECTORS:
+    for v in deck_mod.vectors(b.roles):
         if v.startswith("v("):
             assert v[2:-1] in nodes, v
     sources = {ln.split()[0].lower() for ln in lines if ln.startswith("V")}
-    for v in deck_mod.VECTORS:
+    for v in deck_mod.vectors(b.roles):
         if v.startswith("i("):
             assert v[2:-1] in sources, v
 
@@ -373,3 +402,73 @@ def test_deck_corner_rejects_foreign_library_and_two_rails():
     line = next(ln for ln in text.splitlines() if ln.startswith("VDRIVE "))
     with pytest.raises(FlowError, match="two VDRIVE"):
         deck_mod.deck_corner(text + "\n" + line + "\n")
+
+
+# ---------------------------------------------------------------- probes and output currents
+
+PA64_ROLES = deck_mod.parse_roles(json.loads((CASES / "pa64_roles.json").read_text())["bench_roles"])
+
+
+def _pa64_bench(roles=PA64_ROLES):
+    p = dict(PARAMS, array={"cells_per_side": 64})
+    return _bench(netlist=CASES / "pa64_header.spice", top="scpa_pa64", n_cells=64, code=64,
+                  roles=roles, network=from_params(p))
+
+
+def test_two_probes_a_side_each_on_its_own_nodes_and_waves():
+    """The contract's near and far probes: every probe's gp/gn is a port of
+    the instance on a node named after its side and name, and written as a
+    wave, side P first, in the manifest's order."""
+    b = _pa64_bench()
+    text = deck_mod.deck_text(b)
+    header = deck_mod.subckt_ports((CASES / "pa64_header.spice").read_text(), "scpa_pa64")
+    got = dict(zip(header, _xdut(text).split()[1:-1]))
+    for side in "PN":
+        for name in ("near", "far"):
+            nodes = deck_mod.probe_nodes(side, name)
+            assert got[f"GP_{side}{name.upper()}"] == nodes["gp"] == f"gp_{side.lower()}_{name}"
+            assert got[f"GN_{side}{name.upper()}"] == nodes["gn"] == f"gn_{side.lower()}_{name}"
+    vec = deck_mod.vectors(b.roles)
+    assert vec[:len(deck_mod.BASE_VECTORS)] == deck_mod.BASE_VECTORS
+    assert vec[len(deck_mod.BASE_VECTORS):] == [
+        "v(gp_p_near)", "v(gn_p_near)", "v(gp_p_far)", "v(gn_p_far)",
+        "v(gp_n_near)", "v(gn_n_near)", "v(gp_n_far)", "v(gn_n_far)"]
+    wr = next(ln for ln in text.splitlines() if ln.startswith("wrdata "))
+    assert wr.split()[2:] == vec
+    # the probes in the other order: their waves follow the manifest's order
+    doc = json.loads((CASES / "pa64_roles.json").read_text())["bench_roles"]
+    for s in "PN":
+        doc["probes"][s].reverse()
+    flipped = deck_mod.vectors(deck_mod.parse_roles(doc))
+    assert flipped[len(deck_mod.BASE_VECTORS):][:4] == [
+        "v(gp_p_far)", "v(gn_p_far)", "v(gp_p_near)", "v(gn_p_near)"]
+    assert sorted(flipped) == sorted(vec)
+
+
+def test_output_current_sources_join_the_network_to_the_ports():
+    """A 0 V source from each side's network node to the DUT's output port
+    (so its branch current is the current into the port); the network hangs
+    on the network node, the DUT on the port's node, nothing else on it."""
+    text = deck_mod.deck_text(_bench())
+    lines = text.splitlines()
+    inst = dict(zip((p.upper() for p in deck_mod.subckt_ports(
+        (CASES / "slice_reordered.spice").read_text(), "scpa_slice4")), _xdut(text).split()[1:-1]))
+    for s in "PN":
+        src = next(ln for ln in lines if ln.startswith(deck_mod.OUTPUT_SOURCES[s] + " "))
+        name, plus, minus, dc, v = src.split()
+        assert (plus, minus, dc, float(v)) == (deck_mod.NET_NODES[s], f"top_{s.lower()}", "DC", 0.0)
+        assert inst[f"TOP_{s}"] == minus
+        on_port = [ln.split()[0] for ln in lines[:lines.index(".control")]
+                   if minus in ln.split()[1:] and not ln.startswith("*")]
+        assert sorted(on_port) == sorted(["XDUT", name])
+        # L1 and the R2/L2 arm of the network start at the network node
+        assert any(ln.startswith(f"L1{s} {deck_mod.NET_NODES[s]} ") for ln in lines)
+        assert any(ln.startswith(f"R2{s} {deck_mod.NET_NODES[s]} ") for ln in lines)
+        assert f"i({name.lower()})" in deck_mod.BASE_VECTORS
+
+
+def test_a_probe_port_the_pa64_header_lacks_raises():
+    doc = json.loads((CASES / "pa64_roles.json").read_text())["bench_roles"]
+    doc["probes"]["N"].append({"name": "mid", "gp": "GP_NMID", "gn": "GN_NMID"})
+    with pytest.raises(FlowError, match="missing \\['GP_NMID', 'GN_NMID'\\]"):
+        deck_mod.deck_text(_pa64_bench(deck_mod.parse_roles(doc)))

@@ -27,9 +27,15 @@ shifted by T/2):
 - code bits: static DC sources at 0 or VDRV, the code n in binary with
   code_bits[i] of weight 2^i. The DUT's decoder enables cells k < n; idle
   cells hold their nMOS on and pMOS off (bottom plate grounded);
-- probes: the switch gates of cell 0 of each side are written as waves
-  (the gaps at the switch gates are measured on them), as are the phase
-  lines (the input gap).
+- probes: `bench_roles` lists named probes a side (at least one; names
+  unique within a side), each the switch gates GP, GN of one cell (the
+  slice: its cell 0, "cell0"; the 64-cell array: the cells nearest to and
+  farthest from the phase inputs, "near" and "far"). Every probe's gates
+  are written as waves on bench nodes named after the side and the probe
+  (probe_nodes), and so are the phase lines (the input gap);
+- output currents: a 0 V source in series between each output port of the
+  DUT (bench node top_p, top_n) and its side's network node (out_p,
+  out_n); its branch current is the current into the DUT's output port.
 
 The kit's corner libraries are loaded with `.lib` from
 $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models; the kit's .spiceinit is
@@ -62,15 +68,19 @@ DECK_FILE = "bench.cir"
 SWITCH_SOURCE = "VRAIL"
 DRIVER_SOURCE = "VDRIVE"
 
-# Bench nodes by role (the DUT's ports are mapped onto these).
+# Bench nodes by role (the DUT's ports are mapped onto these; the probes'
+# nodes are named per probe by probe_nodes).
 ROLE_NODES = {
-    "outputs": {"P": "out_p", "N": "out_n"},
+    "outputs": {"P": "top_p", "N": "top_n"},
     "switch_rail": "vsw",
     "driver_rail": "vdrv",
     "ground": "0",
     "phases": {"P": {"php": "php_p", "phnb": "phnb_p"}, "N": {"php": "php_n", "phnb": "phnb_n"}},
-    "probes": {"P": {"gp": "gp_p", "gn": "gn_p"}, "N": {"gp": "gp_n", "gn": "gn_n"}},
 }
+# The output network's node of each side (the 0 V source OUTPUT_SOURCES[s]
+# joins it to the DUT's output port, node ROLE_NODES["outputs"][s]).
+NET_NODES = {"P": "out_p", "N": "out_n"}
+OUTPUT_SOURCES = {"P": "VITOP_P", "N": "VITOP_N"}
 U_NODES = {"P": "u_p", "N": "u_n"}
 
 
@@ -78,11 +88,18 @@ def bit_node(i: int) -> str:
     return f"bit{i}"
 
 
-# Vectors written by wrdata, in order (time comes first as the scale).
-VECTORS = ["v(out_p)", "v(out_n)", "v(u_p)", "v(u_n)",
-           "v(vsw)", f"i({SWITCH_SOURCE.lower()})", "v(vdrv)", f"i({DRIVER_SOURCE.lower()})",
-           "v(php_p)", "v(phnb_p)", "v(php_n)", "v(phnb_n)",
-           "v(gp_p)", "v(gn_p)", "v(gp_n)", "v(gn_n)"]
+def probe_nodes(side: str, name: str) -> dict[str, str]:
+    """Bench nodes of one probe's switch gates: {"gp": ..., "gn": ...}."""
+    s, n = side.lower(), name.lower()
+    return {"gp": f"gp_{s}_{n}", "gn": f"gn_{s}_{n}"}
+
+
+# Vectors written by wrdata whatever the probes, in order (time comes first
+# as the scale); vectors(roles) appends every probe's two gates.
+BASE_VECTORS = ["v(out_p)", "v(out_n)", "v(u_p)", "v(u_n)",
+                "v(vsw)", f"i({SWITCH_SOURCE.lower()})", "v(vdrv)", f"i({DRIVER_SOURCE.lower()})",
+                f"i({OUTPUT_SOURCES['P'].lower()})", f"i({OUTPUT_SOURCES['N'].lower()})",
+                "v(php_p)", "v(phnb_p)", "v(php_n)", "v(phnb_n)"]
 
 
 def models_dir() -> Path:
@@ -103,6 +120,18 @@ def kit_spiceinit() -> Path:
 # ---------------------------------------------------------------- roles
 
 _PORT_RE = re.compile(r"^[^\s=(),]+$")
+# A probe's name becomes part of bench node names and of the result key
+# "<side>.<name>": letters, digits and underscores, a letter first.
+_PROBE_NAME_RE = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
+
+
+@dataclass(frozen=True)
+class Probe:
+    """One probed cell: the ports of its pMOS and nMOS switch gates."""
+
+    name: str
+    gp: str
+    gn: str
 
 
 @dataclass(frozen=True)
@@ -115,7 +144,11 @@ class Roles:
     ground: str
     phases: tuple[tuple[str, str], ...]       # per side (P, N): (php, phnb)
     code_bits: tuple[str, ...]                # code_bits[i] has weight 2^i
-    probes: tuple[tuple[str, str], ...]       # per side (P, N): (gp, gn)
+    probes: tuple[tuple[Probe, ...], ...]     # per side (P, N): its probes, in manifest order
+
+    def side_probes(self) -> list[tuple[str, Probe]]:
+        """(side, probe) of every probe, side P first, manifest order."""
+        return [(s, p) for k, s in enumerate(SIDES) for p in self.probes[k]]
 
     def port_nodes(self) -> dict[str, str]:
         """DUT port (upper case) -> bench node."""
@@ -125,14 +158,25 @@ class Roles:
                   (self.ground, ROLE_NODES["ground"])]
         for k, s in enumerate(SIDES):
             pairs += [(self.phases[k][0], ROLE_NODES["phases"][s]["php"]),
-                      (self.phases[k][1], ROLE_NODES["phases"][s]["phnb"]),
-                      (self.probes[k][0], ROLE_NODES["probes"][s]["gp"]),
-                      (self.probes[k][1], ROLE_NODES["probes"][s]["gn"])]
+                      (self.phases[k][1], ROLE_NODES["phases"][s]["phnb"])]
+        for s, p in self.side_probes():
+            nodes = probe_nodes(s, p.name)
+            pairs += [(p.gp, nodes["gp"]), (p.gn, nodes["gn"])]
         pairs += [(p, bit_node(i)) for i, p in enumerate(self.code_bits)]
         return {p.upper(): n for p, n in pairs}
 
     def ports(self) -> list[str]:
         return list(self.port_nodes())
+
+
+def vectors(roles: Roles) -> list[str]:
+    """Vectors a bench of these roles writes, in order: BASE_VECTORS, then
+    v(gp), v(gn) of every probe (side P first, manifest order)."""
+    out = list(BASE_VECTORS)
+    for s, p in roles.side_probes():
+        nodes = probe_nodes(s, p.name)
+        out += [f"v({nodes['gp']})", f"v({nodes['gn']})"]
+    return out
 
 
 def _role_map(obj: object, keys: tuple[str, ...], where: str) -> dict:
@@ -150,9 +194,33 @@ def _port_name(obj: object, where: str) -> str:
     return obj
 
 
+def _probe_list(obj: object, side: str) -> tuple[Probe, ...]:
+    """The probes of one side: a non-empty list of {"name", "gp", "gn"},
+    names unique within the side (without case: they name bench nodes,
+    and ngspice folds case)."""
+    where = f"probes.{side}"
+    if not isinstance(obj, list) or not obj:
+        raise FlowError(f"bench_roles garbled: {where} is {obj!r}, not a non-empty list of probes")
+    out = []
+    for i, item in enumerate(obj):
+        m = _role_map(item, ("name", "gp", "gn"), f"{where}[{i}]")
+        name = m["name"]
+        if not isinstance(name, str) or not _PROBE_NAME_RE.match(name):
+            raise FlowError(f"bench_roles garbled: {where}[{i}].name is {name!r}, not a probe name "
+                            "(letters, digits, underscores, a letter first)")
+        out.append(Probe(name=name, gp=_port_name(m["gp"], f"{where}[{i}].gp"),
+                         gn=_port_name(m["gn"], f"{where}[{i}].gn")))
+    names = [p.name.lower() for p in out]
+    twice = sorted({p.name for p in out if names.count(p.name.lower()) > 1})
+    if twice:
+        raise FlowError(f"bench_roles garbled: {where} names probe(s) {twice} more than once")
+    return tuple(out)
+
+
 def parse_roles(obj: object, where: str = "manifest") -> Roles:
     """Roles from a manifest's `bench_roles` value; FlowError when it is
-    missing (None), not of the contract's shape, or names a port twice."""
+    missing (None), not of the contract's shape, or names a port twice.
+    `probes` maps each side to a non-empty list of {"name", "gp", "gn"}."""
     if obj is None:
         raise FlowError(f"{where} has no \"bench_roles\": the bench cannot tell the DUT's ports")
     top = _role_map(obj, ("outputs", "switch_rail", "driver_rail", "ground", "phases",
@@ -164,8 +232,7 @@ def parse_roles(obj: object, where: str = "manifest") -> Roles:
     for s in SIDES:
         m = _role_map(phases[s], ("php", "phnb"), f"phases.{s}")
         ph.append((_port_name(m["php"], f"phases.{s}.php"), _port_name(m["phnb"], f"phases.{s}.phnb")))
-        m = _role_map(probes[s], ("gp", "gn"), f"probes.{s}")
-        pr.append((_port_name(m["gp"], f"probes.{s}.gp"), _port_name(m["gn"], f"probes.{s}.gn")))
+        pr.append(_probe_list(probes[s], s))
     bits = top["code_bits"]
     if not isinstance(bits, list) or not bits:
         raise FlowError(f"bench_roles garbled: code_bits is {bits!r}, not a non-empty list")
@@ -179,7 +246,7 @@ def parse_roles(obj: object, where: str = "manifest") -> Roles:
         probes=tuple(pr))
     names = [roles.outputs[0], roles.outputs[1], roles.switch_rail, roles.driver_rail,
              roles.ground, *[p for pair in ph for p in pair], *roles.code_bits,
-             *[p for pair in pr for p in pair]]
+             *[x for side in pr for p in side for x in (p.gp, p.gn)]]
     upper = [n.upper() for n in names]
     twice = sorted({n for n in upper if upper.count(n) > 1})
     if twice:
@@ -373,7 +440,8 @@ def deck_text(b: Bench) -> str:
     ports = subckt_ports(netlist_text, b.top)
     c = b.corner
     net = b.network
-    out = ROLE_NODES["outputs"]
+    out = NET_NODES
+    top = ROLE_NODES["outputs"]
     lines = [
         f"* aster bench: {b.top} {b.kind} netlist, corner {b.corner_name}, code {b.code}",
         "* written by aster.bench.deck; every value computed from params and the specification,",
@@ -387,6 +455,9 @@ def deck_text(b: Bench) -> str:
         f"{SWITCH_SOURCE} {ROLE_NODES['switch_rail']} 0 DC {b.vdd_v:.6g}",
         f"{DRIVER_SOURCE} {ROLE_NODES['driver_rail']} 0 DC {b.vdrv_v:.6g}",
         "",
+        "* output currents: 0 V sources from each network node into the DUT's output port",
+        *[f"{OUTPUT_SOURCES[s]} {out[s]} {top[s]} DC 0" for s in SIDES],
+        "",
         f"* output network: {net.r_x_ohm} ohm single-sided at the top plates",
         *spice_lines(net, "p", out["P"], U_NODES["P"]),
         *spice_lines(net, "n", out["N"], U_NODES["N"]),
@@ -396,7 +467,7 @@ def deck_text(b: Bench) -> str:
         f" code {b.code} = bits {''.join(str(x) for x in reversed(b.bits()))}",
         *drive_lines(b),
         "",
-        *control_lines(b.tstep_s, b.t_stop_s, VECTORS, b.extra_control),
+        *control_lines(b.tstep_s, b.t_stop_s, vectors(b.roles), b.extra_control),
         ".endc",
         ".end",
         "",
