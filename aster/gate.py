@@ -14,7 +14,9 @@ Holds each measured figure against the rows of spec/specification.toml
       is printed NOT CURRENT and fails the gate;
   (b) the slice figures read from build/<design>/sim/results.json
       (P_out, P_s, DE, the driver-rail power P_drv, the least gap at the
-      switch gates and the input gap per netlist kind, corner and code),
+      switch gates with the probe it was least at, each probe name's own
+      least gap when a side has more than one probe (the array's near and
+      far cells), and the input gap per netlist kind, corner and code),
       headed as figures
       of the design checked, not rows of the specification. The file must
       hold every planned run and no other: the plan is every netlist kind
@@ -43,16 +45,28 @@ figures are read from build/<bench design>/sim/results.json (the bench
 item's `design`, by default the design checked):
   runs     [{"netlist": "schematic"|"extracted", "corner", "code",
              "p_out_w", "p_out_dbm", "p_s_w", "de", "p_drv_w",
-             "gap_n_off_p_on_s", "gap_p_off_n_on_s", "gap_s", "gap_in_s"}]
+             "gap_n_off_p_on_s", "gap_p_off_n_on_s", "gap_s", "gap_in_s",
+             "probe_gaps", "i_sw_avg_a", "i_sw_peak_a", "i_drv_avg_a",
+             "i_drv_peak_a", "i_top_rms_a", "i_top_peak_a"}]
            (de = P_out/P_s, a fraction, null when P_s <= 0; p_out_dbm null
            only when P_out is 0; p_drv_w the driver rail's power in W, not
-           in de; the gaps in seconds: the two dead times at the switch
-           gates, gap_s the smaller of them, null exactly at code 0 (idle
-           cells, static gates), and gap_in_s the input gap of the phase
-           lines, a number at every code) give the rows measuring
-           p_out_dbm, de or gap_s at conditions.n, and the amplitude
-           sequence sqrt(2 R_L P_out) over codes
-           conditions.code_first..code_last;
+           in de; the gaps in seconds: probe_gaps {"<side>.<name>":
+           {"gap_n_off_p_on_s", "gap_p_off_n_on_s"}}, the two dead times
+           at the switch gates of every probe (at least one a side, side
+           P or N), gap_n_off_p_on_s and gap_p_off_n_on_s the least of
+           each over all probes, gap_s the smaller of them, all null
+           exactly at code 0 (idle cells, static gates), and gap_in_s the
+           input gap of the phase lines, a number at every code; the
+           currents in amperes, numbers at every code: the mean and the
+           greatest magnitude of the current drawn from the switch rail
+           (i_sw_*) and the driver rail (i_drv_*), each mean at least 0
+           (the switch rail's at codes above 0; at code 0 it is leakage)
+           and each greatest magnitude at least |mean|, and
+           {"P": A, "N": A} of the current into each output port, RMS and
+           greatest magnitude, each at least 0, the greatest at least the
+           RMS) give the rows measuring p_out_dbm, de, gap_s or a scalar
+           current at conditions.n, and the amplitude sequence
+           sqrt(2 R_L P_out) over codes conditions.code_first..code_last;
   figures  (optional) [{"row": id, "corner": name or "-", "value": number
            or list, "unit": unit, "name": optional}] give the other rows
            (name defaults to the row's measure; other names are the row's
@@ -84,12 +98,19 @@ NO_CORNER = "-"
 SIGNOFF_STEPS = ("drc", "lvs", "pex", "sim")
 NETLIST_KINDS = ("schematic", "extracted")
 RUN_FIELDS = {"p_out_w": "W", "p_out_dbm": "dBm", "p_s_w": "W", "de": "1", "p_drv_w": "W",
-              "gap_n_off_p_on_s": "s", "gap_p_off_n_on_s": "s", "gap_s": "s", "gap_in_s": "s"}
+              "gap_n_off_p_on_s": "s", "gap_p_off_n_on_s": "s", "gap_s": "s", "gap_in_s": "s",
+              "i_sw_avg_a": "A", "i_sw_peak_a": "A", "i_drv_avg_a": "A", "i_drv_peak_a": "A"}
 # p_out_dbm is null only for p_out_w == 0, de null only for p_s_w <= 0; the
 # gaps at the switch gates (gap_s the least of the two) are null exactly at
-# code 0; p_drv_w and gap_in_s are always numbers.
+# code 0; p_drv_w, gap_in_s and the currents are always numbers.
 RUN_MEASURES = set(RUN_FIELDS)
 GATE_GAPS = ("gap_n_off_p_on_s", "gap_p_off_n_on_s", "gap_s")
+PROBE_GAPS = ("gap_n_off_p_on_s", "gap_p_off_n_on_s")
+SIDES = ("P", "N")
+# (mean, greatest magnitude) of each rail's current drawn
+RAIL_CURRENTS = (("i_sw_avg_a", "i_sw_peak_a"), ("i_drv_avg_a", "i_drv_peak_a"))
+# {"P": A, "N": A} of each output port's current: (RMS, greatest magnitude)
+TOP_CURRENTS = ("i_top_rms_a", "i_top_peak_a")
 
 
 # ================================================================ judging
@@ -373,6 +394,7 @@ def load_results(path: Path, corner_names: Iterable[str], design_names: Iterable
             if not _finite(r.get(k)):
                 raise FlowError(f"results garbled: {where}: {k} = {r.get(k, 'absent')!r}")
         gaps = {k: r.get(k, "absent") for k in GATE_GAPS}
+        probe_gaps = check_probe_gaps(r.get("probe_gaps", "absent"), code, where)
         if code == 0:
             # idle cells: the switch gates are static, no gap
             if any(g is not None for g in gaps.values()):
@@ -385,6 +407,12 @@ def load_results(path: Path, corner_names: Iterable[str], design_names: Iterable
             if abs(gaps["gap_s"] - least) > 1e-6 * abs(least) + 1e-18:
                 raise FlowError(f"results garbled: {where}: gap_s {gaps['gap_s']} is not the least "
                                 f"of the two gaps ({least})")
+            for k in PROBE_GAPS:
+                least = min(g[k] for g in probe_gaps.values())
+                if abs(gaps[k] - least) > 1e-6 * abs(least) + 1e-18:
+                    raise FlowError(f"results garbled: {where}: {k} {gaps[k]} is not the least over "
+                                    f"the probes ({least})")
+        check_currents(r, code, where)
         key = (r["netlist"], r["corner"], code)
         if key in seen:
             raise FlowError(f"results garbled: {where}: repeated run {key}")
@@ -410,6 +438,97 @@ def load_results(path: Path, corner_names: Iterable[str], design_names: Iterable
             raise FlowError(f"results garbled: {where}: repeated figure {key}")
         fseen.add(key)
     return data
+
+
+def check_probe_gaps(pg: object, code: int, where: str) -> dict:
+    """A run's probe_gaps, checked: {"<side>.<name>": {"gap_n_off_p_on_s",
+    "gap_p_off_n_on_s"}} with at least one probe a side (P, N), the gaps
+    null at code 0 and finite numbers elsewhere. FlowError otherwise."""
+    if not isinstance(pg, dict) or not pg:
+        raise FlowError(f"results garbled: {where}: probe_gaps = {pg!r}, not a map of probes")
+    sides = set()
+    for key, g in pg.items():
+        side, dot, name = key.partition(".") if isinstance(key, str) else ("", "", "")
+        if side not in SIDES or not dot or not name:
+            raise FlowError(f"results garbled: {where}: probe_gaps key {key!r} is not <side>.<name> "
+                            f"with side one of {SIDES}")
+        sides.add(side)
+        if not isinstance(g, dict) or set(g) != set(PROBE_GAPS):
+            raise FlowError(f"results garbled: {where}: probe_gaps[{key!r}] = {g!r}, not "
+                            f"{{{', '.join(PROBE_GAPS)}}}")
+        for k, v in g.items():
+            if code == 0 and v is not None:
+                raise FlowError(f"results garbled: {where}: code 0 (static gates) with "
+                                f"probe_gaps[{key!r}].{k} = {v!r}")
+            if code != 0 and not _finite(v):
+                raise FlowError(f"results garbled: {where}: probe_gaps[{key!r}].{k} = {v!r} at code {code}")
+    if sides != set(SIDES):
+        raise FlowError(f"results garbled: {where}: probe_gaps has no probe of side(s) "
+                        f"{sorted(set(SIDES) - sides)}")
+    return pg
+
+
+def check_currents(r: dict, code: int, where: str) -> None:
+    """A run's currents (module docstring): numbers everywhere, the rails'
+    means at least 0 (the switch rail's at codes above 0), every greatest
+    magnitude at least |mean| (rails) or the RMS (output ports)."""
+    for avg_k, peak_k in RAIL_CURRENTS:
+        avg, peak = r.get(avg_k, "absent"), r.get(peak_k, "absent")
+        for k, v in ((avg_k, avg), (peak_k, peak)):
+            if not _finite(v):
+                raise FlowError(f"results garbled: {where}: {k} = {v!r}")
+        if avg < 0 and (avg_k != "i_sw_avg_a" or code != 0):
+            raise FlowError(f"results garbled: {where}: {avg_k} {avg} < 0: the rail does not "
+                            "deliver it (counted positive when drawn)")
+        if peak < abs(avg):
+            raise FlowError(f"results garbled: {where}: {peak_k} {peak} is below |{avg_k}| {abs(avg)}")
+    tops = {}
+    for k in TOP_CURRENTS:
+        v = r.get(k, "absent")
+        if not isinstance(v, dict) or set(v) != set(SIDES):
+            raise FlowError(f"results garbled: {where}: {k} = {v!r}, not {{\"P\": A, \"N\": A}}")
+        for s in SIDES:
+            if not _finite(v[s]) or v[s] < 0:
+                raise FlowError(f"results garbled: {where}: {k}.{s} = {v[s]!r}")
+        tops[k] = v
+    for s in SIDES:
+        rms, peak = tops["i_top_rms_a"][s], tops["i_top_peak_a"][s]
+        if peak < rms * (1 - 1e-9):
+            raise FlowError(f"results garbled: {where}: i_top_peak_a.{s} {peak} is below "
+                            f"i_top_rms_a.{s} {rms}")
+
+
+def least_probe(r: dict) -> str | None:
+    """The probe ("<side>.<name>") of a checked run whose gap is its gap_s
+    (the first in the file's order on a tie); None at code 0."""
+    if r["gap_s"] is None:
+        return None
+    least = {k: min(g.values()) for k, g in r["probe_gaps"].items()}
+    return min(least, key=lambda k: least[k])
+
+
+def probe_names(runs: Iterable[dict]) -> list[str]:
+    """The probe names (without side) of checked runs, in first-seen order,
+    when some side of some run has more than one probe; [] otherwise."""
+    names: list[str] = []
+    multi = False
+    for r in runs:
+        per_side: dict[str, int] = {}
+        for key in r["probe_gaps"]:
+            side, _, name = key.partition(".")
+            per_side[side] = per_side.get(side, 0) + 1
+            if name not in names:
+                names.append(name)
+        multi = multi or any(n > 1 for n in per_side.values())
+    return names if multi else []
+
+
+def name_gap(r: dict, name: str) -> float | None:
+    """Least gap of the probes named `name` (over both sides and edges) in
+    a checked run; None when the run has no such probe or at code 0."""
+    vals = [v for key, g in r["probe_gaps"].items() if key.partition(".")[2] == name
+            for v in g.values() if v is not None]
+    return min(vals) if vals else None
 
 
 def _convert(value, from_unit: str, to_unit: str):
@@ -656,20 +775,30 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
     say("")
     say(f"SLICE FIGURES of design {design} ({results_path}): figures of the design checked,")
     say("  NOT rows of the specification (the rows are judged below, on their own benches)")
-    say(f"  {'netlist':10s} {'corner':8s} {'code':>4s} {'P_out/dBm':>10s} {'P_s/mW':>10s} "
-        f"{'DE/%':>7s} {'P_drv/mW':>9s} {'gap/ps':>7s} {'in/ps':>7s}")
-    say("  (P_drv: driver rail, not in DE; gap: least dead time at the switch gates of cell 0,")
-    say("   both sides and edges, n/a at code 0; in: the same on the phase lines)")
     order = {c: i for i, c in enumerate(corner_names)}
     runs = [] if results is None else sorted(
         results["runs"], key=lambda r: (NETLIST_KINDS.index(r["netlist"]), order[r["corner"]], r["code"]))
+    pnames = probe_names(runs)
+    say(f"  {'netlist':10s} {'corner':8s} {'code':>4s} {'P_out/dBm':>10s} {'P_s/mW':>10s} "
+        f"{'DE/%':>7s} {'P_drv/mW':>9s} {'gap/ps':>7s} {'at':>8s} {'in/ps':>7s}"
+        + "".join(f" {n + '/ps':>9s}" for n in pnames))
+    say("  (P_drv: driver rail, not in DE; gap: least dead time at the switch gates over every probe,")
+    say("   both sides and edges, n/a at code 0, 'at' the probe (<side>.<name>) it was least at;")
+    say("   in: the same on the phase lines"
+        + ("; <name>/ps: the least gap of the probes of that name, both sides)" if pnames else ")"))
     for r in runs:
         dbm = "-inf" if r["p_out_dbm"] is None else f"{r['p_out_dbm']:.3f}"
         de = "n/a" if r["de"] is None else f"{100 * r['de']:.2f}"
         gap = "n/a" if r["gap_s"] is None else f"{r['gap_s'] * 1e12:.2f}"
+        at = least_probe(r) or "n/a"
+        cols = ""
+        for n in pnames:
+            g = name_gap(r, n)
+            shown = ("n/a" if r["code"] == 0 else "-") if g is None else f"{g * 1e12:.2f}"
+            cols += f" {shown:>9s}"
         say(f"  {r['netlist']:10s} {r['corner']:8s} {r['code']:4d} {dbm:>10s} "
-            f"{r['p_s_w'] * 1e3:10.4f} {de:>7s} {r['p_drv_w'] * 1e3:9.4f} {gap:>7s} "
-            f"{r['gap_in_s'] * 1e12:7.2f}")
+            f"{r['p_s_w'] * 1e3:10.4f} {de:>7s} {r['p_drv_w'] * 1e3:9.4f} {gap:>7s} {at:>8s} "
+            f"{r['gap_in_s'] * 1e12:7.2f}" + cols)
     if results is None:
         say(f"  none: {errors[-1]}")
     elif not runs:

@@ -308,3 +308,17 @@ def test_a_row_without_its_netlist_kind_is_an_error(netlist):
     seq["conditions"]["netlist"] = netlist
     with pytest.raises(FlowError, match="conditions.netlist"):
         gate.measured_values(seq, res)
+
+
+def test_a_row_can_read_a_rail_current_at_code_n():
+    """The scalar currents of a run are figures like the others (amperes in
+    the file, the row's unit out); the output ports' {"P", "N"} are not."""
+    row = copy.deepcopy(MIN_ROW)
+    row.update(id="i_sw_peak_case", measure="i_sw_peak_a", unit="mA", sense="max", limit=1000)
+    runs = [dict(_run("typical", 64, 10e-3, 30e-3), i_sw_peak_a=0.9),
+            dict(_run("slow", 64, 10e-3, 30e-3), i_sw_peak_a=1.01)]
+    vals = gate.measured_values(row, {"runs": runs})
+    assert vals == {"typical": pytest.approx(900.0), "slow": pytest.approx(1010.0)}
+    v = gate.verdict(row, vals)
+    assert v["failing"] == ["slow"] and v["missing"] == ["fast"]
+    assert "i_top_rms_a" not in gate.RUN_MEASURES and "i_top_peak_a" not in gate.RUN_MEASURES

@@ -80,9 +80,11 @@ def test_slice_figures_are_printed_per_code_corner_and_netlist(build):
     assert float(ext_typ4[5]) == pytest.approx(run["de"] * 100, abs=1e-2)
     assert float(ext_typ4[6]) == pytest.approx(run["p_drv_w"] * 1e3, abs=1e-4)
     assert float(ext_typ4[7]) == pytest.approx(run["gap_s"] * 1e12, abs=1e-2)
-    assert float(ext_typ4[8]) == pytest.approx(run["gap_in_s"] * 1e12, abs=1e-2)
+    assert ext_typ4[8] == "P.cell0"                 # the probe the gap was least at
+    assert float(ext_typ4[9]) == pytest.approx(run["gap_in_s"] * 1e12, abs=1e-2)
+    assert len(ext_typ4) == 10                      # one probe a side: no columns per probe name
     ext_typ0 = next(l for l in lines if l[:3] == ["extracted", "typical", "0"])
-    assert ext_typ0[7] == "n/a"                     # code 0: static gates, no gap
+    assert ext_typ0[7:9] == ["n/a", "n/a"]          # code 0: static gates, no gap
 
 
 @pytest.mark.parametrize("step_name", gate.SIGNOFF_STEPS)
@@ -174,7 +176,7 @@ def test_null_dbm_and_efficiency_where_they_have_no_value_are_accepted(build):
     (build / "sim" / "results.json").write_text(json.dumps(_results(_zero_rail)))
     rc, text = run_step()
     assert rc == 0
-    assert re.search(r"schematic\s+typical\s+0\s+-inf\s+-0\.0000\s+n/a\s+0\.2000\s+n/a\s+45\.45", text)
+    assert re.search(r"schematic\s+typical\s+0\s+-inf\s+-0\.0000\s+n/a\s+0\.2000\s+n/a\s+n/a\s+45\.45", text)
 
 
 @pytest.mark.parametrize("mutate, words", [
@@ -220,7 +222,10 @@ def test_the_slice_gap_and_driver_power_are_printed(build):
         for r in d["runs"]:
             r["p_drv_w"] = 6.25e-3
             if r["code"] > 0:
+                # the N side's probe holds the least gap this time
                 r.update(gap_n_off_p_on_s=30e-12, gap_p_off_n_on_s=25e-12, gap_s=25e-12)
+                r["probe_gaps"] = {"P.cell0": {"gap_n_off_p_on_s": 31e-12, "gap_p_off_n_on_s": 27e-12},
+                                   "N.cell0": {"gap_n_off_p_on_s": 30e-12, "gap_p_off_n_on_s": 25e-12}}
     (build / "sim" / "results.json").write_text(json.dumps(_results(mutate)))
     rc, text = run_step()
     assert rc == 0 and "P_drv/mW" in text and "gap/ps" in text
@@ -228,7 +233,114 @@ def test_the_slice_gap_and_driver_power_are_printed(build):
     rows = [l.split() for l in fig.splitlines() if l.strip().startswith(("schematic", "extracted"))]
     assert len(rows) == 30
     assert all(r[6] == "6.2500" for r in rows)
-    assert all(r[7] == ("n/a" if r[2] == "0" else "25.00") for r in rows)
+    assert all(r[7:9] == (["n/a", "n/a"] if r[2] == "0" else ["25.00", "N.cell0"]) for r in rows)
+
+
+def _two_probes(first: str, near_np: float, far_np: float):
+    """Mutation of the slice results into two probes a side, "near" and
+    "far" (listed `first` first in each run's probe_gaps): at codes > 0 the
+    nMOS-off -> pMOS-on gap of N.near is near_np, of N.far far_np, every
+    other probe gap 40 ps or more."""
+    def mutate(d):
+        for r in d["runs"]:
+            names = ["near", "far"] if first == "near" else ["far", "near"]
+            pg = {}
+            for side in ("P", "N"):
+                for name in names:
+                    if r["code"] == 0:
+                        pg[f"{side}.{name}"] = {"gap_n_off_p_on_s": None, "gap_p_off_n_on_s": None}
+                        continue
+                    np_gap = {"near": near_np, "far": far_np}[name] if side == "N" else 45e-12
+                    pg[f"{side}.{name}"] = {"gap_n_off_p_on_s": np_gap, "gap_p_off_n_on_s": 40e-12}
+            r["probe_gaps"] = pg
+            if r["code"] > 0:
+                least = min(near_np, far_np)
+                r.update(gap_n_off_p_on_s=least, gap_p_off_n_on_s=40e-12, gap_s=min(least, 40e-12))
+    return mutate
+
+
+@pytest.mark.parametrize("first", ["near", "far"])
+@pytest.mark.parametrize("near_np, far_np, at", [(36e-12, 22e-12, "N.far"), (21e-12, 37e-12, "N.near")])
+def test_two_probes_a_side_print_the_least_probe_and_each_names_gap(build, first, near_np, far_np, at):
+    """Near and far probes (the array's shape), in both orders: the gap
+    column names the probe it was least at, and each probe name's least gap
+    (both sides, both edges) is printed in its own column."""
+    (build / "sim" / "results.json").write_text(json.dumps(_results(_two_probes(first, near_np, far_np))))
+    rc, text = run_step()
+    assert rc == 0, text
+    fig = text.split("SLICE FIGURES", 1)[1].split("MET ROWS", 1)[0]
+    head = next(l.split() for l in fig.splitlines() if l.strip().startswith("netlist"))
+    names = ["near", "far"] if first == "near" else ["far", "near"]
+    assert head[-2:] == [f"{n}/ps" for n in names]
+    rows = [l.split() for l in fig.splitlines() if l.strip().startswith(("schematic", "extracted"))]
+    assert len(rows) == 30
+    want = {"near": f"{min(near_np, 40e-12) * 1e12:.2f}", "far": f"{min(far_np, 40e-12) * 1e12:.2f}"}
+    for r in rows:
+        if r[2] == "0":
+            assert r[7:9] == ["n/a", "n/a"] and r[-2:] == ["n/a", "n/a"]
+            continue
+        assert r[7] == f"{min(near_np, far_np) * 1e12:.2f}" and r[8] == at
+        assert r[-2:] == [want[n] for n in names]
+
+
+# the probes' gaps and the currents (runs[3]: schematic, typical, code 3;
+# runs[0]: code 0)
+def _probe(d, i, key="P.cell0"):
+    return d["runs"][i]["probe_gaps"][key]
+
+
+@pytest.mark.parametrize("mutate, words", [
+    (lambda d: d["runs"][3].pop("probe_gaps"), "probe_gaps = 'absent'"),
+    (lambda d: d["runs"][0].pop("probe_gaps"), "probe_gaps = 'absent'"),
+    (lambda d: d["runs"][3].update(probe_gaps={}), "not a map of probes"),
+    (lambda d: d["runs"][3].update(probe_gaps=[]), "not a map of probes"),
+    (lambda d: d["runs"][3]["probe_gaps"].update({"X.cell1": _probe(d, 3)}), "'X.cell1' is not <side>.<name>"),
+    (lambda d: d["runs"][3]["probe_gaps"].update({"Pcell1": _probe(d, 3)}), "'Pcell1' is not"),
+    (lambda d: d["runs"][3]["probe_gaps"].pop("N.cell0"), r"no probe of side\(s\) \['N'\]"),
+    (lambda d: _probe(d, 3).pop("gap_p_off_n_on_s"), r"probe_gaps\['P.cell0'\] = "),
+    (lambda d: _probe(d, 3).update(gap_x=1e-12), r"probe_gaps\['P.cell0'\] = "),
+    (lambda d: _probe(d, 3, "N.cell0").update(gap_n_off_p_on_s=None), r"N.cell0'\].gap_n_off_p_on_s = None at code 3"),
+    (lambda d: _probe(d, 3).update(gap_n_off_p_on_s="27 ps"), "gap_n_off_p_on_s = '27 ps'"),
+    (lambda d: _probe(d, 0).update(gap_p_off_n_on_s=20e-12), r"code 0 \(static gates\) with probe_gaps"),
+    # the run's gaps are not the least over its probes
+    (lambda d: _probe(d, 3).update(gap_n_off_p_on_s=60e-12), "gap_n_off_p_on_s .* not the least over the probes"),
+    (lambda d: _probe(d, 3).update(gap_p_off_n_on_s=1e-12), "gap_p_off_n_on_s .* not the least over the probes"),
+    (lambda d: d["runs"][3].pop("i_sw_avg_a"), "i_sw_avg_a = 'absent'"),
+    (lambda d: d["runs"][0].pop("i_drv_peak_a"), "i_drv_peak_a = 'absent'"),
+    (lambda d: d["runs"][3].update(i_sw_peak_a=None), "i_sw_peak_a = None"),
+    (lambda d: d["runs"][0].update(i_drv_avg_a=None), "i_drv_avg_a = None"),
+    (lambda d: d["runs"][3].update(i_drv_avg_a=float("nan")), "i_drv_avg_a = nan"),
+    (lambda d: d["runs"][3].update(i_sw_avg_a="3 mA"), "i_sw_avg_a = '3 mA'"),
+    (lambda d: d["runs"][3].update(i_sw_avg_a=-1e-3), "i_sw_avg_a -0.001 < 0"),
+    (lambda d: d["runs"][0].update(i_drv_avg_a=-1e-6), "i_drv_avg_a -1e-06 < 0"),
+    (lambda d: d["runs"][3].update(i_sw_peak_a=0.5 * d["runs"][3]["i_sw_avg_a"]), "i_sw_peak_a .* below"),
+    (lambda d: d["runs"][3].update(i_drv_peak_a=0.5 * d["runs"][3]["i_drv_avg_a"]), "i_drv_peak_a .* below"),
+    (lambda d: d["runs"][3].pop("i_top_rms_a"), "i_top_rms_a = 'absent'"),
+    (lambda d: d["runs"][0].update(i_top_peak_a=None), "i_top_peak_a = None"),
+    (lambda d: d["runs"][3].update(i_top_rms_a=1e-3), "i_top_rms_a = 0.001"),
+    (lambda d: d["runs"][3]["i_top_rms_a"].pop("N"), "i_top_rms_a = .*not"),
+    (lambda d: d["runs"][3]["i_top_peak_a"].update(X=1.0), "i_top_peak_a = .*not"),
+    (lambda d: d["runs"][3]["i_top_rms_a"].update(P=-1e-3), "i_top_rms_a.P = -0.001"),
+    (lambda d: d["runs"][3]["i_top_peak_a"].update(N=None), "i_top_peak_a.N = None"),
+    (lambda d: d["runs"][3]["i_top_peak_a"].update(N=float("inf")), "i_top_peak_a.N = inf"),
+    (lambda d: d["runs"][3]["i_top_peak_a"].update(N=0.5 * d["runs"][3]["i_top_rms_a"]["N"]),
+     "i_top_peak_a.N .* below i_top_rms_a.N"),
+])
+def test_missing_or_garbled_probe_gaps_and_currents_fail(build, mutate, words):
+    (build / "sim" / "results.json").write_text(json.dumps(_results(mutate)))
+    with pytest.raises(FlowError, match=words):
+        run_step()
+    assert report(build)["passed"] is False
+
+
+def test_a_negative_switch_rail_mean_at_code_zero_is_leakage_and_accepted(build):
+    """At code 0 the switch rail carries only leakage, of either sign (as
+    p_s_w <= 0 with de null is accepted there); its peak still bounds it."""
+    def mutate(d):
+        r = d["runs"][0]
+        r.update(p_out_w=0.0, p_out_dbm=None, p_s_w=-1e-12, de=None, i_sw_avg_a=-1e-12, i_sw_peak_a=5e-12)
+    (build / "sim" / "results.json").write_text(json.dumps(_results(mutate)))
+    assert run_step()[0] == 0
 
 
 def test_results_with_a_nan_fail(build):
@@ -522,17 +634,12 @@ def test_results_of_the_spine_sim_step_fail(build):
     assert report(build)["passed"] is False
 
 
-def test_results_of_the_gated_slice_sim_step_pass(build):
+def test_results_of_the_gated_slice_sim_step_before_the_probes_are_refused(build):
     # a results file written by the sim step of `make check` on the slice of
-    # gated cells (tests/fixtures/gate/README.md): the gate reads every run
-    # and prints its figures, the driver-rail power and the least gap among them
+    # gated cells before the bench reported each probe's gaps and the
+    # currents (tests/fixtures/gate/README.md): the gate names the missing field
     shutil.copy(REPO / "tests" / "fixtures" / "gate" / "results_slice4_gated_sim.json",
                 build / "sim" / "results.json")
-    rc, text = run_step()
-    assert rc == 0, text
-    assert report(build)["passed"] is True
-    # extracted, typical, code 4: P_out 6.274 dBm, P_s 11.264 mW, DE 37.64 %,
-    # P_drv 12.417 mW, least gap 39.76 ps, input gap 45.45 ps (the fixture's own figures)
-    line = next(ln for ln in text.splitlines() if ln.split()[:3] == ["extracted", "typical", "4"])
-    got = [float(v) for v in line.split()[3:]]
-    assert got == pytest.approx([6.274, 11.264, 37.64, 12.417, 39.76, 45.45], abs=2e-3), line
+    with pytest.raises(FlowError, match="probe_gaps = 'absent'"):
+        run_step()
+    assert report(build)["passed"] is False

@@ -5,7 +5,11 @@ JSON files say so in their `note`), none was measured. They are consistent
 in the results file's own terms (p_out_dbm = 10 log10(p_out_w / 1 mW),
 de = p_out_w / p_s_w as a fraction, every run with p_drv_w and gap_in_s,
 the gaps at the switch gates null at code 0 and gap_s the smaller of the
-two elsewhere) unless the file exists to break that.
+two elsewhere, probe_gaps with one probe a side ("cell0", the slice) or
+two ("near", "far", the pa64 files) whose least gaps are the run's, and
+the currents: i_sw_avg_a = p_s_w / 1 V, i_drv_avg_a = p_drv_w / 1.2 V,
+peaks and the output ports' RMS and peak made up from them) unless the
+file exists to break that.
 
 - results_slice4.json             a well-formed slice results file (codes 0..4, three corners, both netlists: the 30 planned runs of params/slice4.toml)
 - results_garbled.json            the first 700 bytes of results_slice4.json (not JSON)
