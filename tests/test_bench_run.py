@@ -21,7 +21,12 @@ Cross-checks (independent calculations):
     network (derivation in test_p_out_against_hand_analysis);
 (e) the short bench (the parameter file's window) against a long one
     (skip 20, take 4 periods), and the first 8 periods of the long run
-    against the step's own short run.
+    against the step's own short run;
+(f) the currents: i_sw_avg_a times the switch rail against P_s (and the
+    driver rail's against P_drv), each current against ngspice's own
+    `meas tran avg|max|min|rms` of the same vector, the power into the
+    network from the output ports' currents between P_out and P_s, and
+    every current against hand-computed values on a synthetic wave set.
 """
 from __future__ import annotations
 
@@ -58,8 +63,11 @@ D = PARAMS["bench"]["duty"]
 GAP_IN = (1 - D) * T / 2              # the phase lines' gap, (1-D)T/2
 STEP_CODES = [0, 2, 4]
 RESULT_KEYS = {"netlist", "corner", "code", "p_out_w", "p_out_dbm", "p_s_w", "de", "p_drv_w",
-               "gap_n_off_p_on_s", "gap_p_off_n_on_s", "gap_s", "gap_in_s", "periods",
-               "tstep_s", "vdd_v", "vdrv_v"}
+               "gap_n_off_p_on_s", "gap_p_off_n_on_s", "gap_s", "gap_in_s", "probe_gaps",
+               "i_sw_avg_a", "i_sw_peak_a", "i_drv_avg_a", "i_drv_peak_a", "i_top_rms_a",
+               "i_top_peak_a", "periods", "tstep_s", "vdd_v", "vdrv_v"}
+CURRENTS = ("i_sw_avg_a", "i_sw_peak_a", "i_drv_avg_a", "i_drv_peak_a")
+PA64_ROLES = json.loads((CASES / "pa64_roles.json").read_text())["bench_roles"]
 GAPS = ("gap_n_off_p_on_s", "gap_p_off_n_on_s", "gap_s")
 
 
@@ -135,7 +143,7 @@ def _edge_meas(b: deck_mod.Bench) -> tuple[list[str], dict]:
     lines, names = [], {}
     for s, (t_p, t_n) in deck_mod.phase_times(b).items():
         sl = s.lower()
-        ph, pr = deck_mod.ROLE_NODES["phases"][s], deck_mod.ROLE_NODES["probes"][s]
+        ph, pr = deck_mod.ROLE_NODES["phases"][s], deck_mod.probe_nodes(s, "cell0")
         # (direction, input edge that starts it, trigger, target)
         kinds = [
             ("np", t_n + on, f"v({pr['gn']}) VAL={lvl} FALL=1", f"v({pr['gp']}) VAL={lvl} FALL=1",
@@ -170,18 +178,29 @@ def long_run(tmp_path_factory) -> dict:
     ctl = [f"fourier {b.network.fc_hz:.9e} v(u_p,u_n)",
            f"let psw = -v(vsw)*i({deck_mod.SWITCH_SOURCE.lower()})",
            f"let pdrv = -v(vdrv)*i({deck_mod.DRIVER_SOURCE.lower()})",
-           "let esw = integ(psw)", "let edrv = integ(pdrv)"]
+           "let esw = integ(psw)", "let edrv = integ(pdrv)",
+           f"let isw = -i({deck_mod.SWITCH_SOURCE.lower()})",
+           f"let idrv = -i({deck_mod.DRIVER_SOURCE.lower()})",
+           f"let itopp = i({deck_mod.OUTPUT_SOURCES['P'].lower()})",
+           f"let itopn = i({deck_mod.OUTPUT_SOURCES['N'].lower()})",
+           "let pnet = -(v(out_p)*itopp + v(out_n)*itopn)"]
     for tag, bb in (("short", b_short), ("long", b)):
+        win = f"from={bb.t_start_s:.9e} to={bb.t_stop_s:.9e}"
         for p, e in (("psw", "esw"), ("pdrv", "edrv")):
-            ctl += [f"meas tran {p}_{tag} avg {p} from={bb.t_start_s:.9e} to={bb.t_stop_s:.9e}",
+            ctl += [f"meas tran {p}_{tag} avg {p} {win}",
                     f"meas tran {e}_{tag}_a find {e} at={bb.t_start_s:.9e}",
                     f"meas tran {e}_{tag}_b find {e} at={bb.t_stop_s:.9e}"]
+        # (f) ngspice's own figures of the currents over the same window
+        for v in ("isw", "idrv", "itopp", "itopn"):
+            ctl += [f"meas tran {v}_avg_{tag} avg {v} {win}", f"meas tran {v}_max_{tag} max {v} {win}",
+                    f"meas tran {v}_min_{tag} min {v} {win}", f"meas tran {v}_rms_{tag} rms {v} {win}"]
+        ctl += [f"meas tran pnet_{tag} avg pnet {win}"]
     b = dataclasses.replace(b, extra_control=tuple(ctl + meas))
     d = tmp_path_factory.mktemp("long") / "run"
     r = run_mod.simulate(b, d, 300)
     return {"bench": b, "short": b_short, "result": r, "dir": d, "names": names,
             "log": (d / "ngspice.log").read_text(),
-            "waves": read_wrdata(d / deck_mod.WAVES_FILE, deck_mod.VECTORS)}
+            "waves": read_wrdata(d / deck_mod.WAVES_FILE, deck_mod.vectors(b.roles))}
 
 
 @pytest.fixture
@@ -216,15 +235,25 @@ def test_step_runs_the_plan(step_run):
         run_dir = step_run["build"] / "sim" / f"{r['netlist']}_typical_c{r['code']}"
         assert (run_dir / "bench.cir").is_file()
         assert r["gap_in_s"] == pytest.approx(GAP_IN, abs=1e-15)
-    # the printed table names every run with its driver power and gaps
+    # the printed table names every run with its driver power, gaps (and the
+    # probe the gap was least at) and currents in mA
     out = step_run["out"]
     assert "P_drv(mW)" in out and "gap(ps)" in out and "in(ps)" in out and "PASSED" in out
+    assert "currents in mA" in out
+    head = next(ln.split()[1:] for ln in out.splitlines() if ln.startswith("sim: netlist"))
+    assert head[8:10] == ["gap(ps)", "at"]
+    assert head[13:21] == ["Isw", "Isw^", "Idrv", "Idrv^", "ItopP", "ItopP^", "ItopN", "ItopN^"]
     rows = [ln.split()[1:] for ln in out.splitlines() if ln.startswith(("sim: schematic", "sim: extracted"))]
     assert len(rows) == 2 * len(STEP_CODES)
     for r in res["runs"]:
         row = next(x for x in rows if x[:3] == [r["netlist"], r["corner"], str(r["code"])])
+        assert len(row) == len(head)
         assert float(row[6]) == pytest.approx(r["p_drv_w"] * 1e3, abs=1e-4)
         assert row[8] == ("none" if r["code"] == 0 else f"{r['gap_s'] * 1e12:.2f}")
+        assert row[9] == ("none" if r["code"] == 0 else run_mod.least_probe(r))
+        ma = [r["i_sw_avg_a"], r["i_sw_peak_a"], r["i_drv_avg_a"], r["i_drv_peak_a"],
+              r["i_top_rms_a"]["P"], r["i_top_peak_a"]["P"], r["i_top_rms_a"]["N"], r["i_top_peak_a"]["N"]]
+        assert [float(x) for x in row[13:21]] == pytest.approx([1e3 * x for x in ma], abs=1e-3)
 
 
 def _runs(step_run, netlist="schematic") -> dict[int, dict]:
@@ -235,27 +264,50 @@ def test_code_zero_has_no_gap_and_the_others_do(step_run):
     runs = _runs(step_run)
     zero = runs[0]
     assert all(zero[k] is None for k in GAPS)
+    assert zero["probe_gaps"] == {f"{s}.cell0": {"gap_n_off_p_on_s": None, "gap_p_off_n_on_s": None}
+                                  for s in "PN"}
     assert zero["p_out_w"] < 1e-9 and abs(zero["p_s_w"]) < 1e-6
+    # idle: leakage on the rails, next to nothing through the output ports
+    assert abs(zero["i_sw_avg_a"]) < 1e-6 and zero["i_drv_avg_a"] < 1e-5
+    assert max(zero["i_top_rms_a"].values()) < 1e-6
     for c in (2, 4):
         r = runs[c]
         assert r["p_s_w"] > 0 and 0 < r["de"] < 1
         assert r["p_out_dbm"] == pytest.approx(10 * math.log10(r["p_out_w"] / 1e-3))
         assert r["de"] == pytest.approx(r["p_out_w"] / r["p_s_w"])
         assert r["gap_s"] == min(r["gap_n_off_p_on_s"], r["gap_p_off_n_on_s"])
+        for k in ("gap_n_off_p_on_s", "gap_p_off_n_on_s"):
+            assert r[k] == min(g[k] for g in r["probe_gaps"].values())
+        # the currents grow with the code; every peak bounds its mean
+        assert 0 < r["i_sw_avg_a"] < r["i_sw_peak_a"] and 0 < r["i_drv_avg_a"] < r["i_drv_peak_a"]
+        assert all(0 < r["i_top_rms_a"][s] < r["i_top_peak_a"][s] for s in "PN")
         # both paths switch in the same direction per gap: the gaps stay
         # positive and within the input gap plus the drivers' skew
         assert 0 < r["gap_s"] <= max(r["gap_n_off_p_on_s"], r["gap_p_off_n_on_s"]) < 2 * GAP_IN
     # the driver rail: leakage when idle, more as cells switch, kept out of DE
     assert 0 < runs[0]["p_drv_w"] < runs[2]["p_drv_w"] < runs[4]["p_drv_w"]
     assert runs[0]["p_drv_w"] < 0.01 * runs[2]["p_drv_w"]
+    for k in ("i_sw_avg_a", "i_sw_peak_a", "i_drv_avg_a"):
+        assert runs[2][k] < runs[4][k], k
+    assert all(runs[2]["i_top_rms_a"][s] < runs[4]["i_top_rms_a"][s] for s in "PN")
+
+
+def test_rail_currents_times_the_rails_are_the_rail_powers(step_run):
+    """(f) i_sw_avg_a * switch rail = P_s and i_drv_avg_a * driver rail =
+    P_drv, on every run of the step (the rails are DC sources)."""
+    for r in step_run["results"]["runs"]:
+        assert r["i_sw_avg_a"] * spec.switch_rail_v() == pytest.approx(r["p_s_w"], rel=1e-9, abs=1e-15)
+        assert r["i_drv_avg_a"] * r["vdrv_v"] == pytest.approx(r["p_drv_w"], rel=1e-9, abs=1e-15)
 
 
 def test_extracted_ports_matched_by_name(step_run):
     """Reversed header order gives the same figures as the schematic run."""
     a, b = _runs(step_run), _runs(step_run, "extracted")
     for c in STEP_CODES:
-        for k in ("p_out_w", "p_s_w", "p_drv_w", "gap_in_s") + (GAPS if c else ()):
+        for k in ("p_out_w", "p_s_w", "p_drv_w", "gap_in_s") + CURRENTS + (GAPS if c else ()):
             assert b[c][k] == pytest.approx(a[c][k], rel=1e-6), (c, k)
+        for k in ("i_top_rms_a", "i_top_peak_a"):
+            assert b[c][k] == pytest.approx(a[c][k], rel=1e-6, abs=1e-12), (c, k)
 
 
 def test_step_results_are_read_by_the_gate(step_run):
@@ -267,7 +319,11 @@ def test_step_results_are_read_by_the_gate(step_run):
     assert len(data["runs"]) == 2 * len(STEP_CODES)
     for mutate, words in ((lambda r: r.pop("p_drv_w"), "p_drv_w"),
                           (lambda r: r.update(gap_s=None), "gap_s"),
-                          (lambda r: r.update(gap_in_s="45 ps"), "gap_in_s")):
+                          (lambda r: r.update(gap_in_s="45 ps"), "gap_in_s"),
+                          (lambda r: r.pop("probe_gaps"), "probe_gaps"),
+                          (lambda r: r["probe_gaps"]["N.cell0"].update(gap_n_off_p_on_s=None), "probe_gaps"),
+                          (lambda r: r.update(i_sw_avg_a=None), "i_sw_avg_a"),
+                          (lambda r: r["i_top_peak_a"].pop("P"), "i_top_peak_a")):
         bad = json.loads(path.read_text())
         mutate(next(r for r in bad["runs"] if r["code"] == 4))
         p = path.parent / "results.bad.json"
@@ -442,7 +498,14 @@ def _edit_manifest(build: Path, edit) -> None:
     (lambda m: m["bench_roles"]["phases"]["N"].update(php="PHP_P"), "more than one role"),
     (lambda m: m["bench_roles"].update(code_bits=["B0", "B1"]), "without a role \\['B2'\\]"),
     # a role naming a port the manifest does not have, and a port without a role
-    (lambda m: m["bench_roles"]["probes"]["N"].update(gp="GP_N1"), "ports missing \\['GP_N1'\\]"),
+    (lambda m: m["bench_roles"]["probes"]["N"][0].update(gp="GP_N1"), "ports missing \\['GP_N1'\\]"),
+    # garbled probe lists: empty, a name twice, a probe without its gp
+    (lambda m: m["bench_roles"]["probes"].update(P=[]), "probes.P is \\[\\], not a non-empty list"),
+    (lambda m: m["bench_roles"]["probes"]["N"].append({"name": "cell0", "gp": "GP_N1", "gn": "GN_N1"}),
+     "probes.N names probe\\(s\\) \\['cell0'\\] more than once"),
+    (lambda m: m["bench_roles"]["probes"]["P"][0].pop("gp"), "probes.P\\[0\\] has keys \\['gn', 'name'\\]"),
+    # the former shape (one map a side) is refused, not read
+    (lambda m: m["bench_roles"]["probes"].update(N={"gp": "GP_N0", "gn": "GN_N0"}), "probes.N is .*not a non-empty list"),
     (lambda m: m["ports"].append({"name": "SUB", "direction": "inout", "use": "ground"}),
      "without a role \\['SUB'\\]"),
 ])
@@ -485,7 +548,7 @@ def _copy_waves(long_run, tmp_path) -> Path:
 
 
 def _column(name: str) -> int:
-    return (["time"] + deck_mod.VECTORS).index(name)
+    return (["time"] + deck_mod.vectors(_bench().roles)).index(name)
 
 
 def _drop_column(text: str, k: int) -> str:
@@ -497,7 +560,8 @@ def _drop_column(text: str, k: int) -> str:
     (lambda s: "", "empty"),
     (lambda s: s.replace("v(u_p)", "v(x)", 1), "header"),
     (lambda s: _drop_column(s, _column("i(vdrive)")), "header"),
-    (lambda s: _drop_column(s, _column("v(gn_n)")), "header"),
+    (lambda s: _drop_column(s, _column("v(gn_n_cell0)")), "header"),
+    (lambda s: _drop_column(s, _column("i(vitop_p)")), "header"),
     (lambda s: "\n".join(s.splitlines()[:2]) + "\n", "data rows"),
     (lambda s: s.replace("\n", " junk\n", 30).replace(" junk\n", "\n", 29), "fields"),
 ])
@@ -525,7 +589,8 @@ def test_a_nan_in_a_vector_raises(long_run, tmp_path):
         run_mod.measure_file(long_run["short"], p)
 
 
-@pytest.mark.parametrize("name", ["i(vdrive)", "v(vdrv)", "i(vrail)", "v(u_n)", "v(gp_p)", "v(phnb_n)"])
+@pytest.mark.parametrize("name", ["i(vdrive)", "v(vdrv)", "i(vrail)", "v(u_n)", "v(gp_p_cell0)", "v(phnb_n)",
+                                  "i(vitop_p)", "i(vitop_n)"])
 def test_a_vector_missing_from_the_waves_raises(long_run, name):
     w = dict(long_run["waves"])
     w.pop(name)
@@ -533,7 +598,7 @@ def test_a_vector_missing_from_the_waves_raises(long_run, name):
         run_mod.measure(long_run["short"], w)
 
 
-@pytest.mark.parametrize("name", ["v(gp_p)", "v(gn_n)"])
+@pytest.mark.parametrize("name", ["v(gp_p_cell0)", "v(gn_n_cell0)"])
 def test_a_probe_that_does_not_switch_raises(long_run, name):
     """Code 4 enables cell 0: a switch gate held still is a failed run, not a
     missing gap."""
@@ -546,7 +611,7 @@ def test_a_probe_that_does_not_switch_raises(long_run, name):
 def test_a_probe_switching_at_code_zero_raises(long_run):
     """At code 0 every cell is idle: probes that switch (here the code-4
     waves measured as if code 0) fail the run."""
-    with pytest.raises(FlowError, match="code 0: probe GP, GN of side P"):
+    with pytest.raises(FlowError, match="code 0: probe P.cell0 \\(GP, GN\\)"):
         run_mod.measure(dataclasses.replace(long_run["short"], code=0), long_run["waves"])
 
 
@@ -557,14 +622,16 @@ def test_gap_is_least_over_sides(long_run):
     b = long_run["short"]
     w = long_run["waves"]
     r = run_mod.measure(b, w)
-    per_side = {s: dft.dead_times(w["time"], w[f"v(gp_{s})"], w[f"v(gn_{s})"], b.vdrv_v / 2,
+    per_side = {s: dft.dead_times(w["time"], w[f"v(gp_{s}_cell0)"], w[f"v(gn_{s}_cell0)"], b.vdrv_v / 2,
                                   b.t_start_s, b.t_stop_s) for s in "pn"}
+    assert r["probe_gaps"] == {f"{s.upper()}.cell0": {"gap_n_off_p_on_s": g[0], "gap_p_off_n_on_s": g[1]}
+                               for s, g in per_side.items()}
     assert r["gap_n_off_p_on_s"] == min(g[0] for g in per_side.values())
     assert r["gap_p_off_n_on_s"] == min(g[1] for g in per_side.values())
     shift = 5e-12
     for late in "pn":
         w2 = dict(w)
-        w2[f"v(gn_{late})"] = np.interp(w["time"] - shift, w["time"], w[f"v(gn_{late})"])
+        w2[f"v(gn_{late}_cell0)"] = np.interp(w["time"] - shift, w["time"], w[f"v(gn_{late}_cell0)"])
         r2 = run_mod.measure(b, w2)
         other = per_side["n" if late == "p" else "p"]
         assert r2["gap_n_off_p_on_s"] == pytest.approx(
@@ -677,3 +744,183 @@ def test_short_bench_agrees_with_long(long_run, step_run):
     s = _runs(step_run)[N]
     for k in ("p_out_w", "p_s_w", "p_drv_w", "gap_s", "gap_in_s"):
         assert a[k] == pytest.approx(s[k], rel=1e-3), k
+
+
+# ---------------------------------------------------------------- probes
+
+def _two_probe_roles(order: tuple[str, str]) -> deck_mod.Roles:
+    """The contract's near and far probes a side (tests/cases/bench/
+    pa64_roles.json), listed in `order` on both sides."""
+    doc = json.loads(json.dumps(PA64_ROLES))
+    for s in "PN":
+        by = {p["name"]: p for p in doc["probes"][s]}
+        doc["probes"][s] = [by[n] for n in order]
+    return deck_mod.parse_roles(doc)
+
+
+@pytest.mark.parametrize("order", [("near", "far"), ("far", "near")])
+@pytest.mark.parametrize("short", ["P.near", "N.far", "P.far"])
+def test_the_one_short_probe_gives_gap_s_in_either_order(long_run, order, short):
+    """Two probes a side, every one the long run's cell-0 gates of its side,
+    but one probe's nMOS gate delayed by 8 ps: its nMOS-off -> pMOS-on gap
+    shrinks and becomes the run's gap_n_off_p_on_s and gap_s, whichever
+    order the probes are listed in; every other probe keeps cell 0's gaps."""
+    b = dataclasses.replace(long_run["short"], roles=_two_probe_roles(order))
+    w = dict(long_run["waves"])
+    base = run_mod.measure(long_run["short"], w)
+    shift = 8e-12
+    for s in "pn":
+        for name in ("near", "far"):
+            for g in ("gp", "gn"):
+                w[f"v({g}_{s}_{name})"] = w[f"v({g}_{s}_cell0)"]
+    side, name = short.split(".")
+    key = f"v(gn_{side.lower()}_{name})"
+    w[key] = np.interp(w["time"] - shift, w["time"], w[key])
+    r = run_mod.measure(b, w)
+    assert list(r["probe_gaps"]) == [f"{s}.{n}" for s in "PN" for n in order]
+    g_short = r["probe_gaps"][short]
+    cell0 = base["probe_gaps"][f"{side}.cell0"]
+    assert g_short["gap_n_off_p_on_s"] == pytest.approx(cell0["gap_n_off_p_on_s"] - shift, abs=0.2e-12)
+    for k, g in r["probe_gaps"].items():
+        if k != short:
+            assert g == base["probe_gaps"][f"{k[0]}.cell0"], k
+    assert r["gap_n_off_p_on_s"] == g_short["gap_n_off_p_on_s"]
+    assert r["gap_s"] == g_short["gap_n_off_p_on_s"]
+    assert r["gap_p_off_n_on_s"] == min(g["gap_p_off_n_on_s"] for g in r["probe_gaps"].values())
+    assert run_mod.least_probe(r) == short
+    # everything but the gaps is the one-probe run's
+    for k in ("p_out_w", "p_s_w", "p_drv_w", "gap_in_s") + CURRENTS:
+        assert r[k] == base[k], k
+
+
+def test_code_zero_holds_every_probe_high(long_run):
+    """At code 0 every probe must stay high: one probe of two (N.far here)
+    switching fails the run and is named; all of them held high give null
+    gaps for each."""
+    b = dataclasses.replace(long_run["short"], roles=_two_probe_roles(("near", "far")), code=0)
+    w = dict(long_run["waves"])
+    high = np.full_like(w["time"], b.vdrv_v)
+    for s in "pn":
+        for name in ("near", "far"):
+            w[f"v(gp_{s}_{name})"] = w[f"v(gn_{s}_{name})"] = high
+    r = run_mod.measure(b, w)
+    assert r["gap_s"] is None and all(v is None for g in r["probe_gaps"].values() for v in g.values())
+    assert len(r["probe_gaps"]) == 4
+    w["v(gn_n_far)"] = w["v(gn_n_cell0)"]
+    with pytest.raises(FlowError, match="code 0: probe N.far \\(GN\\)"):
+        run_mod.measure(b, w)
+
+
+# ---------------------------------------------------------------- currents
+
+def test_currents_against_ngspice_meas(long_run):
+    """(f) each current against ngspice's `meas tran avg|max|min|rms` of the
+    same vector over the same window (short and long): the means as P_s is
+    held there (1 %: meas leaves the partial end steps out), the peaks and
+    RMS within 1 %; and the power into the network, -(v(out)*i_top) summed
+    over the sides, between P_out and P_s."""
+    log, w = long_run["log"], long_run["waves"]
+    for tag, b in (("short", long_run["short"]), ("long", long_run["bench"])):
+        r = run_mod.measure(b, w)
+        for v, avg_k, peak_k in (("isw", "i_sw_avg_a", "i_sw_peak_a"), ("idrv", "i_drv_avg_a", "i_drv_peak_a")):
+            assert r[avg_k] == pytest.approx(_meas(log, f"{v}_avg_{tag}"), rel=0.01), (tag, avg_k)
+            peak = max(_meas(log, f"{v}_max_{tag}"), -_meas(log, f"{v}_min_{tag}"))
+            assert r[peak_k] == pytest.approx(peak, rel=0.01), (tag, peak_k)
+        for s in "PN":
+            v = f"itop{s.lower()}"
+            assert r["i_top_rms_a"][s] == pytest.approx(_meas(log, f"{v}_rms_{tag}"), rel=0.01), (tag, s)
+            peak = max(_meas(log, f"{v}_max_{tag}"), -_meas(log, f"{v}_min_{tag}"))
+            assert r["i_top_peak_a"][s] == pytest.approx(peak, rel=0.01), (tag, s)
+            # an AC current: its mean is small against its RMS
+            assert abs(_meas(log, f"{v}_avg_{tag}")) < 0.05 * r["i_top_rms_a"][s]
+        p_net = _meas(log, f"pnet_{tag}")
+        assert r["p_out_w"] < p_net < r["p_s_w"], (tag, r["p_out_w"], p_net, r["p_s_w"])
+        # the two sides carry the same current, half a period apart
+        assert r["i_top_rms_a"]["P"] == pytest.approx(r["i_top_rms_a"]["N"], rel=0.02)
+        assert r["i_sw_avg_a"] * b.vdd_v == pytest.approx(r["p_s_w"], rel=1e-9)
+
+
+def _synthetic_waves(b: deck_mod.Bench) -> dict:
+    """Piecewise-constant currents over 8 periods (each step a pair of equal
+    time points, so the trapezoid rule is exact), in ngspice's sign
+    convention, with a large spike in period 2 (outside the window) that no
+    figure may see. Within each period, from 0.05 T:
+
+      switch rail drawn   0.9 A for 0.1 T, -0.3 A for 0.1 T, 0.1 A for 0.8 T
+      driver rail drawn   0.05 A for 0.2 T, 0 for 0.8 T
+      output port P       +0.6 A for 0.5 T, -0.6 A for 0.5 T
+      output port N       -0.9 A for 0.25 T, +0.3 A for 0.75 T
+    """
+    T = b.period_s
+    pattern = {  # (fraction of the period, value) in order, from 0.05 T
+        "sw": [(0.1, 0.9), (0.1, -0.3), (0.8, 0.1)],
+        "drv": [(0.2, 0.05), (0.8, 0.0)],
+        "P": [(0.5, 0.6), (0.5, -0.6)],
+        "N": [(0.25, -0.9), (0.75, 0.3)],
+    }
+    edges = sorted({round(0.05 + sum(f for f, _ in pat[:j]), 12) % 1.0
+                    for pat in pattern.values() for j in range(len(pat))} | {0.0, 0.33, 0.37})
+    n_per = b.skip_periods + b.take_periods + 1
+    times = [k * T + e * T for k in range(n_per) for e in edges]
+
+    def value(name: str, t: float) -> float:
+        x = (t / T - 0.05) % 1.0
+        acc = 0.0
+        for f, v in pattern[name]:
+            if x < acc + f - 1e-9:
+                return v
+            acc += f
+        return pattern[name][-1][1]
+
+    t_out, cols = [], {k: [] for k in pattern}
+    for j, t in enumerate(times):
+        # a step at t: the value before it, then the value after it
+        for tt, side in ((t, -1), (t, +1)) if j else ((t, +1),):
+            t_out.append(tt)
+            for k in pattern:
+                cols[k].append(value(k, tt + side * 1e-6 * T))
+    t_arr = np.array(t_out)
+    spike = (t_arr > 2.3 * T) & (t_arr < 2.4 * T)           # period 2: outside the window
+    for k in cols:
+        cols[k] = np.where(spike, 5.0, np.array(cols[k]))
+    return {"time": t_arr,
+            f"i({deck_mod.SWITCH_SOURCE.lower()})": -cols["sw"],     # drawn = -i(source)
+            f"i({deck_mod.DRIVER_SOURCE.lower()})": -cols["drv"],
+            f"i({deck_mod.OUTPUT_SOURCES['P'].lower()})": cols["P"],  # into the port
+            f"i({deck_mod.OUTPUT_SOURCES['N'].lower()})": cols["N"]}
+
+
+def test_currents_against_hand_computed_values_on_synthetic_waves():
+    """Mean, greatest magnitude and RMS of piecewise-constant currents
+    (_synthetic_waves), by hand over the bench's window of two whole
+    periods:
+
+      i_sw_avg_a   = 0.1*0.9 + 0.1*(-0.3) + 0.8*0.1 = 0.14 A, peak 0.9 A
+      i_drv_avg_a  = 0.2*0.05 = 0.01 A, peak 0.05 A
+      i_top P      RMS 0.6 A, peak 0.6 A
+      i_top N      RMS sqrt(0.25*0.81 + 0.75*0.09) = sqrt(0.27) A, peak 0.9 A
+
+    The spike of 5 A in period 2 lies before the window and is not seen; a
+    sign error on either rail or a swapped side would show."""
+    b = _bench()
+    assert b.t_start_s > 2.4 * b.period_s
+    w = _synthetic_waves(b)
+    r = run_mod.measure_currents(b, w)
+    assert r["i_sw_avg_a"] == pytest.approx(0.14, rel=1e-9)
+    assert r["i_sw_peak_a"] == pytest.approx(0.9, rel=1e-12)
+    assert r["i_drv_avg_a"] == pytest.approx(0.01, rel=1e-9)
+    assert r["i_drv_peak_a"] == pytest.approx(0.05, rel=1e-12)
+    assert r["i_top_rms_a"] == {"P": pytest.approx(0.6, rel=1e-9), "N": pytest.approx(math.sqrt(0.27), rel=1e-9)}
+    assert r["i_top_peak_a"] == {"P": pytest.approx(0.6, rel=1e-12), "N": pytest.approx(0.9, rel=1e-12)}
+    # over a window that holds the spike, the peaks see it
+    b2 = dataclasses.replace(b, skip_periods=2, take_periods=2)
+    r2 = run_mod.measure_currents(b2, w)
+    assert r2["i_sw_peak_a"] == r2["i_drv_peak_a"] == r2["i_top_peak_a"]["N"] == pytest.approx(5.0)
+
+
+def test_a_window_the_run_does_not_cover_raises():
+    b = _bench()
+    w = _synthetic_waves(b)
+    short = {k: v[w["time"] < b.t_stop_s - 0.1 * b.period_s] for k, v in w.items()}
+    with pytest.raises(FlowError, match="not covered"):
+        run_mod.measure_currents(b, short)

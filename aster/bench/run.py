@@ -11,15 +11,28 @@ the extracted set the netlist named by build/<design>/pex/report.json
 (key "netlist").
 
 A run is run_ngspice (deck, ngspice, log) then measure (figures from the
-vector file): P_out, P_s and DE as aster.bench.dft defines them; p_drv_w,
-the driver rail's mean power over the same window; the gaps at the switch
-gates of cell 0 of each side (the probes), at 50 % of VDRV, least over the
-window and both sides: gap_n_off_p_on_s (GN falling to GP falling),
-gap_p_off_n_on_s (GP rising to GN rising) and gap_s, the smaller; and
-gap_in_s, the same least gap on the phase lines (NOT php against phnb,
-i.e. what the gates would see through ideal drivers). At code 0 every
-cell is idle: the gate gaps are null, and the probes must stay high
-(pMOS off, nMOS on) or the run fails.
+vector file), every figure over the measured window [t_start, t_stop]:
+
+- P_out, P_s and DE as aster.bench.dft defines them; p_drv_w, the driver
+  rail's mean power;
+- the gaps at the switch gates of every probe of `bench_roles` (a list of
+  named probes a side), at 50 % of VDRV with dft.dead_times, least over
+  the window: "probe_gaps" {"<side>.<name>": {"gap_n_off_p_on_s" (GN
+  falling to GP falling), "gap_p_off_n_on_s" (GP rising to GN rising)}},
+  and gap_n_off_p_on_s, gap_p_off_n_on_s, the least of each over all
+  probes and both sides, gap_s the smaller of the two; gap_in_s, the
+  least gap on the phase lines (NOT php against phnb, i.e. what the gates
+  would see through ideal drivers). At code 0 every cell is idle: the gate
+  gaps (and every probe's) are null, and every probe must stay high (pMOS
+  off, nMOS on) or the run fails;
+- currents, in amperes: i_sw_avg_a and i_sw_peak_a, the current drawn from
+  the switch-rail source (counted positive when the source delivers it),
+  its mean and its greatest magnitude; i_drv_avg_a, i_drv_peak_a the same
+  for the driver rail; i_top_rms_a and i_top_peak_a {"P": A, "N": A}, the
+  current into each side's output port (the deck's 0 V sources), RMS and
+  greatest magnitude. The mean is dft.window_mean's (so i_sw_avg_a times
+  the switch-rail voltage is P_s); a greatest magnitude is taken over the
+  simulator's points inside the window and the window's interpolated ends.
 
 Outputs: build/<design>/sim/<kind>_<corner>_c<code>/ (deck, .spiceinit,
 ngspice log, vectors, result.json), build/<design>/sim/results.json and
@@ -220,41 +233,93 @@ def measure_gaps(b: Bench, w: dict) -> dict:
     v = b.vdrv_v
     level = v / 2.0
     t0, t1 = b.t_start_s, b.t_stop_s
-    gate, inp = [], []
+    inp = []
     for s in SIDES:
         ph = ROLE_NODES["phases"][s]
-        pr = ROLE_NODES["probes"][s]
         # through ideal drivers an enabled cell has GP = NOT php, GN = NOT phnb
         try:
             inp.append(dead_times(t, v - _vec(w, f"v({ph['php']})"), v - _vec(w, f"v({ph['phnb']})"),
                                   level, t0, t1))
         except FlowError as exc:
             raise FlowError(f"phase lines of side {s}: {exc}") from exc
-        gp, gn = _vec(w, f"v({pr['gp']})"), _vec(w, f"v({pr['gn']})")
+    probe_gaps: dict[str, dict] = {}
+    inside = (t >= t0) & (t <= t1)
+    for s, p in b.roles.side_probes():
+        key = f"{s}.{p.name}"
+        nodes = deck_mod.probe_nodes(s, p.name)
+        gp, gn = _vec(w, f"v({nodes['gp']})"), _vec(w, f"v({nodes['gn']})")
         if b.code == 0:
             # every cell idle: GP and GN held high (pMOS off, nMOS on), no gap
-            inside = (t >= t0) & (t <= t1)
             low = [n for n, x in (("GP", gp), ("GN", gn)) if not np.all(x[inside] > level)]
             if low:
-                raise FlowError(f"code 0: probe {', '.join(low)} of side {s} falls below "
-                                f"{level:g} V: the idle cell 0 is not held with its pMOS off and nMOS on")
+                raise FlowError(f"code 0: probe {key} ({', '.join(low)}) falls below {level:g} V: "
+                                "the idle cell is not held with its pMOS off and nMOS on")
+            probe_gaps[key] = {"gap_n_off_p_on_s": None, "gap_p_off_n_on_s": None}
             continue
         try:
-            gate.append(dead_times(t, gp, gn, level, t0, t1))
+            g = dead_times(t, gp, gn, level, t0, t1)
         except FlowError as exc:
-            raise FlowError(f"switch gates of side {s} (cell 0, code {b.code}): {exc}") from exc
+            raise FlowError(f"switch gates of probe {key} (code {b.code}): {exc}") from exc
+        probe_gaps[key] = {"gap_n_off_p_on_s": g[0], "gap_p_off_n_on_s": g[1]}
     out = {"gap_in_s": min(min(g) for g in inp)}
-    if gate:
-        np_gap = min(g[0] for g in gate)
-        pn_gap = min(g[1] for g in gate)
-        out.update(gap_n_off_p_on_s=np_gap, gap_p_off_n_on_s=pn_gap, gap_s=min(np_gap, pn_gap))
-    else:
+    if b.code == 0:
         out.update(gap_n_off_p_on_s=None, gap_p_off_n_on_s=None, gap_s=None)
+    else:
+        np_gap = min(g["gap_n_off_p_on_s"] for g in probe_gaps.values())
+        pn_gap = min(g["gap_p_off_n_on_s"] for g in probe_gaps.values())
+        out.update(gap_n_off_p_on_s=np_gap, gap_p_off_n_on_s=pn_gap, gap_s=min(np_gap, pn_gap))
+    out["probe_gaps"] = probe_gaps
+    return out
+
+
+def _window_points(t: np.ndarray, y: np.ndarray, t0: float, t1: float) -> np.ndarray:
+    """y at the simulator's points inside [t0, t1] and at the window's
+    interpolated ends (dft.window_mean's points)."""
+    if not t1 > t0:
+        raise FlowError("empty window")
+    tol = 1e-6 * (t1 - t0)
+    if t.size < 2 or t[0] > t0 + tol or t[-1] < t1 - tol:
+        raise FlowError(f"window [{t0:.6e}, {t1:.6e}] s not covered by the run")
+    inside = (t > t0) & (t < t1)
+    return np.concatenate(([np.interp(t0, t, y)], y[inside], [np.interp(t1, t, y)]))
+
+
+def window_peak(t, y, t0: float, t1: float) -> float:
+    """Greatest |y| over [t0, t1] (points as _window_points)."""
+    return float(np.max(np.abs(_window_points(np.asarray(t, float), np.asarray(y, float), t0, t1))))
+
+
+def window_rms(t, y, t0: float, t1: float) -> float:
+    """RMS of y over [t0, t1]: the square root of window_mean of y^2."""
+    y = np.asarray(y, dtype=float)
+    return math.sqrt(max(window_mean(t, y * y, t0, t1), 0.0))
+
+
+def measure_currents(b: Bench, w: dict) -> dict:
+    """Currents of one run (see the module docstring), from the vectors w."""
+    t = _vec(w, "time")
+    t0, t1 = b.t_start_s, b.t_stop_s
+    out = {}
+    # ngspice's branch current of a source is positive into its + terminal:
+    # the current a rail source delivers is minus it
+    for tag, src in (("sw", deck_mod.SWITCH_SOURCE), ("drv", deck_mod.DRIVER_SOURCE)):
+        i = -_vec(w, f"i({src.lower()})")
+        out[f"i_{tag}_avg_a"] = window_mean(t, i, t0, t1)
+        out[f"i_{tag}_peak_a"] = window_peak(t, i, t0, t1)
+    rms, peak = {}, {}
+    for s in SIDES:
+        # VITOP_<s> runs from the network node to the DUT's port: its
+        # branch current is the current into the output port
+        i = _vec(w, f"i({deck_mod.OUTPUT_SOURCES[s].lower()})")
+        rms[s] = window_rms(t, i, t0, t1)
+        peak[s] = window_peak(t, i, t0, t1)
+    out["i_top_rms_a"] = rms
+    out["i_top_peak_a"] = peak
     return out
 
 
 def measure(b: Bench, w: dict) -> dict:
-    """Figures of one run from its vectors (read_wrdata of deck.VECTORS)."""
+    """Figures of one run from its vectors (read_wrdata of deck.vectors(b.roles))."""
     t = _vec(w, "time")
     f0 = b.network.fc_hz
     fig = figures(t, _vec(w, f"v({deck_mod.U_NODES['P']})"),
@@ -275,6 +340,7 @@ def measure(b: Bench, w: dict) -> dict:
         "u_out_phase_deg": math.degrees(math.atan2(fig.u1.imag, fig.u1.real)),
     }
     res.update(measure_gaps(b, w))
+    res.update(measure_currents(b, w))
     return res
 
 
@@ -313,7 +379,7 @@ def run_deck(deck: Path, name: str, timeout_s: float) -> tuple[float, int]:
 
 def measure_file(b: Bench, waves: Path) -> dict:
     """measure() of a vector file."""
-    return measure(b, read_wrdata(waves, deck_mod.VECTORS))
+    return measure(b, read_wrdata(waves, deck_mod.vectors(b.roles)))
 
 
 def simulate(b: Bench, run_dir: Path, timeout_s: float) -> dict:
@@ -398,17 +464,36 @@ def _ps(x: float | None) -> str:
     return "none" if x is None else f"{x * 1e12:.2f}"
 
 
+def least_probe(r: dict) -> str:
+    """The probe ("<side>.<name>") whose gap is gap_s (the first in the
+    results' order on a tie); "none" at code 0."""
+    if r["gap_s"] is None:
+        return "none"
+    least = {k: min(g.values()) for k, g in r["probe_gaps"].items()}
+    return min(least, key=lambda k: least[k])
+
+
+TABLE_NOTE = ("P_drv: driver rail, not in DE; gap: least dead time at the switch gates over every probe, "
+              "'at' the probe it was least at; in: the phase lines' gap; currents in mA: rails' "
+              "mean and peak (^) drawn, output ports' RMS and peak per side")
+
+
 def format_table(results: list[dict]) -> list[str]:
     out = [f"{'netlist':10s} {'corner':8s} {'code':>4s} {'P_out(dBm)':>10s} {'P_s(mW)':>9s} "
-           f"{'DE(%)':>7s} {'P_drv(mW)':>9s} {'|U1|(V)':>8s} {'gap(ps)':>8s} {'n>p(ps)':>8s} "
-           f"{'p>n(ps)':>8s} {'in(ps)':>7s} {'run(s)':>7s}"]
+           f"{'DE(%)':>7s} {'P_drv(mW)':>9s} {'|U1|(V)':>8s} {'gap(ps)':>8s} {'at':>8s} {'n>p(ps)':>8s} "
+           f"{'p>n(ps)':>8s} {'in(ps)':>7s} {'Isw':>8s} {'Isw^':>8s} {'Idrv':>8s} {'Idrv^':>8s} "
+           f"{'ItopP':>8s} {'ItopP^':>8s} {'ItopN':>8s} {'ItopN^':>8s} {'run(s)':>7s}"]
     for r in results:
         dbm = "-inf" if r["p_out_dbm"] is None else f"{r['p_out_dbm']:.3f}"
         de = "n/a" if r["de"] is None else f"{100 * r['de']:.2f}"
+        ma = [r["i_sw_avg_a"], r["i_sw_peak_a"], r["i_drv_avg_a"], r["i_drv_peak_a"],
+              r["i_top_rms_a"]["P"], r["i_top_peak_a"]["P"], r["i_top_rms_a"]["N"], r["i_top_peak_a"]["N"]]
         out.append(f"{r['netlist']:10s} {r['corner']:8s} {r['code']:4d} {dbm:>10s} "
                    f"{r['p_s_w'] * 1e3:9.4f} {de:>7s} {r['p_drv_w'] * 1e3:9.4f} "
-                   f"{r['u_out_amp_v']:8.4f} {_ps(r['gap_s']):>8s} {_ps(r['gap_n_off_p_on_s']):>8s} "
-                   f"{_ps(r['gap_p_off_n_on_s']):>8s} {_ps(r['gap_in_s']):>7s} {r['seconds']:7.2f}")
+                   f"{r['u_out_amp_v']:8.4f} {_ps(r['gap_s']):>8s} {least_probe(r):>8s} "
+                   f"{_ps(r['gap_n_off_p_on_s']):>8s} "
+                   f"{_ps(r['gap_p_off_n_on_s']):>8s} {_ps(r['gap_in_s']):>7s} "
+                   + " ".join(f"{x * 1e3:8.3f}" for x in ma) + f" {r['seconds']:7.2f}")
     return out
 
 
@@ -470,6 +555,7 @@ def step(design: str, kinds: tuple[str, ...] = KINDS) -> int:
         "roles": dataclasses.asdict(b0.roles),
     }
     write_step_report(design, "sim", passed, report, judged)
+    print(f"sim: ({TABLE_NOTE})")
     for line in format_table(results):
         print(f"sim: {line}")
     for f in failures:
