@@ -311,9 +311,12 @@ The switch sizes are the measured starting point of the hand-over issue
 
 The bench finds every port of the DUT by its role, read from the top
 cell's manifest key `bench_roles` (outputs, switch rail, driver rail,
-ground, the phase lines of each side, the code bits, the probed switch
-gates); the port order comes from the netlist's own `.subckt` header. A
-missing or garbled `bench_roles`, or a port of it that the netlist lacks,
+ground, the phase lines of each side, the code bits, and the probes: a
+list of named probes a side, each the switch gates GP, GN of one cell;
+the slice has one, "cell0", the 64-cell PA "near" and "far"); the port
+order comes from the netlist's own `.subckt` header. A missing or
+garbled `bench_roles` (a side without probes, a probe name twice, a
+probe without its gp, ...), or a port of it that the netlist lacks,
 fails the step.
 
 The output network of "RF Switched-Capacitor Power Amplifier Modeling",
@@ -333,10 +336,16 @@ VDRV, the code in binary. Transient: 6 periods skipped, 2 taken, 2 ps
 step. Per run: P_out from a coherent DFT of u+ - u- over the taken
 periods, P_s the mean switch-rail power (DE = P_out/P_s), P_drv the mean
 driver-rail power (printed beside, not in DE), the two dead times at the
-switch gates of cell 0 of each side (nMOS off to pMOS on, pMOS off to
-nMOS on, at 50 % of VDRV, least over the window and the sides; none at
-code 0, where the probes must stay high) and the same gap on the phase
-lines. Codes 0..4 run on the schematic and the extracted netlist at the
+switch gates of every probe (nMOS off to pMOS on, pMOS off to nMOS on, at
+50 % of VDRV, least over the window: `probe_gaps`; the run's gaps are the
+least over every probe and both sides, and the printed table names the
+probe it was least at; none at code 0, where every probe must stay high)
+and the same gap on the phase lines. Currents over the same window: the
+mean and greatest magnitude of the current drawn from each rail
+(`i_sw_avg_a`, `i_sw_peak_a`, `i_drv_avg_a`, `i_drv_peak_a`; i_sw_avg_a
+times the switch rail is P_s) and the RMS and greatest magnitude of the
+current into each output port (`i_top_rms_a`, `i_top_peak_a`, per side,
+through a 0 V source between the port and its network). Codes 0..4 run on the schematic and the extracted netlist at the
 three corners of the specification (30 runs, one ngspice thread each, in
 parallel).
 
@@ -349,7 +358,10 @@ tran avg` (1 %); each gap against ngspice's `meas ... TRIG ... TARG` on
 the same run; P_out at codes 2 and 4 against a hand analysis of the
 lossless SCPA (ratio held between 0.5 and 1); the short bench against a
 long one (skip 20, take 4); the network against a complex-impedance
-calculation.
+calculation; each current against ngspice's `meas tran avg|max|min|rms`
+of the same vector (1 %), the power into the network from the port
+currents between P_out and P_s, and the current figures against
+hand-computed values on a synthetic wave set.
 
 Figures of the slice of gated cells (not rows of the specification: the
 rows need the 64-cell PA), from `make check` at commit 36fbf90 (branch
