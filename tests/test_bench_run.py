@@ -759,21 +759,22 @@ def _two_probe_roles(order: tuple[str, str]) -> deck_mod.Roles:
 
 
 @pytest.mark.parametrize("order", [("near", "far"), ("far", "near")])
-@pytest.mark.parametrize("short", ["P.near", "N.far", "P.far"])
+@pytest.mark.parametrize("short", ["P.near", "P.far", "N.near", "N.far"])
 def test_the_one_short_probe_gives_gap_s_in_either_order(long_run, order, short):
     """Two probes a side, every one the long run's cell-0 gates of its side,
-    but one probe's nMOS gate delayed by 8 ps: its nMOS-off -> pMOS-on gap
-    shrinks and becomes the run's gap_n_off_p_on_s and gap_s, whichever
-    order the probes are listed in; every other probe keeps cell 0's gaps."""
+    but one probe's nMOS gate delayed: its nMOS-off -> pMOS-on gap shrinks
+    to 5 ps below every other gap of the run and becomes the run's
+    gap_n_off_p_on_s and gap_s, whichever order the probes are listed in;
+    every other probe keeps cell 0's gaps."""
     b = dataclasses.replace(long_run["short"], roles=_two_probe_roles(order))
     w = dict(long_run["waves"])
     base = run_mod.measure(long_run["short"], w)
-    shift = 8e-12
-    for s in "pn":
-        for name in ("near", "far"):
-            for g in ("gp", "gn"):
-                w[f"v({g}_{s}_{name})"] = w[f"v({g}_{s}_cell0)"]
     side, name = short.split(".")
+    shift = base["probe_gaps"][f"{side}.cell0"]["gap_n_off_p_on_s"] - base["gap_s"] + 5e-12
+    for s in "pn":
+        for n in ("near", "far"):
+            for g in ("gp", "gn"):
+                w[f"v({g}_{s}_{n})"] = w[f"v({g}_{s}_cell0)"]
     key = f"v(gn_{side.lower()}_{name})"
     w[key] = np.interp(w["time"] - shift, w["time"], w[key])
     r = run_mod.measure(b, w)
@@ -785,7 +786,7 @@ def test_the_one_short_probe_gives_gap_s_in_either_order(long_run, order, short)
         if k != short:
             assert g == base["probe_gaps"][f"{k[0]}.cell0"], k
     assert r["gap_n_off_p_on_s"] == g_short["gap_n_off_p_on_s"]
-    assert r["gap_s"] == g_short["gap_n_off_p_on_s"]
+    assert r["gap_s"] == g_short["gap_n_off_p_on_s"] == pytest.approx(base["gap_s"] - 5e-12, abs=0.2e-12)
     assert r["gap_p_off_n_on_s"] == min(g["gap_p_off_n_on_s"] for g in r["probe_gaps"].values())
     assert run_mod.least_probe(r) == short
     # everything but the gaps is the one-probe run's
