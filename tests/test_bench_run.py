@@ -925,3 +925,23 @@ def test_a_window_the_run_does_not_cover_raises():
     short = {k: v[w["time"] < b.t_stop_s - 0.1 * b.period_s] for k, v in w.items()}
     with pytest.raises(FlowError, match="not covered"):
         run_mod.measure_currents(b, short)
+
+
+# ------------------------------------------------------------ [bench] corners
+
+def _bench_table(**extra) -> dict:
+    b = {"duty": 0.8, "skip_periods": 6, "take_periods": 2, "tstep_ps": 2.0, "codes": [0, 64],
+         "run_timeout_s": 60.0}
+    b.update(extra)
+    return {"bench": b}
+
+
+def test_bench_corners_default_to_every_corner_of_the_specification():
+    assert run_mod._bench_params(_bench_table())["corners"] is None
+    assert run_mod._bench_params(_bench_table(corners=["typical"]))["corners"] == ["typical"]
+
+
+@pytest.mark.parametrize("bad", [[], "typical", ["typical", "typical"], [1]])
+def test_bench_corners_garbled_fail(bad):
+    with pytest.raises(FlowError, match="corners"):
+        run_mod._bench_params(_bench_table(corners=bad))

@@ -92,6 +92,14 @@ def _bench_params(params: dict) -> dict:
         raise FlowError(f"parameter file [bench] incomplete or malformed: {exc}") from exc
     if not out["codes"]:
         raise FlowError("parameter file [bench] codes is empty")
+    # corners: the specification's names to run (all of them when absent)
+    corners = b.get("corners")
+    if corners is not None:
+        if (not isinstance(corners, list) or not corners
+                or not all(isinstance(c, str) for c in corners) or len(set(corners)) != len(corners)):
+            raise FlowError(f"parameter file [bench] corners = {corners!r}: a non-empty list of "
+                            f"distinct corner names")
+    out["corners"] = corners
     return out
 
 
@@ -184,7 +192,12 @@ def plan(design: str, kinds: tuple[str, ...] = KINDS, codes: list[int] | None = 
     for c in use_codes:
         if not 0 <= c <= n_cells:
             raise FlowError(f"code {c} outside 0..{n_cells}")
-    names = list(all_corners) if corners is None else corners
+    if corners is not None:
+        names = corners
+    elif bp.get("corners") is not None:
+        names = bp["corners"]
+    else:
+        names = list(all_corners)
     benches = []
     for kind in kinds:
         for cname in names:
