@@ -2,7 +2,7 @@
 
     python -m aster STEP [--design NAME]
 
-STEP is drc, lvs, pex, sim or check. Each step reads build/<design>/,
+STEP is drc, lvs, pex, sim, refcheck or check. Each step reads build/<design>/,
 writes build/<design>/<step>/report.json and prints its verdict. The
 exit status is the step's; a step that cannot run or decide exits 2.
 """
@@ -19,6 +19,7 @@ STEPS = {
     "lvs": "aster.signoff.lvs",
     "pex": "aster.signoff.pex",
     "sim": "aster.bench.run",
+    "refcheck": "aster.bench.reference",
     "check": "aster.gate",
 }
 
