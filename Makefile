@@ -3,7 +3,7 @@
 #                      for the default design (DESIGN=slice4)
 #   make test          Rust and Python tests (builds what they need)
 #   make golden        rewrite the generator's goldens (structural and flattened)
-# Steps: generate drc lvs pex sim check. Outputs go to build/$(DESIGN)/.
+# Steps: generate drc lvs pex sim refcheck check. Outputs go to build/$(DESIGN)/.
 
 DESIGN   ?= slice4
 PARAMS   := params/$(DESIGN).toml
@@ -16,7 +16,7 @@ KPEX_VENV := .venv-kpex
 GEN      := target/release/aster-gen
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all generate drc lvs pex sim check test test-rust test-python golden venv clean
+.PHONY: all generate drc lvs pex sim refcheck check test test-rust test-python golden venv clean
 .DELETE_ON_ERROR:
 
 all: check
@@ -52,6 +52,9 @@ pex: generate venv
 sim: generate venv
 	$(PY) -m aster sim --design $(DESIGN)
 
+refcheck: generate venv
+	$(PY) -m aster refcheck --design $(DESIGN)
+
 # The whole sign-off. Each step runs even when one before it failed, so
 # that the gate can print every verdict and the unmet list; the gate reads
 # every step's report and exits non-zero when one is missing or failed.
@@ -61,6 +64,7 @@ check: generate venv
 	-$(PY) -m aster lvs --design $(DESIGN)
 	-$(PY) -m aster pex --design $(DESIGN)
 	-$(PY) -m aster sim --design $(DESIGN)
+	-$(PY) -m aster refcheck --design $(DESIGN)
 	$(PY) -m aster check --design $(DESIGN)
 
 # The tests: the generator's own, the whole sign-off of the default design

@@ -21,6 +21,10 @@ Holds each measured figure against the rows of spec/specification.toml
       (schematic, extracted) x every corner of the specification x every
       code of params/<design>.toml [bench] codes; a planned run it lacks
       or a run it holds that was not planned fails the gate, named;
+      then the reference check (aster.bench.reference.gate_section): when
+      the bench codes hold n = N, a missing, failed or not current
+      build/<design>/refcheck/report.json, or a result at n = N whose
+      P_out or DE is outside the band of that report's reference, fails;
   (c) the rows met (binding and stretch), then ONE list headed UNMET:
       every binding row not met (its worst figure over corners where
       measured, and why), every stretch row not met (marked stretch: gates
@@ -71,6 +75,7 @@ from pathlib import Path
 from typing import Iterable, TextIO
 
 from . import spec as specmod
+from .bench import reference as refcheck
 from .build import design_manifests, product_key, products, verify_products, write_step_report
 from .paths import FlowError, build_dir, params_file
 
@@ -681,6 +686,16 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
             + ("results not read" if results is None else
                f"missing {len(runs_missing)}, not planned {len(runs_unplanned)}"))
 
+    # (b2) the reference check at n = N (aster.bench.reference)
+    say("")
+    say(f"REFERENCE CHECK at n = N of design {design}: bench / an independent calculation of "
+        "P_out and DE (aster.bench.reference)")
+    ref_lines, ref_failures = refcheck.gate_section(
+        design, params, None if results is None else results["runs"], corner_names)
+    for line in ref_lines:
+        say(line)
+    failures.extend(ref_failures)
+
     cache: dict[str, tuple[dict | None, str]] = {}
 
     def results_for(bench_design: str | None) -> tuple[dict | None, str]:
@@ -798,7 +813,8 @@ def step(design: str, *, spec_path: Path = specmod.SPEC_FILE,
     # what the gate read: the specification files, the parameter file and
     # every step report and results file present
     read = [Path(spec_path), Path(items_path), Path(met_path)] + ([pfile] if pfile else []) + [
-        f for f in [build / s / "report.json" for s in SIGNOFF_STEPS] + [build / "sim" / "results.json"]
+        f for f in [build / s / "report.json" for s in SIGNOFF_STEPS + (refcheck.STEP,)]
+        + [build / "sim" / "results.json"]
         if f.is_file()]
     judged = products(design, [f for f in read if Path(f).is_file()])
     try:

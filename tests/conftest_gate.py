@@ -11,6 +11,9 @@ own, from the build folder's files, not taken from aster.gate:
   pex  every cell's .gds, .cdl, .spice and the extracted netlist it names
   sim  params/<design>.toml, the top cell's .spice and .json, the extracted
        netlist
+and the reference check's report (refcheck: params/<design>.toml and the
+unit cell's manifest, with made-up reference figures at n = N), which the
+gate requires when the bench codes hold n = N.
 """
 from __future__ import annotations
 
@@ -23,7 +26,9 @@ from aster.paths import REPO
 
 CASES = REPO / "tests" / "cases" / "gate"
 STEPS = ("drc", "lvs", "pex", "sim")
+REFCHECK = "refcheck"
 TOP = "scpa_slice4"
+UNIT = "scpa_unit"
 PEX_NETLIST = Path("pex") / "run" / f"{TOP}_k25d_pex_netlist.spice"
 
 
@@ -44,10 +49,12 @@ def judged_files(design_dir: Path, design: str, step: str) -> list[Path]:
     if step == "sim":
         return [REPO / "params" / f"{design}.toml", design_dir / f"{TOP}.spice",
                 design_dir / f"{TOP}.json", design_dir / PEX_NETLIST]
+    if step == REFCHECK:
+        return [REPO / "params" / f"{design}.toml", design_dir / f"{UNIT}.json"]
     raise ValueError(step)
 
 
-def write_reports(design_dir: Path, design: str = "slice4", steps=STEPS,
+def write_reports(design_dir: Path, design: str = "slice4", steps=STEPS + (REFCHECK,),
                   drop: dict[str, set[str]] | None = None) -> None:
     """Passed reports of `steps`, each naming the files judged_files() lists,
     less the file names in drop[step]; a made-up extracted netlist and the

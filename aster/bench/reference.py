@@ -114,7 +114,7 @@ import numpy as np
 import scipy.linalg
 
 from .. import spec as spec_mod
-from ..build import products, verify_products, write_step_report
+from ..build import file_sha256, products, verify_products, write_step_report
 from ..paths import FlowError, build_dir, load_params, params_file, pdk_root
 from .network import OutputNetwork, from_params
 
@@ -469,41 +469,34 @@ def _gramian_kron(f: np.ndarray, z0: np.ndarray, tau: float) -> np.ndarray:
     return integ.reshape(n, n)
 
 
-def _gramian(f: np.ndarray, z0: np.ndarray, tau: float) -> np.ndarray:
-    """int_0^tau z z^T dt for z = [x; 1], x' = A x + b (F = _augmented(A, b)).
+def _gramian(f: np.ndarray, z0: np.ndarray, tau: float, terms: int = 14) -> np.ndarray:
+    """int_0^tau z z^T dt for z' = F z, z(0) = z0, by scaling and doubling.
 
-    With x_p = -A^{-1} b (0 when b = 0), d = x0 - x_p and A = V diag(l) V^-1,
-    x(s) = x_p + V e^{l s} c with c = V^-1 d, so
-      int x x^T = x_p x_p^T tau + x_p m^T + m x_p^T + V (c c^T o E) V^T,
-      m = V (c o e1),  e1_i = (e^{l_i tau} - 1) / l_i,
-      E_ij = (e^{(l_i + l_j) tau} - 1) / (l_i + l_j)  (tau where l_i + l_j = 0).
-    Falls back to _gramian_kron when A is singular with b != 0 or V is
-    ill-conditioned."""
-    a, b = f[:NX, :NX], f[:NX, NX]
-    x0 = z0[:NX]
-    has_b = bool(np.any(b != 0.0))
-    lam, vec = np.linalg.eig(a)
-    if np.linalg.cond(vec) > 1e8 or (has_b and np.linalg.cond(a) > 1e14):
-        return _gramian_kron(f, z0, tau)
-    xp = -np.linalg.solve(a, b) if has_b else np.zeros(NX)
-    c = np.linalg.solve(vec, (x0 - xp).astype(complex))
-
-    def phi(x: np.ndarray) -> np.ndarray:
-        """(e^{x tau} - 1) / x, tau at x = 0."""
-        small = np.abs(x * tau) < 1e-8
-        safe = np.where(small, 1.0, x)
-        return np.where(small, tau * (1 + x * tau / 2), np.expm1(safe * tau) / safe)
-
-    e1 = phi(lam)
-    big = phi(lam[:, None] + lam[None, :])
-    m = (vec @ (c * e1)).real
-    xx = (vec @ (np.outer(c, c) * big) @ vec.T).real
-    xx += np.outer(xp, xp) * tau + np.outer(xp, m) + np.outer(m, xp)
-    out = np.zeros((NX + 1, NX + 1))
-    out[:NX, :NX] = xx
-    out[:NX, NX] = out[NX, :NX] = m + xp * tau
-    out[NX, NX] = tau
-    return out
+    With L_h = int_0^h e^{Fs} Z0 e^{F^T s} ds (Z0 = z0 z0^T) and
+    P_h = e^{F h}: L_2h = L_h + P_h L_h P_h^T, P_2h = P_h^2. The step h =
+    tau / 2^k has ||F||_1 h <= 1/4, where both come from their Taylor
+    series: P_h = sum (F h)^m / m!, L_h = sum B_m with B_0 = h Z0,
+    B_m = h / (m + 1) (F B_{m-1} + B_{m-1} F^T). Only (n x n) products, so
+    it keeps its digits for the stiff phases (switch time constants of
+    1e-20 s in the tests' limits) as matrix exponentials do; a test holds
+    it against _gramian_kron."""
+    n = f.shape[0]
+    norm = float(np.linalg.norm(f, 1)) * tau
+    k = max(0, math.ceil(math.log2(norm / 0.25))) if norm > 0.25 else 0
+    h = tau / 2.0 ** k
+    phi = np.eye(n)
+    term = np.eye(n)
+    b = h * np.outer(z0, z0)
+    gram = b.copy()
+    for m in range(1, terms + 1):
+        term = term @ f * (h / m)
+        phi = phi + term
+        b = (h / (m + 1)) * (f @ b + b @ f.T)
+        gram = gram + b
+    for _ in range(k):
+        gram = gram + phi @ gram @ phi.T
+        phi = phi @ phi
+    return 0.5 * (gram + gram.T)
 
 
 def phases(duty: float, period: float) -> list[tuple[str, str, float]]:
@@ -703,6 +696,10 @@ def in_band(ratio: object, band: tuple[float, float] = BAND) -> bool:
             and math.isfinite(ratio) and band[0] <= ratio <= band[1])
 
 
+def _number(x: object) -> bool:
+    return isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
+
+
 def full_code(params: dict) -> tuple[int, bool]:
     """(N, whether the design's [bench] codes hold N)."""
     try:
@@ -713,164 +710,183 @@ def full_code(params: dict) -> tuple[int, bool]:
     return n, n in codes
 
 
-def compare(runs: list[dict], refs: dict[str, Reference], n_cells: int, corners: list[str],
+def compare(runs: list[dict], refs: dict[str, dict], n_cells: int, corners: list[str],
             kinds: list[str], band: tuple[float, float] = BAND) -> dict:
     """Hold every run at code n_cells against the reference of its corner.
 
     runs: the results file's runs (each with netlist, corner, code,
-    p_out_w, de). refs: corner -> Reference. Every (kind, corner) of
-    kinds x corners must have a run at code n_cells, else it is listed
-    missing. Returns {"rows": [...], "missing": [...], "failures": [...],
-    "passed": bool}; each row {"netlist", "corner", "bench_p_out_w",
-    "ref_p_out_w", "ratio_p_out", "bench_de", "ref_de", "ratio_de",
-    "p_out_ok", "de_ok"}."""
-    if not band[0] > 0 or not band[1] / band[0] < 2.0:
-        raise FlowError(f"band {band} does not catch a factor 2 (needs hi/lo < 2)")
+    p_out_w, de). refs: corner -> {"p_out_w", "de"} of the reference.
+    Every (kind, corner) of kinds x corners must have one run at code
+    n_cells, else it is listed missing (and fails). Returns {"rows",
+    "missing", "failures", "passed"}; each row {"netlist", "corner",
+    "bench_p_out_w", "ref_p_out_w", "ratio_p_out", "p_out_ok", "bench_de",
+    "ref_de", "ratio_de", "de_ok"}. passed needs at least one row."""
+    if not (band[0] > 0 and band[1] / band[0] < 2.0):
+        raise FlowError(f"band {band} does not catch a factor 2 (needs 0 < lo and hi/lo < 2)")
     rows, failures = [], []
-    full = [r for r in runs if r.get("code") == n_cells]
     seen = set()
-    for r in full:
+    for r in runs:
+        if r.get("code") != n_cells:
+            continue
         key = (r.get("netlist"), r.get("corner"))
         if key in seen:
             failures.append(f"{key[0]} {key[1]}: two runs at code {n_cells}")
             continue
         seen.add(key)
-        ref = refs.get(r.get("corner"))
-        if ref is None:
+        ref = refs.get(key[1])
+        if not isinstance(ref, dict):
             failures.append(f"{key[0]} {key[1]}: no reference at corner {key[1]!r}")
             continue
-        row = {"netlist": key[0], "corner": key[1],
-               "bench_p_out_w": r.get("p_out_w"), "ref_p_out_w": ref.p_out_w,
-               "bench_de": r.get("de"), "ref_de": ref.de}
-        for fig, bench_key, ref_val in (("p_out", "p_out_w", ref.p_out_w), ("de", "de", ref.de)):
-            bv = r.get(bench_key)
-            ok_num = isinstance(bv, (int, float)) and not isinstance(bv, bool) and math.isfinite(bv)
-            ratio = bv / ref_val if ok_num and ref_val > 0 else None
-            row[f"ratio_{fig}"] = ratio
-            row[f"{fig}_ok"] = in_band(ratio, band)
+        row = {"netlist": key[0], "corner": key[1]}
+        for fig, bench_key in (("p_out", "p_out_w"), ("de", "de")):
+            bv, rv = r.get(bench_key), ref.get(bench_key)
+            ratio = bv / rv if _number(bv) and _number(rv) and rv > 0 else None
+            row.update({f"bench_{bench_key}": bv, f"ref_{bench_key}": rv, f"ratio_{fig}": ratio,
+                        f"{fig}_ok": in_band(ratio, band)})
             if not row[f"{fig}_ok"]:
                 shown = "none" if ratio is None else f"{ratio:.3f}"
-                failures.append(f"{key[0]} {key[1]}: {fig} bench/reference {shown} outside "
-                                f"[{band[0]:g}, {band[1]:g}]")
+                failures.append(f"{key[0]} {key[1]}: {'P_out' if fig == 'p_out' else 'DE'} "
+                                f"bench/reference {shown} outside [{band[0]:g}, {band[1]:g}]")
         rows.append(row)
     missing = [f"{k} {c}" for k in kinds for c in corners if (k, c) not in seen]
-    for m in missing:
-        failures.append(f"{m}: no result at code {n_cells}")
+    failures += [f"{m}: no result at code n = N = {n_cells}" for m in missing]
     return {"rows": rows, "missing": missing, "failures": failures,
             "passed": not failures and bool(rows)}
 
 
+def _dbm(w: object) -> str:
+    return f"{10 * math.log10(w / 1e-3):.2f}" if _number(w) and w > 0 else "none"
+
+
+def _pct(x: object) -> str:
+    return f"{100 * x:.1f}" if _number(x) else "none"
+
+
+def _ratio(x: object) -> str:
+    return f"{x:.3f}" if _number(x) else "none"
+
+
 def format_rows(rows: list[dict]) -> list[str]:
-    out = [f"{'netlist':10s} {'corner':8s} {'P_out bench':>12s} {'reference':>10s} {'ratio':>6s} "
-           f"{'DE bench':>9s} {'reference':>9s} {'ratio':>6s}  verdict"]
+    """The comparison as a table (P_out in dBm, DE in %)."""
+    out = [f"{'netlist':10s} {'corner':8s} {'P_out/dBm':>9s} {'ref':>7s} {'ratio':>6s} "
+           f"{'DE/%':>6s} {'ref':>6s} {'ratio':>6s}  verdict"]
     for r in rows:
-        def dbm(w):
-            return "none" if not isinstance(w, (int, float)) or w <= 0 else f"{10 * math.log10(w / 1e-3):.2f}dBm"
-
-        def pct(x):
-            return "none" if not isinstance(x, (int, float)) else f"{100 * x:.1f}%"
-
-        def rat(x):
-            return "none" if x is None else f"{x:.3f}"
-        verdict = "ok" if r["p_out_ok"] and r["de_ok"] else "OUT OF BAND"
-        out.append(f"{r['netlist']:10s} {r['corner']:8s} {dbm(r['bench_p_out_w']):>12s} "
-                   f"{dbm(r['ref_p_out_w']):>10s} {rat(r['ratio_p_out']):>6s} "
-                   f"{pct(r['bench_de']):>9s} {pct(r['ref_de']):>9s} {rat(r['ratio_de']):>6s}  {verdict}")
+        verdict = "ok" if r.get("p_out_ok") and r.get("de_ok") else "OUT OF BAND"
+        out.append(f"{str(r.get('netlist')):10s} {str(r.get('corner')):8s} "
+                   f"{_dbm(r.get('bench_p_out_w')):>9s} {_dbm(r.get('ref_p_out_w')):>7s} "
+                   f"{_ratio(r.get('ratio_p_out')):>6s} {_pct(r.get('bench_de')):>6s} "
+                   f"{_pct(r.get('ref_de')):>6s} {_ratio(r.get('ratio_de')):>6s}  {verdict}")
     return out
 
 
 # ================================================================ the step
 
-def _runs_of(results_path: Path, design_names: set[str]) -> list[dict]:
+def _runs_of(results_path: Path, design_names: set) -> list[dict]:
     try:
         data = json.loads(results_path.read_text())
     except FileNotFoundError as exc:
         raise FlowError(f"results file missing: {results_path} (run the sim step)") from exc
-    except (OSError, json.JSONDecodeError) as exc:
+    except (OSError, ValueError) as exc:
         raise FlowError(f"results file unreadable: {results_path}: {exc}") from exc
-    if not isinstance(data, dict) or not isinstance(data.get("runs"), list):
-        raise FlowError(f"results file garbled (no runs list): {results_path}")
+    if not isinstance(data, dict) or not isinstance(data.get("runs"), list) \
+            or not all(isinstance(r, dict) for r in data["runs"]):
+        raise FlowError(f"results file garbled (no list of runs): {results_path}")
     if data.get("design") not in design_names:
-        raise FlowError(f"results file is of design {data.get('design')!r}, not {sorted(design_names)}")
+        raise FlowError(f"results file is of design {data.get('design')!r}, "
+                        f"not {sorted(str(n) for n in design_names)}")
     return data["runs"]
 
 
-def unit_cap_side_m(design: str, params: dict) -> tuple[float, Path]:
-    """The unit cell's MIM side (the generator's manifest of [design]
-    unit_name, key cap_side_nm) and the manifest's path."""
+def unit_manifest(design: str, params: dict) -> Path:
     try:
         unit = params["design"]["unit_name"]
-    except KeyError as exc:
-        raise FlowError(f"parameter file lacks [design] {exc}") from exc
-    path = build_dir(design) / f"{unit}.json"
+    except (KeyError, TypeError) as exc:
+        raise FlowError(f"parameter file lacks [design] unit_name: {exc}") from exc
+    return build_dir(design) / f"{unit}.json"
+
+
+def unit_cap_side_m(path: Path) -> float:
+    """The unit cell's MIM side: the generator's manifest, key cap_side_nm."""
     try:
-        side = json.loads(path.read_text()).get("cap_side_nm")
-    except (OSError, json.JSONDecodeError) as exc:
+        side = json.loads(Path(path).read_text()).get("cap_side_nm")
+    except (OSError, ValueError, AttributeError) as exc:
         raise FlowError(f"unit manifest unreadable: {path}: {exc}") from exc
-    if not (isinstance(side, int) and side > 0):
+    if not (isinstance(side, int) and not isinstance(side, bool) and side > 0):
         raise FlowError(f"unit manifest {path}: cap_side_nm {side!r} is not a positive integer")
-    return side * 1e-9, path
+    return side * 1e-9
+
+
+def kinds_and_corners(runs: list[dict], corner_names: list[str]) -> tuple[list[str], list[str]]:
+    """Netlist kinds and corners (specification order) the results hold."""
+    kinds = [k for k in ("schematic", "extracted") if any(r.get("netlist") == k for r in runs)]
+    kinds += sorted({r.get("netlist") for r in runs if isinstance(r.get("netlist"), str)} - set(kinds))
+    corners = [c for c in corner_names if any(r.get("corner") == c for r in runs)]
+    return kinds, corners
 
 
 def step(design: str) -> int:
-    """Compare the sim step's results at n = N with the reference; write
-    build/<design>/refcheck/report.json. 0 when every ratio is in band."""
+    """Compute the reference at every corner of the specification and hold
+    the sim step's results at n = N against it; write
+    build/<design>/refcheck/report.json (its products: the parameter file
+    and the unit cell's manifest, what the reference is computed from).
+    0 when every ratio is in the band."""
     out_dir = build_dir(design) / STEP
     results_path = build_dir(design) / "sim" / "results.json"
-    read = [params_file(design)] + ([results_path] if results_path.is_file() else [])
-    try:
-        unit_manifest = build_dir(design) / f"{load_params(design)['design']['unit_name']}.json"
-        if unit_manifest.is_file():
-            read.append(unit_manifest)
-    except (KeyError, OSError, ValueError):
-        pass   # reported below, where the step reads it
-    judged = products(design, read)
     body: dict = {"design": design, "band": list(BAND), "band_why": BAND_WHY}
+    read = [params_file(design)]
     try:
         params = load_params(design)
+        man = unit_manifest(design, params)
+        if man.is_file():
+            read.append(man)
+    except FlowError:
+        params = None
+    judged = products(design, read)
+    try:
+        if params is None:
+            load_params(design)   # raises with the reason
         n, planned = full_code(params)
         body["n_cells"] = n
+        body["codes_hold_n"] = planned
+        cap_side = unit_cap_side_m(unit_manifest(design, params))
         spec = spec_mod.load()
         corners = spec_mod.corners(spec)
         v_sw = spec_mod.switch_rail_v(spec)
-        runs = _runs_of(results_path, {design, params.get("design", {}).get("name")})
-        cap_side, _ = unit_cap_side_m(design, params)
-        full = [r for r in runs if r.get("code") == n]
-        kinds = sorted({r.get("netlist") for r in runs if isinstance(r.get("netlist"), str)})
-        used = [c for c in corners if any(r.get("corner") == c for r in runs)]
-        if not full:
-            raise FlowError(f"results hold no run at code n = N = {n}"
-                            + ("" if planned else f" ([bench] codes do not hold {n})"))
         t0 = time.monotonic()
         switches, refs = {}, {}
-        for c in used:
+        for c in corners:
             sw = kit_switches(params, c, corners[c], v_sw, out_dir / c, cap_side_m=cap_side)
             switches[c] = sw
             refs[c] = reference_for(params, sw)
-        cmp = compare(runs, refs, n, used, kinds)
         body.update(
-            kinds=kinds, corners=used, seconds=time.monotonic() - t0,
-            network=asdict(from_params(params)), v_sw=v_sw,
-            duty=float(params["bench"]["duty"]),
+            seconds=time.monotonic() - t0,
+            network=asdict(from_params(params)), v_sw=v_sw, duty=float(params["bench"]["duty"]),
+            cap_side_m=cap_side,
             switches={c: {k: v for k, v in asdict(s).items() if not k.startswith("iv_")}
                       for c, s in switches.items()},
-            reference={c: {**asdict(r), "p_out_dbm": r.p_out_dbm} for c, r in refs.items()},
-            rows=cmp["rows"], missing=cmp["missing"], failures=cmp["failures"])
+            reference={c: {**asdict(r), "p_out_dbm": r.p_out_dbm} for c, r in refs.items()})
+        runs = _runs_of(results_path, {design, params.get("design", {}).get("name")})
+        body["results_sha256"] = file_sha256(results_path)
+        kinds, used = kinds_and_corners(runs, list(corners))
+        cmp = compare(runs, body["reference"], n, used, kinds)
+        if not cmp["rows"] and not cmp["failures"]:
+            cmp["failures"].append(f"results hold no run at code n = N = {n}")
+        body.update(kinds=kinds, corners=used, rows=cmp["rows"], missing=cmp["missing"],
+                    failures=cmp["failures"])
         passed = cmp["passed"]
     except FlowError as exc:
         body["error"] = str(exc)
         write_step_report(design, STEP, False, body, judged)
         raise
     p = write_step_report(design, STEP, passed, body, judged)
-    print(f"{STEP}: {design}: n = N = {n}, band {BAND[0]:g}..{BAND[1]:g} of bench / reference")
+    print(f"{STEP}: {design}: n = N = {n}; {BAND_WHY}")
     for c, sw in switches.items():
         r = refs[c]
-        print(f"{STEP}: {c}: Ron_p {sw.ron_p_ohm:.2f} ohm, Ron_n {sw.ron_n_ohm:.2f} ohm, "
-              f"c_d {sw.c_d_f * 1e15:.1f} fF, MIM {sw.c_mim_f * 1e15:.1f} fF a cell; "
+        print(f"{STEP}: {c}: kit: Ron_p {sw.ron_p_ohm:.2f} ohm, Ron_n {sw.ron_n_ohm:.2f} ohm at "
+              f"{sw.vds_v:g} V, c_d {sw.c_d_f * 1e15:.1f} fF, MIM {sw.c_mim_f * 1e15:.1f} fF a cell; "
               f"large-signal Ron_p {r.ron_p_ohm:.2f}, Ron_n {r.ron_n_ohm:.2f} ohm "
-              f"({r.iterations} iterations); reference P_out {r.p_out_dbm:.2f} dBm, "
-              f"P_s {r.p_s_w * 1e3:.3f} mW, DE {100 * r.de:.1f} %, V_a in Open "
-              f"{r.va_open_min_v:.2f}..{r.va_open_max_v:.2f} V")
+              f"({r.iterations} iterations); P_out {r.p_out_dbm:.2f} dBm, P_s {r.p_s_w * 1e3:.3f} mW, "
+              f"DE {100 * r.de:.1f} %, V_a over Open {r.va_open_min_v:.2f}..{r.va_open_max_v:.2f} V")
     for line in format_rows(cmp["rows"]):
         print(f"{STEP}: {line}")
     for f in cmp["failures"]:
@@ -881,53 +897,62 @@ def step(design: str) -> int:
 
 # ================================================================ the gate's part
 
-def gate_section(design: str, params: dict) -> tuple[list[str], list[str]]:
-    """(lines to print, failures) of the reference check for the gate.
+def gate_section(design: str, params: dict, runs: list[dict] | None,
+                 corner_names: list[str]) -> tuple[list[str], list[str]]:
+    """(lines to print, failures) of the reference check, for the gate.
 
-    When the design's [bench] codes hold N, build/<design>/refcheck/
-    report.json must exist, have passed, and be current (its products,
-    the parameter file and sim/results.json, unchanged). Otherwise the
-    check does not apply and the lines say so."""
-    lines = []
+    Applies when the design's [bench] codes hold N. Then
+    build/<design>/refcheck/report.json must exist, have passed, be
+    current (its products unchanged) and hold a reference for every corner
+    the results hold; and the gate holds the results it judges (`runs`,
+    None when they could not be read: the gate reports that itself)
+    against that reference with compare(), so that results re-run after
+    the report are judged too."""
     try:
         n, planned = full_code(params)
     except FlowError as exc:
         return [f"  cannot tell whether it applies: {exc}"], [f"reference check: {exc}"]
-    path = build_dir(design) / STEP / "report.json"
     if not planned:
         return [f"  not applicable: [bench] codes do not hold n = N = {n}"], []
+    path = build_dir(design) / STEP / "report.json"
     if not path.is_file():
-        return [f"  MISSING: {path} (run `python -m aster {STEP} --design {design}`)"], \
+        return [f"  MISSING: {path} (python -m aster {STEP} --design {design})"], \
             [f"reference check report missing (n = N = {n} is a bench code)"]
     try:
         rep = json.loads(path.read_text())
-        if not isinstance(rep, dict) or rep.get("step") != STEP or not isinstance(rep.get("passed"), bool):
-            raise ValueError("not a refcheck report")
+        if not (isinstance(rep, dict) and rep.get("step") == STEP
+                and isinstance(rep.get("passed"), bool)):
+            raise ValueError("not a refcheck report of the form {step, passed, ...}")
     except (OSError, ValueError) as exc:
         return [f"  GARBLED: {path}: {exc}"], [f"reference check report garbled: {exc}"]
-    failures = []
+    lines, failures = [], []
     problems = verify_products(design, rep)
-    res_key = "sim/results.json"
-    if res_key not in (rep.get("products") or {}):
-        problems.append(f"{STEP} report did not judge {res_key}")
     state = "passed" if rep["passed"] else "FAILED"
     if problems and rep["passed"]:
         state = "NOT CURRENT"
-    band = rep.get("band")
-    lines.append(f"  {state} (n = N = {n}; bench / reference of P_out and DE within "
-                 f"{band[0]:g}..{band[1]:g})" if isinstance(band, list) and len(band) == 2
-                 else f"  {state} (n = N = {n})")
-    for prob in problems:
-        lines.append(f"       {prob}")
-    rows = rep.get("rows") if isinstance(rep.get("rows"), list) else []
-    lines += [f"  {line}" for line in format_rows(rows)]
-    for f in rep.get("failures", []) or []:
-        lines.append(f"  failed: {f}")
-    if rep.get("error"):
-        lines.append(f"  error: {rep['error']}")
-    if not rep["passed"]:
-        failures.append("reference check failed")
+    lines.append(f"  report {state} ({path}); {BAND_WHY}")
+    lines += [f"       {p}" for p in problems]
     failures += problems
+    if rep.get("error"):
+        lines.append(f"  report error: {rep['error']}")
+    if not rep["passed"]:
+        failures.append("reference check report failed")
+    refs = rep.get("reference")
+    if runs is None:
+        lines.append("  results unreadable: no comparison")
+        return lines, failures
+    if not isinstance(refs, dict):
+        lines.append("  the report holds no reference figures")
+        failures.append("reference check report holds no reference figures")
+        return lines, failures
+    kinds, used = kinds_and_corners(runs, corner_names)
+    cmp = compare(runs, refs, n, used, kinds)
+    lines.append("  the results now, against the report's reference:")
+    lines += [f"  {line}" for line in format_rows(cmp["rows"])]
+    for f in cmp["failures"]:
+        lines.append(f"  FAILS: {f}")
+    if not cmp["passed"]:
+        failures.append("reference check: " + ("; ".join(cmp["failures"]) or "no run at n = N"))
     return lines, failures
 
 
