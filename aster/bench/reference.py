@@ -111,7 +111,7 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
-import scipy.linalg
+import scipy.optimize
 
 from .. import spec as spec_mod
 from ..build import file_sha256, products, verify_products, write_step_report
@@ -380,7 +380,7 @@ class Reference:
     va_ends_v: tuple          # V_a (+ side, - side) at the end of each phase, in order
     ron_p_ohm: float = math.nan   # the switch resistances the figures were solved with
     ron_n_ohm: float = math.nan
-    iterations: int = 0           # of the large-signal fixed point (0: linear model alone)
+    iterations: int = 0           # rounds of the large-signal fixed point (0: linear model alone)
 
     @property
     def p_out_dbm(self) -> float:
@@ -427,6 +427,25 @@ def _phase_system(net: OutputNetwork, c_d: float, g: tuple[tuple[float, float], 
     return minv @ h, minv @ hb
 
 
+def _expm(f: np.ndarray, terms: int = 14) -> np.ndarray:
+    """e^F by scaling and squaring of its Taylor series (||F / 2^k||_1 <=
+    1/4, 14 terms: truncation below 1e-20). scipy.linalg.expm gives the
+    same to rounding (a test holds them together) but spends its time in
+    LAPACK calls that are slow on small matrices of a loaded machine."""
+    n = f.shape[0]
+    norm = float(np.linalg.norm(f, 1))
+    k = max(0, math.ceil(math.log2(norm / 0.25))) if norm > 0.25 else 0
+    h = f / 2.0 ** k
+    out = np.eye(n, dtype=f.dtype)
+    term = np.eye(n, dtype=f.dtype)
+    for m in range(1, terms + 1):
+        term = term @ h / m
+        out = out + term
+    for _ in range(k):
+        out = out @ out
+    return out
+
+
 def _augmented(a: np.ndarray, b: np.ndarray) -> np.ndarray:
     """z = [x; 1]: z' = F z."""
     f = np.zeros((NX + 1, NX + 1))
@@ -441,7 +460,7 @@ def _linear_integral(f: np.ndarray, z0: np.ndarray, tau: float) -> tuple[np.ndar
     big = np.zeros((2 * n, 2 * n))
     big[:n, :n] = f
     big[n:, :n] = np.eye(n)
-    e = scipy.linalg.expm(big * tau)
+    e = _expm(big * tau)
     out = e @ np.concatenate([z0, np.zeros(n)])
     return out[:n], out[n:]
 
@@ -452,7 +471,7 @@ def _fourier_integral(f: np.ndarray, z0: np.ndarray, t0: float, tau: float, w: f
     big = np.zeros((2 * n, 2 * n), dtype=complex)
     big[:n, :n] = f - 1j * w * np.eye(n)      # y = z e^{-j w t}
     big[n:, :n] = np.eye(n)
-    e = scipy.linalg.expm(big * tau)
+    e = _expm(big * tau)
     y0 = z0 * np.exp(-1j * w * t0)
     return (e @ np.concatenate([y0, np.zeros(n)]))[n:]
 
@@ -525,7 +544,7 @@ def _steady(net: OutputNetwork, v_sw: float, duty: float, ron_p_ohm: float, ron_
     for sp, sm, tau in phases(duty, 1.0 / net.fc_hz):
         a, b = _phase_system(net, c_d, (cond[sp], cond[sm]), v_sw)
         f = _augmented(a, b)
-        systems.append((sp, sm, tau, f, scipy.linalg.expm(f * tau)))
+        systems.append((sp, sm, tau, f, _expm(f * tau)))
     prod = np.eye(NX + 1)
     for *_, e in systems:
         prod = e @ prod
@@ -589,7 +608,7 @@ def solve(net: OutputNetwork, v_sw: float, duty: float, ron_p_ohm: float, ron_n_
 def _open_range(f: np.ndarray, z0: np.ndarray, tau: float, idx: list[int],
                 samples: int = 64) -> list[float]:
     """V_a of both sides sampled over an Open phase (for the report only)."""
-    step = scipy.linalg.expm(f * (tau / samples))
+    step = _expm(f * (tau / samples))
     z = z0.copy()
     vals = []
     for _ in range(samples + 1):
@@ -599,8 +618,8 @@ def _open_range(f: np.ndarray, z0: np.ndarray, tau: float, idx: list[int],
 
 
 SAMPLES = 200          # midpoints a phase for the effective resistances
-FIXED_TOL = 1e-4       # relative change of both resistances at the fixed point
-FIXED_MAX = 100        # iterations
+FIXED_TOL = 1e-6       # relative change of both resistances at the fixed point
+FIXED_MAX = 50         # rounds (one switch, then the other)
 
 
 def main_currents(net: OutputNetwork, v_sw: float, duty: float, ron_p_ohm: float,
@@ -616,8 +635,8 @@ def main_currents(net: OutputNetwork, v_sw: float, duty: float, ron_p_ohm: float
     z = np.append(x0, 1.0)
     i_p, i_n = [], []
     for sp, sm, tau, f, e in systems:
-        step_m = scipy.linalg.expm(f * (tau / samples))
-        zk = scipy.linalg.expm(f * (tau / samples / 2.0)) @ z
+        step_m = _expm(f * (tau / samples))
+        zk = _expm(f * (tau / samples / 2.0)) @ z
         for _ in range(samples):
             for s, state in enumerate((sp, sm)):
                 o = SIDE_OFF[s]
@@ -652,24 +671,51 @@ def effective_resistance(curve: tuple, current: np.ndarray) -> float:
     return float(np.sum(switch_voltage(curve, current) * current)) / den
 
 
+def _settle(eff, r_small: float, what: str) -> float:
+    """The resistance R with eff(R) = R: a root of log eff(e^x) - x, found
+    by bracketing (from r_small, the curve's small-signal value, outwards
+    by factors of 4) and Brent's method."""
+    def h(x: float) -> float:
+        r = eff(math.exp(x))
+        if not (math.isfinite(r) and r > 0):
+            raise FlowError(f"reference: effective resistance of the {what} not positive ({r})")
+        return math.log(r) - x
+
+    lo = hi = math.log(r_small)
+    h_lo = h_hi = h(lo)
+    for _ in range(30):
+        if h_lo > 0:
+            break
+        lo -= math.log(4.0)
+        h_lo = h(lo)
+    for _ in range(30):
+        if h_hi < 0:
+            break
+        hi += math.log(4.0)
+        h_hi = h(hi)
+    if not (h_lo > 0 > h_hi):
+        raise FlowError(f"reference: no large-signal resistance of the {what} found "
+                        f"between {math.exp(lo):.3g} and {math.exp(hi):.3g} ohm")
+    return math.exp(scipy.optimize.brentq(h, lo, hi, xtol=1e-9, rtol=1e-10))
+
+
 def solve_large_signal(net: OutputNetwork, v_sw: float, duty: float, sw: Switches) -> Reference:
     """The model with each switch's resistance at its large-signal value:
     the fixed point R = effective_resistance(curve, main current of the
-    model solved with R), started from the small-Vds Ron, damped (the
-    geometric mean of the old and the new value); FlowError when it does
-    not settle within FIXED_MAX iterations."""
+    model solved with R), for both switches. Solved one switch at a time
+    (the other held), each by _settle, until neither moves by FIXED_TOL;
+    FlowError when that takes more than FIXED_MAX rounds."""
     rp, rn = sw.ron_p_ohm, sw.ron_n_ohm
     for k in range(1, FIXED_MAX + 1):
-        i_p, i_n = main_currents(net, v_sw, duty, rp, rn, sw.c_d_f)
-        ep = effective_resistance(sw.iv_p, i_p)
-        en = effective_resistance(sw.iv_n, i_n)
-        if not (ep > 0 and en > 0 and math.isfinite(ep) and math.isfinite(en)):
-            raise FlowError(f"reference: effective resistance not positive ({ep}, {en})")
-        done = abs(ep / rp - 1.0) < FIXED_TOL and abs(en / rn - 1.0) < FIXED_TOL
-        rp, rn = math.sqrt(rp * ep), math.sqrt(rn * en)
+        rp_new = _settle(lambda r: effective_resistance(
+            sw.iv_p, main_currents(net, v_sw, duty, r, rn, sw.c_d_f)[0]), sw.ron_p_ohm, "pMOS")
+        rn_new = _settle(lambda r: effective_resistance(
+            sw.iv_n, main_currents(net, v_sw, duty, rp_new, r, sw.c_d_f)[1]), sw.ron_n_ohm, "nMOS")
+        done = abs(rp_new / rp - 1.0) < FIXED_TOL and abs(rn_new / rn - 1.0) < FIXED_TOL
+        rp, rn = rp_new, rn_new
         if done:
             return dataclasses.replace(solve(net, v_sw, duty, rp, rn, sw.c_d_f), iterations=k)
-    raise FlowError(f"reference: switch resistances did not settle in {FIXED_MAX} iterations")
+    raise FlowError(f"reference: switch resistances did not settle in {FIXED_MAX} rounds")
 
 
 def reference_for(params: dict, sw: Switches) -> Reference:
@@ -885,7 +931,7 @@ def step(design: str) -> int:
         print(f"{STEP}: {c}: kit: Ron_p {sw.ron_p_ohm:.2f} ohm, Ron_n {sw.ron_n_ohm:.2f} ohm at "
               f"{sw.vds_v:g} V, c_d {sw.c_d_f * 1e15:.1f} fF, MIM {sw.c_mim_f * 1e15:.1f} fF a cell; "
               f"large-signal Ron_p {r.ron_p_ohm:.2f}, Ron_n {r.ron_n_ohm:.2f} ohm "
-              f"({r.iterations} iterations); P_out {r.p_out_dbm:.2f} dBm, P_s {r.p_s_w * 1e3:.3f} mW, "
+              f"({r.iterations} rounds); P_out {r.p_out_dbm:.2f} dBm, P_s {r.p_s_w * 1e3:.3f} mW, "
               f"DE {100 * r.de:.1f} %, V_a over Open {r.va_open_min_v:.2f}..{r.va_open_max_v:.2f} V")
     for line in format_rows(cmp["rows"]):
         print(f"{STEP}: {line}")
