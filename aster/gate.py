@@ -21,14 +21,15 @@ Holds each measured figure against the rows of spec/specification.toml
       (schematic, extracted) x every corner of the specification x every
       code of params/<design>.toml [bench] codes; a planned run it lacks
       or a run it holds that was not planned fails the gate, named;
-      then the reference check (aster.bench.reference.gate_section): when
-      the bench codes hold n = N, a missing, failed or not current
-      build/<design>/refcheck/report.json, or a result at n = N whose
-      P_out or DE is outside the band of that report's reference, fails;
   (c) the rows met (binding and stretch), then ONE list headed UNMET:
       every binding row not met (its worst figure over corners where
       measured, and why), every stretch row not met (marked stretch: gates
-      nothing) and every not_built item of spec/brief_items.toml.
+      nothing) and every not_built item of spec/brief_items.toml;
+  (d) the reference check (aster.bench.reference.gate_section): when the
+      bench codes hold n = N, a missing, failed or not current
+      build/<design>/refcheck/report.json, or a result at n = N whose
+      P_out or DE lies outside the band around that report's reference,
+      fails the gate.
 
 The gate returns non-zero only when a step report is missing, failed or
 not current, the results file lacks a planned run or holds one not
@@ -686,16 +687,6 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
             + ("results not read" if results is None else
                f"missing {len(runs_missing)}, not planned {len(runs_unplanned)}"))
 
-    # (b2) the reference check at n = N (aster.bench.reference)
-    say("")
-    say(f"REFERENCE CHECK at n = N of design {design}: bench / an independent calculation of "
-        "P_out and DE (aster.bench.reference)")
-    ref_lines, ref_failures = refcheck.gate_section(
-        design, params, None if results is None else results["runs"], corner_names)
-    for line in ref_lines:
-        say(line)
-    failures.extend(ref_failures)
-
     cache: dict[str, tuple[dict | None, str]] = {}
 
     def results_for(bench_design: str | None) -> tuple[dict | None, str]:
@@ -765,6 +756,16 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
     for it in items:
         if it["status"] == "not_applicable":
             say(f"  not applicable: {it['id']}: {it['reason']}")
+
+    # (d) the reference check at n = N (aster.bench.reference)
+    say("")
+    say(f"REFERENCE CHECK at n = N of design {design}: bench / an independent calculation of "
+        "P_out and DE (aster.bench.reference)")
+    ref_lines, ref_failures = refcheck.gate_section(
+        design, params, None if results is None else results["runs"], corner_names)
+    for line in ref_lines:
+        say(line)
+    failures.extend(ref_failures)
 
     rc = 2 if errors else 1 if failures else 0
     say("")

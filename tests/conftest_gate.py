@@ -70,10 +70,17 @@ def write_reports(design_dir: Path, design: str = "slice4", steps=STEPS + (REFCH
     if not (sim / "results.json").exists():
         shutil.copy(CASES / "results_slice4.json", sim / "results.json")
     for step in steps:
-        body = json.loads((CASES / "reports" / f"{step}.json").read_text())
-        body.pop("step"), body.pop("passed")
-        if step == "pex":
-            body["netlist"] = str(net.resolve())
-        files = [f for f in judged_files(design_dir, design, step)
-                 if f.name not in drop.get(step, set())]
-        write_step_report(design, step, True, body, products(design, files))
+        write_report(design_dir, design, step, f"{step}.json", drop)
+
+
+def write_report(design_dir: Path, design: str, step: str, case: str,
+                 drop: dict[str, set[str]] | None = None) -> None:
+    """One passed `step` report with the body of tests/cases/gate/reports/<case>."""
+    drop = drop or {}
+    body = json.loads((CASES / "reports" / case).read_text())
+    body.pop("step"), body.pop("passed")
+    if step == "pex":
+        body["netlist"] = str((design_dir / PEX_NETLIST).resolve())
+    files = [f for f in judged_files(design_dir, design, step)
+             if f.name not in drop.get(step, set())]
+    write_step_report(design, step, True, body, products(design, files))

@@ -353,7 +353,7 @@ def run_gate() -> tuple[int, str]:
 
 
 def _section(text: str) -> str:
-    return text.split("REFERENCE CHECK", 1)[1].split("MET ROWS", 1)[0]
+    return text.split("\nREFERENCE CHECK", 1)[1].split("\ncheck: ", 1)[0]
 
 
 def test_the_gate_prints_the_reference_check_and_passes(build):

@@ -18,7 +18,7 @@ import pytest
 from aster import gate, spec
 from aster.paths import REPO, FlowError
 
-from conftest_gate import write_reports
+from conftest_gate import write_report, write_reports
 from conftest_signoff import built_slice4, design_copy  # noqa: F401
 
 CASES = REPO / "tests" / "cases" / "gate"
@@ -528,6 +528,8 @@ def test_results_of_the_gated_slice_sim_step_pass(build):
     # and prints its figures, the driver-rail power and the least gap among them
     shutil.copy(REPO / "tests" / "fixtures" / "gate" / "results_slice4_gated_sim.json",
                 build / "sim" / "results.json")
+    # the reference check's report with the reference the refcheck step computes
+    write_report(build, DESIGN, "refcheck", "refcheck_gated.json")
     rc, text = run_step()
     assert rc == 0, text
     assert report(build)["passed"] is True

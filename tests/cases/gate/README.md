@@ -18,4 +18,10 @@ two elsewhere) unless the file exists to break that.
                                   the built slice4 with these bodies, adding the "products" (SHA-256
                                   of the files each step judges) and, for pex, a made-up extracted
                                   netlist under "netlist"; copied as they are, they name no products
+- reports/refcheck.json           a passed reference-check report (aster.bench.reference) with a made-up
+                                  reference near results_slice4.json at code 4; conftest_gate.py writes
+                                  it with its products (params/slice4.toml, scpa_unit.json)
+- reports/refcheck_gated.json     the same with the reference figures the refcheck step computed for
+                                  slice4 (commit f845d59), for the test on
+                                  tests/fixtures/gate/results_slice4_gated_sim.json
 - met_rows_*.toml                 test copies of spec/met_rows.toml
