@@ -6,9 +6,11 @@ the transistor netlists with its own DFT. This module computes the same
 two figures at n = N from a different model and different code, so that
 a factor-2 error of the bench (a wrong window, a lost factor in the DFT,
 a wrong supply integral, a swapped load) shows as a ratio outside a band.
-It shares with the bench only the parameter file, the specification's
-corners and switch rail, and the output network's component values
-(aster.bench.network.from_params: both sides take them from params).
+It shares with the bench the parameter file, the specification's corners
+and switch rail, the output network's component values
+(aster.bench.network.from_params: both take them from params) and the
+unit cell's MIM side (the generator's manifest); no netlist, deck or
+measurement code of the bench.
 
 The model ("RF Switched-Capacitor Power Amplifier Modeling", Section II)
 -----------------------------------------------------------------------
@@ -32,8 +34,8 @@ Phases of Section II.B (Table I): Up-Down for D T/2, Open1 for
 anti-phase, as aster/bench/deck.py times its ideal phase sources
 (50 % crossings, D from params). The periodic steady state is solved
 exactly (Section II.D: x0 from the product of the phase transition
-matrices). Figures, each an exact integral over the phases by matrix
-exponentials of an augmented system (no time grid, no DFT):
+matrices). Figures, each an exact integral over the phases (matrix
+exponentials of augmented systems; no time grid, no DFT):
 
 - P_out = |U1|^2 / (2 R_L), U1 = (2/T) int (u+ - u-) e^{-j w t} dt, the
   fundamental in R_L (Section III.A);
@@ -41,58 +43,94 @@ exponentials of an augmented system (no time grid, no DFT):
   eq. (21));
 - DE = P_out / P_s (the bench's definition: switch rail only);
 - beside them, for the tests' energy balance: the total power in R_L
-  (all harmonics, Section III.B; here from the Kronecker-squared system
-  instead of the Lyapunov equation (19)), the losses in R1, R2 and the
-  switch resistances, and V_a at the end of each phase.
+  (all harmonics, Section III.B, here with the Gramian of each phase by
+  scaling and doubling instead of the Lyapunov equation (19)), the losses
+  in R1, R2 and the switch resistances, and V_a at the end of each phase.
 
-Switch values from the kit (one small ngspice run a corner,
-`switch_deck`): one sg13_lv_nmos and one sg13_lv_pmos of the unit cell's
-size ([unit] of params: total width = finger width x fingers, ng =
-fingers, L), the corner's MOS section and temperature:
-- Ron_n: gate at the corner's driver rail vin_v, source and bulk at 0,
-  drain at VDS_V: Ron_n = VDS_V / I_d;
-- Ron_p: gate at 0, source and bulk at the switch rail V, drain at
-  V - VDS_V: Ron_p = VDS_V / I_d (the bench's cells drive the gates
-  between 0 and vin_v);
+Switch and capacitor values from the kit (one small ngspice run a
+corner, `switch_deck`): one sg13_lv_nmos and one sg13_lv_pmos of the
+unit cell's size ([unit] of params: total width = finger width x
+fingers, ng = fingers, L), the corner's MOS and cap sections and
+temperature:
+- Ron_n, Ron_p at a small Vds (VDS_V): nMOS gate at the corner's driver
+  rail vin_v, source and bulk at 0; pMOS gate at 0, source and bulk at
+  the switch rail V (the bench's cells drive the gates between 0 and
+  vin_v). Printed; the starting point of the large-signal values below.
+- the on-switches' DC curves: the drain swept from -0.6 V to V + 0.6 V.
 - c_d: the drain capacitance of the pair with both switches off (nMOS
-  gate at 0, pMOS gate at vin_v), drains joined at V/2: an AC analysis at
+  gate at 0, pMOS gate at vin_v), drains joined at V/2: an AC point at
   fc, c_d = Im(Y) / w.
+- the unit's cap_cmim (side from the unit's manifest, cap_side_nm) at the
+  corner's cap section, by the same AC point: the array is N of these.
+
+Large-signal switch resistances. At small Vds the switches were far too
+good: on the 64-cell slice (r_x = 20 ohm) the bench gave about half the
+model's P_out. The switches carry 10-20 mA a cell, where the pMOS
+(|Vgs| = 1.0 V) saturates near 9 mA. Each switch's resistance is
+therefore the fixed point R = sum v(i) i / sum i^2 over the model's own
+per-cell main current i (the array current (I1 + I2) / N during the
+switch's on phase, 200 samples a phase; v(i) from the DC curve): the
+resistance that dissipates what the curve dissipates for that current.
+The c_d charging spike is left out of i: its loss, 1/2 c_d dV^2, does
+not depend on the resistance, and counting it drove R up where the
+current is limited. Solved switch by switch by bracketing and Brent's
+method until neither moves by FIXED_TOL. Measured once against a
+quasi-static time-domain solution of the same circuit with the DC curves
+as the switches (scipy's Radau over periods until P_out settled; scratch
+script, not committed; nominal MIM): within 0.1 dB of P_out and 0.6
+points of DE on slice4 at typical and on the 64-cell slice at typical
+and slow (r_x = 20 ohm) and slow (r_x = 3 ohm).
 
 Approximations (each a difference from the bench, with its direction):
-1. Switches are linear resistors at their small-Vds value. The bench's
-   switches carry currents that drop tenths of a volt, where the triode
-   resistance is higher: the reference's switch loss is low, its P_out
-   and DE high.
+1. Switches are the fixed-point resistors above: quasi-static DC curves,
+   no gate or channel charge dynamics.
 2. Open phases: the bottom plate floats on c_d (linearized at V/2, the
-   off-state value used in every phase). No junction diode or reverse
-   channel clamps V_a beyond the rails: the model reports the V_a range in
-   the Open phases and the report prints it; a swing far past the rails
-   would make the model's loss at the next phase's start too high.
+   off-state value, used in every phase; the on-state gate-channel
+   capacitance is left out). No junction diode or reverse channel clamps
+   V_a beyond the rails: the report prints the V_a range over the Open
+   phases (down to -0.7 V and up to 1.5 V at the fast corner on the
+   64-cell slice, where clamps would conduct). At the start of Up and
+   Down the switch sets V_a to its rail, and 1/2 C_d dV^2 is lost.
 3. Ideal phases: instantaneous switching at the 50 % crossings of the
    ideal phase sources. The bench's gates are driven by the cells'
-   inverter chains: finite edges and a dead time at the gates of 38-46 ps
-   against the 45.5 ps at the inputs (README, "The slice bench"). The
-   drivers' power is not in DE on either side.
-4. The array capacitance is N*C with C = [unit] cap_ff, the nominal
-   value. The kit's MIM at the slow and fast corners is 1.1 x and 0.9 x
-   its nominal area capacitance (cap_wcs, cap_bcs), which detunes L1 in
-   the bench; the MIM model's 55 mOhm series resistor, the top plates'
-   and the wiring's parasitics (extracted netlists) are not modelled.
+   inverter chains: finite edges (at slow the switch gates are within
+   0.1 V of full drive for 0.29 (pMOS) and 0.21 (nMOS) of the period,
+   against 0.32 and 0.28 at typical; ideal 0.40) and a dead time at the
+   gates of 28-46 ps against 45.5 ps at the inputs. The bench conducts
+   less: bench / reference below 1, most at the slow corner. The drivers'
+   power is in DE on neither side.
+4. The network is the one designed for C of params; the array is the
+   kit's MIM at the corner (1.1 x at slow, 0.9 x at fast: the bench's
+   array detunes L1 just as much). The MIM model's 55 mOhm series
+   resistor, the top plates' and the wiring's parasitics (extracted
+   netlists: bench lower) are not modelled.
 5. One switch pair of the unit's size stands for all N (Ron/N, N c_d): no
    spread between cells, no rail resistance.
 
 The comparison
 --------------
-For every run of build/<design>/sim/results.json at code n = N
-(cells_per_side), schematic and extracted, at each corner present, the
-reference's P_out and DE at that corner; the ratios bench / reference
-of both, each judged against BAND. The step fails when a ratio is
-outside the band, when a corner or kind has no run at n = N while the
-design's [bench] codes hold N, or when an input is missing.
+The step computes the reference at every corner of the specification
+and holds every run of build/<design>/sim/results.json at code n = N
+(cells_per_side), schematic and extracted, against the reference at its
+corner: the ratios bench / reference of P_out and of DE, each judged
+against BAND. It fails when a ratio is outside the band, when a kind and
+corner present in the results has no run at n = N, or when an input is
+missing. Its report's products are the parameter file and the unit's
+manifest (what the reference is computed from); the gate
+(gate_section) holds the results it judges against the report's
+reference with the same compare(), so results re-run after the step are
+judged too.
 
-The band, BAND = (BAND_LO, BAND_HI): see its comment below. A factor 2
-is caught on every in-band result because BAND_HI / BAND_LO < 2: a
-result whose ratio r lies in the band, doubled, gives 2r >= 2 BAND_LO >
+The band, BAND = (0.63, 1.22), the same for P_out and DE. Measured
+ratios (README, "Reference check at full code"): P_out 0.72 to 1.08, DE
+0.86 to 1.04, over slice4 (schematic and extracted) and the 64-cell
+slice (schematic, r_x = 20 and 3 ohm), every corner. The band is centred
+on the measured spread in log scale (the geometric mean of its ends,
+0.88) with about equal room on both sides (0.72 / 0.63 = 1.14,
+1.22 / 1.08 = 1.13): it lies below 1 because the known differences (ideal
+phases, extraction's parasitics) lower the bench. A factor 2 is caught
+on every in-band result because BAND_HI / BAND_LO = 1.94 < 2: a result
+whose ratio r lies in the band, doubled, gives 2r >= 2 BAND_LO >
 BAND_HI, and halved r/2 <= BAND_HI/2 < BAND_LO.
 """
 from __future__ import annotations
@@ -120,19 +158,18 @@ from .network import OutputNetwork, from_params
 
 STEP = "refcheck"
 
-# Drain-source voltage of the on-resistance operating point (a small
-# Vds: the triode resistance at the origin).
+# Drain-source voltage of the small-signal on-resistance (the triode
+# resistance at the origin; the model then uses the large-signal values).
 VDS_V = 0.01
 
-# Band of bench / reference, the same for P_out and DE. Set from the
-# measured ratios (module docstring "The comparison"; README, "Reference
-# check at full code") and the known one-sided errors of the model
-# (approximations 1 to 5): see BAND_WHY.
-BAND_LO = 0.70
-BAND_HI = 1.30
+# Band of bench / reference, the same for P_out and DE (module docstring,
+# "The comparison": centred in log scale on the measured ratios, 0.72 to
+# 1.08, with a factor 1.13 of room each side; hi / lo < 2).
+BAND_LO = 0.63
+BAND_HI = 1.22
 BAND = (BAND_LO, BAND_HI)
-BAND_WHY = ("bench/reference of P_out and of DE must lie in [0.70, 1.30]; "
-            "1.30/0.70 = 1.86 < 2, so a factor 2 on either figure leaves the band")
+BAND_WHY = ("bench/reference of P_out and of DE must lie in [0.63, 1.22]; "
+            "1.22/0.63 = 1.94 < 2, so a factor 2 on either figure leaves the band")
 
 KIT_DONE = "ASTER_REFERENCE_DONE"
 KIT_DECK = "switches.cir"

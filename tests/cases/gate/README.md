@@ -22,6 +22,6 @@ two elsewhere) unless the file exists to break that.
                                   reference near results_slice4.json at code 4; conftest_gate.py writes
                                   it with its products (params/slice4.toml, scpa_unit.json)
 - reports/refcheck_gated.json     the same with the reference figures the refcheck step computed for
-                                  slice4 (commit f845d59), for the test on
+                                  slice4 (branch ref, after commit f845d59), for the test on
                                   tests/fixtures/gate/results_slice4_gated_sim.json
 - met_rows_*.toml                 test copies of spec/met_rows.toml
