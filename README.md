@@ -36,6 +36,7 @@ when a part fails or the total exceeds 60 minutes (3600 s, fixed in
                                  scpa_dec, scpa_slice4); a GDS holds its sub-cells
       -> drc, lvs, pex           python -m aster drc|lvs|pex   (build/slice4/<step>/report.json)
       -> sim                     python -m aster sim           (ngspice benches, results.json)
+      -> refcheck                python -m aster refcheck      (P_out, DE at n = N against an independent model)
       -> check                   python -m aster check         (the gate and its UNMET list)
 
 `make generate|drc|lvs|pex|sim|check` runs one step; `DESIGN=name` picks
@@ -403,6 +404,60 @@ test` at commit 2f6e723, kept to compare the gated slice with:
 | extracted | typical | -5.53 / 9.6 % | 0.40 / 18.9 % | 3.75 / 27.5 % | 6.00 / 11.53 / 34.5 % |
 | extracted | slow | -5.75 / 8.8 % | 0.15 / 17.5 % | 3.50 / 25.6 % | 5.74 / 11.55 / 32.5 % |
 | extracted | fast | -5.94 / 9.4 % | 0.01 / 18.7 % | 3.41 / 27.4 % | 5.74 / 10.73 / 34.9 % |
+
+## Reference check at full code
+
+`python -m aster refcheck --design D` (`aster/bench/reference.py`; `make
+check` runs it after the benches) computes P_out and DE at n = N from the
+model of "RF Switched-Capacitor Power Amplifier Modeling", Section II,
+with every cell switching (the V_g nodes removed, Section II.C): per side
+the bottom plates on one node with the switch pair's drain capacitance,
+the array N*C, the bench's L1/R1, R2/L2, Cm and R_L (both from params via
+`aster.bench.network`), the phases of Section II.B with the bench's D;
+the periodic steady state and the fundamental and supply integrals are
+exact (matrix exponentials, no time grid). Switch values come from one
+small ngspice run a corner on the kit models (one sg13_lv_pmos and one
+sg13_lv_nmos of the unit's size, gates at 0 / vin_v): the small-Vds
+resistances, the DC curves, the off-state drain capacitance and the
+unit's cap_cmim at the corner. The switches enter at their large-signal
+resistance (the resistance that dissipates what the DC curve dissipates
+for the model's own array current, a fixed point): at small Vds (32 /
+20 ohm a cell at typical) the 64-cell slice at r_x = 20 ohm gave
+bench / reference 0.49 on P_out, because the pMOS saturates near 9 mA a
+cell. The approximations and their directions are in the module's
+docstring; the largest is the ideal phases (the bench's gates have the
+drivers' edges, worst at slow).
+
+The step fails when bench / reference of P_out or DE at n = N is outside
+0.63..1.22 for any netlist kind and corner of the results, or a kind and
+corner lacks n = N; the gate prints the comparison (on the results it
+judges, against the report's reference) and fails when the report is
+missing, failed or older than its products, or a ratio is out of band,
+for every design whose [bench] codes hold N. 1.22 / 0.63 = 1.94 < 2, so
+a factor 2 on either figure leaves the band.
+
+Measured (branch ref, `make -o .venv/.stamp -o .venv-kpex/.stamp generate`,
+`python -m aster pex --design slice4`, `python -m aster sim --design
+slice4`; the 64-cell slice: a scratch copy of params/slice4.toml with
+cells_per_side = 64, [decoder] 8 x 8, top scpa_slice64, [bench] codes =
+[64], `python -m aster.bench.run --design ... --schematic-only`, not
+committed; then `python -m aster refcheck --design ...`), bench /
+reference:
+
+| design | netlist | typical P_out / DE | slow | fast |
+|---|---|---|---|---|
+| slice4 (r_x 20 ohm) | schematic | 1.042 / 0.999 | 1.057 / 1.028 | 1.023 / 0.967 |
+| slice4 (r_x 20 ohm) | extracted | 1.069 / 0.951 | 0.834 / 0.903 | 1.053 / 0.925 |
+| 64 cells, r_x 20 ohm | schematic | 0.884 / 0.946 | 0.721 / 0.858 | 0.949 / 0.976 |
+| 64 cells, r_x 3 ohm | schematic | 0.959 / 0.977 | 0.766 / 0.877 | 1.082 / 1.044 |
+
+Reference figures at typical: slice4 5.98 dBm, 39.6 %; 64 cells 18.62
+dBm, 20.8 % (r_x 20 ohm) and 20.23 dBm, 45.6 % (r_x 3 ohm), against the
+bench's 18.09 dBm, 19.7 % and 20.05 dBm, 44.6 %. Not measured: the
+extracted 64-cell netlist (flat extraction of 128 cells is too slow); at
+slice4 the extraction moved the slow corner's P_out ratio from 1.06 to
+0.83, so the extracted 64-cell slow corner may come near the band's
+lower edge.
 
 ## The gate and the unmet list
 
