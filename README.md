@@ -36,10 +36,11 @@ when a part fails or the total exceeds 60 minutes (3600 s, fixed in
                                  scpa_dec, scpa_slice4); a GDS holds its sub-cells
       -> drc, lvs, pex           python -m aster drc|lvs|pex   (build/slice4/<step>/report.json)
       -> sim                     python -m aster sim           (ngspice benches, results.json)
+      -> em                      python -m aster em            (current density of the supply grid)
       -> refcheck                python -m aster refcheck      (P_out, DE at n = N against an independent model)
       -> check                   python -m aster check         (the gate and its UNMET list)
 
-`make generate|drc|lvs|pex|sim|check` runs one step; `DESIGN=name` picks
+`make generate|drc|lvs|pex|sim|em|refcheck|check` runs one step; `DESIGN=name` picks
 `params/name.toml`. `make golden` rewrites the generator's goldens
 (tests/cases/golden: `<cell>.txt`, the structural dump, and
 `<cell>.flat.txt`, the geometry flattened through the library); nothing
@@ -308,13 +309,35 @@ The switch sizes are the measured starting point of the hand-over issue
   5.94 dBm, 11.06 mW, 35.5 %; the flow's `pre_layout=1` gives 6.00 dBm,
   11.53 mW, 34.5 %.
 
+- Current density (`aster/signoff/em.py`, `python -m aster em`): every
+  supply and output strap and via array the top manifest lists under
+  "current_paths" (written by the generator for a design with a supply
+  grid) is held against "SG13G2 Process Specification", Rev. 1.2,
+  section 2.15 (Maximum Current Densities): Metal1 0.36 mA for widths of
+  0.16 to 0.36 um and 1 mA/um above, Metal2..Metal5 0.6 mA for 0.2 to
+  0.3 um and 2 mA/um above, TopMetal1 15 and TopMetal2 16 mA/um, 0.3 mA a
+  contact, 0.4 mA a Via1..Via4, 1.4 mA a TopVia1, 10 mA a TopVia2. An
+  element's current is its share of the cells times the per-cell current
+  of its net from the bench (results.json), the greatest over every run.
+  The table's limits are for 11 years at 105 C from electromigration
+  measurements; supply nets are judged on the average current, the output
+  nets (AC) on the RMS; the peak is computed and printed but not judged
+  (the table gives no peak limit). A width below the table or in a gap of
+  it, an unknown layer, a via count below 1, a number that is not finite,
+  a missing key or bench current is an error, never a pass. The slice has
+  no supply grid (its rails are its ports): its report says "not
+  applicable" and the gate prints why.
+
 ## The slice bench
 
 The bench finds every port of the DUT by its role, read from the top
 cell's manifest key `bench_roles` (outputs, switch rail, driver rail,
-ground, the phase lines of each side, the code bits, the probed switch
-gates); the port order comes from the netlist's own `.subckt` header. A
-missing or garbled `bench_roles`, or a port of it that the netlist lacks,
+ground, the phase lines of each side, the code bits, and the probes: a
+list of named probes a side, each the switch gates GP, GN of one cell;
+the slice has one, "cell0", the 64-cell PA "near" and "far"); the port
+order comes from the netlist's own `.subckt` header. A missing or
+garbled `bench_roles` (a side without probes, a probe name twice, a
+probe without its gp, ...), or a port of it that the netlist lacks,
 fails the step.
 
 The output network of "RF Switched-Capacitor Power Amplifier Modeling",
@@ -334,10 +357,16 @@ VDRV, the code in binary. Transient: 6 periods skipped, 2 taken, 2 ps
 step. Per run: P_out from a coherent DFT of u+ - u- over the taken
 periods, P_s the mean switch-rail power (DE = P_out/P_s), P_drv the mean
 driver-rail power (printed beside, not in DE), the two dead times at the
-switch gates of cell 0 of each side (nMOS off to pMOS on, pMOS off to
-nMOS on, at 50 % of VDRV, least over the window and the sides; none at
-code 0, where the probes must stay high) and the same gap on the phase
-lines. Codes 0..4 run on the schematic and the extracted netlist at the
+switch gates of every probe (nMOS off to pMOS on, pMOS off to nMOS on, at
+50 % of VDRV, least over the window: `probe_gaps`; the run's gaps are the
+least over every probe and both sides, and the printed table names the
+probe it was least at; none at code 0, where every probe must stay high)
+and the same gap on the phase lines. Currents over the same window: the
+mean and greatest magnitude of the current drawn from each rail
+(`i_sw_avg_a`, `i_sw_peak_a`, `i_drv_avg_a`, `i_drv_peak_a`; i_sw_avg_a
+times the switch rail is P_s) and the RMS and greatest magnitude of the
+current into each output port (`i_top_rms_a`, `i_top_peak_a`, per side,
+through a 0 V source between the port and its network). Codes 0..4 run on the schematic and the extracted netlist at the
 three corners of the specification (30 runs, one ngspice thread each, in
 parallel).
 
@@ -350,7 +379,10 @@ tran avg` (1 %); each gap against ngspice's `meas ... TRIG ... TARG` on
 the same run; P_out at codes 2 and 4 against a hand analysis of the
 lossless SCPA (ratio held between 0.5 and 1); the short bench against a
 long one (skip 20, take 4); the network against a complex-impedance
-calculation.
+calculation; each current against ngspice's `meas tran avg|max|min|rms`
+of the same vector (1 %), the power into the network from the port
+currents between P_out and P_s, and the current figures against
+hand-computed values on a synthetic wave set.
 
 Figures of the slice of gated cells (not rows of the specification: the
 rows need the 64-cell PA), from `make check` at commit 36fbf90 (branch
@@ -474,7 +506,12 @@ cut then. A row listed in met_rows.toml that is missed fails CI.
 
 What else fails the gate (each with a test in tests/test_gate_*.py):
 
-- A sign-off report (drc, lvs, pex, sim) missing, failed or garbled.
+- A sign-off report (drc, lvs, pex, sim) missing, failed or garbled;
+  for a design whose top manifest lists "current_paths", the same for the
+  current-density report (em), which must have judged that manifest and
+  sim/results.json as they are now. For a design without them the gate
+  prints "current density: not run: <design> has no supply grid in its
+  manifest (its rails are its ports)".
 - A report that does not speak for the design as it is now (printed NOT
   CURRENT): a product changed or removed since the step judged it
   ("older than its products", by `aster.build.verify_products`), a report
@@ -539,7 +576,8 @@ size 0.4 nm off, fail extraction. Each layout fault fails its own step only
   library), and the writers (`gds_out.rs`,
   `lef_out.rs`, `netlist_out.rs`, `manifest.rs`, `dump.rs`). Its tests are
   in `gen/tests/`.
-- `aster/` the Python package: `signoff/` (DRC, Vmim check, LVS, extraction),
+- `aster/` the Python package: `signoff/` (DRC, Vmim check, LVS, extraction,
+  current density),
   `bench/` (output network, decks, coherent DFT, runs; `drivers.py`, the
   gated-cell bench), `spec.py`, `gate.py`,
   and what they share: `build.py` (manifests, step reports), `spice.py`
