@@ -483,6 +483,12 @@ reference:
 | 64 cells, r_x 20 ohm | schematic | 0.884 / 0.946 | 0.721 / 0.858 | 0.949 / 0.976 |
 | 64 cells, r_x 3 ohm | schematic | 0.959 / 0.977 | 0.766 / 0.877 | 1.082 / 1.044 |
 
+params/pa64.toml (the array, r_x 3 ohm), schematic, code 64, every
+corner (`aster.bench.run.plan(..., codes=[64])` and `run_benches` from a
+scratch script, then `python -m aster refcheck --design pa64`, at commit
+e8bbff1): the same figures as the 64-cell slice at r_x 3 ohm to the
+printed digits, so the same ratios.
+
 Reference figures at typical: slice4 5.98 dBm, 39.6 %; 64 cells 18.62
 dBm, 20.8 % (r_x 20 ohm) and 20.23 dBm, 45.6 % (r_x 3 ohm), against the
 bench's 18.09 dBm, 19.7 % and 20.05 dBm, 44.6 %. Not measured: the
