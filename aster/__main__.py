@@ -2,7 +2,8 @@
 
     python -m aster STEP [--design NAME]
 
-STEP is drc, lvs, pex, sim, em (the current-density check) or check. Each step reads build/<design>/,
+STEP is drc, lvs, pex, sim, em (the current-density check), refcheck (P_out and DE
+at n = N against an independent model) or check. Each step reads build/<design>/,
 writes build/<design>/<step>/report.json and prints its verdict. The
 exit status is the step's; a step that cannot run or decide exits 2.
 """
@@ -22,6 +23,7 @@ STEPS = {
     "pex": "aster.signoff.pex",
     "sim": "aster.bench.run",
     "em": "aster.signoff.em",
+    "refcheck": "aster.bench.reference",
     "check": "aster.gate",
 }
 

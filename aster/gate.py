@@ -32,7 +32,12 @@ Holds each measured figure against the rows of spec/specification.toml
   (c) the rows met (binding and stretch), then ONE list headed UNMET:
       every binding row not met (its worst figure over corners where
       measured, and why), every stretch row not met (marked stretch: gates
-      nothing) and every not_built item of spec/brief_items.toml.
+      nothing) and every not_built item of spec/brief_items.toml;
+  (d) the reference check (aster.bench.reference.gate_section): when the
+      bench codes hold n = N, a missing, failed or not current
+      build/<design>/refcheck/report.json, or a result at n = N whose
+      P_out or DE lies outside the band around that report's reference,
+      fails the gate.
 
 The gate returns non-zero only when a step report is missing, failed or
 not current, the results file lacks a planned run or holds one not
@@ -91,6 +96,7 @@ from pathlib import Path
 from typing import Iterable, TextIO
 
 from . import spec as specmod
+from .bench import reference as refcheck
 from .build import (design_manifests, load_manifest, product_key, products, verify_products,
                     write_step_report)
 from .paths import FlowError, build_dir, params_file
@@ -917,6 +923,16 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
         if it["status"] == "not_applicable":
             say(f"  not applicable: {it['id']}: {it['reason']}")
 
+    # (d) the reference check at n = N (aster.bench.reference)
+    say("")
+    say(f"REFERENCE CHECK at n = N of design {design}: bench / an independent calculation of "
+        "P_out and DE (aster.bench.reference)")
+    ref_lines, ref_failures = refcheck.gate_section(
+        design, params, None if results is None else results["runs"], corner_names)
+    for line in ref_lines:
+        say(line)
+    failures.extend(ref_failures)
+
     rc = 2 if errors else 1 if failures else 0
     say("")
     if errors:
@@ -966,7 +982,7 @@ def step(design: str, *, spec_path: Path = specmod.SPEC_FILE,
     # what the gate read: the specification files, the parameter file and
     # every step report and results file present
     read = [Path(spec_path), Path(items_path), Path(met_path)] + ([pfile] if pfile else []) + [
-        f for f in [build / s / "report.json" for s in SIGNOFF_STEPS + (EM_STEP,)]
+        f for f in [build / s / "report.json" for s in SIGNOFF_STEPS + (EM_STEP, refcheck.STEP)]
         + [build / "sim" / "results.json"]
         if f.is_file()]
     judged = products(design, [f for f in read if Path(f).is_file()])

@@ -22,4 +22,7 @@ file exists to break that.
                                   the built slice4 with these bodies, adding the "products" (SHA-256
                                   of the files each step judges) and, for pex, a made-up extracted
                                   netlist under "netlist"; copied as they are, they name no products
+- reports/refcheck.json           a passed reference-check report (aster.bench.reference) with a made-up
+                                  reference near results_slice4.json at code 4; conftest_gate.py writes
+                                  it with its products (params/slice4.toml, scpa_unit.json)
 - met_rows_*.toml                 test copies of spec/met_rows.toml
