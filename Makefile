@@ -1,12 +1,15 @@
 # aster-rail: build and sign off one design.
 #   make               generate, DRC, LVS, extraction, benches and the gate
-#                      for the default design (DESIGN=slice4)
-#   make test          Rust and Python tests (builds what they need)
+#                      for the default design (DESIGN=pa64, the 64-cell PA)
+#   make test          Rust tests, the whole sign-off of the quick design
+#                      (QUICK=slice4), the layout sign-off of the default
+#                      design, Python tests (builds what they need)
 #   make golden        rewrite the generator's goldens (structural and flattened)
 # Steps: generate drc lvs pex sim em refcheck check (em: the current-density check;
 # refcheck: P_out and DE at n = N against an independent model). Outputs go to build/$(DESIGN)/.
 
-DESIGN   ?= slice4
+DESIGN   ?= pa64
+QUICK    ?= slice4
 PARAMS   := params/$(DESIGN).toml
 BUILD    := build/$(DESIGN)
 PYTHON3  ?= python3
@@ -17,7 +20,7 @@ KPEX_VENV := .venv-kpex
 GEN      := target/release/aster-gen
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all generate drc lvs pex sim em refcheck check test test-rust test-python golden venv clean
+.PHONY: all generate drc lvs pex sim em refcheck check layout test test-rust test-quick test-layout test-python golden venv clean
 .DELETE_ON_ERROR:
 
 all: check
@@ -75,14 +78,29 @@ check: generate venv
 	-$(PY) -m aster refcheck --design $(DESIGN)
 	$(PY) -m aster check --design $(DESIGN)
 
-# The tests: the generator's own, the whole sign-off of the default design
-# (its gate must pass), then the Python tests and planted faults.
-test: test-rust check test-python
+# The layout sign-off alone (DRC, LVS, extraction), each step must pass.
+layout: generate venv
+	$(PY) -m aster drc --design $(DESIGN)
+	$(PY) -m aster lvs --design $(DESIGN)
+	$(PY) -m aster pex --design $(DESIGN)
+
+# The tests: the generator's own; the whole sign-off of the quick design
+# (its gate must pass); the layout sign-off of the default design (its
+# benches take longer than CI has on 2 cores: `make` runs them); then the
+# Python tests and planted faults (they read the quick design's build).
+test: test-rust test-quick test-layout test-python
 
 test-rust:
 	cargo test --release --locked -p aster-gen
 
-test-python: venv generate
+test-quick:
+	$(MAKE) check DESIGN=$(QUICK)
+
+test-layout:
+	$(MAKE) layout DESIGN=$(DESIGN)
+
+test-python: venv
+	$(MAKE) generate DESIGN=$(QUICK)
 	$(PY) -m pytest -q tests
 
 golden:

@@ -108,12 +108,14 @@ def test_ci_run_prints_cores_times_its_parts_and_runs_make_tests_targets(tmp_pat
     assert p.returncode == 0, p.stdout + p.stderr
     nproc = subprocess.run(["nproc"], capture_output=True, text=True).stdout.strip()
     assert f"CI: {nproc} cores (nproc)" in p.stdout
-    for part in ("package check", "rust tests", "sign-off (make check)", "python tests"):
+    for part in ("package check", "rust tests", "quick design sign-off (make check DESIGN=slice4)",
+                 "PA layout sign-off (drc, lvs, pex of pa64)", "python tests"):
         assert re.search(rf"^{re.escape(part)}\s+\d+\s+ok$", p.stdout, re.M), (part, p.stdout)
     # the parts are `make test`'s targets, in its order
-    assert (tmp_path / "make.log").read_text().split() == ["test-rust", "check", "test-python"]
+    assert (tmp_path / "make.log").read_text().split() == ["test-rust", "test-quick", "test-layout",
+                                                           "test-python"]
     mk = (REPO / "Makefile").read_text()
-    assert re.search(r"^test: test-rust check test-python$", mk, re.M)
+    assert re.search(r"^test: test-rust test-quick test-layout test-python$", mk, re.M)
 
 
 def test_ci_run_past_the_bound_fails(tmp_path):
@@ -125,8 +127,9 @@ def test_ci_run_past_the_bound_fails(tmp_path):
 
 
 def test_ci_run_stops_at_a_failed_part_and_prints_the_table(tmp_path):
-    p = _ci_run(tmp_path, None, fail="check")
+    p = _ci_run(tmp_path, None, fail="test-quick")
     assert p.returncode != 0
-    assert re.search(r"^sign-off \(make check\)\s+\d+\s+FAILED \(exit 1\)$", p.stdout, re.M), p.stdout
+    assert re.search(r"^quick design sign-off \(make check DESIGN=slice4\)\s+\d+\s+FAILED \(exit 1\)$",
+                     p.stdout, re.M), p.stdout
     assert re.search(r"^total\s+\d+\s+limit 3600$", p.stdout, re.M)
-    assert (tmp_path / "make.log").read_text().split() == ["test-rust", "check"]
+    assert (tmp_path / "make.log").read_text().split() == ["test-rust", "test-quick"]
