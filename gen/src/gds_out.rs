@@ -2,6 +2,15 @@
 //! library is written to memory first and then to the file in one call.
 //! Cells are read from the `Library`; an instance's orientation is written
 //! as STRANS (reflection about the x axis, then the angle), none for R0.
+//!
+//! The wiring view (`wiring`, `<top>.wiring.gds`, written for a top cell
+//! extracted by composition): one cell named like the top holding only the
+//! top block's own shapes and labels, no instances, plus a text label of
+//! its net (on the layer's text datatype, 25 on Metal1..TopMetal1 in the
+//! kit's layer table, the datatype the kit LVS deck and klayout-pex read net
+//! labels from) at the centre of every drawing shape that carries a net on
+//! a layer that has a text datatype: the metals. Cuts, MIM and the device
+//! layers have none and get no label.
 
 use std::path::Path;
 
@@ -10,7 +19,7 @@ use gds21::{
     GdsTextElem,
 };
 
-use crate::block::Block;
+use crate::block::{Block, Label};
 use crate::geom::{Orient, Rect};
 use crate::library::Library;
 use crate::layers::Purpose;
@@ -41,22 +50,30 @@ fn boundary(layer: i16, datatype: i16, r: &Rect) -> GdsElement {
     })
 }
 
-fn gds_struct(b: &Block) -> GdsStruct {
+fn text(lb: &Label) -> GdsElement {
+    let (l, tt) = lb.layer.gds(Purpose::Text);
+    GdsElement::GdsTextElem(GdsTextElem {
+        string: lb.text.clone(),
+        layer: l,
+        texttype: tt,
+        xy: pt(lb.x, lb.y),
+        ..Default::default()
+    })
+}
+
+/// The block's own shapes and labels, no instances.
+fn own_struct(b: &Block) -> GdsStruct {
     let mut s = GdsStruct::new(b.name.clone());
     for sh in &b.shapes {
         let (l, dt) = sh.layer.gds(sh.purpose);
         s.elems.push(boundary(l, dt, &sh.rect));
     }
-    for lb in &b.labels {
-        let (l, tt) = lb.layer.gds(Purpose::Text);
-        s.elems.push(GdsElement::GdsTextElem(GdsTextElem {
-            string: lb.text.clone(),
-            layer: l,
-            texttype: tt,
-            xy: pt(lb.x, lb.y),
-            ..Default::default()
-        }));
-    }
+    s.elems.extend(b.labels.iter().map(text));
+    s
+}
+
+fn gds_struct(b: &Block) -> GdsStruct {
+    let mut s = own_struct(b);
     for inst in &b.instances {
         s.elems.push(GdsElement::GdsStructRef(GdsStructRef {
             name: inst.cell.name.clone(),
@@ -103,4 +120,38 @@ pub fn to_bytes(lib: &Library, top: &str) -> Result<Vec<u8>, String> {
 /// Write a cell's GDS file (the cell and its sub-cells).
 pub fn write(lib: &Library, top: &str, path: &Path) -> Result<(), String> {
     std::fs::write(path, to_bytes(lib, top)?).map_err(|e| format!("{}: {e}", path.display()))
+}
+
+/// File name suffix of the wiring view: `<top>.wiring.gds`.
+pub const WIRING_SUFFIX: &str = ".wiring.gds";
+
+/// The net labels of the wiring view: one a drawing shape that carries a
+/// net on a layer with a text datatype, at the shape's centre, in shape order.
+pub fn wiring_labels(b: &Block) -> Vec<Label> {
+    b.shapes
+        .iter()
+        .filter(|sh| sh.purpose == Purpose::Drawing && sh.layer.def().text.is_some())
+        .filter_map(|sh| {
+            sh.net.as_ref().map(|n| Label { layer: sh.layer, text: n.clone(), x: sh.rect.cx(), y: sh.rect.cy() })
+        })
+        .collect()
+}
+
+/// The wiring view of a cell: one cell of the same name with the cell's
+/// own shapes and labels and `wiring_labels`, no instances (module doc).
+pub fn wiring_library(lib: &Library, cell: &str) -> Result<GdsLibrary, String> {
+    let b = lib.get(cell)?;
+    let mut s = own_struct(b);
+    s.elems.extend(wiring_labels(b).iter().map(text));
+    let mut g = GdsLibrary::new(LIB_NAME);
+    g.structs.push(s);
+    g.set_all_dates(fixed_date());
+    Ok(g)
+}
+
+/// Write the wiring view of a cell.
+pub fn write_wiring(lib: &Library, cell: &str, path: &Path) -> Result<(), String> {
+    let mut buf = Vec::new();
+    wiring_library(lib, cell)?.write(&mut buf).map_err(|e| format!("GDS encoding of the wiring of {cell}: {e:?}"))?;
+    std::fs::write(path, buf).map_err(|e| format!("{}: {e}", path.display()))
 }

@@ -25,10 +25,11 @@ pub mod place;
 pub mod route;
 pub mod rules;
 
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 use library::Library;
-use params::ValidParams;
+use params::{ExtractionMode, ValidParams};
+use serde_json::{json, Value};
 
 /// Every cell of a design, in one library.
 pub fn build(p: &ValidParams) -> Result<Library, String> {
@@ -61,6 +62,36 @@ pub fn write_views(
     Ok(())
 }
 
+/// Design facts of a cell's manifest: `cells::manifest_extra`, and for the
+/// top cell how the sign-off extracts it ("extraction": "flat" or
+/// "composed", from `[extraction] mode`).
+pub fn manifest_extra(p: &ValidParams, cell: &str) -> Vec<(String, Value)> {
+    let mut v = cells::manifest_extra(p, cell);
+    if cell == p.top_name {
+        v.push(("extraction".to_string(), json!(p.extraction.as_str())));
+    }
+    v
+}
+
+/// The top cell's wiring view `<top>.wiring.gds` (`gds_out::write_wiring`)
+/// when the top is extracted by composition; returns its path. For a flat
+/// extraction a wiring view left by an earlier run is removed (None).
+pub fn write_wiring_view(lib: &Library, p: &ValidParams, out: &Path) -> Result<Option<PathBuf>, String> {
+    let path = out.join(format!("{}{}", p.top_name, gds_out::WIRING_SUFFIX));
+    match p.extraction {
+        ExtractionMode::Composed => {
+            gds_out::write_wiring(lib, &p.top_name, &path)?;
+            Ok(Some(path))
+        }
+        ExtractionMode::Flat => {
+            if path.is_file() {
+                std::fs::remove_file(&path).map_err(|e| format!("{}: {e}", path.display()))?;
+            }
+            Ok(None)
+        }
+    }
+}
+
 /// The file extensions `write_views` writes, one file a cell each.
 pub const VIEW_EXTENSIONS: [&str; 5] = ["gds", "lef", "spice", "cdl", "json"];
 
@@ -68,7 +99,8 @@ pub const VIEW_EXTENSIONS: [&str; 5] = ["gds", "lef", "spice", "cdl", "json"];
 /// cells that are not in the library: views a former parameter set wrote
 /// (a standard cell of another size, say) would otherwise be signed off as
 /// if they were part of the design. Returns the removed files' names,
-/// sorted; other files and folders are left alone.
+/// sorted; other files and folders are left alone. A wiring view
+/// `<cell>.wiring.gds` counts as a view of `<cell>`.
 pub fn remove_stale_views(lib: &Library, out: &Path) -> Result<Vec<String>, String> {
     let names: std::collections::BTreeSet<&str> = lib.cells().map(|b| b.name.as_str()).collect();
     let mut removed = Vec::new();
@@ -82,7 +114,8 @@ pub fn remove_stale_views(lib: &Library, out: &Path) -> Result<Vec<String>, Stri
         else {
             continue;
         };
-        if VIEW_EXTENSIONS.contains(&ext) && !names.contains(stem) {
+        let cell = if ext == "gds" { stem.strip_suffix(".wiring").unwrap_or(stem) } else { stem };
+        if VIEW_EXTENSIONS.contains(&ext) && !names.contains(cell) {
             std::fs::remove_file(&path).map_err(|e| format!("{}: {e}", path.display()))?;
             removed.push(path.file_name().unwrap().to_string_lossy().into_owned());
         }

@@ -59,7 +59,7 @@ fn main() -> ExitCode {
     }
     // the views of every cell of the library
     for b in lib.cells() {
-        if let Err(e) = aster_gen::write_views(&lib, &b.name, &aster_gen::cells::manifest_extra(&p, &b.name), &out) {
+        if let Err(e) = aster_gen::write_views(&lib, &b.name, &aster_gen::manifest_extra(&p, &b.name), &out) {
             eprintln!("aster-gen: {}: {e}", b.name);
             return ExitCode::from(1);
         }
@@ -71,6 +71,19 @@ fn main() -> ExitCode {
             out.display(),
             b.name
         );
+    }
+    // the top's own wiring, for an extraction by composition
+    match aster_gen::write_wiring_view(&lib, &p, &out) {
+        Ok(Some(path)) => println!(
+            "aster-gen: {} extracted by composition: its own wiring -> {}",
+            p.top_name,
+            path.display()
+        ),
+        Ok(None) => {}
+        Err(e) => {
+            eprintln!("aster-gen: {}: {e}", p.top_name);
+            return ExitCode::from(1);
+        }
     }
     println!(
         "aster-gen: cap_cmim side {} nm ({:.3} fF by the kit model, asked {} fF; model from {})",

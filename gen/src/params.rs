@@ -21,8 +21,39 @@ pub struct ParamsFile {
     pub array: ArraySection,
     pub drivers: DriversSection,
     pub decoder: DecoderSection,
+    /// How the sign-off extracts the top cell; absent: flat.
+    #[serde(default)]
+    pub extraction: Option<ExtractionSection>,
     #[serde(default)]
     pub bench: toml::Table,
+}
+
+/// `[extraction] mode = "flat" | "composed"`: the top cell extracted flat
+/// (klayout-pex on the whole flattened layout), or composed from each
+/// placed cell's own extraction and the extraction of the top's own
+/// wiring (`<top>.wiring.gds`, which the generator then writes).
+#[derive(Clone, Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ExtractionSection {
+    pub mode: String,
+}
+
+/// Checked extraction mode of the top cell.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum ExtractionMode {
+    Flat,
+    Composed,
+}
+
+impl ExtractionMode {
+    pub const ALL: [ExtractionMode; 2] = [ExtractionMode::Flat, ExtractionMode::Composed];
+    /// The name in the parameter file and in the top cell's manifest.
+    pub fn as_str(self) -> &'static str {
+        match self {
+            ExtractionMode::Flat => "flat",
+            ExtractionMode::Composed => "composed",
+        }
+    }
 }
 
 #[derive(Clone, Debug, Deserialize)]
@@ -135,6 +166,8 @@ pub struct ValidParams {
     pub decoder_name: String,
     pub drivers: DriverParams,
     pub decoder: DecoderParams,
+    /// How the top cell is extracted (`[extraction] mode`, flat when absent).
+    pub extraction: ExtractionMode,
 }
 
 /// One gate's checked sizes: every nMOS of the gate, every pMOS.
@@ -324,6 +357,15 @@ impl ValidParams {
             cols: dec.cols as usize,
             gate: check_gate("decoder.gate", &dec.gate)?,
         };
+        let extraction = match &f.extraction {
+            None => ExtractionMode::Flat,
+            Some(e) => ExtractionMode::ALL.into_iter().find(|m| m.as_str() == e.mode).ok_or_else(|| {
+                ParamError(format!(
+                    "extraction.mode = {:?}: the top cell is extracted \"flat\" or \"composed\"",
+                    e.mode
+                ))
+            })?,
+        };
         let s_um = side as f64 / 1e3;
         Ok(ValidParams {
             top_name: f.design.name.clone(),
@@ -339,6 +381,7 @@ impl ValidParams {
             decoder_name: f.design.decoder_name.clone(),
             drivers,
             decoder,
+            extraction,
         })
     }
 }
