@@ -9,7 +9,7 @@ cap_cmim device (the kit model, with its corners and series resistance) and
 leaves its plate-to-plate capacitance out of the parasitics; without it,
 klayout-pex 0.6.12 writes the MIM as a plain capacitor (35.44 fF for a
 4.8 um square, measured) and no cap_cmim device. run_pex returns the
-extracted netlist (run_dir/<gds stem>__<cell>/<cell>_k25d_pex_netlist.spice). The run is an
+extracted netlist (run_dir/<cell>__<cell>/<cell>_k25d_pex_netlist.spice). The run is an
 error (FlowError) when the tool exits non-zero, its log lacks the line that
 names the written netlist, or the netlist is missing or empty.
 
@@ -51,6 +51,47 @@ build/<design>/ and writes build/<design>/pex/report.json: per cell under
 "seconds", ...), and the top cell's extracted netlist under "netlist" (the
 bench reads it). Its products are every cell's gds, cdl and spice and every
 extracted netlist.
+
+Extraction by composition. The top manifest's "extraction" (written by the
+generator from the parameters' [extraction] mode; "flat" when absent) says
+how the top cell is extracted. "flat": as every other cell. "composed" (an
+array whose flat 2.5D extraction takes too long: on 2 x 64 gated cells it
+had not ended after 29 minutes): the top is not extracted flat. Instead
+  - klayout-pex (the same options) extracts the top's own wiring,
+    build/<design>/<top>.wiring.gds: the top's own shapes, no instances,
+    a label of its net on every metal shape that has one (the generator
+    writes it); the schematic its LVS run needs is a stub .subckt of the
+    top's ports (its compare verdict is not read, as above);
+  - compose() writes <top>_composed_pex_netlist.spice: .subckt <top> with
+    the manifest's ports; one X line for every instance the top places
+    (read with its connections from the top's ngspice netlist), of the
+    placed cell's own extracted .subckt (every cell is extracted flat by
+    this step), its nodes in that .subckt's port order, mapped by port
+    name (klayout-pex orders ports its own way); then the wiring's
+    parasitic capacitors, their nodes the top's nets: a label's net by its
+    name (a net in pieces joined only through the cells, which klayout-pex
+    names NET, NET$1, ..., is NET), the wiring's substrate node (sub!, as
+    klayout-pex names it in a layout without taps) the net of the nMOS
+    bulks in the top's ngspice netlist; then each placed cell's extracted
+    .subckt, once. A wiring net without a label (klayout-pex names it $N),
+    a wiring net that is not a net of the top netlist, an instance whose
+    cell has no extracted netlist, a top that holds devices of its own, or
+    an extracted cell .subckt whose ports are not its cell's are errors
+    (FlowError);
+  - check_extracted judges the composed netlist exactly as any cell's
+    (fingers, sizes, total W against the CDL and the ngspice netlist,
+    floating nodes, net count) and the ngspice load test runs on it.
+What the composition loses against a flat extraction (2.5D): the coupling
+between the top's wiring and the cells' inner shapes (a phase line or a
+strap over a cell couples, in the composition, to nothing of the cell: its
+capacitance goes to the substrate, i.e. the ground net, instead of the
+cell's nets under it, and the cell's shapes under the wiring see no metal
+above); the coupling between shapes of two different cells (each cell is
+extracted alone); and where a top shape lies on a cell's shape of the same
+net (a strap on a rail, a via on a pin), the capacitance of that area is
+counted twice: a cell's ports' own capacitance is counted once, in the
+cell, and the wiring's once, in the wiring, with neither shielding the
+other.
 """
 from __future__ import annotations
 
@@ -70,10 +111,20 @@ from ..paths import REPO, FlowError, build_dir, pdk_root
 from ..build import (cell_file, design_manifests, file_sha256, manifest_devices, manifest_ports,
                      product_key, products, write_step_report)
 from . import HEAVY_SLOTS, TOOL_THREADS, fresh_run_dir, run_tool, top_cell
-from ..spice import (MOS_MODELS, DeviceTally, exact_text, flat_device_nets, flat_tally,
+from ..spice import (MOS_MODELS, DeviceTally, Subckt, exact_text, flat_device_nets, flat_tally,
                     parasitic_only_nodes, parse_element, read_netlist, spice_logical_lines)
 
 PEX_TIMEOUT_S = 1800.0
+# The top manifest's "extraction": how the top cell is extracted.
+EXTRACTION_MODES = ("flat", "composed")
+# The wiring view the generator writes for a composed top, beside <top>.gds.
+WIRING_SUFFIX = ".wiring.gds"
+# The substrate node klayout-pex 0.6.12 writes for a layout without taps (its
+# ihp-sg13g2 technology's substrate net name, measured on the slice's wiring).
+WIRING_SUBSTRATE = "sub!"
+_UNLABELLED = re.compile(r"^\\?\$\d+$")           # $12 (written \$12)
+_PIECE = re.compile(r"^(.+?)\\?\$\d+$")           # VSS$1: a second piece of VSS
+NMOS_MODELS = frozenset({"sg13_lv_nmos", "sg13_hv_nmos"})
 LOAD_TIMEOUT_S = 300.0
 _WROTE = "Wrote expanded netlist to"
 
@@ -136,7 +187,9 @@ def run_pex(gds: Path, cdl: Path, cell: str, run_dir: Path) -> PexRun:
         if not p.is_file() or p.stat().st_size == 0:
             raise FlowError(f"extraction input missing or empty: {p}")
     run_dir = fresh_run_dir(run_dir)
-    flat = run_dir / "flat" / gds.name
+    # named after the cell: klayout-pex names its output folder after the GDS
+    # file's name up to its first dot (<top>.wiring.gds would give <top>)
+    flat = run_dir / "flat" / f"{cell}.gds"
     flat.parent.mkdir()
     flatten_for_extraction(gds, flat, cell)
     gds = flat
@@ -342,6 +395,239 @@ def load_test(netlist: Path, cell: str, ports: list[dict], run_dir: Path) -> dic
             "errors": errors[:10], "deck": str(deck), "log": str(run_dir / "ngspice.log")}
 
 
+# ------------------------------------------------------ composition
+
+def extraction_mode(manifest: dict) -> str:
+    """The top manifest's "extraction" ("flat" when absent)."""
+    mode = manifest.get("extraction", "flat")
+    if mode not in EXTRACTION_MODES:
+        raise FlowError(f"manifest of {manifest.get('cell')!r}: \"extraction\" {mode!r} is not one "
+                        f"of {list(EXTRACTION_MODES)}")
+    return mode
+
+
+def substrate_net(subs: dict[str, Subckt], top: str) -> str:
+    """The top net every nMOS bulk terminal reaches, flattened through the
+    hierarchy (the p substrate). None, several, or an inner net: FlowError."""
+    found: set[str] = set()
+
+    def walk(name: str, portmap: dict[str, str], prefix: str) -> None:
+        for el in subs[name].elements:
+            if el.model is None:
+                continue
+            mapped = [portmap.get(n, prefix + n) for n in el.nodes]
+            if el.model in subs:
+                walk(el.model, dict(zip(subs[el.model].ports, mapped)), f"{prefix}{el.name}/")
+            elif el.model in NMOS_MODELS:
+                found.add(mapped[3])
+
+    if top not in subs:
+        raise FlowError(f"no .subckt {top} in the schematic netlist")
+    walk(top, {p: p for p in subs[top].ports}, "")
+    if len(found) != 1 or "/" in next(iter(found)):
+        raise FlowError(f"{top}: cannot tell the substrate net: the nMOS bulks reach "
+                        f"{sorted(found) or 'no net'} (one net of the top expected)")
+    return found.pop()
+
+
+def _subckt_text(path: Path, cell: str) -> tuple[list[str], list[str]]:
+    """(ports, logical lines from .SUBCKT to .ENDS) of the one .subckt of an
+    extracted cell netlist."""
+    subs = read_netlist(path)
+    if cell not in subs:
+        raise FlowError(f"extracted netlist {path} has no .subckt {cell}")
+    if len(subs) != 1:
+        raise FlowError(f"extracted netlist {path} holds .subckt {sorted(subs)}; "
+                        f"composition takes one, {cell}")
+    lines, inside = [], False
+    for line in spice_logical_lines(Path(path).read_text(errors="replace")):
+        low = line.lower()
+        if low.startswith(".subckt"):
+            inside = True
+        if inside:
+            lines.append(line)
+        if low.startswith(".ends"):
+            inside = False
+    return subs[cell].ports, lines
+
+
+@dataclass
+class Composition:
+    netlist: Path
+    instances: int                 # X lines of the top
+    cells: dict[str, str]          # placed cell -> its extracted netlist
+    wiring_elements: int           # parasitic elements taken from the wiring
+    shorted: int                   # wiring elements whose two nodes became one net (left out)
+    substrate_net: str             # the top net the wiring's substrate node became
+    wiring_nets: dict[str, str]    # wiring node -> top net
+
+
+def compose(top: str, ports: list[str], schematic: Path, cell_netlists: dict[str, Path],
+            wiring: Path, out: Path) -> Composition:
+    """Write out: the composed extracted netlist of top (module docstring).
+
+    ports: the top's ports (the manifest's, in its order); schematic: the
+    top's ngspice netlist (instances, connections, the cells' port names);
+    cell_netlists: cell -> its own extracted netlist; wiring: klayout-pex's
+    netlist of the top's wiring view."""
+    sch = read_netlist(schematic)
+    if top not in sch:
+        raise FlowError(f"schematic netlist {schematic} has no .subckt {top}")
+    if sorted(sch[top].ports) != sorted(ports):
+        raise FlowError(f"{schematic}: .subckt {top} ports {sch[top].ports} are not the "
+                        f"manifest ports {ports}")
+    top_nets = set(ports)
+    x_lines: list[str] = []
+    used: dict[str, list[str]] = {}
+    for el in sch[top].elements:
+        if el.model is None or el.model not in sch:
+            raise FlowError(f"{top} holds {el.name} ({el.model or 'a plain element'}) of its own: "
+                            f"composition places cells only")
+        cell = el.model
+        if cell not in cell_netlists:
+            raise FlowError(f"{top}: instance {el.name} of cell {cell}: no extracted netlist of "
+                            f"{cell} (every placed cell must be extracted)")
+        cell_ports = sch[cell].ports
+        if len(cell_ports) != len(el.nodes):
+            raise FlowError(f"{schematic}: {el.name} has {len(el.nodes)} nodes for the "
+                            f"{len(cell_ports)} ports of {cell}")
+        conn = dict(zip(cell_ports, el.nodes))
+        if cell not in used:
+            ext_ports, text = _subckt_text(cell_netlists[cell], cell)
+            if sorted(ext_ports) != sorted(cell_ports) or len(set(ext_ports)) != len(ext_ports):
+                raise FlowError(f"extracted .subckt {cell} ({cell_netlists[cell]}) has ports "
+                                f"{ext_ports}, the schematic's {cell} has {cell_ports}")
+            used[cell] = (ext_ports, text)
+        ext_ports = used[cell][0]
+        x_lines.append(f"{el.name} {' '.join(conn[p] for p in ext_ports)} {cell}")
+        top_nets.update(el.nodes)
+    sub_net = substrate_net(sch, top)
+
+    w = read_netlist(wiring)
+    if top not in w:
+        raise FlowError(f"wiring netlist {wiring} has no .subckt {top}")
+    if len(w) != 1:
+        raise FlowError(f"wiring netlist {wiring} holds .subckt {sorted(w)}; one ({top}) expected")
+    nodes = set(w[top].ports)
+    for el in w[top].elements:
+        if el.model is not None:
+            raise FlowError(f"wiring netlist {wiring}: {el.name} is a device ({el.model}); "
+                            f"the top's wiring holds parasitics only")
+        nodes.update(el.nodes)
+    mapping: dict[str, str] = {}
+    unlabelled, unknown = [], []
+    for n in sorted(nodes):
+        piece = _PIECE.match(n)
+        if n == WIRING_SUBSTRATE:
+            mapping[n] = sub_net
+        elif n in top_nets:
+            mapping[n] = n
+        elif _UNLABELLED.match(n):
+            unlabelled.append(n)
+        elif piece and piece.group(1) in top_nets:
+            mapping[n] = piece.group(1)
+        else:
+            unknown.append(n)
+    if unlabelled:
+        raise FlowError(f"wiring of {top} ({wiring}): {len(unlabelled)} net(s) without a label "
+                        f"(klayout-pex names them {unlabelled[:10]}): a shape of the top that "
+                        f"carries no net")
+    if unknown:
+        raise FlowError(f"wiring of {top} ({wiring}): net(s) {unknown[:10]} are not nets of the "
+                        f"top netlist {schematic}")
+    c_lines: list[str] = []
+    shorted = 0
+    for el in w[top].elements:
+        a, b = (mapping[n] for n in el.nodes)
+        if a == b:
+            shorted += 1
+            continue
+        extra = " ".join(f"{k}={v}" for k, v in el.params.items() if k != "value")
+        c_lines.append(f"{el.name[0]}w{len(c_lines) + 1} {a} {b} {el.params['value']}"
+                       + (f" {extra}" if extra else ""))
+
+    lines = [f"* {top}: extraction composed by aster.signoff.pex (klayout-pex 2.5D, CC):",
+             f"*   the placed cells' own extracted netlists and the top's wiring ({wiring});",
+             "*   coupling between the wiring and the cells' inner shapes is not extracted",
+             f"*   wiring substrate node {WIRING_SUBSTRATE} -> {sub_net}",
+             f".SUBCKT {top} {' '.join(ports)}", *x_lines, *c_lines, f".ENDS {top}", ""]
+    for cell, (_, text) in used.items():
+        lines += [f"* {cell}: {cell_netlists[cell]}", *text, ""]
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines))
+    return Composition(out, len(x_lines), {c: str(cell_netlists[c]) for c in used},
+                       len(c_lines), shorted, sub_net, mapping)
+
+
+def wiring_stub(top: str, ports: list[str]) -> str:
+    """The schematic klayout-pex's LVS run of the wiring takes: the top's ports, no element."""
+    return (f"* {top}: stub for the extraction of its wiring (the LVS compare is not read)\n"
+            f".subckt {top} {' '.join(ports)}\n.ends {top}\n")
+
+
+def wiring_view(design: str, top: str) -> Path:
+    """build/<design>/<top>.wiring.gds, which must be there and not empty."""
+    gds = build_dir(design) / f"{top}{WIRING_SUFFIX}"
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise FlowError(f"missing or empty {gds}: the top manifest says \"extraction\": "
+                        f"\"composed\", for which the generator writes the top's wiring view")
+    return gds
+
+
+def run_wiring(design: str, top: str, ports: list[str], out_dir: Path) -> PexRun:
+    """klayout-pex on build/<design>/<top>.wiring.gds (run_pex, stub schematic)."""
+    gds = wiring_view(design, top)
+    stub = out_dir / top / "wiring_stub.cdl"
+    stub.parent.mkdir(parents=True, exist_ok=True)
+    stub.write_text(wiring_stub(top, ports))
+    return run_pex(gds, stub, top, out_dir / top / "wiring")
+
+
+def compose_cell(design: str, top: str, man: dict, out_dir: Path, cells: dict[str, dict],
+                 wiring: PexRun) -> dict:
+    """The composed top's entry of the step report: compose, check, load test."""
+    ports = manifest_ports(man)
+    devices = manifest_devices(man)
+    cdl, spice = (cell_file(design, top, ext) for ext in ("cdl", "spice"))
+    t0 = time.monotonic()
+    comp = compose(top, ports, spice, {c: Path(e["netlist"]) for c, e in cells.items()},
+                   wiring.netlist, out_dir / top / f"{top}_composed_pex_netlist.spice")
+    dt = time.monotonic() - t0
+    chk = check_extracted(comp.netlist, top, {"cdl": cdl, "ngspice": spice}, ports, devices)
+    load = load_test(comp.netlist, top, man["ports"], out_dir / top / "load")
+    problems = list(chk.problems)
+    if not load["passed"]:
+        problems.append(f"ngspice load test failed: exit {load['exit_code']}, {load['errors'][:3]}")
+    for c in comp.cells:
+        if not cells[c]["passed"]:
+            problems.append(f"placed cell {c}: its own extraction failed its checks")
+    return {
+        "passed": not problems,
+        "extraction": "composed",
+        "netlist": str(comp.netlist.resolve()),
+        "devices": chk.devices,
+        "ports": chk.ports,
+        "parasitics": chk.parasitics,
+        "device_nets": chk.nets,
+        "pre_layout": chk.pre_layout,
+        "load_test": load,
+        "problems": problems,
+        "seconds": round(wiring.seconds, 2),
+        "composition": {
+            "wiring_gds": str(wiring_view(design, top).resolve()),
+            "wiring_netlist": str(wiring.netlist.resolve()),
+            "wiring_seconds": round(wiring.seconds, 2),
+            "compose_seconds": round(dt, 2),
+            "instances": comp.instances,
+            "cells": comp.cells,
+            "wiring_elements": comp.wiring_elements,
+            "wiring_elements_shorted": comp.shorted,
+            "substrate_net": comp.substrate_net,
+        },
+    }
+
+
 # ---------------------------------------------------------------- step
 
 DEVICE_COUNT_RULE = ("one extracted device per gate finger; schematic fingers = sum of ng; "
@@ -377,7 +663,8 @@ def extract_cell(design: str, cell: str, man: dict, out_dir: Path) -> dict:
 
 
 def step(design: str) -> int:
-    """Extract and check every cell of the design (each build/<design>/*.json)."""
+    """Extract and check every cell of the design (each build/<design>/*.json);
+    a top whose manifest says "extraction": "composed" by composition."""
     manifests = design_manifests(design)
     top = top_cell(design, manifests)
     out_dir = build_dir(design) / "pex"
@@ -386,11 +673,21 @@ def step(design: str) -> int:
     for man in manifests.values():      # refuse a bad manifest before any tool runs
         manifest_ports(man)
         manifest_devices(man)
+    mode = extraction_mode(manifests[top])
+    flat = [c for c in manifests if mode == "flat" or c != top]
+    if mode == "composed":     # the wiring view, checked before any tool runs
+        judged.update(products(design, [wiring_view(design, top)]))
     t0 = time.monotonic()
     # the extractions take heavy-job slots (at most HEAVY_SLOTS at once on the machine)
     with ThreadPoolExecutor(max_workers=HEAVY_SLOTS) as pool:
-        futures = {c: pool.submit(extract_cell, design, c, m, out_dir) for c, m in manifests.items()}
+        futures = {c: pool.submit(extract_cell, design, c, manifests[c], out_dir) for c in flat}
+        wiring = (pool.submit(run_wiring, design, top, manifest_ports(manifests[top]), out_dir)
+                  if mode == "composed" else None)
         cells = {c: f.result() for c, f in futures.items()}
+        if wiring is not None:
+            run = wiring.result()
+            cells[top] = compose_cell(design, top, manifests[top], out_dir, cells, run)
+            judged[product_key(design, run.netlist)] = file_sha256(run.netlist)
     wall = time.monotonic() - t0
     # each extracted netlist is a product of this step, judged by its checks
     for entry in cells.values():
@@ -400,6 +697,7 @@ def step(design: str) -> int:
     problems = [f"{cell}: {p}" for cell, c in cells.items() for p in c["problems"]]
     write_step_report(design, "pex", passed, {
         "cell": top,
+        "extraction": mode,
         "netlist": cells[top]["netlist"],
         "cells": cells,
         "problems": problems,
@@ -414,13 +712,19 @@ def step(design: str) -> int:
         pre = c["pre_layout"]
         print(f"pex: {cell}: parasitic elements {c['parasitics']}; pre_layout set in netlist: "
               f"{pre['set_in_netlist']} (model default {pre['model_default']})")
+        comp = c.get("composition")
+        how = (f"composed of {comp['instances']} instances and its wiring "
+               f"({comp['wiring_elements']} elements; wiring extraction [{comp['wiring_seconds']:.1f} s], "
+               f"composition [{comp['compose_seconds']:.1f} s])" if comp
+               else f"extraction [{c['seconds']:.1f} s]")
         print(f"pex: {cell}: {'passed' if c['passed'] else 'FAILED'}; ngspice load test "
               f"{'passed' if c['load_test']['passed'] else 'FAILED'} [{c['load_test']['seconds']} s]; "
-              f"extraction [{c['seconds']:.1f} s]")
+              f"{how}")
         for p in c["problems"]:
             print(f"pex: {cell}:   {p}")
     print(f"pex: {'PASSED' if passed else 'FAILED'}: {len(cells)} cells extracted "
-          f"[{wall:.1f} s]; top cell netlist {cells[top]['netlist']}")
+          f"({'top composed' if mode == 'composed' else 'all flat'}) [{wall:.1f} s]; "
+          f"top cell netlist {cells[top]['netlist']}")
     return 0 if passed else 1
 
 
