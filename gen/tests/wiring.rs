@@ -157,3 +157,15 @@ fn binary_writes_the_wiring_view_only_for_a_composed_top() {
     assert!(!wiring.exists());
     assert!(out.join(format!("{}.gds", common::SLICE)).is_file());
 }
+
+/// A wiring view of a cell no longer in the library goes with its other views.
+#[test]
+fn stale_wiring_view_is_removed() {
+    let lib = common::lib();
+    let d = common::scratch("wiring-stale");
+    std::fs::write(d.join(format!("scpa_old{}", gds_out::WIRING_SUFFIX)), "old").unwrap();
+    std::fs::write(d.join(format!("{}{}", common::SLICE, gds_out::WIRING_SUFFIX)), "kept").unwrap();
+    let gone = aster_gen::remove_stale_views(&lib, &d).unwrap();
+    assert_eq!(gone, ["scpa_old.wiring.gds"]);
+    assert!(d.join(format!("{}{}", common::SLICE, gds_out::WIRING_SUFFIX)).is_file());
+}
