@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from aster.paths import FlowError
+from aster.paths import REPO, FlowError
 from aster.signoff import ToolRun, pex
 from aster.signoff.pex import check_extracted, compare_devices, load_test, run_pex
 from aster.spice import (DeviceTally, flat_device_nets, flat_tally, parasitic_only_nodes,
@@ -453,3 +453,131 @@ def test_multiplier_counts_fingers_and_width():
     assert t.finger_wl == Counter({(4000, 130): 6})
     with pytest.raises(FlowError, match="m="):
         flat_tally(parse_netlist(".subckt t a b c d\nXM a b c d sg13_lv_nmos w=8u l=0.13u m=0.5\n.ends t\n"), "t")
+
+
+# ------------------------------------------------ extraction by composition
+#
+# A small case written under tests/cases/signoff (compose_*): a top "chain"
+# placing two inverters, the inverter's own extracted netlist (its ports in
+# another order), the top's wiring as klayout-pex writes it. No tool runs
+# here except one ngspice load test; the real wiring of the slice is
+# extracted once below (about 8 s), the 64-cell array never.
+
+CHAIN_PORTS = ["IN", "OUT", "VDD", "VSS"]
+CHAIN_SCH = {"cdl": CASES / "compose_top.cdl", "ngspice": CASES / "compose_top.spice"}
+
+
+def _compose(tmp_path, wiring: Path | None = None, cells: dict | None = None):
+    cells = {"inv": CASES / "compose_inv_extracted.spice"} if cells is None else cells
+    return pex.compose("chain", CHAIN_PORTS, CHAIN_SCH["ngspice"], cells,
+                       wiring or CASES / "compose_wiring.spice", tmp_path / "chain_composed.spice")
+
+
+def _wiring_with(tmp_path, old: str, new: str) -> Path:
+    f = tmp_path / "wiring.spice"
+    text = (CASES / "compose_wiring.spice").read_text()
+    assert old in text
+    f.write_text(text.replace(old, new))
+    return f
+
+
+def test_composition_maps_instances_by_name_and_takes_the_wiring(tmp_path):
+    comp = _compose(tmp_path)
+    subs = read_netlist(comp.netlist)
+    assert set(subs) == {"chain", "inv"}
+    assert subs["chain"].ports == CHAIN_PORTS            # the manifest's order
+    assert subs["inv"].ports == ["VSS", "Y", "A", "VDD"]  # klayout-pex's order, kept
+    x = {e.name: (e.nodes, e.model) for e in subs["chain"].elements if e.model}
+    # schematic X0 IN MID VDD VSS inv (A Y VDD VSS) -> extracted order VSS Y A VDD
+    assert x == {"X0": (["VSS", "MID", "IN", "VDD"], "inv"), "X1": (["VSS", "OUT", "MID", "VDD"], "inv")}
+    caps = sorted((tuple(e.nodes), e.params["value"]) for e in subs["chain"].elements if e.model is None)
+    # sub! -> VSS (the nMOS bulks' net), VSS$1 -> VSS, VSS-sub! shorted and left out
+    assert caps == [(("IN", "MID"), "0.01f"), (("MID", "VSS"), "0.3f"), (("OUT", "VSS"), "0.2f"),
+                    (("VDD", "VSS"), "0.05f")]
+    assert (comp.instances, comp.wiring_elements, comp.shorted, comp.substrate_net) == (2, 4, 1, "VSS")
+    assert comp.wiring_nets["VSS$1"] == "VSS" and comp.wiring_nets["sub!"] == "VSS"
+    # judged like any extracted cell
+    chk = check_extracted(comp.netlist, "chain", CHAIN_SCH, CHAIN_PORTS,
+                          {"sg13_lv_nmos": 2, "sg13_lv_pmos": 2, "cap_cmim": 0})
+    assert chk.problems == []
+    assert chk.devices["cdl"]["sg13_lv_nmos"]["extracted"] == 4
+    assert chk.parasitics == {"C": 2 * 2 + 4}
+    assert chk.nets == dict.fromkeys(("extracted", "cdl", "ngspice"), 5)
+    ports = [{"name": p, "use": {"VDD": "power", "VSS": "ground"}.get(p, "signal")} for p in CHAIN_PORTS]
+    assert load_test(comp.netlist, "chain", ports, tmp_path / "load")["passed"]
+
+
+def test_composition_unlabelled_wiring_net_fails(tmp_path):
+    with pytest.raises(FlowError, match=r"without a label .*\$7"):
+        _compose(tmp_path, _wiring_with(tmp_path, "Cext_1 IN MID", "Cext_1 IN \\$7"))
+
+
+def test_composition_wiring_net_not_in_the_top_fails(tmp_path):
+    with pytest.raises(FlowError, match=r"\['STRAY'\] are not nets of the top netlist"):
+        _compose(tmp_path, _wiring_with(tmp_path, "Cext_1 IN MID", "Cext_1 IN STRAY"))
+
+
+def test_composition_missing_cell_netlist_fails(tmp_path):
+    with pytest.raises(FlowError, match="instance X0 of cell inv: no extracted netlist of inv"):
+        _compose(tmp_path, cells={})
+
+
+def test_composition_refuses_bad_inputs(tmp_path):
+    # an extracted cell whose ports are not its cell's
+    bad = tmp_path / "inv.spice"
+    bad.write_text((CASES / "compose_inv_extracted.spice").read_text().replace(
+        ".SUBCKT inv VSS Y A VDD", ".SUBCKT inv VSS Y A"))
+    with pytest.raises(FlowError, match=r"extracted \.subckt inv .* has ports"):
+        _compose(tmp_path, cells={"inv": bad})
+    # a device in the wiring
+    with pytest.raises(FlowError, match="is a device"):
+        _compose(tmp_path, _wiring_with(tmp_path, "Cext_1 IN MID 0.01f",
+                                        "X$9 IN MID VSS VSS sg13_lv_nmos w=1e-06 l=1.3e-07"))
+    # a top with a device of its own
+    top = tmp_path / "top.spice"
+    top.write_text(CHAIN_SCH["ngspice"].read_text().replace(
+        "X1 MID OUT VDD VSS inv", "X1 MID OUT VDD VSS inv\nXMX OUT IN VSS VSS sg13_lv_nmos w=1u l=0.13u"))
+    with pytest.raises(FlowError, match="composition places cells only"):
+        pex.compose("chain", CHAIN_PORTS, top, {"inv": CASES / "compose_inv_extracted.spice"},
+                    CASES / "compose_wiring.spice", tmp_path / "out.spice")
+
+
+def test_extraction_mode_of_a_manifest():
+    assert pex.extraction_mode({"cell": "t"}) == "flat"
+    assert pex.extraction_mode({"cell": "t", "extraction": "composed"}) == "composed"
+    with pytest.raises(FlowError, match="'hier' is not one of"):
+        pex.extraction_mode({"cell": "t", "extraction": "hier"})
+
+
+def test_substrate_net_is_the_nmos_bulks_net():
+    subs = read_netlist(CHAIN_SCH["ngspice"])
+    assert pex.substrate_net(subs, "chain") == "VSS"
+    two = parse_netlist(".subckt t A B C\nXM1 A B C C sg13_lv_nmos w=1u l=0.13u\n"
+                        "XM2 A B C B sg13_lv_nmos w=1u l=0.13u\n.ends t\n")
+    with pytest.raises(FlowError, match="cannot tell the substrate net"):
+        pex.substrate_net(two, "t")
+
+
+def test_slice_wiring_extracts_with_every_net_labelled(built_slice4, tmp_path):
+    """The generator's wiring view of the slice (composed parameters) through
+    klayout-pex: every wiring net is a labelled net of the slice's netlist
+    (or the substrate), and no device is extracted from it."""
+    from conftest import generate
+    params = tmp_path / "slice4c.toml"
+    params.write_text((REPO / "params" / "slice4.toml").read_text()
+                      + '\n[extraction]\nmode = "composed"\n')
+    out = generate(params, tmp_path / "gen")
+    top = "scpa_slice4"
+    assert json.loads((out / f"{top}.json").read_text())["extraction"] == "composed"
+    wiring = out / f"{top}{pex.WIRING_SUFFIX}"
+    ports = [p["name"] for p in json.loads((out / f"{top}.json").read_text())["ports"]]
+    stub = tmp_path / "stub.cdl"
+    stub.write_text(pex.wiring_stub(top, ports))
+    run = run_pex(wiring, stub, top, tmp_path / "run")
+    w = read_netlist(run.netlist)
+    sch = read_netlist(out / f"{top}.spice")
+    top_nets = set(sch[top].ports) | {n for e in sch[top].elements for n in e.nodes}
+    mapping = pex.wiring_nets(w[top], top_nets, "VSS", "slice wiring", out / f"{top}.spice")
+    assert "sub!" in mapping and {"TOP_P", "TOP_N", "EN0", "PHP_P"} <= set(mapping.values())
+    assert set(mapping.values()) <= top_nets
+    assert flat_tally(w, top)[0] == {}

@@ -451,6 +451,40 @@ def _subckt_text(path: Path, cell: str) -> tuple[list[str], list[str]]:
     return subs[cell].ports, lines
 
 
+def wiring_nets(wiring: Subckt, top_nets: set[str], sub_net: str, where: str,
+                schematic: Path | str) -> dict[str, str]:
+    """Node of the wiring's netlist -> net of the top: a top net's name is
+    itself, NAME$k (a piece of NAME joined only through the cells) is NAME,
+    the substrate node is sub_net. A node without a label ($k) or one that is
+    not a net of the top: FlowError. A device in the wiring: FlowError."""
+    nodes = set(wiring.ports)
+    for el in wiring.elements:
+        if el.model is not None:
+            raise FlowError(f"{where}: {el.name} is a device ({el.model}); "
+                            f"the top's wiring holds parasitics only")
+        nodes.update(el.nodes)
+    mapping: dict[str, str] = {}
+    unlabelled, unknown = [], []
+    for n in sorted(nodes):
+        piece = _PIECE.match(n)
+        if n == WIRING_SUBSTRATE:
+            mapping[n] = sub_net
+        elif n in top_nets:
+            mapping[n] = n
+        elif _UNLABELLED.match(n):
+            unlabelled.append(n)
+        elif piece and piece.group(1) in top_nets:
+            mapping[n] = piece.group(1)
+        else:
+            unknown.append(n)
+    if unlabelled:
+        raise FlowError(f"{where}: {len(unlabelled)} net(s) without a label (klayout-pex names "
+                        f"them {unlabelled[:10]}): a shape of the top that carries no net")
+    if unknown:
+        raise FlowError(f"{where}: net(s) {unknown[:10]} are not nets of the top netlist {schematic}")
+    return mapping
+
+
 @dataclass
 class Composition:
     netlist: Path
@@ -478,7 +512,7 @@ def compose(top: str, ports: list[str], schematic: Path, cell_netlists: dict[str
                         f"manifest ports {ports}")
     top_nets = set(ports)
     x_lines: list[str] = []
-    used: dict[str, list[str]] = {}
+    used: dict[str, tuple[list[str], list[str]]] = {}
     for el in sch[top].elements:
         if el.model is None or el.model not in sch:
             raise FlowError(f"{top} holds {el.name} ({el.model or 'a plain element'}) of its own: "
@@ -508,33 +542,7 @@ def compose(top: str, ports: list[str], schematic: Path, cell_netlists: dict[str
         raise FlowError(f"wiring netlist {wiring} has no .subckt {top}")
     if len(w) != 1:
         raise FlowError(f"wiring netlist {wiring} holds .subckt {sorted(w)}; one ({top}) expected")
-    nodes = set(w[top].ports)
-    for el in w[top].elements:
-        if el.model is not None:
-            raise FlowError(f"wiring netlist {wiring}: {el.name} is a device ({el.model}); "
-                            f"the top's wiring holds parasitics only")
-        nodes.update(el.nodes)
-    mapping: dict[str, str] = {}
-    unlabelled, unknown = [], []
-    for n in sorted(nodes):
-        piece = _PIECE.match(n)
-        if n == WIRING_SUBSTRATE:
-            mapping[n] = sub_net
-        elif n in top_nets:
-            mapping[n] = n
-        elif _UNLABELLED.match(n):
-            unlabelled.append(n)
-        elif piece and piece.group(1) in top_nets:
-            mapping[n] = piece.group(1)
-        else:
-            unknown.append(n)
-    if unlabelled:
-        raise FlowError(f"wiring of {top} ({wiring}): {len(unlabelled)} net(s) without a label "
-                        f"(klayout-pex names them {unlabelled[:10]}): a shape of the top that "
-                        f"carries no net")
-    if unknown:
-        raise FlowError(f"wiring of {top} ({wiring}): net(s) {unknown[:10]} are not nets of the "
-                        f"top netlist {schematic}")
+    mapping = wiring_nets(w[top], top_nets, sub_net, f"wiring of {top} ({wiring})", schematic)
     c_lines: list[str] = []
     shorted = 0
     for el in w[top].elements:

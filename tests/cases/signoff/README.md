@@ -16,6 +16,13 @@ Written for tests/test_signoff_*.py; each file's role:
 - `spice_*.sp`, `spice_schematic_small.cdl`: small netlists for the SPICE
   reader and the extraction comparison (the CDL is spice_schematic_small.sp
   with M element lines: the check compares with both).
+- `compose_*`: a small case of the extraction by composition: the top's
+  ngspice netlist and CDL (`compose_top.spice`, `.cdl`: two inverters in a
+  chain), the inverter's extracted netlist with its ports in another
+  order (`compose_inv_extracted.spice`) and the top's wiring as
+  klayout-pex writes it (`compose_wiring.spice`: labelled nets, a second
+  piece of VSS, the substrate node `sub!`). Written here, not copied from
+  runs.
 - `tinyn*.cdl`: the schematic netlists of the three tinyn .lvsdb fixtures in
   tests/fixtures/signoff/ (the LVS judge reads the netlist the deck compared
   for the MOS finger counts).
