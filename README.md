@@ -298,6 +298,46 @@ The switch sizes are the measured starting point of the hand-over issue
   numbers' decimal text, no rounding), and the nets touching devices are
   counted. One extraction (the tool's nominal stack) is used at every
   device corner: no RC corners are extracted.
+- Extraction by composition (`[extraction] mode = "composed"` in the
+  parameters; "flat", the default, when the table is absent). A flat
+  2.5D extraction of 2 x 64 gated cells had not ended after 29 minutes,
+  so such a top is composed: the generator writes the top manifest's
+  `"extraction": "composed"` and `<top>.wiring.gds`, the top's own shapes
+  (no instances) with a label of its net on every metal shape that carries
+  one (datatype 25, the net labels of the kit's LVS deck and of
+  klayout-pex, Metal1 to TopMetal2); the step extracts that wiring with
+  klayout-pex (same options, a stub schematic), takes each placed cell's
+  own flat extraction, and writes `<top>_composed_pex_netlist.spice`: an
+  X line per instance of the top's ngspice netlist, of the cell's
+  extracted `.subckt`, connected by port name; the wiring's capacitors on
+  the top's nets (a net in pieces joined only through the cells, NET$k,
+  is NET; the wiring's substrate node, `sub!`, is the net of the nMOS
+  bulks); each placed cell's extracted `.subckt` once. An unlabelled
+  wiring net, a wiring net that the top netlist lacks, a placed cell
+  without an extracted netlist are errors. The composed netlist is judged
+  like any cell's (fingers, sizes, total W, floating nodes, net count,
+  ngspice load test). Lost against a flat extraction: the coupling of the
+  top's wiring to the cells' inner shapes and between cells (each is
+  extracted alone), and where a top shape lies on a cell's shape of the
+  same net both extractions count that area (neither shields the other).
+  Measured on slice4 (`python -m aster pex` on slice4 and on a scratch
+  copy with the composed mode, the same code; sums over the flattened
+  netlists by a scratch script): total
+  parasitic capacitance on TOP_P 17.9 fF flat, 33.9 fF composed; on the
+  phase lines 19 to 21 fF flat, 32 to 34 fF composed (their coupling
+  PHP_P-PHNB_P 10.1 fF, 20.0 fF: the top's spans run on the cells' own
+  phase lines); VSS 198 fF, 304 fF; the probed switch gates within 1 %.
+  At the bench (typical, code 4, `aster.bench.run`'s plan and runs,
+  scratch script): flat 6.274 dBm, P_s 11.264 mW, DE 37.64 %, P_drv
+  12.417 mW, gaps 42.71 / 39.76 ps; composed 6.282 dBm, 11.260 mW,
+  37.73 %, 12.415 mW, 42.67 / 39.66 ps (slow and fast, code 4: within
+  0.01 dB, 0.12 points of DE and 0.6 ps as well). On a scratch 2 x 64
+  slice (cells_per_side 64, 8 x 8 decoder, composed) the whole step took
+  603 s (`time python -m aster pex`, 2 heavy slots, beside another
+  extraction for its first 6 minutes): scpa_dec 389 s, scpa_cell 23 s,
+  scpa_unit 11 s, each standard cell 6 to 8 s, the top's wiring 27 s, the
+  composition 0.1 s, the load test of the composed netlist (128 cells,
+  4575 + 5471 fingers, 23422 capacitors) 175 s; it passed.
 - The extracted netlist does not set the MOS models' `pre_layout`, so its
   default of 1 stands in the extracted runs. klayout-pex extracts the
   wiring above the devices but not, as far as its netlist shows, the gate
