@@ -581,3 +581,74 @@ def test_slice_wiring_extracts_with_every_net_labelled(built_slice4, tmp_path):
     assert "sub!" in mapping and {"TOP_P", "TOP_N", "EN0", "PHP_P"} <= set(mapping.values())
     assert set(mapping.values()) <= top_nets
     assert flat_tally(w, top)[0] == {}
+
+
+def _chain_design(root: Path) -> Path:
+    """root/build/slice4 holding the chain case as the generator would write
+    it (the GDS files are stand-ins: the tools are stood in for below)."""
+    d = root / "build" / "slice4"
+    d.mkdir(parents=True)
+    use = {"VDD": "power", "VSS": "ground"}
+    for cell, ports, subcells, devices, extra in (
+            ("chain", CHAIN_PORTS, ["inv"], {"sg13_lv_nmos": 2, "sg13_lv_pmos": 2, "cap_cmim": 0},
+             {"extraction": "composed"}),
+            ("inv", ["A", "Y", "VDD", "VSS"], [], {"sg13_lv_nmos": 1, "sg13_lv_pmos": 1, "cap_cmim": 0}, {})):
+        (d / f"{cell}.json").write_text(json.dumps({
+            "cell": cell, "subcells": subcells, "devices": devices, **extra,
+            "ports": [{"name": p, "direction": "inout", "use": use.get(p, "signal")} for p in ports]}))
+        (d / f"{cell}.gds").write_bytes(b"stand-in")
+        (d / f"{cell}.cdl").write_text(CHAIN_SCH["cdl"].read_text())
+        (d / f"{cell}.spice").write_text(CHAIN_SCH["ngspice"].read_text())
+    (d / f"chain{pex.WIRING_SUFFIX}").write_bytes(b"stand-in")
+    return d
+
+
+def test_step_composes_a_top_that_says_so(tmp_path, monkeypatch):
+    """The step on a design whose top manifest says "composed": the other
+    cells extracted flat, the top not; the wiring extracted; the composed
+    netlist judged and named as the top's netlist, with its inputs among the
+    products. klayout-pex is stood in for by the case's netlists."""
+    d = _chain_design(tmp_path)
+    monkeypatch.setenv("ASTER_BUILD", str(tmp_path / "build"))
+    flat_calls, wiring_calls = [], []
+
+    def fake_extract(design, cell, man, out_dir):
+        flat_calls.append(cell)
+        net = out_dir / cell / "inv_k25d_pex_netlist.spice"
+        net.parent.mkdir(parents=True)
+        net.write_text((CASES / "compose_inv_extracted.spice").read_text())
+        return {"passed": True, "netlist": str(net), "problems": [], "seconds": 1.0, "devices": {},
+                "pre_layout": {"set_in_netlist": False, "model_default": {}}, "parasitics": {},
+                "load_test": {"passed": True, "seconds": 0.1}}
+
+    def fake_wiring(design, top, ports, out_dir):
+        wiring_calls.append((top, ports))
+        net = out_dir / top / "wiring" / "chain_k25d_pex_netlist.spice"
+        net.parent.mkdir(parents=True)
+        net.write_text((CASES / "compose_wiring.spice").read_text())
+        return pex.PexRun(net, net.parent, 2.0, 0)
+
+    monkeypatch.setattr(pex, "top_cell", lambda design, manifests: "chain")
+    monkeypatch.setattr(pex, "extract_cell", fake_extract)
+    monkeypatch.setattr(pex, "run_wiring", fake_wiring)
+    buf = io.StringIO()
+    with contextlib.redirect_stdout(buf):
+        rc = pex.step("slice4")
+    out = buf.getvalue()
+    rep = json.loads((d / "pex" / "report.json").read_text())
+    assert rc == 0 and rep["passed"], rep["problems"]
+    assert flat_calls == ["inv"] and wiring_calls == [("chain", CHAIN_PORTS)]
+    assert rep["extraction"] == "composed"
+    top = rep["cells"]["chain"]
+    assert rep["netlist"] == top["netlist"] and top["netlist"].endswith("chain_composed_pex_netlist.spice")
+    assert top["composition"]["instances"] == 2 and top["composition"]["substrate_net"] == "VSS"
+    assert top["load_test"]["passed"] and top["problems"] == []
+    assert {"chain.wiring.gds", "pex/chain/wiring/chain_k25d_pex_netlist.spice",
+            "pex/chain/chain_composed_pex_netlist.spice", "pex/inv/inv_k25d_pex_netlist.spice"} <= set(rep["products"])
+    assert re.search(r"^pex: chain: passed; .*composed of 2 instances and its wiring", out, re.M), out
+    # without its wiring view the step refuses before any tool runs
+    (d / f"chain{pex.WIRING_SUFFIX}").unlink()
+    flat_calls.clear()
+    with pytest.raises(FlowError, match="chain.wiring.gds"):
+        pex.step("slice4")
+    assert flat_calls == []
