@@ -9,9 +9,10 @@ cap_cmim device (the kit model, with its corners and series resistance) and
 leaves its plate-to-plate capacitance out of the parasitics; without it,
 klayout-pex 0.6.12 writes the MIM as a plain capacitor (35.44 fF for a
 4.8 um square, measured) and no cap_cmim device. run_pex returns the
-extracted netlist (run_dir/<cell>__<cell>/<cell>_k25d_pex_netlist.spice). The run is an
-error (FlowError) when the tool exits non-zero, its log lacks the line that
-names the written netlist, or the netlist is missing or empty.
+extracted netlist (run_dir/<cell>__<cell>/<cell>_k25d_pex_netlist.spice;
+the flattened copy is named <cell>.gds). The run is an error (FlowError)
+when the tool exits non-zero, its log lacks the line that names the
+written netlist, or the netlist is missing or empty.
 
 klayout-pex runs the kit LVS deck itself, without simplification, so every
 gate finger stays a device of its own: on the slice its compare reported
