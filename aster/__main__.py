@@ -2,7 +2,7 @@
 
     python -m aster STEP [--design NAME]
 
-STEP is drc, lvs, pex, sim or check. Each step reads build/<design>/,
+STEP is drc, lvs, pex, sim, em (the current-density check) or check. Each step reads build/<design>/,
 writes build/<design>/<step>/report.json and prints its verdict. The
 exit status is the step's; a step that cannot run or decide exits 2.
 """
@@ -11,7 +11,9 @@ from __future__ import annotations
 import argparse
 import importlib
 import sys
+import time
 
+from . import build as build_mod
 from .paths import FlowError, build_dir
 
 STEPS = {
@@ -19,6 +21,7 @@ STEPS = {
     "lvs": "aster.signoff.lvs",
     "pex": "aster.signoff.pex",
     "sim": "aster.bench.run",
+    "em": "aster.signoff.em",
     "check": "aster.gate",
 }
 
@@ -30,6 +33,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--design", default="slice4")
     args = ap.parse_args(argv)
     module = importlib.import_module(STEPS[args.step])
+    build_mod.STEP_STARTED = time.monotonic()
     # A report left from an earlier run must never stand for this one.
     stale = build_dir(args.design) / args.step / "report.json"
     stale.unlink(missing_ok=True)
@@ -41,6 +45,7 @@ def main(argv: list[str] | None = None) -> int:
     if not isinstance(rc, int):
         print(f"{args.step}: FAILED (step returned {rc!r}, not an exit code)", file=sys.stderr)
         return 2
+    print(f"{args.step}: wall time {time.monotonic() - build_mod.STEP_STARTED:.1f} s")
     return rc
 
 
