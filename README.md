@@ -338,7 +338,13 @@ The switch sizes are the measured starting point of the hand-over issue
   extraction for its first 6 minutes): scpa_dec 389 s, scpa_cell 23 s,
   scpa_unit 11 s, each standard cell 6 to 8 s, the top's wiring 27 s, the
   composition 0.1 s, the load test of the composed netlist (128 cells,
-  4575 + 5471 fingers, 23422 capacitors) 175 s; it passed.
+  4575 + 5471 fingers, 23422 capacitors) 175 s; it passed. On the array
+  (a scratch copy of params/pa64.toml with the composed mode, at the merge
+  of main into this branch) the step took 524 s and passed: scpa_dec
+  361 s, scpa_cell 20 s, the top's wiring 48 s (its TOP_P/TOP_N bridges
+  come out as pieces TOP_N$1 ... joined through the cells; 199 of its 4410
+  capacitors joined two pieces of one net and were left out), the load
+  test 158 s (limit 300 s).
 - The extracted netlist does not set the MOS models' `pre_layout`, so its
   default of 1 stands in the extracted runs. klayout-pex extracts the
   wiring above the devices but not, as far as its netlist shows, the gate
