@@ -126,7 +126,7 @@ WIRING_SUBSTRATE = "sub!"
 _UNLABELLED = re.compile(r"^\\?\$\d+$")           # $12 (written \$12)
 _PIECE = re.compile(r"^(.+?)\\?\$\d+$")           # VSS$1: a second piece of VSS
 NMOS_MODELS = frozenset({"sg13_lv_nmos", "sg13_hv_nmos"})
-LOAD_TIMEOUT_S = 300.0
+LOAD_TIMEOUT_S = 900.0   # the composed 2 x 64 array took 158-175 s (8 cores, shared)
 _WROTE = "Wrote expanded netlist to"
 
 
