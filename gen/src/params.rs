@@ -96,8 +96,11 @@ pub struct ArraySection {
 #[derive(Clone, Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct GridSection {
-    /// TopMetal2 bus of each rail along each row.
+    /// TopMetal2 bus of VDD and of VSS along each row.
     pub bus_w_nm: i64,
+    /// TopMetal2 bus of VDRV along each row (it lies between the phase
+    /// lines and the VSS bus, which leaves it less room).
+    pub vdrv_bus_w_nm: i64,
     /// TopMetal1 spine of each rail at each end of the rows.
     pub spine_w_nm: i64,
     /// TopMetal2 strap of each rail along the bottom edge (the rail's pin).
@@ -202,6 +205,7 @@ pub struct ArrayParams {
     /// Cells a row a side (cells_per_side / rows).
     pub cols: usize,
     pub bus_w: i64,
+    pub vdrv_bus_w: i64,
     pub spine_w: i64,
     pub strap_w: i64,
     pub top_bar_w: i64,
@@ -447,6 +451,7 @@ fn check_array(n: i64, rows: i64, g: &GridSection) -> Result<ArrayParams, ParamE
     let two_g = 2 * rules::GRID.v;
     for (name, w, min, max) in [
         ("grid.bus_w_nm", g.bus_w_nm, &rules::TM2_A, Some(&rules::TM2_BR_W)),
+        ("grid.vdrv_bus_w_nm", g.vdrv_bus_w_nm, &rules::TM2_A, Some(&rules::TM2_BR_W)),
         ("grid.strap_w_nm", g.strap_w_nm, &rules::TM2_A, None),
         ("grid.spine_w_nm", g.spine_w_nm, &rules::TM1_A, Some(&rules::SLT_C)),
         ("grid.top_bar_w_nm", g.top_bar_w_nm, &rules::TM1_A, Some(&rules::SLT_C)),
@@ -468,6 +473,7 @@ fn check_array(n: i64, rows: i64, g: &GridSection) -> Result<ArrayParams, ParamE
         rows: rows as usize,
         cols: (n / rows) as usize,
         bus_w: g.bus_w_nm,
+        vdrv_bus_w: g.vdrv_bus_w_nm,
         spine_w: g.spine_w_nm,
         strap_w: g.strap_w_nm,
         top_bar_w: g.top_bar_w_nm,

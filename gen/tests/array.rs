@@ -152,19 +152,21 @@ fn array_parameters_are_checked() {
         assert!(e.contains("array.rows"), "{rows}: {e}");
     }
     // widths just under the metal's minimum, just over TM2.bR's width, off the grid
-    let e = with(&t, "bus_w_nm = 3700", "bus_w_nm = 1990").unwrap_err();
+    let e = with(&t, "bus_w_nm = 5000", "bus_w_nm = 1990").unwrap_err();
     assert!(e.contains("grid.bus_w_nm") && e.contains("TM2.a"), "{e}");
-    let e = with(&t, "bus_w_nm = 3700", "bus_w_nm = 5010").unwrap_err();
+    let e = with(&t, "vdrv_bus_w_nm = 2400", "vdrv_bus_w_nm = 1990").unwrap_err();
+    assert!(e.contains("grid.vdrv_bus_w_nm") && e.contains("TM2.a"), "{e}");
+    let e = with(&t, "bus_w_nm = 5000", "bus_w_nm = 5010").unwrap_err();
     assert!(e.contains("TM2.bR"), "{e}");
-    let e = with(&t, "spine_w_nm = 12000", "spine_w_nm = 1630").unwrap_err();
+    let e = with(&t, "spine_w_nm = 20000", "spine_w_nm = 1630").unwrap_err();
     assert!(e.contains("TM1.a"), "{e}");
-    let e = with(&t, "spine_w_nm = 12000", "spine_w_nm = 30010").unwrap_err();
+    let e = with(&t, "spine_w_nm = 20000", "spine_w_nm = 30010").unwrap_err();
     assert!(e.contains("Slt.c"), "{e}");
     let e = with(&t, "top_bar_w_nm = 12000", "top_bar_w_nm = 12005").unwrap_err();
     assert!(e.contains("grid"), "{e}");
     // limits themselves pass
-    with(&t, "bus_w_nm = 3700", "bus_w_nm = 2000").unwrap();
-    with(&t, "spine_w_nm = 12000", "spine_w_nm = 1640").unwrap();
+    with(&t, "bus_w_nm = 5000", "bus_w_nm = 2000").unwrap();
+    with(&t, "spine_w_nm = 20000", "spine_w_nm = 1640").unwrap();
     // rows without [grid], [grid] without rows
     let e = with(&t, "[grid]", "[nogrid]").unwrap_err();
     assert!(e.contains("nogrid") || e.contains("[grid] is not"), "{e}");

@@ -534,7 +534,8 @@ pub fn array_cell(p: &ValidParams, lib: &Library, cell: &Arc<Block>, dec: &Arc<B
         for (net, rail) in &cell_rails {
             let (sy0, sy1) = stack_y(net, *rail, &keep);
             let cy = y + (sy0 + sy1) / 2;
-            let (by0, by1) = (cy - a.bus_w / 2, cy + a.bus_w / 2);
+            let bw = bus_w(&a, net);
+            let (by0, by1) = (cy - bw / 2, cy + bw / 2);
             let xl = spine_x(net, false);
             let xr = spine_x(net, true) + a.spine_w;
             b.draw_net(Layer::TopMetal2, Rect::new(xl, by0, xr, by1), net);
@@ -562,7 +563,7 @@ pub fn array_cell(p: &ValidParams, lib: &Library, cell: &Arc<Block>, dec: &Arc<B
         // spines from the strap up to the last row's bus
         let (_, rail) = cell_rails.iter().find(|(n, _)| n == net).unwrap();
         let (_, sy1b) = stack_y(net, *rail, &keep);
-        let top = row_y[rows - 1] + (stack_y(net, *rail, &keep).0 + sy1b) / 2 + a.bus_w / 2;
+        let top = row_y[rows - 1] + (stack_y(net, *rail, &keep).0 + sy1b) / 2 + bus_w(&a, net) / 2;
         // (from the bottom edge: the decoder's rails land on them there)
         for right in [false, true] {
             let sx = spine_x(net, right);
@@ -714,7 +715,7 @@ pub fn array_cell(p: &ValidParams, lib: &Library, cell: &Arc<Block>, dec: &Arc<B
             paths.push(element(&format!("gutter_stack_{net}_{}", layer.name()), net, "vias", *layer, *count, 1.0));
         }
         // the bus of a row is fed from both ends
-        paths.push(element(&format!("bus_{net}"), net, "strap", Layer::TopMetal2, a.bus_w, (cells_row / 2) as f64));
+        paths.push(element(&format!("bus_{net}"), net, "strap", Layer::TopMetal2, bus_w(&a, net), (cells_row / 2) as f64));
         paths.push(element(&format!("bus_spine_{net}_TopVia2"), net, "vias", Layer::TopVia2, bus_tv2, (cells_row / 2) as f64));
         // a spine carries the ends of every row's bus
         paths.push(element(&format!("spine_{net}"), net, "strap", Layer::TopMetal1, a.spine_w, (rows * cells_row / 2) as f64));
@@ -754,6 +755,15 @@ pub fn array_cell(p: &ValidParams, lib: &Library, cell: &Arc<Block>, dec: &Arc<B
         "elements": paths,
     })));
     Ok(b)
+}
+
+/// Width of a rail's TopMetal2 bus.
+fn bus_w(a: &ArrayParams, net: &str) -> i64 {
+    if net == "VDRV" {
+        a.vdrv_bus_w
+    } else {
+        a.bus_w
+    }
 }
 
 fn via_side(lo: Layer, hi: Layer) -> i64 {

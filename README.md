@@ -2,12 +2,16 @@
 
 A 2.2 GHz differential switched-capacitor PA and the capless LDO that feeds
 its switch rail, as one hand-over IP on IHP SG13G2. This checkout holds the
-flow and the PA's cells: the gated unit cell with its switch drivers, the
-thermometer decoder and their standard cells, assembled into a
-differential slice of 4 gated cells a side, from typed parameters through
-a Rust generator to the kit's DRC and LVS, parasitic extraction,
-post-layout ngspice benches at three corners, and the specification gate
-with its unmet list. The 64-cell array is the next issue's.
+flow and the PA core: the gated unit cell with its switch drivers, the
+thermometer decoder and their standard cells, assembled into the 64-cell
+PA of the brief laid out whole (`scpa_pa64`, 2 x 64 gated cells, the
+default design) and into a differential slice of 4 gated cells a side
+(`scpa_slice4`, the quick design the tests sign off whole), from typed
+parameters through a Rust generator to the kit's DRC and LVS, parasitic
+extraction, ngspice benches, the current-density check of the PA's supply
+grid, and the specification gate with its unmet list. The use-case-1 rows
+on the extracted PA at three corners are the next issue's; the
+non-overlap generator and the LDO are not built.
 
 ## Two commands
 
@@ -15,26 +19,36 @@ On a fresh machine of the project's kind (Debian 13 with the process kit
 in `$PDK_ROOT`, ngspice, KLayout, Rust and pyenv's Python 3.11 and 3.12),
 each of these does all set-up it needs (Python venvs, the Rust build):
 
-    make          # the main job: generate, sign off and gate the default design (slice4)
-    make test     # the tests: Rust tests, the whole sign-off (its gate must pass), Python tests and planted faults
+    make          # the main job: generate, sign off and gate the default design (pa64, the 64-cell PA)
+    make test     # the tests: Rust tests, the whole sign-off of the quick design slice4 (its gate
+                  # must pass), the layout sign-off of pa64 (DRC, LVS, extraction), Python tests and planted faults
 
-`.ci/run` installs the Debian packages the flow calls and runs `make test`'s
-targets (test-rust, check, test-python) one by one. It prints the machine's
+`make` on pa64 takes about half an hour on 8 cores, most of it the
+extracted benches (one extracted run at code 64 took 775 s); on 2 cores
+its benches alone would take about 40 minutes, so `make test` signs off
+the PA's layout (`make layout`: each of DRC, LVS and extraction must pass)
+and runs the benches, the current-density check and the gate on the
+quick design. `.ci/run` installs the Debian packages the flow calls and
+runs `make test`'s targets (test-rust, test-quick, test-layout,
+test-python) one by one. It prints the machine's
 core count first and, at the end, a table of its parts (package check, Rust
-tests, sign-off, Python tests) with their seconds and the total; it fails
+tests, the quick design's sign-off, the PA's layout sign-off, Python tests)
+with their seconds and the total; it fails
 when a part fails or the total exceeds 60 minutes (3600 s, fixed in
 `.ci/timing.sh`; tests/test_ci_timing.py sets the start back 3601 s and
 3599 s).
 
 ## Flow
 
-    params/slice4.toml           typed parameters (unit cell, array, bench)
+    params/pa64.toml             typed parameters (unit cell, drivers, decoder, array, grid,
+    params/slice4.toml             extraction, bench)
       -> gen/ (Rust: aster-gen)  rule and layer tables, devices, cells built with the
                                  placement and routing helpers, one library of cells, views
-      -> build/slice4/           <cell>.gds .lef .spice .cdl .json for every cell of the
+      -> build/<design>/         <cell>.gds .lef .spice .cdl .json for every cell of the
                                  library (scpa_unit, the INV and NAND2 sizes, scpa_cell,
-                                 scpa_dec, scpa_slice4); a GDS holds its sub-cells
-      -> drc, lvs, pex           python -m aster drc|lvs|pex   (build/slice4/<step>/report.json)
+                                 scpa_dec, and the top scpa_pa64 or scpa_slice4); a GDS
+                                 holds its sub-cells; a composed top also <top>.wiring.gds
+      -> drc, lvs, pex           python -m aster drc|lvs|pex   (build/<design>/<step>/report.json)
       -> sim                     python -m aster sim           (ngspice benches, results.json)
       -> em                      python -m aster em            (current density of the supply grid)
       -> refcheck                python -m aster refcheck      (P_out, DE at n = N against an independent model)
