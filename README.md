@@ -72,7 +72,96 @@ and wired by `route` (straps, buses at the rule table's pitch, via stacks,
 a one-row channel router); every writer (GDS, LEF, netlists, manifest,
 dumps) reads the cells from the library.
 
-## The design (params/slice4.toml)
+## The 64-cell PA (params/pa64.toml, the default design)
+
+`scpa_pa64` (`gen/src/cells/array.rs`), 954.22 x 236.13 um: 64 gated cells
+(`scpa_cell`) a side in 4 rows of 16, both sides in every row (P half
+left, N half right), the thermometer decoder `scpa_dec` (8 x 8, code bits
+B0..B6) at the bottom, a routing channel below every row. Cell k (row
+k / 16, column k % 16) of both sides takes EN_k.
+
+- Feed gutters: every cell has a 3.0 um gutter at each of its ends
+  (4.3 um between the two middle cells of a half, which also carries the
+  phase trunks). In each gutter, at each of the row's three Metal1 rails,
+  a via stack from Metal1 to TopMetal2 (16 Via1..Via4, 4 TopVia1, 1
+  TopVia2); VDRV's stack stands above the phase lines on a Metal1 riser.
+  So every cell's rails (1 um VDD, 2 um VSS, 1 um VDRV, all Metal1, drawn
+  in the cells of part 1a) carry at most half the cell's current. The
+  gutter's width comes from the cell: the stack keeps the cells' Metal2..
+  Metal4 and phase lines by Mn.e, the bottom plates (Metal5) by Mn.e and
+  the top plates (TopMetal1) by TM1.b.
+- Grid: a TopMetal2 bus a rail a row over its stacks (VDD and VSS 5 um,
+  VDRV 2.4 um), each from the rail's TopMetal1 spine at the left end of the
+  rows to its spine at the right end (20 um, TopVia2 arrays at both ends),
+  the spines joined by TopMetal2 straps (20 um) along the bottom edge,
+  which are the pins VDD, VSS and VDRV. The decoder's rails land on the
+  VDRV and VSS spines (Metal1 to TopMetal1).
+- Phases: the PHP and PHNB lines of a side (Metal4, across the cells) are
+  joined across the gutters of their half row and fed in the middle of it
+  by a Metal5 trunk a phase, which runs from the bottom edge (the pins
+  PHP_P, PHNB_P, PHP_N, PHNB_N) through the middle gutter of the side up to
+  the last row, with a Via4 onto its line in every row.
+- EN: channel 0 (`route::channel`, Metal4 tracks, Metal3 verticals) takes
+  the 64 EN pins of the decoder; those of row 0 go to its cells, the 48
+  others to Metal3 lines in the EN gutter between the halves, which rise
+  to the channel of their row (passing the channels below straight
+  through). A line keeps a wire, a space and a via landing from every
+  decoder pin of another net (the router separates verticals that face
+  each other by one track, which was too little: Metal3 and Via3 spacing
+  errors at the first try).
+- Outputs: the top plates of a side are joined in each row by two
+  TopMetal1 bridges across every gutter (above and below the VDD stack's
+  landing), the rows by 12 um TopMetal1 bars at 4 columns a side, which
+  rise above the last row to the side's 20 um TopMetal1 output strap on
+  the top edge (the pins TOP_P and TOP_N).
+- Probes: the switch gates of the cell next to the phase trunk in row 0
+  ("near", GP_PNEAR, GN_PNEAR ...) and of the last cell of the last row
+  ("far", GP_PFAR ...) of each side, on the cells' Metal3 pins.
+- Tests (`gen/tests/array.rs`): ports and probes, EN and position of every
+  cell; the flattened metal joins no two nets and each port is one piece
+  (the check catches a planted TopMetal2 bar across two buses and a
+  removed Via4 of a trunk; the first layout had the VSS spine's foot
+  above the decoder's VSS rail: VSS was two pieces of metal that kit LVS,
+  joining them through the substrate, did not report); the current paths;
+  the [array] rows and [grid] width checks.
+
+The current paths of the grid and the outputs are in the top manifest
+(`current_paths`: every strap and via array with the cells whose current
+it carries, conservatively: a gutter stack one cell, a bus the 16 cells of
+its half row, a spine and a strap 64 cells); `python -m aster em` holds
+them against "SG13G2 Process Specification", section 2.15, with the
+bench's currents (section "Sign-off", "Current density").
+
+Extraction of the array is composed (`[extraction] mode = "composed"`,
+section "Sign-off"): the cells' own flat extractions and the extraction of
+the array's wiring.
+
+The bench network's r_x (params/pa64.toml [bench]) is 3 ohm, from a sweep
+on the schematic of a 64-cell-a-side slice (the same cells and network,
+typical corner, code 64; a scratch params file and script of the bench
+helper, not committed, calling the bench's own plan and simulate):
+
+| r_x (ohm) | match Q | P_out (dBm) | P_s (mW) | DE (%) | P_drv (mW) | i_sw avg / peak (mA) | least gap (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| 1.5 | 3.96 | 19.44 | 213.9 | 41.13 | 149.9 | 213.9 / 384.3 | 34.51 |
+| 2.26 | 3.17 | 19.86 | 218.9 | 44.28 | 148.8 | 218.9 / 373.2 | 34.99 |
+| 2.6 | 2.94 | 19.96 | 222.2 | 44.63 | 148.3 | 222.2 / 373.8 | 35.13 |
+| 3 | 2.71 | 20.05 | 226.9 | 44.56 | 147.8 | 226.9 / 377.8 | 35.23 |
+| 3.5 | 2.48 | 20.11 | 233.2 | 44.01 | 147.2 | 233.2 / 384.0 | 35.30 |
+| 4.5 | 2.13 | 20.16 | 246.0 | 42.13 | 146.2 | 246.0 / 397.3 | 35.35 |
+| 6 | 1.78 | 20.09 | 263.4 | 38.71 | 144.9 | 263.4 / 418.9 | 35.28 |
+| 10 | 1.22 | 19.58 | 295.8 | 30.66 | 142.6 | 295.8 / 462.8 | 34.90 |
+
+3 ohm keeps DE at the top of the curve with a lower match Q and a smaller
+Cm than 2.26..2.6 ohm (|X| of the array is 2.26 ohm). Settling: 12 instead
+of 6 skipped periods moved P_out by less than 0.002 dB and DE by less
+than 0.03 points (2.6 and 3 ohm). The driver rail draws about 148 mW
+beside P_s (not in DE). The switch rail's peak current was 0.38 A, not
+the 0.9 A the issue's starting facts gave for ideal drive.
+
+PA_FIGURES_PLACEHOLDER
+
+## The quick design (params/slice4.toml)
 
 - `scpa_unit`, 20.01 x 20.01 um: one sg13_lv_pmos (16 fingers x 5 um,
   L 0.13 um) and one sg13_lv_nmos (8 x 4 um) inverter whose drains drive the
@@ -377,8 +466,11 @@ The switch sizes are the measured starting point of the hand-over issue
   0.16 to 0.36 um and 1 mA/um above, Metal2..Metal5 0.6 mA for 0.2 to
   0.3 um and 2 mA/um above, TopMetal1 15 and TopMetal2 16 mA/um, 0.3 mA a
   contact, 0.4 mA a Via1..Via4, 1.4 mA a TopVia1, 10 mA a TopVia2. An
-  element's current is its share of the cells times the per-cell current
-  of its net from the bench (results.json), the greatest over every run.
+  element's current is its number of cells times the per-cell current
+  of its net from the bench (results.json), at most the whole net's: per
+  cell is over the cells the run's code n enables (2 n on the rails, n on
+  an output), so every cell an element serves is taken as enabled; the
+  greatest over every run is judged.
   The table's limits are for 11 years at 105 C from electromigration
   measurements; supply nets are judged on the average current, the output
   nets (AC) on the RMS; the peak is computed and printed but not judged
