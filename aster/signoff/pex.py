@@ -612,17 +612,8 @@ def compose_cell(design: str, top: str, man: dict, out_dir: Path, cells: dict[st
         if not cells[c]["passed"]:
             problems.append(f"placed cell {c}: its own extraction failed its checks")
     return {
-        "passed": not problems,
+        **_cell_entry(comp.netlist, chk, load, problems, wiring.seconds),
         "extraction": "composed",
-        "netlist": str(comp.netlist.resolve()),
-        "devices": chk.devices,
-        "ports": chk.ports,
-        "parasitics": chk.parasitics,
-        "device_nets": chk.nets,
-        "pre_layout": chk.pre_layout,
-        "load_test": load,
-        "problems": problems,
-        "seconds": round(wiring.seconds, 2),
         "composition": {
             "wiring_gds": str(wiring_view(design, top).resolve()),
             "wiring_netlist": str(wiring.netlist.resolve()),
@@ -657,9 +648,15 @@ def extract_cell(design: str, cell: str, man: dict, out_dir: Path) -> dict:
     problems = list(chk.problems)
     if not load["passed"]:
         problems.append(f"ngspice load test failed: exit {load['exit_code']}, {load['errors'][:3]}")
+    return _cell_entry(run.netlist, chk, load, problems, run.seconds)
+
+
+def _cell_entry(netlist: Path, chk, load: dict, problems: list[str], seconds: float) -> dict:
+    """A cell's entry of the report: its extracted netlist, what
+    check_extracted found, the load test and the problems."""
     return {
         "passed": not problems,
-        "netlist": str(run.netlist.resolve()),
+        "netlist": str(Path(netlist).resolve()),
         "devices": chk.devices,
         "ports": chk.ports,
         "parasitics": chk.parasitics,
@@ -667,7 +664,7 @@ def extract_cell(design: str, cell: str, man: dict, out_dir: Path) -> dict:
         "pre_layout": chk.pre_layout,
         "load_test": load,
         "problems": problems,
-        "seconds": round(run.seconds, 2),
+        "seconds": round(seconds, 2),
     }
 
 

@@ -397,16 +397,7 @@ pub fn array_cell(p: &ValidParams, lib: &Library, cell: &Arc<Block>, dec: &Arc<B
         }
         Ok(sides)
     };
-    let en_pins_above = |row: &Vec<Vec<Instance>>| -> Result<Vec<ChannelPin>, String> {
-        let mut v = Vec::new();
-        for side in row {
-            for inst in side {
-                let (l, r) = inst.pin("EN")?;
-                v.push(ChannelPin::new(inst.net("EN").unwrap(), r.cx(), l, r.y0, Side::Above));
-            }
-        }
-        Ok(v)
-    };
+    let en_pins_above = |row: &Vec<Vec<Instance>>| super::slice::en_pins_above(row);
     let line_of = |k: usize| -> usize { k - cols }; // EN line index of net k (k >= cols)
     let far = 10_000_000;
     let mut row_y: Vec<i64> = Vec::new();

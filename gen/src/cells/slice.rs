@@ -109,6 +109,20 @@ fn cell_conns(side: &str, i: usize) -> Conns {
     ]
 }
 
+/// The EN pins of rows of gated cells as channel pins from above (each
+/// on its cell's EN net); the slice and the array route them so.
+pub fn en_pins_above(rows: &[Vec<Instance>]) -> Result<Vec<ChannelPin>, String> {
+    let mut v = Vec::new();
+    for row in rows {
+        for inst in row {
+            let (l, r) = inst.pin("EN")?;
+            let net = inst.net("EN").ok_or_else(|| format!("instance {}: EN unconnected", inst.name))?;
+            v.push(ChannelPin::new(net, r.cx(), l, r.y0, Side::Above));
+        }
+    }
+    Ok(v)
+}
+
 /// Width of the two margin straps (as wide as the rails they join).
 fn strap_w() -> i64 {
     RAIL_H
@@ -172,16 +186,7 @@ pub fn slice_cell(p: &ValidParams, cell: &Arc<Block>, dec: &Arc<Block>) -> Resul
         }
         Ok(sides)
     };
-    let above = |sides: &Vec<Vec<Instance>>| -> Result<Vec<ChannelPin>, String> {
-        let mut v = Vec::new();
-        for row in sides {
-            for inst in row {
-                let (l, r) = inst.pin("EN")?;
-                v.push(ChannelPin::new(inst.net("EN").unwrap(), r.cx(), l, r.y0, Side::Above));
-            }
-        }
-        Ok(v)
-    };
+    let above = |sides: &Vec<Vec<Instance>>| en_pins_above(sides);
     // first pass with the row far above: where the tracks lie
     let far = 1_000_000;
     let pins: Vec<ChannelPin> = below.iter().cloned().chain(above(&row_at(far)?)?).collect();
