@@ -631,6 +631,25 @@ def params_plan(params: dict) -> tuple[str, list[int]]:
     return top, list(codes)
 
 
+def params_corners(params: dict, corner_names: list[str]) -> list[str]:
+    """The corners the bench runs: [bench] corners of the parameter file,
+    every corner of the specification when absent. FlowError when it is
+    not a non-empty list of distinct corner names of the specification."""
+    bench = params.get("bench")
+    corners = bench.get("corners") if isinstance(bench, dict) else None
+    if corners is None:
+        return list(corner_names)
+    if (not isinstance(corners, list) or not corners or not all(isinstance(c, str) for c in corners)
+            or len(set(corners)) != len(corners)):
+        raise FlowError(f"parameter file [bench] corners must be a non-empty list of distinct "
+                        f"names: {corners!r}")
+    unknown = [c for c in corners if c not in corner_names]
+    if unknown:
+        raise FlowError(f"parameter file [bench] corners {unknown} are not corners of the "
+                        f"specification ({corner_names})")
+    return list(corners)
+
+
 def planned_runs(corner_names: Iterable[str], codes: Iterable[int],
                  kinds: Iterable[str] = NETLIST_KINDS) -> list[tuple[str, str, int]]:
     """The runs a results file must hold: every netlist kind x every corner
@@ -744,6 +763,11 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
         top, codes = None, None
         errors.append(str(exc))
     try:
+        bench_corners = params_corners(params, corner_names)
+    except FlowError as exc:
+        bench_corners = corner_names
+        errors.append(str(exc))
+    try:
         results = load_results(results_path, corner_names, names)
     except FlowError as exc:
         results = None
@@ -806,7 +830,7 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
     runs_unplanned: list[str] = []
     if results is not None and codes is not None:
         # the results must hold every planned run and nothing else
-        plan = planned_runs(corner_names, codes)
+        plan = planned_runs(bench_corners, codes)
         runs_missing, runs_unplanned = compare_runs(results["runs"], plan)
         if runs_missing:
             failures.append(f"results lack {_plural(len(runs_missing), 'planned run')}: "
@@ -817,6 +841,13 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
                             + ", ".join(runs_unplanned))
     say("")
     say(f"SLICE FIGURES of design {design} ({results_path}): figures of the design checked,")
+    mb = results.get("made_by") if results is not None else None
+    if isinstance(mb, dict):
+        dirty = {True: ", with uncommitted changes", False: "", None: ", changes unknown"}.get(
+            mb.get("uncommitted_changes"), "")
+        say(f"  made by: {mb.get('command')} at commit {mb.get('commit')}{dirty}, {mb.get('utc')}")
+    else:
+        say("  made by: not recorded in the results")
     say("  NOT rows of the specification (the rows are judged below, on their own benches)")
     order = {c: i for i, c in enumerate(corner_names)}
     runs = [] if results is None else sorted(

@@ -945,3 +945,11 @@ def test_bench_corners_default_to_every_corner_of_the_specification():
 def test_bench_corners_garbled_fail(bad):
     with pytest.raises(FlowError, match="corners"):
         run_mod._bench_params(_bench_table(corners=bad))
+
+
+def test_results_name_the_run_that_made_them():
+    mb = run_mod.made_by("pa64")
+    assert mb["command"] == "python -m aster sim --design pa64"
+    assert re.fullmatch(r"[0-9a-f]{7,40}", mb["commit"]), mb
+    assert mb["uncommitted_changes"] in (True, False)
+    assert re.fullmatch(r"\d{4}-\d\d-\d\dT\d\d:\d\d:\d\dZ", mb["utc"])

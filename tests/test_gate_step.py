@@ -471,6 +471,30 @@ def test_a_parameter_file_without_a_plan_fails(mutate, words):
         gate.params_plan(params)
 
 
+CORNERS = ["typical", "slow", "fast"]
+
+
+def test_bench_corners_plan_the_runs():
+    """[bench] corners (pa64: the typical corner) set the runs the results
+    must hold; absent, every corner of the specification."""
+    import tomllib
+    pa64 = tomllib.loads((REPO / "params" / "pa64.toml").read_text())
+    assert gate.params_corners(pa64, CORNERS) == ["typical"]
+    slice4 = tomllib.loads((REPO / "params" / "slice4.toml").read_text())
+    assert gate.params_corners(slice4, CORNERS) == CORNERS
+    assert gate.planned_runs(["typical"], [0, 64]) == [
+        ("schematic", "typical", 0), ("schematic", "typical", 64),
+        ("extracted", "typical", 0), ("extracted", "typical", 64)]
+
+
+@pytest.mark.parametrize("corners, words", [
+    ([], "non-empty"), ("typical", "non-empty"), (["typical", "typical"], "distinct"),
+    (["nominal"], "not corners of the specification"), ([3], "non-empty")])
+def test_garbled_bench_corners_fail(corners, words):
+    with pytest.raises(FlowError, match=words):
+        gate.params_corners({"bench": {"corners": corners}}, CORNERS)
+
+
 # ------------------------------------------------------------ met rows
 
 def test_a_met_row_not_measured_fails_the_step(build):

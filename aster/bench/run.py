@@ -59,7 +59,7 @@ import numpy as np
 
 from .. import spec as spec_mod
 from ..build import load_manifest, manifest_ports, products, write_step_report
-from ..paths import FlowError, build_dir, load_params, params_file
+from ..paths import REPO, FlowError, build_dir, load_params, params_file
 from . import deck as deck_mod
 from .deck import KINDS, ROLE_NODES, SIDES, Bench, Roles
 from .dft import dead_times, figures, window_mean
@@ -510,6 +510,24 @@ def format_table(results: list[dict]) -> list[str]:
     return out
 
 
+def made_by(design: str) -> dict:
+    """The run that made the results: its command, the checkout's commit and
+    whether it had uncommitted changes (None when git cannot tell), and the
+    time. Printed beside the figures; nothing is judged on it."""
+    def git(*args: str) -> str | None:
+        try:
+            p = subprocess.run(["git", *args], cwd=REPO, capture_output=True, text=True, timeout=30)
+        except (OSError, subprocess.SubprocessError):
+            return None
+        return p.stdout.strip() if p.returncode == 0 else None
+    commit = git("rev-parse", "--short", "HEAD")
+    status = git("status", "--porcelain", "--untracked-files=no")
+    return {"command": f"python -m aster sim --design {design}",
+            "commit": commit or "unknown",
+            "uncommitted_changes": None if status is None else bool(status),
+            "utc": time.strftime("%Y-%m-%dT%H:%M:%SZ", time.gmtime())}
+
+
 def _network_dict(net: OutputNetwork) -> dict:
     return {"fc_hz": net.fc_hz, "n_cells": net.n_cells, "c_unit_f": net.c_unit_f,
             "r_x_ohm": net.r_x_ohm, "r_load_ohm": net.r_load_ohm, "q": net.q,
@@ -545,7 +563,7 @@ def step(design: str, kinds: tuple[str, ...] = KINDS) -> int:
     results, failures = run_benches(benches, sim_dir, timeout_s, jobs)
     wall = time.monotonic() - t0
     passed = not failures and len(results) == len(benches)
-    doc = {"design": design, "runs": results}
+    doc = {"design": design, "made_by": made_by(design), "runs": results}
     if passed:
         results_file.write_text(json.dumps(doc, indent=2) + "\n")
     else:
