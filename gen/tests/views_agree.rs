@@ -51,9 +51,10 @@ fn slice_netlists_and_manifest_agree() {
     }
     assert_eq!(lib.flat_device_count(common::SLICE, Model::CapCmim).unwrap(), 8);
     // every gate finger under the slice, as the extraction of `make check`
-    // counted them (one extracted device a finger: 292 nMOS, 348 pMOS)
-    assert_eq!(m["fingers"]["sg13_lv_nmos"], 292);
-    assert_eq!(m["fingers"]["sg13_lv_pmos"], 348);
+    // counts them (one extracted device a finger: 286 nMOS, 342 pMOS; 292
+    // and 348 before the last column's enable became one inverter)
+    assert_eq!(m["fingers"]["sg13_lv_nmos"], 286);
+    assert_eq!(m["fingers"]["sg13_lv_pmos"], 342);
     let mu: serde_json::Value = serde_json::from_str(&aster_gen::manifest::to_string(&lib, common::UNIT, &extra()).unwrap()).unwrap();
     assert_eq!((mu["fingers"]["sg13_lv_nmos"].as_i64(), mu["fingers"]["sg13_lv_pmos"].as_i64()), (Some(8), Some(16)));
     assert_eq!(m["cells_per_side"], 4);

@@ -1,22 +1,26 @@
 //! The thermometer decoder `scpa_dec` (name from `[design] decoder_name`):
 //! the gates of `logic::decoder(rows, cols)` plus each cell's local enable
-//! `EN_k = NAND2(RALLB[r], NAND2(RSEL[r], COL[c]))`, `k = r * cols + c`, with
-//! the last column's COL input tied to VSS (`logic` makes it constant 0).
-//! EN_k is 1 exactly when k < n, n the binary code on B (saturating at N).
+//! `EN_k = NAND2(RALLB[r], NAND2(RSEL[r], COL[c]))`, `k = r * cols + c`;
+//! in the last column, whose COL is constant 0 (`logic`), that is
+//! `EN_k = INV(RALLB[r])`, so no gate input is tied to a supply (a gate on
+//! VSS fails the kit's antenna rule Ant.e once VSS carries the 64-cell
+//! array's grid). EN_k is 1 exactly when k < n, n the binary code on B
+//! (saturating at N).
 //!
 //! # Layout
 //! One row of standard-cell instances (`stdcells`, all of the `[decoder]`
 //! gate size), abutted left to right in netlist order: the decoder gates,
-//! then for k = 0 .. N-1 the pair NAND2(RSEL, COL) and NAND2(RALLB, NX_k).
-//! A tie region right of the last cell carries the VSS tie of the
-//! tied-low COL inputs. The cells' rails abut and are joined again by
-//! rails across the whole block.
+//! then for k = 0 .. N-1 the pair NAND2(RSEL, COL) and NAND2(RALLB, NX_k)
+//! (the last column: the one INV). A tie region right of the last cell
+//! would carry a VSS tie of tied-low inputs; with the last column's
+//! inverter there are none and it is empty. The cells' rails abut and are
+//! joined again by rails across the whole block.
 //!
 //! Routing is over the cells, by `route::channel`: the cells' Metal2 pins
 //! (top of the stdcell pin band) come up on Metal3 verticals to one
-//! Metal4 track a net (each track at least as long as Mn.d asks); the
-//! tied inputs reach the VSS rail through a Metal2 pad with Via1 on the
-//! rail in the tie region. The external signal
+//! Metal4 track a net (each track at least as long as Mn.d asks); tied
+//! inputs (none) would reach the VSS rail through a Metal2 pad with Via1
+//! on the rail in the tie region. The external signal
 //! ports come down from the block's top edge on Metal3 to their nets'
 //! tracks.
 //!
@@ -58,14 +62,30 @@ fn nx_name(k: usize) -> String {
 
 /// The decoder's whole gate netlist: `logic::decoder(rows, cols)` and the
 /// two NAND2 of each cell's enable (`XNX{k} = NAND2(RSEL[r], COL[c])`,
-/// `XEN{k} = NAND2(RALLB[r], NX{k})`); outputs EN0 .. EN{N-1}; the tied-low
-/// COL nets stay in `tied_low`.
+/// `XEN{k} = NAND2(RALLB[r], NX{k})`; in the last column, whose COL is
+/// constant 0, `XEN{k} = INV(RALLB[r])`); outputs EN0 .. EN{N-1}; no gate
+/// takes a tied-low input, and `tied_low` is empty.
 pub fn netlist(rows: usize, cols: usize) -> Result<Netlist, String> {
     let mut nl = logic::decoder(rows, cols).map_err(|e| e.to_string())?;
     let mut outputs = Vec::new();
     for r in 0..rows {
         for c in 0..cols {
             let k = r * cols + c;
+            if nl.tied_low.contains(&format!("COL{c}")) {
+                // COL = 0: NAND2(RSEL, 0) = 1 and EN = NAND2(RALLB, 1) =
+                // NOT RALLB. An inverter, so that no gate input is tied to a
+                // supply: a gate on VSS fails the kit's antenna rule Ant.e
+                // once VSS carries the array's grid (SG13G2 Layout Rules,
+                // 7.1 Antenna Rules).
+                nl.gates.push(Gate {
+                    name: format!("XEN{k}"),
+                    kind: GateKind::Inv,
+                    inputs: vec![format!("RALLB{r}")],
+                    output: en_name(k),
+                });
+                outputs.push(en_name(k));
+                continue;
+            }
             nl.gates.push(Gate {
                 name: format!("XNX{k}"),
                 kind: GateKind::Nand2,
@@ -82,6 +102,9 @@ pub fn netlist(rows: usize, cols: usize) -> Result<Netlist, String> {
         }
     }
     nl.outputs = outputs;
+    // no gate takes a tied-low input any more
+    debug_assert!(nl.gates.iter().all(|g| g.inputs.iter().all(|i| !nl.tied_low.contains(i))));
+    nl.tied_low.clear();
     Ok(nl)
 }
 
@@ -333,11 +356,20 @@ mod tests {
                 Use::Ground => assert_eq!((l, r), (Layer::Metal1, Rect::new(0, 0, d.size.0, RAIL_H))),
             }
         }
-        // netlist order and the tied-low inputs in the written netlist
+        // netlist order; the last column's enable is an inverter, and no
+        // gate input is on a supply
         let t = crate::netlist_out::to_string(&lib, &p.decoder_name, crate::netlist_out::Flavor::Ngspice).unwrap();
         assert!(t.contains("\n.subckt scpa_dec B0 B1 B2 EN0 EN1 EN2 EN3 VDD VSS\n"), "{t}");
-        assert!(t.contains("\nXNX1 RSEL0 VSS NX1 VDD VSS scpa_nand2_"), "{t}");
-        assert!(t.contains("\nXEN3 RALLB1 NX3 EN3 VDD VSS scpa_nand2_"), "{t}");
+        assert!(t.contains("\nXEN1 RALLB0 EN1 VDD VSS scpa_inv_"), "{t}");
+        assert!(t.contains("\nXNX2 RSEL1 COL0 NX2 VDD VSS scpa_nand2_"), "{t}");
+        assert!(t.contains("\nXEN3 RALLB1 EN3 VDD VSS scpa_inv_"), "{t}");
+        assert!(!t.contains("XNX1 ") && !t.contains("XNX3 "), "{t}");
+        for line in t.lines().filter(|l| l.starts_with('X') && !l.starts_with("XM")) {
+            let nets: Vec<&str> = line.split_whitespace().collect();
+            // inputs are every net but the output and the two rails (last 4 fields: out VDD VSS cell)
+            let inputs = &nets[1..nets.len() - 4];
+            assert!(inputs.iter().all(|n| *n != "VSS" && *n != "VDD"), "{line}");
+        }
     }
 
     /// Connected groups of the flattened metal and via shapes, each as the
