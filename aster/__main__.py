@@ -1,6 +1,6 @@
 """Command line: one sign-off or bench step on one design.
 
-    python -m aster STEP [--design NAME]
+    python -m aster STEP [--design NAME]      (NAME: pa64 when absent, as make's DESIGN)
 
 STEP is drc, lvs, pex, sim, em (the current-density check), refcheck (P_out and DE
 at n = N against an independent model) or check. Each step reads build/<design>/,
@@ -32,7 +32,7 @@ def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="python -m aster", description=__doc__,
                                  formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("step", choices=sorted(STEPS))
-    ap.add_argument("--design", default="slice4")
+    ap.add_argument("--design", default="pa64")
     args = ap.parse_args(argv)
     module = importlib.import_module(STEPS[args.step])
     # A report left from an earlier run must never stand for this one.
