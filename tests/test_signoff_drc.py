@@ -302,3 +302,53 @@ def test_step_manifest_without_a_cap_cmim_count_is_error(design_copy, devices):
     path.write_text(json.dumps(man))
     with pytest.raises(FlowError, match="devices"):
         drc.step("slice4")
+
+
+# ---------------------------------------------- a crashed KLayout run
+
+def test_klayout_crash_line_is_read(tmp_path):
+    log = tmp_path / "run_drc.out"
+    log.write_text("...\nERROR: Signal number: 11\n/usr/lib/klayout/libklayout_lay.so.0 +0x2c9d27\n")
+    assert drc.klayout_crash(log) == "ERROR: Signal number: 11"
+    log.write_text("Total DRC Run time 3.2 seconds\n")
+    assert drc.klayout_crash(log) is None
+    assert drc.klayout_crash(tmp_path / "absent.out") is None
+
+
+def _crashing_run_tool(real, crashes: int):
+    """run_tool that lets `crashes` runs 'crash' (their log replaced by a
+    KLayout crash, as a run killed on a signal leaves it) before running
+    the real tool."""
+    calls = {"n": 0}
+
+    def fake(cmd, run_dir, log_name, **kw):
+        calls["n"] += 1
+        if calls["n"] <= crashes:
+            log = Path(run_dir) / log_name
+            log.write_text("Memory Usage (383292K) : Read in polygons from layers.\n"
+                           "ERROR: Signal number: 11\n")
+            return ToolRun(tuple(cmd), 1, 0.1, log)
+        return real(cmd, run_dir, log_name, **kw)
+    return fake, calls
+
+
+def test_a_crashed_run_is_run_once_more_and_said(tmp_path, monkeypatch):
+    """One crash: the step runs the deck again in a fresh folder and says so
+    in the notes; the verdict is the second, complete run's."""
+    gds = draw_tiny(tmp_path / "tiny.gds")
+    fake, calls = _crashing_run_tool(drc.run_tool, 1)
+    monkeypatch.setattr(drc, "run_tool", fake)
+    rep = run_drc(gds, TINY_CELL, tmp_path / "run")
+    assert calls["n"] == 2
+    assert rep.rules_checked == 893 and rep.errors == 0
+    assert any("first run crashed (ERROR: Signal number: 11)" in n for n in rep.notes)
+    assert (tmp_path / "run" / "crashed_run_drc.out").is_file()
+
+
+def test_two_crashes_fail(tmp_path, monkeypatch):
+    gds = draw_tiny(tmp_path / "tiny.gds")
+    fake, calls = _crashing_run_tool(drc.run_tool, 2)
+    monkeypatch.setattr(drc, "run_tool", fake)
+    with pytest.raises(FlowError, match="completion line"):
+        run_drc(gds, TINY_CELL, tmp_path / "run")
+    assert calls["n"] == 2

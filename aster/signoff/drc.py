@@ -216,9 +216,32 @@ def run_drc(gds: Path, cell: str, run_dir: Path) -> DrcReport:
            f"--topcell={cell}", "--no_density", "--antenna",
            f"--density_thr={TOOL_THREADS}"]
     run = run_tool(cmd, run_dir, "run_drc.out", timeout=DRC_TIMEOUT_S)
+    crash = klayout_crash(run.log)
+    retried: list[str] = []
+    if crash:
+        # KLayout died on a signal (seen once in CI: signal 11 in the extra
+        # rules of the slice, which ran clean three times after): the run
+        # decided nothing. One more run in a fresh folder; a second crash
+        # fails the step (parse_drc_run finds no completion line).
+        retried.append(f"first run crashed ({crash}), log {run.log}; run again")
+        first_log = run.log.read_text(errors="replace")
+        run_dir = fresh_run_dir(run_dir)
+        (run_dir / "crashed_run_drc.out").write_text(first_log)
+        run = run_tool(cmd, run_dir, "run_drc.out", timeout=DRC_TIMEOUT_S)
     merged, notes = parse_drc_run(run_dir, gds.stem, cell, run.log)
     return DrcReport("kit", gds, cell, run_dir, (merged.path,), merged.by_rule,
-                     len(merged.categories), run.seconds, run.returncode, tuple(notes))
+                     len(merged.categories), run.seconds, run.returncode, tuple(retried + list(notes)))
+
+
+def klayout_crash(log: Path) -> str | None:
+    """The crash line of a KLayout run's log ("ERROR: Signal number: N"), or
+    None when the log has none."""
+    try:
+        text = Path(log).read_text(errors="replace")
+    except OSError:
+        return None
+    m = re.search(r"ERROR: Signal number: \d+", text)
+    return m.group(0) if m else None
 
 
 # -------------------------------------------------------------------- step
