@@ -57,7 +57,8 @@ Extraction by composition. The top manifest's "extraction" (written by the
 generator from the parameters' [extraction] mode; "flat" when absent) says
 how the top cell is extracted. "flat": as every other cell. "composed" (an
 array whose flat 2.5D extraction takes too long: on 2 x 64 gated cells it
-had not ended after 29 minutes): the top is not extracted flat. Instead
+had not ended when a 25-minute limit stopped it): the top is not
+extracted flat. Instead
   - klayout-pex (the same options) extracts the top's own wiring,
     build/<design>/<top>.wiring.gds: the top's own shapes, no instances,
     a label of its net on every metal shape that has one (the generator
