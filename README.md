@@ -407,8 +407,9 @@ The switch sizes are the measured starting point of the hand-over issue
   parameters; "flat", the default, when the table is absent). A flat
   2.5D extraction of the flattened scpa_pa64 (klayout-pex, the same
   options) had not ended when a 25-minute limit stopped it (`timeout
-  1500 kpex ...`, on 2 of the 8 cores beside other jobs, at commit
-  850de6d),
+  1500 kpex ...`, 2 threads beside other jobs on the 8-core machine, on
+  the array as generated before its 20 um spines and the decoder's
+  last-column inverter),
   so such a top is composed: the generator writes the top manifest's
   `"extraction": "composed"` and `<top>.wiring.gds`, the top's own shapes
   (no instances) with a label of its net on every metal shape that carries
