@@ -63,8 +63,11 @@ item's `design`, by default the design checked):
            only when P_out is 0; p_drv_w the driver rail's power in W, not
            in de; the gaps in seconds: probe_gaps {"<side>.<name>":
            {"gap_n_off_p_on_s", "gap_p_off_n_on_s"}}, the two dead times
-           at the switch gates of every probe (at least one a side, side
-           P or N), gap_n_off_p_on_s and gap_p_off_n_on_s the least of
+           at the switch gates of every probe whose cell the code
+           enables (every probe at code 0, with nulls; a probe of a cell
+           the code leaves idle is left out: the bench checked its gates
+           static and lists it in "probes_idle"; at least one probe a
+           side, side P or N), gap_n_off_p_on_s and gap_p_off_n_on_s the least of
            each over all probes, gap_s the smaller of them, all null
            exactly at code 0 (idle cells, static gates), and gap_in_s the
            input gap of the phase lines, a number at every code; the
@@ -859,7 +862,10 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
     say("  (P_drv: driver rail, not in DE; gap: least dead time at the switch gates over every probe,")
     say("   both sides and edges, n/a at code 0, 'at' the probe (<side>.<name>) it was least at;")
     say("   in: the same on the phase lines"
-        + ("; <name>/ps: the least gap of the probes of that name, both sides)" if pnames else ")"))
+        + ("; <name>/ps: the least gap of the probes of that name, both sides,"
+           if pnames else ")"))
+    if pnames:
+        say("   n/a where the code leaves the probed cell idle: its gates held static, checked by the bench)")
     for r in runs:
         dbm = "-inf" if r["p_out_dbm"] is None else f"{r['p_out_dbm']:.3f}"
         de = "n/a" if r["de"] is None else f"{100 * r['de']:.2f}"
@@ -878,8 +884,8 @@ def check(design: str, *, build: Path, spec: dict, items: list[dict], met: list[
     elif not runs:
         say("  none (the results file holds no runs)")
     if codes is not None:
-        say(f"  plan: {len(NETLIST_KINDS) * len(corner_names) * len(codes)} runs "
-            f"({' and '.join(NETLIST_KINDS)} x {', '.join(corner_names)} x codes "
+        say(f"  plan: {len(NETLIST_KINDS) * len(bench_corners) * len(codes)} runs "
+            f"({' and '.join(NETLIST_KINDS)} x {', '.join(bench_corners)} x codes "
             f"{', '.join(str(c) for c in codes)} of the parameter file); "
             + ("results not read" if results is None else
                f"missing {len(runs_missing)}, not planned {len(runs_unplanned)}"))

@@ -89,13 +89,17 @@ def _add_probe(side, probe):
     (_garble(["probes", "N"], {"gp": "GP_N0", "gn": "GN_N0"}), "probes.N is .* not a non-empty list"),
     (_garble(["probes", "P"], "GP_P0"), "probes.P is 'GP_P0', not a non-empty list"),
     (_garble(["probes", "P", 0], "GP_P0"), "probes.P\\[0\\] is 'GP_P0', not a map"),
-    (_garble(["probes", "P", 0, "gp"], KeyError), "probes.P\\[0\\] has keys \\['gn', 'name'\\]"),
-    (_garble(["probes", "N", 0, "name"], KeyError), "probes.N\\[0\\] has keys \\['gn', 'gp'\\]"),
+    (_garble(["probes", "P", 0, "gp"], KeyError), "probes.P\\[0\\] has keys \\['cell', 'gn', 'name'\\]"),
+    (_garble(["probes", "N", 0, "name"], KeyError), "probes.N\\[0\\] has keys \\['cell', 'gn', 'gp'\\]"),
+    (_garble(["probes", "N", 0, "cell"], KeyError), "probes.N\\[0\\] has keys \\['gn', 'gp', 'name'\\]"),
+    (_garble(["probes", "P", 0, "cell"], -1), "probes.P\\[0\\].cell is -1"),
+    (_garble(["probes", "P", 0, "cell"], 1.0), "probes.P\\[0\\].cell is 1.0"),
+    (_garble(["probes", "P", 0, "cell"], True), "probes.P\\[0\\].cell is True"),
     (_garble(["probes", "N", 0, "gp"], None), "probes.N\\[0\\].gp is None"),
     (_garble(["probes", "N", 0, "gn"], "GN N0"), "probes.N\\[0\\].gn"),
-    (_add_probe("N", {"name": "cell0", "gp": "GP_N1", "gn": "GN_N1"}),
+    (_add_probe("N", {"name": "cell0", "gp": "GP_N1", "gn": "GN_N1", "cell": 1}),
      "probes.N names probe\\(s\\) \\['cell0'\\] more than once"),
-    (_add_probe("P", {"name": "CELL0", "gp": "GP_P1", "gn": "GN_P1"}),   # ngspice folds case
+    (_add_probe("P", {"name": "CELL0", "gp": "GP_P1", "gn": "GN_P1", "cell": 1}),   # ngspice folds case
      "probes.P names probe\\(s\\) \\['CELL0', 'cell0'\\] more than once"),
     (_garble(["probes", "P", 0, "name"], ""), "name is '', not a probe name"),
     (_garble(["probes", "P", 0, "name"], "near far"), "not a probe name"),
@@ -103,7 +107,7 @@ def _add_probe(side, probe):
     (_garble(["probes", "P", 0, "name"], "0near"), "not a probe name"),
     (_garble(["probes", "P", 0, "name"], 3), "not a probe name"),
     # one port in two probes (of one side or of both)
-    (_add_probe("P", {"name": "far", "gp": "GP_P0", "gn": "GN_P3"}), "more than one role"),
+    (_add_probe("P", {"name": "far", "gp": "GP_P0", "gn": "GN_P3", "cell": 3}), "more than one role"),
     (_garble(["outputs", "X"], "TOP_X"), "outputs has keys"),
     (_garble(["extra"], "X"), "keys"),
     (_garble(["code_bits"], []), "code_bits"),
@@ -155,8 +159,8 @@ def test_renamed_ports_give_the_same_deck(tmp_path):
     doc = json.loads(json.dumps(ROLES_DOC))
 
     def walk(x):
-        if isinstance(x, dict):       # a probe's name is not a port
-            return {k: v if k == "name" else walk(v) for k, v in x.items()}
+        if isinstance(x, dict):       # a probe's name and cell are not ports
+            return {k: v if k in ("name", "cell") else walk(v) for k, v in x.items()}
         if isinstance(x, list):
             return [walk(v) for v in x]
         return rename[x]
@@ -469,6 +473,6 @@ def test_output_current_sources_join_the_network_to_the_ports():
 
 def test_a_probe_port_the_pa64_header_lacks_raises():
     doc = json.loads((CASES / "pa64_roles.json").read_text())["bench_roles"]
-    doc["probes"]["N"].append({"name": "mid", "gp": "GP_NMID", "gn": "GN_NMID"})
+    doc["probes"]["N"].append({"name": "mid", "gp": "GP_NMID", "gn": "GN_NMID", "cell": 2})
     with pytest.raises(FlowError, match="missing \\['GP_NMID', 'GN_NMID'\\]"):
         deck_mod.deck_text(_pa64_bench(deck_mod.parse_roles(doc)))

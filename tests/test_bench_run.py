@@ -501,9 +501,9 @@ def _edit_manifest(build: Path, edit) -> None:
     (lambda m: m["bench_roles"]["probes"]["N"][0].update(gp="GP_N1"), "ports missing \\['GP_N1'\\]"),
     # garbled probe lists: empty, a name twice, a probe without its gp
     (lambda m: m["bench_roles"]["probes"].update(P=[]), "probes.P is \\[\\], not a non-empty list"),
-    (lambda m: m["bench_roles"]["probes"]["N"].append({"name": "cell0", "gp": "GP_N1", "gn": "GN_N1"}),
+    (lambda m: m["bench_roles"]["probes"]["N"].append({"name": "cell0", "gp": "GP_N1", "gn": "GN_N1", "cell": 1}),
      "probes.N names probe\\(s\\) \\['cell0'\\] more than once"),
-    (lambda m: m["bench_roles"]["probes"]["P"][0].pop("gp"), "probes.P\\[0\\] has keys \\['gn', 'name'\\]"),
+    (lambda m: m["bench_roles"]["probes"]["P"][0].pop("gp"), "probes.P\\[0\\] has keys \\['cell', 'gn', 'name'\\]"),
     # the former shape (one map a side) is refused, not read
     (lambda m: m["bench_roles"]["probes"].update(N={"gp": "GP_N0", "gn": "GN_N0"}), "probes.N is .*not a non-empty list"),
     (lambda m: m["ports"].append({"name": "SUB", "direction": "inout", "use": "ground"}),
@@ -611,8 +611,45 @@ def test_a_probe_that_does_not_switch_raises(long_run, name):
 def test_a_probe_switching_at_code_zero_raises(long_run):
     """At code 0 every cell is idle: probes that switch (here the code-4
     waves measured as if code 0) fail the run."""
-    with pytest.raises(FlowError, match="code 0: probe P.cell0 \\(GP, GN\\)"):
+    with pytest.raises(FlowError, match="code 0: probe P.cell0 \\(cell 0, idle\\) \\(GP, GN\\)"):
         run_mod.measure(dataclasses.replace(long_run["short"], code=0), long_run["waves"])
+
+
+def _with_probe_cells(b, cells: dict[str, int]):
+    """The bench with its probes moved to other places in the thermometer
+    order (side -> cell), the waves unchanged."""
+    probes = tuple(tuple(dataclasses.replace(p, cell=cells[s]) for p in side)
+                   for s, side in zip(deck_mod.SIDES, b.roles.probes))
+    return dataclasses.replace(b, roles=dataclasses.replace(b.roles, probes=probes))
+
+
+def test_a_probe_of_an_idle_cell_that_switches_raises(long_run):
+    """At code 4 a cell at place 4 is idle: its probe switching (the code-4
+    waves of cell 0, placed at 4) fails the run; at place 3 it is enabled."""
+    b = _with_probe_cells(long_run["short"], {"P": 4, "N": 3})
+    with pytest.raises(FlowError, match="code 4: probe P.cell0 \\(cell 4, idle\\)"):
+        run_mod.measure(b, long_run["waves"])
+    r = run_mod.measure(_with_probe_cells(long_run["short"], {"P": 3, "N": 3}), long_run["waves"])
+    assert r["probes_idle"] == [] and set(r["probe_gaps"]) == {"P.cell0", "N.cell0"}
+
+
+def test_an_idle_probe_held_static_is_left_out_of_the_gaps(long_run):
+    """A probe whose cell the code leaves idle, its gates held high, is
+    listed as idle and not in probe_gaps; the gaps are the other side's."""
+    b = _with_probe_cells(long_run["short"], {"P": 4, "N": 0})
+    w = dict(long_run["waves"])
+    for n in ("v(gp_p_cell0)", "v(gn_p_cell0)"):
+        w[n] = np.full_like(w[n], b.vdrv_v)
+    r = run_mod.measure(b, w)
+    assert r["probes_idle"] == ["P.cell0"] and list(r["probe_gaps"]) == ["N.cell0"]
+    g = r["probe_gaps"]["N.cell0"]
+    assert r["gap_s"] == min(g.values())
+    # every probe idle at a code above 0: no gap can be measured, the run fails
+    b = _with_probe_cells(long_run["short"], {"P": 4, "N": 4})
+    for n in ("v(gp_n_cell0)", "v(gn_n_cell0)"):
+        w[n] = np.full_like(w[n], b.vdrv_v)
+    with pytest.raises(FlowError, match="no probed cell is enabled"):
+        run_mod.measure(b, w)
 
 
 def test_gap_is_least_over_sides(long_run):
@@ -750,10 +787,12 @@ def test_short_bench_agrees_with_long(long_run, step_run):
 
 def _two_probe_roles(order: tuple[str, str]) -> deck_mod.Roles:
     """The contract's near and far probes a side (tests/cases/bench/
-    pa64_roles.json), listed in `order` on both sides."""
+    pa64_roles.json), listed in `order` on both sides, both placed at cell 0
+    so that the slice's code-4 waves (which every probe here reads) come
+    from an enabled cell."""
     doc = json.loads(json.dumps(PA64_ROLES))
     for s in "PN":
-        by = {p["name"]: p for p in doc["probes"][s]}
+        by = {p["name"]: dict(p, cell=0) for p in doc["probes"][s]}
         doc["probes"][s] = [by[n] for n in order]
     return deck_mod.parse_roles(doc)
 
@@ -808,7 +847,7 @@ def test_code_zero_holds_every_probe_high(long_run):
     assert r["gap_s"] is None and all(v is None for g in r["probe_gaps"].values() for v in g.values())
     assert len(r["probe_gaps"]) == 4
     w["v(gn_n_far)"] = w["v(gn_n_cell0)"]
-    with pytest.raises(FlowError, match="code 0: probe N.far \\(GN\\)"):
+    with pytest.raises(FlowError, match="code 0: probe N.far \\(cell 0, idle\\) \\(GN\\)"):
         run_mod.measure(b, w)
 
 

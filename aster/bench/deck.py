@@ -127,11 +127,14 @@ _PROBE_NAME_RE = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
 @dataclass(frozen=True)
 class Probe:
-    """One probed cell: the ports of its pMOS and nMOS switch gates."""
+    """One probed cell: the ports of its pMOS and nMOS switch gates, and the
+    cell's place k in the thermometer order (the decoder enables it at
+    codes n > k; below that it is idle, its gates static)."""
 
     name: str
     gp: str
     gn: str
+    cell: int = 0
 
 
 @dataclass(frozen=True)
@@ -195,21 +198,26 @@ def _port_name(obj: object, where: str) -> str:
 
 
 def _probe_list(obj: object, side: str) -> tuple[Probe, ...]:
-    """The probes of one side: a non-empty list of {"name", "gp", "gn"},
-    names unique within the side (without case: they name bench nodes,
-    and ngspice folds case)."""
+    """The probes of one side: a non-empty list of {"name", "gp", "gn",
+    "cell"} ("cell": the probed cell's place in the thermometer order, a
+    whole number >= 0), names unique within the side (without case: they
+    name bench nodes, and ngspice folds case)."""
     where = f"probes.{side}"
     if not isinstance(obj, list) or not obj:
         raise FlowError(f"bench_roles garbled: {where} is {obj!r}, not a non-empty list of probes")
     out = []
     for i, item in enumerate(obj):
-        m = _role_map(item, ("name", "gp", "gn"), f"{where}[{i}]")
+        m = _role_map(item, ("name", "gp", "gn", "cell"), f"{where}[{i}]")
         name = m["name"]
         if not isinstance(name, str) or not _PROBE_NAME_RE.match(name):
             raise FlowError(f"bench_roles garbled: {where}[{i}].name is {name!r}, not a probe name "
                             "(letters, digits, underscores, a letter first)")
+        cell = m["cell"]
+        if isinstance(cell, bool) or not isinstance(cell, int) or cell < 0:
+            raise FlowError(f"bench_roles garbled: {where}[{i}].cell is {cell!r}, not a cell's place "
+                            "in the thermometer order (a whole number >= 0)")
         out.append(Probe(name=name, gp=_port_name(m["gp"], f"{where}[{i}].gp"),
-                         gn=_port_name(m["gn"], f"{where}[{i}].gn")))
+                         gn=_port_name(m["gn"], f"{where}[{i}].gn"), cell=cell))
     names = [p.name.lower() for p in out]
     twice = sorted({p.name for p in out if names.count(p.name.lower()) > 1})
     if twice:
@@ -220,7 +228,7 @@ def _probe_list(obj: object, side: str) -> tuple[Probe, ...]:
 def parse_roles(obj: object, where: str = "manifest") -> Roles:
     """Roles from a manifest's `bench_roles` value; FlowError when it is
     missing (None), not of the contract's shape, or names a port twice.
-    `probes` maps each side to a non-empty list of {"name", "gp", "gn"}."""
+    `probes` maps each side to a non-empty list of {"name", "gp", "gn", "cell"}."""
     if obj is None:
         raise FlowError(f"{where} has no \"bench_roles\": the bench cannot tell the DUT's ports")
     top = _role_map(obj, ("outputs", "switch_rail", "driver_rail", "ground", "phases",

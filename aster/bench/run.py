@@ -256,18 +256,24 @@ def measure_gaps(b: Bench, w: dict) -> dict:
         except FlowError as exc:
             raise FlowError(f"phase lines of side {s}: {exc}") from exc
     probe_gaps: dict[str, dict] = {}
+    idle: list[str] = []
     inside = (t >= t0) & (t <= t1)
     for s, p in b.roles.side_probes():
         key = f"{s}.{p.name}"
         nodes = deck_mod.probe_nodes(s, p.name)
         gp, gn = _vec(w, f"v({nodes['gp']})"), _vec(w, f"v({nodes['gn']})")
-        if b.code == 0:
-            # every cell idle: GP and GN held high (pMOS off, nMOS on), no gap
+        if b.code <= p.cell:
+            # the probed cell is idle at this code (the decoder enables cell
+            # k at n > k): GP and GN held high (pMOS off, nMOS on), no gap
             low = [n for n, x in (("GP", gp), ("GN", gn)) if not np.all(x[inside] > level)]
             if low:
-                raise FlowError(f"code 0: probe {key} ({', '.join(low)}) falls below {level:g} V: "
-                                "the idle cell is not held with its pMOS off and nMOS on")
-            probe_gaps[key] = {"gap_n_off_p_on_s": None, "gap_p_off_n_on_s": None}
+                raise FlowError(f"code {b.code}: probe {key} (cell {p.cell}, idle) ({', '.join(low)}) "
+                                f"falls below {level:g} V: the idle cell is not held with its pMOS "
+                                "off and nMOS on")
+            if b.code == 0:
+                probe_gaps[key] = {"gap_n_off_p_on_s": None, "gap_p_off_n_on_s": None}
+            else:
+                idle.append(key)
             continue
         try:
             g = dead_times(t, gp, gn, level, t0, t1)
@@ -275,13 +281,17 @@ def measure_gaps(b: Bench, w: dict) -> dict:
             raise FlowError(f"switch gates of probe {key} (code {b.code}): {exc}") from exc
         probe_gaps[key] = {"gap_n_off_p_on_s": g[0], "gap_p_off_n_on_s": g[1]}
     out = {"gap_in_s": min(min(g) for g in inp)}
+    if b.code > 0 and not probe_gaps:
+        raise FlowError(f"code {b.code}: no probed cell is enabled (probes {idle}): a design "
+                        "needs a probe at a cell every code n > 0 enables (cell 0)")
     if b.code == 0:
         out.update(gap_n_off_p_on_s=None, gap_p_off_n_on_s=None, gap_s=None)
     else:
         np_gap = min(g["gap_n_off_p_on_s"] for g in probe_gaps.values())
         pn_gap = min(g["gap_p_off_n_on_s"] for g in probe_gaps.values())
         out.update(gap_n_off_p_on_s=np_gap, gap_p_off_n_on_s=pn_gap, gap_s=min(np_gap, pn_gap))
-    out["probe_gaps"] = probe_gaps
+    out["probe_gaps"] = probe_gaps      # the enabled probes (every probe at code 0)
+    out["probes_idle"] = idle            # probes whose cell the code leaves idle (held static)
     return out
 
 

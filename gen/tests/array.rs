@@ -63,8 +63,12 @@ fn ports_probes_and_the_enable_of_every_cell() {
     assert_eq!(top.instance("XN63").unwrap().net("GP"), Some("GP_NFAR"));
     let roles = &aster_gen::cells::manifest_extra(&p, &p.top_name);
     let br = &roles.iter().find(|(k, _)| k == "bench_roles").unwrap().1;
-    assert_eq!(br["probes"]["N"][0]["gp"], "GP_NNEAR");
-    assert_eq!(br["probes"]["P"][1]["name"], "far");
+    assert_eq!(br["probes"]["N"][0]["gp"], "GP_NFIRST");
+    assert_eq!(br["probes"]["N"][1]["gp"], "GP_NNEAR");
+    assert_eq!(br["probes"]["P"][2]["name"], "far");
+    // each probe's place in the thermometer order
+    assert_eq!((br["probes"]["P"][0]["cell"].as_u64(), br["probes"]["P"][1]["cell"].as_u64(), br["probes"]["P"][2]["cell"].as_u64()), (Some(0), Some(7), Some(63)));
+    assert_eq!(top.instance("XN0").unwrap().net("GN"), Some("GN_NFIRST"));
 }
 
 fn check(lib: &Library, top: &str, shapes: &[Shape]) -> Result<(), String> {

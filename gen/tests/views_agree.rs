@@ -64,8 +64,8 @@ fn slice_netlists_and_manifest_agree() {
         "switch_rail": "VDD", "driver_rail": "VDRV", "ground": "VSS",
         "phases": {"P": {"php": "PHP_P", "phnb": "PHNB_P"}, "N": {"php": "PHP_N", "phnb": "PHNB_N"}},
         "code_bits": ["B0", "B1", "B2"],
-        "probes": {"P": [{"name": "cell0", "gp": "GP_P0", "gn": "GN_P0"}],
-                   "N": [{"name": "cell0", "gp": "GP_N0", "gn": "GN_N0"}]},
+        "probes": {"P": [{"name": "cell0", "gp": "GP_P0", "gn": "GN_P0", "cell": 0}],
+                   "N": [{"name": "cell0", "gp": "GP_N0", "gn": "GN_N0", "cell": 0}]},
     });
     assert_eq!(m["bench_roles"], roles);
     // every port a role names is a port of the slice

@@ -44,10 +44,11 @@
 //!
 //! # Ports (netlist order, `ports()`)
 //! `TOP_P TOP_N VDD VDRV VSS PHP_P PHNB_P PHP_N PHNB_N B0 .. B{k-1}` and
-//! the probes `GP_PNEAR GN_PNEAR GP_PFAR GN_PFAR GP_NNEAR GN_NNEAR GP_NFAR
-//! GN_NFAR`: the switch gates of the cell nearest to the phase trunk (row
-//! 0, the cell left of the middle gutter) and of the cell farthest from it
-//! (last row, last cell) of each side, on the cells' Metal3 pins.
+//! the probes `GP_PFIRST GN_PFIRST GP_PNEAR GN_PNEAR GP_PFAR GN_PFAR` and the
+//! same for N: the switch gates of cell 0 (enabled at every code n > 0),
+//! of the cell nearest to the phase trunk (row 0, the cell left of the
+//! middle gutter) and of the cell farthest from it (last row, last cell)
+//! of each side, on the cells' Metal3 pins.
 //!
 //! `current_paths()` lists every strap and via array of the grid and the
 //! outputs with the cells whose current it carries (the current-density
@@ -69,9 +70,12 @@ use crate::rules::*;
 
 use super::{decoder, SIDES};
 
-/// Probe names of a side: (probe name, cell row, cell column).
-pub fn probe_cells(a: &ArrayParams) -> [(&'static str, usize, usize); 2] {
-    [("NEAR", 0, a.cols / 2 - 1), ("FAR", a.rows - 1, a.cols - 1)]
+/// Probes of a side: (probe name, cell row, cell column). FIRST is cell 0,
+/// the cell every code n > 0 enables; NEAR the cell next to the phase
+/// trunk in row 0; FAR the last cell of the last row, the farthest along
+/// the trunk and its row's line.
+pub fn probe_cells(a: &ArrayParams) -> [(&'static str, usize, usize); 3] {
+    [("FIRST", 0, 0), ("NEAR", 0, a.cols / 2 - 1), ("FAR", a.rows - 1, a.cols - 1)]
 }
 
 fn probe_port(kind: &str, side: &str, probe: &str) -> String {
@@ -105,8 +109,9 @@ pub fn bench_roles(n: usize, a: &ArrayParams) -> Value {
         phases.insert(side.into(), json!({"php": format!("PHP_{side}"), "phnb": format!("PHNB_{side}")}));
         let list: Vec<Value> = probe_cells(a)
             .iter()
-            .map(|(probe, _, _)| {
-                json!({"name": probe.to_lowercase(), "gp": probe_port("GP", side, probe), "gn": probe_port("GN", side, probe)})
+            .map(|(probe, r, c)| {
+                json!({"name": probe.to_lowercase(), "gp": probe_port("GP", side, probe),
+                       "gn": probe_port("GN", side, probe), "cell": r * a.cols + c})
             })
             .collect();
         probes.insert(side.into(), Value::Array(list));

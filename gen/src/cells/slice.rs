@@ -80,7 +80,7 @@ pub fn bench_roles(n: usize) -> Value {
         let (gp, gn) = probe_ports(side);
         outputs.insert(side.into(), json!(format!("TOP_{side}")));
         phases.insert(side.into(), json!({"php": php, "phnb": phnb}));
-        probes.insert(side.into(), json!([{"name": "cell0", "gp": gp, "gn": gn}]));
+        probes.insert(side.into(), json!([{"name": "cell0", "gp": gp, "gn": gn, "cell": 0}]));
     }
     json!({
         "outputs": outputs,

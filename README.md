@@ -733,15 +733,16 @@ size 0.4 nm off, fail extraction. Each layout fault fails its own step only
   shapes, ports, devices, instances; `library.rs`: the library of unique
   cells and its flattening), placement and routing helpers (`place.rs`,
   `route.rs`), the decoder's gate-level logic (`logic.rs`), one module a
-  cell (`cells/unit.rs`, `cells/slice.rs`,
-  `cells/stdcells.rs`, `cells/gcell.rs`, `cells/decoder.rs`; `cells/mod.rs` builds the
-  library), and the writers (`gds_out.rs`,
+  cell (`cells/unit.rs`, `cells/slice.rs`, `cells/array.rs` (the 64-cell
+  PA), `cells/stdcells.rs`, `cells/gcell.rs`, `cells/decoder.rs`;
+  `cells/mod.rs` builds the library), and the writers (`gds_out.rs`,
   `lef_out.rs`, `netlist_out.rs`, `manifest.rs`, `dump.rs`). Its tests are
   in `gen/tests/`.
 - `aster/` the Python package: `signoff/` (DRC, Vmim check, LVS, extraction,
   current density),
   `bench/` (output network, decks, coherent DFT, runs; `drivers.py`, the
-  gated-cell bench), `spec.py`, `gate.py`,
+  gated-cell bench; `reference.py`, the independent calculation of P_out
+  and DE at full code), `spec.py`, `gate.py`,
   and what they share: `build.py` (manifests, step reports), `spice.py`
   (the SPICE reader), `paths.py`.
 - `spec/` the specification (every row of the hand-over brief), the brief's
