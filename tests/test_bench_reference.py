@@ -191,8 +191,12 @@ def test_solve_refuses_what_it_cannot_model():
 
 # ================================================================ kit log and curves
 
+# tests/cases/reference/kit_ok.txt: the ngspice log of the switch deck of
+# `python -m aster refcheck --design pa64` (typical corner, commit 4b0c63c),
+# its four values rounded to 7 digits; stored as .txt (the project ignores
+# *.log: the first copy, kit_ok.log, never reached the repository).
 def test_the_kit_log_is_read():
-    got = ref.parse_kit_log((CASES / "kit_ok.log").read_text(), want_mim=True)
+    got = ref.parse_kit_log((CASES / "kit_ok.txt").read_text(), want_mim=True)
     assert got == {"ron_n": 19.83209, "ron_p": 32.40307, "c_d": 5.825711e-14, "c_mim": 5.00046e-13}
 
 
@@ -206,7 +210,7 @@ def test_the_kit_log_is_read():
 ])
 def test_a_broken_kit_log_fails(edit, words):
     with pytest.raises(FlowError, match=words):
-        ref.parse_kit_log(edit((CASES / "kit_ok.log").read_text()), want_mim=True)
+        ref.parse_kit_log(edit((CASES / "kit_ok.txt").read_text()), want_mim=True)
 
 
 def test_a_switch_curve_is_read_in_switch_voltage():
