@@ -114,9 +114,13 @@ k / 16, column k % 16) of both sides takes EN_k.
   landing), the rows by 12 um TopMetal1 bars at 4 columns a side, which
   rise above the last row to the side's 20 um TopMetal1 output strap on
   the top edge (the pins TOP_P and TOP_N).
-- Probes: the switch gates of the cell next to the phase trunk in row 0
-  ("near", GP_PNEAR, GN_PNEAR ...) and of the last cell of the last row
-  ("far", GP_PFAR ...) of each side, on the cells' Metal3 pins.
+- Probes: the switch gates of cell 0 ("first", GP_PFIRST, GN_PFIRST ...,
+  enabled at every code above 0), of the cell next to the phase trunk in
+  row 0 ("near", cell 7) and of the last cell of the last row ("far",
+  cell 63) of each side, on the cells' Metal3 pins. `bench_roles` gives
+  each probe its cell's place in the thermometer order; at a code that
+  leaves the cell idle the bench checks its gates static (pMOS off, nMOS
+  on) and leaves it out of the gaps.
 - Tests (`gen/tests/array.rs`): ports and probes, EN and position of every
   cell; the flattened metal joins no two nets and each port is one piece
   (the check catches a planted TopMetal2 bar across two buses and a
@@ -484,13 +488,14 @@ The switch sizes are the measured starting point of the hand-over issue
   no supply grid (its rails are its ports): its report says "not
   applicable" and the gate prints why.
 
-## The slice bench
+## The bench (slice and PA)
 
 The bench finds every port of the DUT by its role, read from the top
 cell's manifest key `bench_roles` (outputs, switch rail, driver rail,
 ground, the phase lines of each side, the code bits, and the probes: a
-list of named probes a side, each the switch gates GP, GN of one cell;
-the slice has one, "cell0", the 64-cell PA "near" and "far"); the port
+list of named probes a side, each the switch gates GP, GN of one cell
+and that cell's place in the thermometer order; the slice has one,
+"cell0", the 64-cell PA "first", "near" and "far"); the port
 order comes from the netlist's own `.subckt` header. A missing or
 garbled `bench_roles` (a side without probes, a probe name twice, a
 probe without its gp, ...), or a port of it that the netlist lacks,
