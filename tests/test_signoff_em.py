@@ -485,14 +485,18 @@ def _drop_path_key(key):
     return lambda m: m["current_paths"].pop(key)
 
 
+def _set_or_drop(d: dict, kw: dict) -> None:
+    """Set each key of d to its value in kw, or drop it where the value is KeyError."""
+    for k, v in kw.items():
+        if v is KeyError:
+            d.pop(k)
+        else:
+            d[k] = v
+
+
 def _element_edit(eid, **kw):
     def edit(m):
-        el = element(m, eid)
-        for k, v in kw.items():
-            if v is KeyError:
-                el.pop(k)
-            else:
-                el[k] = v
+        _set_or_drop(element(m, eid), kw)
     return edit
 
 
@@ -555,12 +559,7 @@ def test_a_garbled_results_file_fails(em_build, capsys):
 
 def _run_edit(i, **kw):
     def edit(res):
-        run = res["runs"][i]
-        for k, v in kw.items():
-            if v is KeyError:
-                run.pop(k)
-            else:
-                run[k] = v
+        _set_or_drop(res["runs"][i], kw)
     return edit
 
 

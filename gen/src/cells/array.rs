@@ -346,14 +346,7 @@ pub fn array_cell(p: &ValidParams, lib: &Library, cell: &Arc<Block>, dec: &Arc<B
     // centred on the start of the EN gutter (the middle of the rows)
     let dec_w = dec.size.0;
     let x_dec = snap_down(x_end_p - dec_w / 2, g2).max(0);
-    let mut dec_conns: Conns = decoder::port_names(p.decoder.rows, p.decoder.cols)
-        .into_iter()
-        .map(|port| {
-            let net = if port == "VDD" { "VDRV".to_string() } else { port.clone() };
-            (port, net)
-        })
-        .collect();
-    dec_conns.sort();
+    let dec_conns: Conns = decoder::parent_conns(p.decoder.rows, p.decoder.cols);
     // the decoder sits at y 0, under the bottom straps' TopMetal2 (it has none)
     let xdec = Instance::new("XDEC", dec, dec_conns).at(x_dec, 0);
     // EN gutter: one Metal3 line a net of rows 1.., 200 nm wide at a

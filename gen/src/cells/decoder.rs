@@ -118,6 +118,20 @@ pub fn port_names(rows: usize, cols: usize) -> Vec<String> {
     v
 }
 
+/// The decoder's connections where a parent places it: its VDD rail on the
+/// driver rail VDRV, every other port on the net of its own name (sorted).
+pub fn parent_conns(rows: usize, cols: usize) -> Vec<(String, String)> {
+    let mut v: Vec<(String, String)> = port_names(rows, cols)
+        .into_iter()
+        .map(|port| {
+            let net = if port == "VDD" { "VDRV".to_string() } else { port.clone() };
+            (port, net)
+        })
+        .collect();
+    v.sort();
+    v
+}
+
 /// The gate's cell ports bound to its nets (tied-low nets to VSS).
 fn gate_conns(g: &Gate, tied_low: &[String]) -> Vec<(String, String)> {
     let net = |n: &String| if tied_low.contains(n) { "VSS".to_string() } else { n.clone() };

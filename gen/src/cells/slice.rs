@@ -152,14 +152,7 @@ pub fn slice_cell(p: &ValidParams, cell: &Arc<Block>, dec: &Arc<Block>) -> Resul
     let (sw, ss) = (strap_w(), strap_space()?);
 
     // ---- decoder at the bottom, right of the margin ----
-    let mut dec_conns: Conns = decoder::port_names(p.decoder.rows, p.decoder.cols)
-        .into_iter()
-        .map(|port| {
-            let net = if port == "VDD" { "VDRV".to_string() } else { port.clone() };
-            (port, net)
-        })
-        .collect();
-    dec_conns.sort();
+    let dec_conns: Conns = decoder::parent_conns(p.decoder.rows, p.decoder.cols);
     let xdec = Instance::new("XDEC", dec, dec_conns).at(m, 0);
     let dec_box = xdec.bbox();
 
