@@ -163,7 +163,53 @@ than 0.03 points (2.6 and 3 ohm). The driver rail draws about 148 mW
 beside P_s (not in DE). The switch rail's peak current was 0.38 A, not
 the 0.9 A the issue's starting facts gave for ideal drive.
 
-PA_FIGURES_PLACEHOLDER
+Sign-off and smoke bench, `make` (DESIGN=pa64 by default) on the 8-core
+machine under `taskset -c 2-7` (6 cores; CI ran beside it on the other
+two), started at commit 4b0c63c; the sim step recorded commit 89492f0
+(the commits between change the README and add a test case only); 1590 s
+in all. The gate's step times:
+
+| step | verdict | wall time |
+| --- | --- | --- |
+| drc (kit deck with extra rules and antenna, no density; Vmim check) | 0 errors in 12 cells (scpa_pa64: 893 rules, 46 s) | 128 s |
+| lvs (deep mode, against the CDL and the ngspice netlist) | match, match for every cell (scpa_pa64: 25 device pairs, 595 net pairs, 146 pin pairs) | 59 s |
+| pex (cells flat, the top composed) | passed: 4575 nMOS and 5471 pMOS fingers, 128 cap_cmim, as in both netlists; the decoder 311 s, the top's wiring 41 s, the composed netlist's ngspice load test 186 s | 501 s |
+| sim (typical corner, codes 0, 1, 32, 63, 64, schematic and extracted) | 10 runs ended | 898 s (one extracted run 553..725 s) |
+| em (current density, section 2.15) | 0 of 43 elements over their limit | 0 s |
+| refcheck (P_out, DE at n = 64 against the independent model) | passed | (in the gate) |
+
+Smoke figures (gate print; P_drv is the driver rail, not in DE; gaps at
+the switch gates, least over both sides and edges, per probe; "-": the
+code leaves that probe's cell idle, its gates were checked static):
+
+| netlist | code | P_out (dBm) | P_s (mW) | DE (%) | P_drv (mW) | gap first / near / far (ps) | input gap (ps) |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| schematic | 0 | -116.5 | 0.0003 | 0.00 | 0.023 | n/a | 45.45 |
+| schematic | 1 | -14.93 | 2.748 | 1.17 | 2.416 | 37.46 / - / - | 45.45 |
+| schematic | 32 | 14.69 | 99.17 | 29.66 | 75.27 | 37.43 / 37.43 / - | 45.45 |
+| schematic | 63 | 19.95 | 222.7 | 44.34 | 145.6 | 35.47 / 35.47 / - | 45.45 |
+| schematic | 64 | 20.05 | 226.9 | 44.56 | 147.8 | 35.23 / 35.23 / 35.23 | 45.45 |
+| extracted | 0 | -43.44 | 0.0008 | 5.79 | 0.027 | n/a | 45.45 |
+| extracted | 1 | -15.20 | 2.965 | 1.02 | 3.136 | 39.47 / - / - | 45.45 |
+| extracted | 32 | 14.51 | 99.41 | 28.40 | 98.17 | 39.28 / 39.37 / - | 45.45 |
+| extracted | 63 | 19.61 | 217.5 | 42.03 | 190.1 | 37.84 / 37.94 / - | 45.45 |
+| extracted | 64 | 19.71 | 221.6 | 42.22 | 193.1 | 37.73 / 37.83 / 34.98 | 45.45 |
+
+At code 64 (extracted) the switch rail drew 221.6 mA on average (peak
+386 mA), the driver rail 160.9 mA (peak 294 mA), each output port 243 mA
+RMS. Against the independent calculation (refcheck) at code 64: P_out
+ratio 0.959 (schematic) and 0.887 (extracted), DE ratio 0.977 and 0.925,
+in the band 0.63..1.22. The current-density check's closest elements:
+the cells' own Metal1 VDD rail, fed at both ends, 0.89 mA of its 1 mA
+(0.886), the cells' VSS rail 0.747, VDRV rail 0.653, the VSS spine
+(TopMetal1, 20 um) 191 mA of 300 mA (0.637), a VSS bus (TopMetal2, 5 um)
+48 mA of 80 mA (0.598); the output bridges 0.51 (RMS). These are typical
+figures; the slow and fast corners are the next issue's.
+
+The far cell's gap at code 64 (extracted) is 2.8 ps below the near
+cell's: along a row the phase line is fed from the middle gutter, and
+the far cell is the last one of the last row, at the end of the trunk
+and of its row's line.
 
 ## The quick design (params/slice4.toml)
 
