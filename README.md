@@ -265,18 +265,22 @@ The switch sizes are the measured starting point of the hand-over issue
 - `gen/src/cells/decoder.rs`: `scpa_dec` ([design] decoder_name), the
   thermometer decoder of `gen/src/logic.rs` ([decoder] rows x cols, here
   2 x 2) plus each cell's local enable EN_k = NAND2(RALLB[r],
-  NAND2(RSEL[r], COL[c])), the last column's COL tied to VSS. Ports
+  NAND2(RSEL[r], COL[c])); in the last column, whose COL is constant 0,
+  EN_k = INV(RALLB[r]), so that no gate input is tied to a supply (the
+  earlier NAND2 with an input on VSS failed the kit's antenna rule Ant.e
+  once VSS carried the 64-cell array's grid). Ports
   `B0 B1 B2 EN0 EN1 EN2 EN3 VDD VSS`; EN_k is high exactly when k < n (n
-  the binary code, saturating at 4). Its 18 gates (8 INV, 10 NAND2, all of
-  the [decoder] gate size) stand in one row, abutted in netlist order, with
-  a tie region at the right end (a Metal2 pad with Via1 on the VSS rail
-  for the tied inputs). `route::channel` wires them over the cells:
+  the binary code, saturating at 4). Its 16 gates (10 INV, 6 NAND2, all of
+  the [decoder] gate size; 18 with a tie region at the right end before the
+  inverters) stand in one row, abutted in netlist order. `route::channel`
+  wires them over the cells:
   Metal3 verticals from the Metal2 pins to one Metal4 track a net (6
   tracks). B and EN pins are Metal3 squares (0.29 um) at the block's top
   edge: each B above the first gate input it drives, each EN above the
   output of the NAND2 driving it, EN0 to EN3 left to right. VDD and VSS
   are the Metal1 rails across the block (VDD is the driver rail: the slice
-  ties it to VDRV). 43.49 x 8.39 um.
+  ties it to VDRV). 35.77 x 8.39 um (43.49 x 8.39 um before the
+  inverters); the 8 x 8 decoder of pa64 482.07 x 16.46 um.
 - Tests: `cargo test` (stdcells: every finger width in range fits the
   frame, ports and names, netlist lines, the Metal spacing of single cells
   and of abutted and mirrored rows; decoder: EN_k against the code for
@@ -287,7 +291,7 @@ The switch sizes are the measured starting point of the hand-over issue
   alone in ngspice (typical corner, 1.2 V, one run, an operating point per
   code 0..7) and holds EN_k to at least 90 % of the rail when k < n and at
   most 10 % otherwise.
-- Sign-off at commit a7ee18f (`make -o .venv/.stamp -o .venv-kpex/.stamp
+- Sign-off of the decoder as it was before the inverters, at commit a7ee18f (`make -o .venv/.stamp -o .venv-kpex/.stamp
   generate`, then `python -m aster drc|lvs|pex --design slice4`; the pex
   step ran at df701b2, which let the decoder stand unplaced beside the
   top cell before the slice placed it, on the same generated views; the
@@ -448,7 +452,7 @@ The switch sizes are the measured starting point of the hand-over issue
   and the top cell's netlist under "netlist" (the bench's input). The
   extracted devices are compared with the CDL and with the ngspice
   netlist: klayout-pex keeps every gate finger a device, so fingers are
-  compared (on the slice 292 nMOS, 348 pMOS, 8 cap_cmim; on the unit cell
+  compared (on the slice 286 nMOS, 342 pMOS, 8 cap_cmim; on the unit cell
   8, 16, 1), with their sizes and total W, exactly (fractions of the SPICE
   numbers' decimal text, no rounding), and the nets touching devices are
   counted. One extraction (the tool's nominal stack) is used at every
