@@ -930,9 +930,9 @@ def _synthetic_waves(b: deck_mod.Bench) -> dict:
             f"i({deck_mod.OUTPUT_SOURCES['N'].lower()})": cols["N"]}
 
 
-def test_currents_against_hand_computed_values_on_synthetic_waves():
+def test_currents_against_closed_form_values_on_synthetic_waves():
     """Mean, greatest magnitude and RMS of piecewise-constant currents
-    (_synthetic_waves), by hand over the bench's window of two whole
+    (_synthetic_waves), in closed form over the bench's window of two whole
     periods:
 
       i_sw_avg_a   = 0.1*0.9 + 0.1*(-0.3) + 0.8*0.1 = 0.14 A, peak 0.9 A

@@ -99,14 +99,10 @@ pub fn ports(n: usize, a: &ArrayParams) -> Vec<String> {
     v
 }
 
-/// The ports' parts for the benches (top manifest key `bench_roles`).
+/// The ports' parts for the benches (top manifest key `bench_roles`): the
+/// slice's roles (`slice::roles_json`) with the array's probes.
 pub fn bench_roles(n: usize, a: &ArrayParams) -> Value {
-    let mut phases = serde_json::Map::new();
-    let mut probes = serde_json::Map::new();
-    let mut outputs = serde_json::Map::new();
-    for (side, _) in SIDES {
-        outputs.insert(side.into(), json!(format!("TOP_{side}")));
-        phases.insert(side.into(), json!({"php": format!("PHP_{side}"), "phnb": format!("PHNB_{side}")}));
+    super::slice::roles_json(n, |side| {
         let list: Vec<Value> = probe_cells(a)
             .iter()
             .map(|(probe, r, c)| {
@@ -114,16 +110,7 @@ pub fn bench_roles(n: usize, a: &ArrayParams) -> Value {
                        "gn": probe_port("GN", side, probe), "cell": r * a.cols + c})
             })
             .collect();
-        probes.insert(side.into(), Value::Array(list));
-    }
-    json!({
-        "outputs": outputs,
-        "switch_rail": "VDD",
-        "driver_rail": "VDRV",
-        "ground": "VSS",
-        "phases": phases,
-        "code_bits": (0..logic::code_bits(n)).map(logic::bit_name).collect::<Vec<_>>(),
-        "probes": probes,
+        Value::Array(list)
     })
 }
 

@@ -69,18 +69,27 @@ pub fn ports(n: usize) -> Vec<String> {
 
 /// The ports' parts for the benches (the top manifest's `bench_roles`).
 /// `probes` holds a list of named probes a side (the contract's shape,
-/// shared with the 64-cell array's near and far probes); the slice
-/// probes one cell a side, its cell 0, named "cell0".
+/// shared with the 64-cell array's probes); the slice probes one cell a
+/// side, its cell 0, named "cell0".
 pub fn bench_roles(n: usize) -> Value {
+    roles_json(n, |side| {
+        let (gp, gn) = probe_ports(side);
+        json!([{"name": "cell0", "gp": gp, "gn": gn, "cell": 0}])
+    })
+}
+
+/// `bench_roles` of a top with `n` cells a side, the ports named as the
+/// slice and the array name them (TOP_x, PHP_x, PHNB_x, VDD, VDRV, VSS,
+/// B0..), with `probes(side)` the list of probes of a side.
+pub fn roles_json(n: usize, probes: impl Fn(&str) -> Value) -> Value {
     let mut phases = serde_json::Map::new();
-    let mut probes = serde_json::Map::new();
+    let mut probe_map = serde_json::Map::new();
     let mut outputs = serde_json::Map::new();
     for (side, _) in SIDES {
         let (php, phnb) = phase_ports(side);
-        let (gp, gn) = probe_ports(side);
         outputs.insert(side.into(), json!(format!("TOP_{side}")));
         phases.insert(side.into(), json!({"php": php, "phnb": phnb}));
-        probes.insert(side.into(), json!([{"name": "cell0", "gp": gp, "gn": gn, "cell": 0}]));
+        probe_map.insert(side.into(), probes(side));
     }
     json!({
         "outputs": outputs,
@@ -89,7 +98,7 @@ pub fn bench_roles(n: usize) -> Value {
         "ground": "VSS",
         "phases": phases,
         "code_bits": (0..logic::code_bits(n)).map(logic::bit_name).collect::<Vec<_>>(),
-        "probes": probes,
+        "probes": probe_map,
     })
 }
 
