@@ -58,7 +58,7 @@ use std::sync::Arc;
 
 use serde_json::{json, Value};
 
-use crate::block::{Block, Direction, Instance, Shape, Use};
+use crate::block::{Block, Instance, Shape};
 use crate::geom::{snap_down, snap_up, Rect};
 use crate::layers::Layer;
 use crate::library::Library;
@@ -659,20 +659,7 @@ pub fn array_cell(p: &ValidParams, lib: &Library, cell: &Arc<Block>, dec: &Arc<B
             }
         }
     }
-    for pname in ports(n, &a) {
-        let (_, l, r) = shapes_of
-            .iter()
-            .find(|(s, _, _)| *s == pname)
-            .ok_or_else(|| format!("{name}: port {pname} has no shape"))?
-            .clone();
-        let (dir, use_) = match pname.as_str() {
-            "VDD" | "VDRV" => (Direction::Inout, Use::Power),
-            "VSS" => (Direction::Inout, Use::Ground),
-            s if s.starts_with("TOP_") || s.starts_with("GP_") || s.starts_with("GN_") => (Direction::Output, Use::Signal),
-            _ => (Direction::Input, Use::Signal),
-        };
-        b.add_port(&pname, dir, use_, l, r);
-    }
+    super::slice::add_top_ports(&mut b, &ports(n, &a), &shapes_of)?;
 
     // every shape drawn here against each other
     let errs = route::spacing_violations(&b.shapes);

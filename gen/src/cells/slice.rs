@@ -132,6 +132,28 @@ pub fn en_pins_above(rows: &[Vec<Instance>]) -> Result<Vec<ChannelPin>, String> 
     Ok(v)
 }
 
+/// The ports of a top (the slice or the array), in the order of `names`,
+/// each on its shape in `shapes_of` (net, layer, rect): VDD and VDRV power,
+/// VSS ground, the outputs and the probed switch gates (TOP_, GP_, GN_)
+/// outputs, every other port an input. A port without a shape is an error.
+pub fn add_top_ports(b: &mut Block, names: &[String], shapes_of: &[(String, Layer, Rect)]) -> Result<(), String> {
+    for name in names {
+        let (_, l, r) = shapes_of
+            .iter()
+            .find(|(s, _, _)| s == name)
+            .ok_or_else(|| format!("{}: port {name} has no shape", b.name))?
+            .clone();
+        let (dir, use_) = match name.as_str() {
+            "VDD" | "VDRV" => (Direction::Inout, Use::Power),
+            "VSS" => (Direction::Inout, Use::Ground),
+            s if s.starts_with("TOP_") || s.starts_with("GP_") || s.starts_with("GN_") => (Direction::Output, Use::Signal),
+            _ => (Direction::Input, Use::Signal),
+        };
+        b.add_port(name, dir, use_, l, r);
+    }
+    Ok(())
+}
+
 /// Width of the two margin straps (as wide as the rails they join).
 fn strap_w() -> i64 {
     RAIL_H
@@ -283,20 +305,7 @@ pub fn slice_cell(p: &ValidParams, cell: &Arc<Block>, dec: &Arc<Block>) -> Resul
             shapes_of.push((net, l, r));
         }
     }
-    for name in ports(n) {
-        let (_, l, r) = shapes_of
-            .iter()
-            .find(|(s, _, _)| *s == name)
-            .ok_or_else(|| format!("{}: port {name} has no shape", p.top_name))?
-            .clone();
-        let (dir, use_) = match name.as_str() {
-            "VDD" | "VDRV" => (Direction::Inout, Use::Power),
-            "VSS" => (Direction::Inout, Use::Ground),
-            s if s.starts_with("TOP_") || s.starts_with("GP_") || s.starts_with("GN_") => (Direction::Output, Use::Signal),
-            _ => (Direction::Input, Use::Signal),
-        };
-        b.add_port(&name, dir, use_, l, r);
-    }
+    add_top_ports(&mut b, &ports(n), &shapes_of)?;
 
     // every routed shape of the slice against each other (the cells' own
     // shapes are checked where they are drawn; kit DRC checks the whole)
